@@ -1,0 +1,37 @@
+* ---------------------------------------------------------------------------
+* session.cir
+* Pad under test with its sources and switches
+* ---------------------------------------------------------------------------
+.include {{header}}
+.include {{netlist}}
+.options {{options}}
+
+* ---- Supplies
+Vvddio    vddio    0  {{vdd}}
+Vvccd     vccd     0  {{vccd}}
+
+* ---- Drive mode and hold
+Vdm_h2    dm_h2    0  {{dm_h2}}
+Vdm_h1    dm_h1    0  {{dm_h1}}
+Vdm_h0    dm_h0    0  {{dm_h0}}
+Vdm_h_n2  dm_h_n2  0  {{dm_h_n2}}
+Vdm_h_n1  dm_h_n1  0  {{dm_h_n1}}
+Vdm_h_n0  dm_h_n0  0  {{dm_h_n0}}
+Vhld_i_h_n   hld_i_h_n    0  {{hld_i_h_n}}
+Vhld_i_ovr_h hld_i_ovr_h  0  {{hld_i_ovr_h}}
+Vod_h     od_h     0  {{od_h}}
+Vslow     slow     0  {{slow}}
+
+* ---- Core-level inputs
+Voe_n     oe_n     0  {{oe_n}}
+Vout      out      0  {{out}}
+
+* ---- Cell under test
+Xpad dm_h2 dm_h1 dm_h0 dm_h_n2 dm_h_n1 dm_h_n0 hld_i_h_n hld_i_ovr_h od_h
++ oe_n out pad slow tie_hi_esd tie_lo_esd vddio 0 0 vccd vccd {{cell}}
+
+* ---- Sweep switch
+* Closed at 1 uohm, open at 1e15 ohm; the open switch leaks 3.3 fA at 3.3 V.
+Rsweep    pad      sweep  {{open}}
+Vsweep    sweep    0      dc 0 ac 1
+.end

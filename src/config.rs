@@ -1,0 +1,182 @@
+// ---------------------------------------------------------------------------
+// config.rs
+// Corner file, spec file and option set
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::Path;
+
+use serde::Deserialize;
+
+use crate::error::Result;
+use crate::fail;
+
+// ---- Corner file -----------------------------------------------------------
+
+/// One [[corner]] table, shared with signoff.
+#[derive(Clone, Debug, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: toml::Value,
+    pub temp: toml::Value,
+    #[serde(default)]
+    pub params: BTreeMap<String, toml::Value>,
+}
+
+impl Corner {
+    pub fn vdd(&self) -> Result<f64> {
+        number(&self.vdd).ok_or_else(|| fail!("corner {}: vdd is not a number", self.name))
+    }
+
+    pub fn temp(&self) -> Result<f64> {
+        number(&self.temp).ok_or_else(|| fail!("corner {}: temp is not a number", self.name))
+    }
+
+    pub fn param(&self, name: &str) -> Result<f64> {
+        let value = self.params.get(name).ok_or_else(|| fail!("corner {} has no parameter {name}", self.name))?;
+        number(value).ok_or_else(|| fail!("corner {}: {name} is not a number", self.name))
+    }
+
+    /// Parameters as the header writes them: vdd first, then the corner's own.
+    pub fn header_params(&self) -> Vec<(String, toml::Value)> {
+        let mut params = vec![("vdd".to_string(), self.vdd.clone())];
+        params.extend(self.params.iter().map(|(k, v)| (k.clone(), v.clone())));
+        params
+    }
+}
+
+pub fn number(value: &toml::Value) -> Option<f64> {
+    match value {
+        toml::Value::Float(x) => Some(*x),
+        toml::Value::Integer(n) => Some(*n as f64),
+        _ => None,
+    }
+}
+
+#[derive(Debug, Deserialize)]
+struct CornerFile {
+    corner: Vec<Corner>,
+}
+
+pub fn read_corners(path: &Path) -> Result<Vec<Corner>> {
+    let text = fs::read_to_string(path).map_err(|e| fail!("corner file {}: {e}", path.display()))?;
+    parse_corners(&text).map_err(|e| e.context(format!("corner file {}", path.display())))
+}
+
+pub fn parse_corners(text: &str) -> Result<Vec<Corner>> {
+    let file: CornerFile = toml::from_str(text)?;
+    if file.corner.is_empty() {
+        return Err(fail!("no [[corner]] table"));
+    }
+    for corner in &file.corner {
+        corner.vdd()?;
+        corner.temp()?;
+        if !(corner.vdd()? > 0.0) {
+            return Err(fail!("corner {}: vdd must be positive", corner.name));
+        }
+    }
+    Ok(file.corner)
+}
+
+// ---- Spec file -------------------------------------------------------------
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub cell: CellSpec,
+    pub control: BTreeMap<String, String>,
+    pub sweep: SweepSpec,
+    pub ccomp: CcompSpec,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellSpec {
+    pub name: String,
+    pub kit: String,
+    pub component: String,
+    pub model: String,
+    pub pin: String,
+    pub file: String,
+    pub reason: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SweepSpec {
+    pub step: f64,
+    pub clamp_step: f64,
+    pub refine_factor: u32,
+    pub refine_limit: u32,
+    pub max_rows: usize,
+    pub interpolation_floor: f64,
+    pub interpolation_share: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CcompSpec {
+    pub bias_share: f64,
+    pub frequency: f64,
+}
+
+pub fn read_spec(path: &Path) -> Result<Spec> {
+    let text = fs::read_to_string(path).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
+    let spec: Spec = toml::from_str(&text).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
+    if spec.sweep.step <= 0.0 || spec.sweep.clamp_step <= 0.0 || spec.sweep.max_rows < 2 {
+        return Err(fail!("spec file {}: sweep step, clamp step and row limit must be positive", path.display()));
+    }
+    Ok(spec)
+}
+
+/// A control level of the spec file as a voltage at this corner.
+pub fn level(expression: &str, vdd: f64, vccd: f64) -> Result<f64> {
+    match expression.trim() {
+        "vdd" => Ok(vdd),
+        "vccd" => Ok(vccd),
+        "0" => Ok(0.0),
+        other => Err(fail!("control level {other:?} is none of 0, vdd, vccd")),
+    }
+}
+
+// ---- Option set ------------------------------------------------------------
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OptionSet {
+    pub name: String,
+    /// Lines of the worker's .spiceinit.
+    pub init: Vec<String>,
+    /// The .options card, as name and value.
+    pub options: BTreeMap<String, toml::Value>,
+    /// Largest transient step, seconds.
+    pub tmax: f64,
+}
+
+impl OptionSet {
+    pub fn card(&self) -> String {
+        self.options.iter().map(|(k, v)| format!("{k}={}", plain(v))).collect::<Vec<_>>().join(" ")
+    }
+
+    /// The resolved set as it enters the cache key.
+    pub fn canonical(&self) -> String {
+        let mut text = format!("init {}\n", self.init.join(" ; "));
+        text.push_str(&format!("options {}\n", self.card()));
+        text.push_str(&format!("tmax {:e}\n", self.tmax));
+        text
+    }
+}
+
+fn plain(value: &toml::Value) -> String {
+    match value {
+        toml::Value::String(s) => s.clone(),
+        other => other.to_string(),
+    }
+}
+
+pub fn read_options(path: &Path) -> Result<OptionSet> {
+    let text = fs::read_to_string(path).map_err(|e| fail!("option set {}: {e}", path.display()))?;
+    toml::from_str(&text).map_err(|e| fail!("option set {}: {e}", path.display()))
+}

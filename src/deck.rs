@@ -1,0 +1,492 @@
+// ---------------------------------------------------------------------------
+// deck.rs
+// Deck templates, kit header and flattening
+// ---------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt;
+use std::fs;
+use std::io;
+use std::path::{Path, PathBuf};
+
+const MODEL_LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
+
+// ---- Errors ----------------------------------------------------------------
+
+#[derive(Debug)]
+pub enum DeckError {
+    MissingValues(Vec<String>),
+    UnusedValues(Vec<String>),
+    BadPlaceholder(String),
+    MissingVariable(&'static str),
+    UnknownProcess { process: String, library: PathBuf },
+    NotANumber { name: String, value: String },
+    MissingFile { path: PathBuf, from: Option<PathBuf> },
+    MissingSection { section: String, path: PathBuf },
+    UnclosedSection { section: String, path: PathBuf },
+    IncludeCycle(PathBuf),
+    Malformed { from: PathBuf, card: String },
+    Io { path: PathBuf, source: io::Error },
+}
+
+impl fmt::Display for DeckError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            DeckError::MissingValues(names) => {
+                write!(f, "template placeholders without a value: {}", names.join(", "))
+            }
+            DeckError::UnusedValues(names) => {
+                write!(f, "values that the template never uses: {}", names.join(", "))
+            }
+            DeckError::BadPlaceholder(text) => {
+                write!(f, "malformed placeholder near '{text}'")
+            }
+            DeckError::MissingVariable(name) => {
+                write!(f, "environment variable {name} is not set")
+            }
+            DeckError::UnknownProcess { process, library } => {
+                write!(f, "process '{process}' has no .lib section in {}", library.display())
+            }
+            DeckError::NotANumber { name, value } => {
+                write!(f, "value of '{name}' is not a number: {value}")
+            }
+            DeckError::MissingFile { path, from: Some(from) } => {
+                write!(f, "{} (included from {}) does not exist", path.display(), from.display())
+            }
+            DeckError::MissingFile { path, from: None } => {
+                write!(f, "{} does not exist", path.display())
+            }
+            DeckError::MissingSection { section, path } => {
+                write!(f, "section '{section}' is not defined in {}", path.display())
+            }
+            DeckError::UnclosedSection { section, path } => {
+                write!(f, "section '{section}' in {} has no .endl", path.display())
+            }
+            DeckError::IncludeCycle(path) => {
+                write!(f, "{} includes itself, directly or through other files", path.display())
+            }
+            DeckError::Malformed { from, card } => {
+                write!(f, "{}: cannot read '{card}'", from.display())
+            }
+            DeckError::Io { path, source } => write!(f, "{}: {source}", path.display()),
+        }
+    }
+}
+
+impl std::error::Error for DeckError {
+    fn source(&self) -> Option<&(dyn std::error::Error + 'static)> {
+        match self {
+            DeckError::Io { source, .. } => Some(source),
+            _ => None,
+        }
+    }
+}
+
+// ---- Templates -------------------------------------------------------------
+
+fn is_placeholder_name(name: &str) -> bool {
+    !name.is_empty()
+        && name
+            .chars()
+            .all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '-' | '.'))
+}
+
+fn excerpt(text: &str) -> String {
+    text.chars().take(24).collect()
+}
+
+/// Fills `{{name}}` placeholders. Single braces belong to SPICE expressions
+/// and pass through.
+pub fn fill(template: &str, values: &BTreeMap<String, String>) -> Result<String, DeckError> {
+    let mut text = String::with_capacity(template.len());
+    let mut used = BTreeSet::new();
+    let mut missing = BTreeSet::new();
+    let mut rest = template;
+
+    // Placeholders in order
+    while let Some(start) = rest.find("{{") {
+        text.push_str(&rest[..start]);
+        let inside = &rest[start + 2..];
+        let end = inside
+            .find("}}")
+            .ok_or_else(|| DeckError::BadPlaceholder(excerpt(&rest[start..])))?;
+        let name = inside[..end].trim();
+        if !is_placeholder_name(name) {
+            return Err(DeckError::BadPlaceholder(excerpt(&rest[start..])));
+        }
+        match values.get(name) {
+            Some(value) => {
+                text.push_str(value);
+                used.insert(name);
+            }
+            None => {
+                missing.insert(name.to_string());
+            }
+        }
+        rest = &inside[end + 2..];
+    }
+    text.push_str(rest);
+
+    // Every value used once at least
+    if !missing.is_empty() {
+        return Err(DeckError::MissingValues(missing.into_iter().collect()));
+    }
+    let unused: Vec<String> = values
+        .keys()
+        .filter(|name| !used.contains(name.as_str()))
+        .cloned()
+        .collect();
+    if !unused.is_empty() {
+        return Err(DeckError::UnusedValues(unused));
+    }
+    Ok(text)
+}
+
+// ---- Card reading ----------------------------------------------------------
+
+fn read_text(path: &Path, from: Option<&Path>) -> Result<String, DeckError> {
+    let bytes = fs::read(path).map_err(|source| match source.kind() {
+        io::ErrorKind::NotFound => DeckError::MissingFile {
+            path: path.to_path_buf(),
+            from: from.map(Path::to_path_buf),
+        },
+        _ => DeckError::Io { path: path.to_path_buf(), source },
+    })?;
+    // A stray Latin-1 byte in a model comment must not stop the run.
+    Ok(String::from_utf8(bytes)
+        .unwrap_or_else(|error| String::from_utf8_lossy(error.as_bytes()).into_owned()))
+}
+
+fn is_comment(line: &str) -> bool {
+    line.starts_with('*')
+}
+
+fn starts_with_word(line: &str, word: &str) -> bool {
+    line.len() >= word.len() && line.as_bytes()[..word.len()].eq_ignore_ascii_case(word.as_bytes())
+}
+
+/// Cuts an end-of-line comment by ngspice's rule, so that editing one keeps
+/// the cache key. ';' and '//' start a comment anywhere. Outside .control a
+/// '$' starts one after a blank or comma, and inside only '$ ' does, because
+/// '$name' is a variable there. As in ngspice, quotes do not protect these
+/// characters. Decks run with ngbehavior=ps, where '$' belongs to names, are
+/// not supported.
+pub(crate) fn strip_end_comment(line: &str, control: bool) -> &str {
+    let bytes = line.as_bytes();
+    let mut end = bytes.len();
+    for (position, &byte) in bytes.iter().enumerate() {
+        let next = bytes.get(position + 1).copied();
+        let before = position.checked_sub(1).map(|index| bytes[index]);
+        let comment = match byte {
+            b';' => position > 0,
+            b'/' => next == Some(b'/'),
+            b'$' if control => next == Some(b' '),
+            b'$' => matches!(before, Some(b' ' | b',' | b'\t')),
+            _ => false,
+        };
+        if comment {
+            end = position;
+            break;
+        }
+    }
+    line[..end].trim_end()
+}
+
+fn is_keyword(card: &str, word: &str) -> bool {
+    card.split_ascii_whitespace()
+        .next()
+        .is_some_and(|token| token.eq_ignore_ascii_case(word))
+}
+
+/// ngspice takes any keyword that starts with `.inc` as an include.
+fn is_include(card: &str) -> bool {
+    card.split_ascii_whitespace()
+        .next()
+        .is_some_and(|token| starts_with_word(token, ".inc"))
+}
+
+/// Arguments after the keyword, with quotes stripped.
+fn arguments(card: &str) -> Vec<&str> {
+    let mut list = Vec::new();
+    let mut rest = card.trim_start();
+    rest = rest.find(char::is_whitespace).map_or("", |end| &rest[end..]);
+    loop {
+        rest = rest.trim_start();
+        let Some(first) = rest.chars().next() else {
+            break;
+        };
+        if first == '"' || first == '\'' {
+            let body = &rest[1..];
+            let end = body.find(first).unwrap_or(body.len());
+            list.push(&body[..end]);
+            rest = body.get(end + 1..).unwrap_or("");
+        } else {
+            let end = rest.find(char::is_whitespace).unwrap_or(rest.len());
+            list.push(&rest[..end]);
+            rest = &rest[end..];
+        }
+    }
+    list
+}
+
+/// Joins continuation lines to their card and drops comments and blank
+/// lines, calling `visit` once per card.
+fn for_each_card<'a>(
+    lines: impl Iterator<Item = &'a str>,
+    mut visit: impl FnMut(&str) -> Result<(), DeckError>,
+) -> Result<(), DeckError> {
+    let mut card = String::new();
+    let mut control = false;
+    for line in lines {
+        let line = line.trim();
+        if line.is_empty() || is_comment(line) {
+            continue;
+        }
+        // Control block state
+        if starts_with_word(line, ".control") {
+            control = true;
+        } else if starts_with_word(line, ".endc") {
+            control = false;
+        }
+        let line = strip_end_comment(line, control);
+        if line.is_empty() {
+            continue;
+        }
+        // Continuation line
+        if let Some(more) = line.strip_prefix('+') {
+            card.push(' ');
+            card.push_str(more);
+            continue;
+        }
+        // Previous card complete
+        if !card.is_empty() {
+            visit(&card)?;
+            card.clear();
+        }
+        card.push_str(line);
+    }
+    if !card.is_empty() {
+        visit(&card)?;
+    }
+    Ok(())
+}
+
+/// Lines of the section `.lib <section>` ... `.endl`, both excluded.
+fn section_lines<'a>(
+    text: &'a str,
+    section: &str,
+    path: &Path,
+) -> Result<Vec<&'a str>, DeckError> {
+    let mut lines = text.lines();
+    let opening = lines.find(|line| {
+        let line = strip_end_comment(line.trim(), false);
+        is_keyword(line, ".lib") && {
+            let names = arguments(line);
+            names.len() == 1 && names[0].eq_ignore_ascii_case(section)
+        }
+    });
+    if opening.is_none() {
+        return Err(DeckError::MissingSection { section: section.into(), path: path.into() });
+    }
+    let mut body = Vec::new();
+    for line in lines {
+        if is_keyword(line, ".endl") {
+            return Ok(body);
+        }
+        body.push(line);
+    }
+    Err(DeckError::UnclosedSection { section: section.into(), path: path.into() })
+}
+
+// ---- Kit header ------------------------------------------------------------
+
+pub fn model_library_path() -> Result<PathBuf, DeckError> {
+    let root = std::env::var_os("PDK_ROOT")
+        .filter(|value| !value.is_empty())
+        .ok_or(DeckError::MissingVariable("PDK_ROOT"))?;
+    let pdk = std::env::var_os("PDK")
+        .filter(|value| !value.is_empty())
+        .ok_or(DeckError::MissingVariable("PDK"))?;
+    Ok(PathBuf::from(root).join(pdk).join(MODEL_LIBRARY))
+}
+
+fn number(name: &str, value: &toml::Value) -> Result<String, DeckError> {
+    match value {
+        toml::Value::Integer(_) | toml::Value::Float(_) => Ok(value.to_string()),
+        _ => Err(DeckError::NotANumber { name: name.to_string(), value: value.to_string() }),
+    }
+}
+
+fn quoted_if_needed(path: &Path) -> String {
+    let text = path.display().to_string();
+    if text.contains(char::is_whitespace) { format!("\"{text}\"") } else { text }
+}
+
+pub fn kit_header(
+    corner: &str,
+    process: &str,
+    temp: &toml::Value,
+    params: &[(String, toml::Value)],
+) -> Result<String, DeckError> {
+    let library = model_library_path()?;
+    library_header(&library, corner, process, temp, params)
+}
+
+/// The header for a given model library, written in the sign-off tool's
+/// form so that both headers flatten to the same text.
+pub fn library_header(
+    library: &Path,
+    corner: &str,
+    process: &str,
+    temp: &toml::Value,
+    params: &[(String, toml::Value)],
+) -> Result<String, DeckError> {
+    let text = read_text(library, None)?;
+    let folder = library.parent().unwrap_or(Path::new("."));
+    let section = section_lines(&text, process, library).map_err(|error| match error {
+        DeckError::MissingSection { .. } => DeckError::UnknownProcess {
+            process: process.to_string(),
+            library: library.to_path_buf(),
+        },
+        other => other,
+    })?;
+
+    // Section cards
+    let mut header = format!("* {corner}\n");
+    for_each_card(section.into_iter(), |card| {
+        let names = arguments(card);
+        let malformed = || DeckError::Malformed { from: library.to_path_buf(), card: card.into() };
+        if is_include(card) {
+            let file = names.first().ok_or_else(malformed)?;
+            header.push_str(&format!(".include {}\n", quoted_if_needed(&folder.join(file))));
+        } else if is_keyword(card, ".lib") {
+            let [file, section] = names[..] else {
+                return Err(malformed());
+            };
+            let file = quoted_if_needed(&folder.join(file));
+            header.push_str(&format!(".lib {file} {section}\n"));
+        } else {
+            header.push_str(card);
+            header.push('\n');
+        }
+        Ok(())
+    })?;
+
+    // Seed, temperature, parameters
+    header.push_str(".option seed=1\n");
+    header.push_str(&format!(".temp {}\n", number("temp", temp)?));
+    for (name, value) in params {
+        header.push_str(&format!(".param {name}={}\n", number(name, value)?));
+    }
+    Ok(header)
+}
+
+// ---- Flattening ------------------------------------------------------------
+
+struct Flattener {
+    text:  String,
+    stack: Vec<PathBuf>,
+}
+
+impl Flattener {
+    fn lines<'a>(
+        &mut self,
+        lines: impl Iterator<Item = &'a str>,
+        base: &Path,
+        from: &Path,
+    ) -> Result<(), DeckError> {
+        // Section definitions met in a whole file are skipped, as ngspice
+        // reads them only through a `.lib FILE SECTION` call.
+        let mut in_definition = false;
+        for_each_card(lines, |card| {
+            if in_definition {
+                in_definition = !is_keyword(card, ".endl");
+                return Ok(());
+            }
+            let malformed = || DeckError::Malformed { from: from.to_path_buf(), card: card.into() };
+            // Include, section call or plain card
+            if is_include(card) {
+                let names = arguments(card);
+                let file = names.first().ok_or_else(malformed)?;
+                self.file(&base.join(file), None, from)
+            } else if is_keyword(card, ".lib") {
+                match arguments(card)[..] {
+                    [file, section] => self.file(&base.join(file), Some(section), from),
+                    [_] => {
+                        in_definition = true;
+                        Ok(())
+                    }
+                    _ => Err(malformed()),
+                }
+            } else {
+                self.card(card);
+                Ok(())
+            }
+        })
+    }
+
+    fn file(&mut self, path: &Path, section: Option<&str>, from: &Path) -> Result<(), DeckError> {
+        // File identity
+        let text = read_text(path, Some(from))?;
+        let identity = fs::canonicalize(path)
+            .map_err(|source| DeckError::Io { path: path.to_path_buf(), source })?;
+        let folder = path.parent().unwrap_or(Path::new("."));
+
+        // A file may appear more than once, but only once per nesting chain,
+        // and a section call keeps the file name with its section.
+        let mut identity = identity.into_os_string();
+        if let Some(section) = section {
+            identity.push(format!("#{}", section.to_ascii_lowercase()));
+        }
+        let identity = PathBuf::from(identity);
+        if self.stack.contains(&identity) {
+            return Err(DeckError::IncludeCycle(path.to_path_buf()));
+        }
+        self.stack.push(identity);
+
+        // Whole file or one section
+        match section {
+            None => self.lines(text.lines(), folder, path)?,
+            Some(section) => {
+                let lines = section_lines(&text, section, path)?;
+                self.lines(lines.into_iter(), folder, path)?;
+            }
+        }
+        self.stack.pop();
+        Ok(())
+    }
+
+    // White space folded to one blank
+    fn card(&mut self, card: &str) {
+        let mut tokens = card.split_ascii_whitespace();
+        if let Some(first) = tokens.next() {
+            self.text.push_str(first);
+        }
+        for token in tokens {
+            self.text.push(' ');
+            self.text.push_str(token);
+        }
+        self.text.push('\n');
+    }
+}
+
+/// The deck as ngspice reads it, for a cache key. Includes and library
+/// sections are written in place, and no path is left in the text.
+pub fn flatten(path: &Path) -> Result<String, DeckError> {
+    let text = read_text(path, None)?;
+    let base = path.parent().unwrap_or(Path::new("."));
+    let mut flattener = Flattener { text: String::with_capacity(text.len()), stack: Vec::new() };
+    if let Ok(identity) = fs::canonicalize(path) {
+        flattener.stack.push(identity);
+    }
+    flattener.lines(text.lines(), base, path)?;
+    Ok(flattener.text)
+}
+
+/// Same as `flatten` for a deck held in memory, with relative paths taken
+/// against `base`.
+pub fn flatten_text(text: &str, base: &Path) -> Result<String, DeckError> {
+    let mut flattener = Flattener { text: String::with_capacity(text.len()), stack: Vec::new() };
+    flattener.lines(text.lines(), base, base)?;
+    Ok(flattener.text)
+}

@@ -1,0 +1,597 @@
+// ---------------------------------------------------------------------------
+// flow.rs
+// Main job and sign-off bench over a corner set
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use crate::cache::Cache;
+use crate::config::{self, Corner, OptionSet, Spec};
+use crate::deck;
+use crate::error::Result;
+use crate::extract::ccomp;
+use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, Selection, State, Stretch, Sweep};
+use crate::fail;
+use crate::ibis::{self, Column, IbisFile, IvKind, Model, Pin, Triple};
+use crate::netlist;
+use crate::ngspice::worker::{self, Task};
+use crate::ngspice::{Analysis, Job};
+
+// ---- Inputs ----------------------------------------------------------------
+
+pub struct Project {
+    pub root: PathBuf,
+    pub corners: Vec<Corner>,
+    pub spec: Spec,
+    pub options: OptionSet,
+    pub template: String,
+}
+
+impl Project {
+    pub fn load(root: &Path, corners: &Path, spec: &Path, options: &Path) -> Result<Project> {
+        let corners = config::read_corners(&root.join(corners))?;
+        let spec = config::read_spec(&root.join(spec))?;
+        let options = config::read_options(&root.join(options))?;
+        let template_path = root.join("decks/session.cir");
+        let template = fs::read_to_string(&template_path).map_err(|e| fail!("{}: {e}", template_path.display()))?;
+        let mut names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+        names.sort();
+        if names != ["max", "min", "typ"] {
+            return Err(fail!("the corner set must hold typ, min and max once each, not {names:?}"));
+        }
+        Ok(Project { root: root.to_path_buf(), corners, spec, options, template })
+    }
+
+    pub fn cache_dir(&self) -> PathBuf {
+        self.root.join("build/cache")
+    }
+
+    fn vdd_range(&self) -> Result<(Microvolts, Microvolts)> {
+        let mut low = Microvolts::MAX;
+        let mut high = Microvolts::MIN;
+        for corner in &self.corners {
+            let vdd = iv::to_microvolts(corner.vdd()?);
+            low = low.min(vdd);
+            high = high.max(vdd);
+        }
+        Ok((low, high))
+    }
+
+    fn main_stretch(&self) -> Result<Stretch> {
+        let (_, high) = self.vdd_range()?;
+        let step = iv::to_microvolts(self.spec.sweep.step);
+        if step <= 0 || (3 * high) % step != 0 || high % step != 0 {
+            return Err(fail!("the sweep step must divide vdd(max) on the microvolt grid"));
+        }
+        Ok(Stretch { from: -high, to: 2 * high, step })
+    }
+
+    fn levels(&self, corner: &Corner) -> Result<Levels> {
+        let vdd = corner.vdd()?;
+        let vccd = corner.param("vccd")?;
+        let get = |name: &str| -> Result<f64> {
+            let expression = self.spec.control.get(name).ok_or_else(|| fail!("spec file has no control level {name}"))?;
+            config::level(expression, vdd, vccd)
+        };
+        Ok(Levels {
+            oe_n_driving: get("oe_n_driving")?,
+            oe_n_off: get("oe_n_off")?,
+            out_low: get("out_low")?,
+            out_high: get("out_high")?,
+        })
+    }
+
+    /// The session deck of one corner, filled from the template.
+    pub fn session_deck(&self, corner: &Corner, header: &Path, netlist: &Path) -> Result<String> {
+        let vdd = corner.vdd()?;
+        let vccd = corner.param("vccd")?;
+        let mut values = BTreeMap::new();
+        let mut put = |k: &str, v: String| {
+            values.insert(k.to_string(), v);
+        };
+        put("header", header.display().to_string());
+        put("netlist", netlist.display().to_string());
+        put("options", self.options.card());
+        put("vdd", format!("{vdd}"));
+        put("vccd", format!("{vccd}"));
+        put("cell", self.spec.cell.name.clone());
+        put("open", "1e15".into());
+        for port in [
+            "dm_h2", "dm_h1", "dm_h0", "dm_h_n2", "dm_h_n1", "dm_h_n0", "hld_i_h_n", "hld_i_ovr_h", "od_h", "slow",
+        ] {
+            let expression = self.spec.control.get(port).ok_or_else(|| fail!("spec file has no control level {port}"))?;
+            put(port, format!("{}", config::level(expression, vdd, vccd)?));
+        }
+        let levels = self.levels(corner)?;
+        put("oe_n", format!("{}", levels.oe_n_off));
+        put("out", format!("{}", levels.out_low));
+        deck::fill(&self.template, &values).map_err(|e| fail!("decks/session.cir: {e}"))
+    }
+}
+
+// ---- Corner runs -----------------------------------------------------------
+
+/// Where one corner's session reads its header and netlist and keeps its files.
+pub struct CornerRun {
+    pub corner: Corner,
+    pub column: Column,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub folder: PathBuf,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Timing {
+    pub load: Option<f64>,
+    pub analyses: Vec<(String, f64, bool)>,
+}
+
+pub struct CornerData {
+    pub sweep: Sweep,
+    /// C_comp at pad 0, at the spec's bias and at vdd.
+    pub ccomp: [f64; 3],
+    pub timing: Timing,
+}
+
+pub fn column_of(corner: &Corner) -> Result<Column> {
+    Column::from_name(&corner.name).ok_or_else(|| fail!("corner {} is not typ, min or max", corner.name))
+}
+
+/// Writes the project's own header of a corner into its run folder.
+pub fn own_run(corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
+    fs::create_dir_all(folder)?;
+    let header_text = deck::kit_header(&corner.name, &corner.process, &corner.temp, &corner.header_params())
+        .map_err(|e| fail!("header of corner {}: {e}", corner.name))?;
+    let header = folder.join("header.spice");
+    fs::write(&header, header_text)?;
+    Ok(CornerRun { corner: corner.clone(), column: column_of(corner)?, header, netlist: netlist.to_path_buf(), folder: folder.to_path_buf() })
+}
+
+fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Vec<Analysis>> {
+    let vdd = corner.vdd()?;
+    let frequency = project.spec.ccomp.frequency;
+    let off = iv::state_alters(State::Off, levels);
+    Ok(vec![
+        ccomp::ac_analysis("ac_zero", off.clone(), 0.0, frequency),
+        ccomp::ac_analysis("ac_bias", off.clone(), project.spec.ccomp.bias_share * vdd, frequency),
+        ccomp::ac_analysis("ac_vdd", off, vdd, frequency),
+    ])
+}
+
+fn task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
+    let deck_text = project.session_deck(&run.corner, &run.header, &run.netlist)?;
+    let deck_path = run.folder.join("session.cir");
+    fs::create_dir_all(&run.folder)?;
+    fs::write(&deck_path, deck_text)?;
+    let deck_path = fs::canonicalize(&deck_path)?;
+    Ok(Task {
+        folder: run.folder.join(format!("round{round}")),
+        job: Job {
+            deck: deck_path,
+            cache: project.cache_dir(),
+            init: project.options.init.clone(),
+            options: project.options.canonical(),
+            analyses,
+        },
+    })
+}
+
+/// Runs every corner's session, one worker a corner, and refines the grid
+/// where a current jumps by more than the clamp step.
+pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Result<Vec<CornerData>> {
+    let main = project.main_stretch()?;
+    let mut data: Vec<CornerData> = runs
+        .iter()
+        .map(|_| CornerData { sweep: Sweep::default(), ccomp: [f64::NAN; 3], timing: Timing::default() })
+        .collect();
+    let mut stretches = vec![main];
+    let mut step = main.step;
+    for round in 0..=project.spec.sweep.refine_limit as usize {
+        let mut tasks = Vec::new();
+        for run in runs {
+            let levels = project.levels(&run.corner)?;
+            let mut analyses: Vec<Analysis> = stretches.iter().flat_map(|s| iv::sweep_analyses(*s, &levels)).collect();
+            if round == 0 {
+                analyses.extend(ac_analyses(project, &run.corner, &levels)?);
+            }
+            tasks.push(task(project, run, round, analyses)?);
+        }
+        let outcomes = worker::run_tasks(executable, &tasks, worker::cores());
+        for ((run, outcome), slot) in runs.iter().zip(outcomes).zip(data.iter_mut()) {
+            let outcome = outcome.map_err(|e| e.context(format!("corner {}", run.corner.name)))?;
+            if slot.timing.load.is_none() {
+                slot.timing.load = outcome.result.load_seconds;
+            }
+            for done in &outcome.result.analyses {
+                slot.timing.analyses.push((done.name.clone(), done.seconds, done.hit));
+            }
+            for stretch in &stretches {
+                for state in State::ALL {
+                    let name = format!("iv_{}_{}", state.name(), stretch.tag());
+                    slot.sweep.add(*stretch, state, outcome.vectors(&name)?)?;
+                }
+            }
+            if round == 0 {
+                let frequency = project.spec.ccomp.frequency;
+                for (index, name) in ["ac_zero", "ac_bias", "ac_vdd"].iter().enumerate() {
+                    slot.ccomp[index] = ccomp::capacitance(outcome.vectors(name)?, frequency)?;
+                }
+            }
+        }
+        let mut jumps: Vec<(Microvolts, Microvolts)> =
+            data.iter().flat_map(|d| d.sweep.jumps(project.spec.sweep.clamp_step)).collect();
+        jumps.sort();
+        jumps.dedup();
+        let factor = project.spec.sweep.refine_factor as Microvolts;
+        if jumps.is_empty() || round == project.spec.sweep.refine_limit as usize || factor < 2 {
+            break;
+        }
+        step /= factor;
+        if step < 1 {
+            break;
+        }
+        stretches = jumps.into_iter().map(|(from, to)| Stretch { from, to, step: ((to - from) / factor).max(1) }).collect();
+    }
+    Ok(data)
+}
+
+// ---- Model -----------------------------------------------------------------
+
+pub struct Built {
+    pub file: IbisFile,
+    pub selections: Vec<(IvKind, Selection)>,
+}
+
+pub fn row_rule(spec: &Spec) -> RowRule {
+    RowRule {
+        step: spec.sweep.clamp_step,
+        floor: spec.sweep.interpolation_floor,
+        share: spec.sweep.interpolation_share,
+        max_rows: spec.sweep.max_rows,
+    }
+}
+
+fn triple(runs: &[CornerRun], value: impl Fn(usize) -> Result<f64>) -> Result<Triple> {
+    let mut t = Triple { typ: None, min: None, max: None };
+    for (index, run) in runs.iter().enumerate() {
+        let v = Some(value(index)?);
+        match run.column {
+            Column::Typ => t.typ = v,
+            Column::Min => t.min = v,
+            Column::Max => t.max = v,
+        }
+    }
+    Ok(t)
+}
+
+pub fn build(project: &Project, runs: &[CornerRun], data: &[CornerData]) -> Result<Built> {
+    let corners: Vec<CornerSweep> = runs
+        .iter()
+        .zip(data)
+        .map(|(run, d)| Ok(CornerSweep { column: run.column, vdd: iv::to_microvolts(run.corner.vdd()?), sweep: &d.sweep }))
+        .collect::<Result<_>>()?;
+    let rule = row_rule(&project.spec);
+    let mut tables = Vec::new();
+    let mut selections = Vec::new();
+    for kind in IvKind::ALL {
+        let (table, selection) = iv::build_table(kind, &corners, &rule)?;
+        tables.push(table);
+        selections.push((kind, selection));
+    }
+    let cell = &project.spec.cell;
+    let mut notes = format!(
+        "Cell under test: {}.\n{}\nC_comp is taken at vdd/2 with the driver three-stated.\n",
+        cell.name, cell.reason.trim()
+    );
+    for (run, d) in runs.iter().zip(data) {
+        notes.push_str(&format!(
+            "Corner {} ({} {} V {} C): C_comp {:.4} pF at 0 V, {:.4} pF at vdd.\n",
+            run.corner.name,
+            run.corner.process,
+            run.corner.vdd()?,
+            run.corner.temp()?,
+            d.ccomp[0] * 1e12,
+            d.ccomp[2] * 1e12
+        ));
+    }
+    notes.push_str(&format!("Simulator option set: {}.", project.options.name));
+    let notes = wrap(&notes, 72);
+    let model = Model {
+        name: cell.model.clone(),
+        model_type: "3-state".into(),
+        c_comp: triple(runs, |i| Ok(data[i].ccomp[1]))?,
+        voltage_range: triple(runs, |i| runs[i].corner.vdd())?,
+        temperature_range: triple(runs, |i| runs[i].corner.temp())?,
+        iv: tables,
+    };
+    let zero = Triple { typ: Some(0.0), min: None, max: None };
+    let file = IbisFile {
+        file_name: cell.file.clone(),
+        ibis_ver: String::new(),
+        file_rev: "1.0".into(),
+        source: "runway-ibis, from ngspice runs of the kit's transistor netlist".into(),
+        notes,
+        component: cell.component.clone(),
+        manufacturer: "SkyWater sky130 open process kit".into(),
+        package: [zero.clone(), zero.clone(), zero],
+        pins: vec![Pin { name: "1".into(), signal: cell.pin.clone(), model: cell.model.clone() }],
+        model,
+    };
+    Ok(Built { file, selections })
+}
+
+/// Folds text into lines of at most `width` characters, keeping line breaks.
+pub fn wrap(text: &str, width: usize) -> String {
+    let mut out = Vec::new();
+    for paragraph in text.lines() {
+        let mut line = String::new();
+        for word in paragraph.split_whitespace() {
+            if !line.is_empty() && line.len() + 1 + word.len() > width {
+                out.push(std::mem::take(&mut line));
+            }
+            if !line.is_empty() {
+                line.push(' ');
+            }
+            line.push_str(word);
+        }
+        out.push(line);
+    }
+    out.join("\n")
+}
+
+// ---- Figures ---------------------------------------------------------------
+
+/// Counts I-V tables whose voltages, in the order written, do not rise.
+pub fn tables_not_ascending(text: &str) -> Result<usize> {
+    let mut count = 0;
+    let mut current: Option<(String, Vec<f64>)> = None;
+    let mut finish = |table: Option<(String, Vec<f64>)>| {
+        if let Some((_, voltages)) = table {
+            if voltages.windows(2).any(|w| w[1] <= w[0]) {
+                count += 1;
+            }
+        }
+    };
+    for (number, raw) in text.lines().enumerate() {
+        let line = raw.split('|').next().map(str::trim).ok_or_else(|| fail!("line {}", number + 1))?;
+        if line.is_empty() {
+            continue;
+        }
+        if line.starts_with('[') {
+            finish(current.take());
+            let keyword = line.trim_start_matches('[').split(']').next().map(|k| k.to_ascii_lowercase().replace('_', " "));
+            if let Some(keyword) = keyword {
+                if IvKind::ALL.iter().any(|k| k.keyword().to_ascii_lowercase() == keyword) {
+                    current = Some((keyword, Vec::new()));
+                }
+            }
+            continue;
+        }
+        if let Some((_, voltages)) = current.as_mut() {
+            let first = line.split_whitespace().next().ok_or_else(|| fail!("line {}", number + 1))?;
+            let voltage = crate::ibis::parser::number(first).ok_or_else(|| fail!("line {}: {first} is not a voltage", number + 1))?;
+            voltages.push(voltage);
+        }
+    }
+    finish(current.take());
+    Ok(count)
+}
+
+/// Worst current step between neighbouring rows of a parsed table, any column.
+pub fn worst_jump(table: &ibis::IvTable) -> f64 {
+    let mut worst: f64 = 0.0;
+    for pair in table.rows.windows(2) {
+        for column in Column::ALL {
+            if let (Some(a), Some(b)) = (pair[0].current.get(column), pair[1].current.get(column)) {
+                worst = worst.max((b - a).abs());
+            }
+        }
+    }
+    worst
+}
+
+#[derive(Clone, Debug)]
+pub struct Figure {
+    pub name: String,
+    pub value: f64,
+}
+
+fn figure(name: &str, value: f64) -> Figure {
+    Figure { name: name.to_string(), value }
+}
+
+/// The figures of one column, all taken from the parsed file; the sweep is
+/// read only to compare the file against what was simulated.
+pub fn column_figures(spec: &Spec, text: &str, parsed: &IbisFile, run: &CornerRun, data: &CornerData) -> Result<Vec<Figure>> {
+    let column = run.column;
+    let vdd = iv::to_microvolts(run.corner.vdd()?);
+    let mut figures = vec![figure("iv_tables_not_ascending", tables_not_ascending(text)? as f64)];
+    let mut rows_max = 0;
+    let mut step_misses = 0;
+    let mut jump_max: f64 = 0.0;
+    let mut readback: f64 = 0.0;
+    for kind in IvKind::ALL {
+        let table = parsed.model.table(kind).ok_or_else(|| fail!("the parsed file lacks [{}]", kind.keyword()))?;
+        rows_max = rows_max.max(table.rows.len());
+        let jump = worst_jump(table);
+        jump_max = jump_max.max(jump);
+        if jump > spec.sweep.clamp_step {
+            step_misses += 1;
+        }
+        for row in &table.rows {
+            let written = row.current.get(column).ok_or_else(|| fail!("[{}] has NA in the {} column", kind.keyword(), column.name()))?;
+            let pad = iv::pad_voltage(kind, vdd, iv::to_microvolts(row.voltage));
+            let simulated = iv::table_current(kind, &data.sweep, pad)
+                .ok_or_else(|| fail!("[{}] row {} V was not simulated at {}", kind.keyword(), row.voltage, column.name()))?;
+            readback = readback.max((written - simulated).abs() / simulated.abs().max(1e-15));
+        }
+    }
+    figures.push(figure("iv_rows_max", rows_max as f64));
+    figures.push(figure("iv_step_misses", step_misses as f64));
+    figures.push(figure("iv_worst_jump_ma", jump_max * 1e3));
+    figures.push(figure("iv_readback_error_ppm", readback * 1e6));
+    figures.push(figure("clamp_sum_error_ratio", clamp_sum_error(spec, parsed, column, vdd, &data.sweep)?));
+    let c_comp = parsed.model.c_comp.get(column).ok_or_else(|| fail!("C_comp has NA in the {} column", column.name()))?;
+    figures.push(figure("ccomp_pf", c_comp * 1e12));
+    figures.push(figure("ccomp_zero_pf", data.ccomp[0] * 1e12));
+    figures.push(figure("ccomp_vdd_pf", data.ccomp[2] * 1e12));
+    Ok(figures)
+}
+
+/// Worst error of [GND Clamp] plus [POWER Clamp] against the three-stated
+/// sweep beyond either rail, as a share of the row selection's tolerance.
+pub fn clamp_sum_error(spec: &Spec, parsed: &IbisFile, column: Column, vdd: Microvolts, sweep: &Sweep) -> Result<f64> {
+    let ground = parsed.model.table(IvKind::GndClamp).ok_or_else(|| fail!("no [GND Clamp]"))?;
+    let power = parsed.model.table(IvKind::PowerClamp).ok_or_else(|| fail!("no [POWER Clamp]"))?;
+    let rule = row_rule(spec);
+    let mut worst: f64 = 0.0;
+    let mut checked = 0;
+    for (&pad, _) in sweep.points.iter() {
+        // Beyond the rails and inside IBIS's range of -vdd to 2 vdd
+        if (pad >= 0 && pad <= vdd) || pad < -vdd || pad > 2 * vdd {
+            continue;
+        }
+        let Some(off) = sweep.current(State::Off, pad) else { continue };
+        let v = iv::to_volts(pad);
+        let sum = ground.current(column, v).ok_or_else(|| fail!("[GND Clamp] NA at {v} V"))?
+            + power.current(column, iv::to_volts(vdd) - v).ok_or_else(|| fail!("[POWER Clamp] NA at {v} V"))?;
+        worst = worst.max((sum - off).abs() / rule.tolerance(off));
+        checked += 1;
+    }
+    if checked == 0 {
+        return Err(fail!("no sweep point lies beyond the rails"));
+    }
+    Ok(worst)
+}
+
+// ---- Reports ---------------------------------------------------------------
+
+pub fn print_figures(figures: &[Figure]) {
+    for f in figures {
+        println!("{} = {}", f.name, format_value(f.value));
+    }
+}
+
+fn format_value(value: f64) -> String {
+    if value == value.trunc() && value.abs() < 1e9 { format!("{value}") } else { format!("{value:.6}") }
+}
+
+fn write_ibis(built: &Built, path: &Path) -> Result<(String, IbisFile)> {
+    let text = ibis::write(&built.file).map_err(|e| fail!("writing {}: {e}", path.display()))?;
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder)?;
+    }
+    fs::write(path, &text)?;
+    let read = fs::read_to_string(path)?;
+    let parsed = ibis::parse(&read).map_err(|e| fail!("reading back {}: {e}", path.display()))?;
+    Ok((read, parsed))
+}
+
+// ---- Commands --------------------------------------------------------------
+
+pub struct MainOptions {
+    pub corners: PathBuf,
+    pub spec: PathBuf,
+    pub options: PathBuf,
+    pub out: PathBuf,
+}
+
+/// `runway-ibis run`: every corner, the three-corner file, its figures.
+pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()> {
+    let start = Instant::now();
+    let project = Project::load(root, &opts.corners, &opts.spec, &opts.options)?;
+    let out = root.join(&opts.out);
+    let netlist = root.join(format!("build/netlist/{}.spice", project.spec.cell.name));
+    netlist::write_cell_netlist(&project.spec.cell.kit, &project.spec.cell.name, &netlist)
+        .map_err(|e| fail!("netlist step: {e}"))?;
+    let netlist = fs::canonicalize(&netlist)?;
+    let runs: Vec<CornerRun> = project
+        .corners
+        .iter()
+        .map(|c| own_run(c, &out.join("run").join(&c.name), &netlist))
+        .collect::<Result<_>>()?;
+    let data = extract(&project, &runs, executable)?;
+    let built = build(&project, &runs, &data)?;
+    let path = out.join("ibis").join(&project.spec.cell.file);
+    let (text, parsed) = write_ibis(&built, &path)?;
+    let mut report = String::from("# Model figures\n\nEach figure is taken from the parsed file.\n\n| figure |");
+    let mut table: Vec<(String, Vec<f64>)> = Vec::new();
+    for (run, d) in runs.iter().zip(&data) {
+        report.push_str(&format!(" {} |", run.corner.name));
+        for (index, f) in column_figures(&project.spec, &text, &parsed, run, d)?.into_iter().enumerate() {
+            if table.len() <= index {
+                table.push((f.name.clone(), Vec::new()));
+            }
+            table[index].1.push(f.value);
+        }
+    }
+    report.push_str(&format!("\n|---|{}\n", "---|".repeat(runs.len())));
+    for (name, values) in &table {
+        let cells: Vec<String> = values.iter().map(|v| format_value(*v)).collect();
+        report.push_str(&format!("| {name} | {} |\n", cells.join(" | ")));
+    }
+    report.push_str("\n# Step times\n\n| corner | load s | analysis | seconds | cached |\n|---|---|---|---|---|\n");
+    for (run, d) in runs.iter().zip(&data) {
+        let load = d.timing.load.map(|s| format!("{s:.1}")).unwrap_or_else(|| "cached".into());
+        for (name, seconds, hit) in &d.timing.analyses {
+            report.push_str(&format!("| {} | {load} | {name} | {seconds:.1} | {hit} |\n", run.corner.name));
+        }
+    }
+    let cache_bytes = Cache::new(project.cache_dir()).size_bytes()?;
+    report.push_str(&format!(
+        "\nWhole run: {:.1} s. Cache: {:.1} MB.\n",
+        start.elapsed().as_secs_f64(),
+        cache_bytes as f64 / 1e6
+    ));
+    let report_path = out.join("reports/model.md");
+    fs::create_dir_all(out.join("reports"))?;
+    fs::write(&report_path, &report)?;
+    println!("{report}");
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+fn env(name: &str) -> Result<String> {
+    std::env::var(name).map_err(|_| fail!("{name} is not set; the model bench runs under signoff"))
+}
+
+/// `runway-ibis model`: the sign-off bench at $SIGNOFF_CORNER. It assembles
+/// the three-corner file through the cache and prints its own column.
+pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
+    let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
+    let corner_name = env("SIGNOFF_CORNER")?;
+    let header = PathBuf::from(env("SIGNOFF_HEADER")?);
+    let netlist = PathBuf::from(env("SIGNOFF_NETLIST")?);
+    let folder = PathBuf::from(env("SIGNOFF_DIR")?);
+    let own = project
+        .corners
+        .iter()
+        .find(|c| c.name == corner_name)
+        .ok_or_else(|| fail!("corner {corner_name} is not in the corner file"))?;
+    for (variable, value) in [("SIGNOFF_VDD", own.vdd()?), ("SIGNOFF_TEMP", own.temp()?)] {
+        let given: f64 = env(variable)?.parse().map_err(|_| fail!("{variable} is not a number"))?;
+        if (given - value).abs() > 1e-9 {
+            return Err(fail!("{variable} = {given} differs from corner {corner_name}'s {value}"));
+        }
+    }
+    let mut runs = Vec::new();
+    for corner in &project.corners {
+        let run_folder = folder.join(&corner.name);
+        if corner.name == corner_name {
+            fs::create_dir_all(&run_folder)?;
+            runs.push(CornerRun { corner: corner.clone(), column: column_of(corner)?, header: header.clone(), netlist: netlist.clone(), folder: run_folder });
+        } else {
+            runs.push(own_run(corner, &run_folder, &netlist)?);
+        }
+    }
+    let data = extract(&project, &runs, executable)?;
+    let built = build(&project, &runs, &data)?;
+    let (text, parsed) = write_ibis(&built, &folder.join(&project.spec.cell.file))?;
+    let index = runs.iter().position(|r| r.corner.name == corner_name).ok_or_else(|| fail!("own corner lost"))?;
+    let figures = column_figures(&project.spec, &text, &parsed, &runs[index], &data[index])?;
+    print_figures(&figures);
+    Ok(())
+}

@@ -1,0 +1,196 @@
+// ---------------------------------------------------------------------------
+// ibis/mod.rs
+// IBIS model types shared by writer and parser
+// ---------------------------------------------------------------------------
+
+pub mod parser;
+pub mod writer;
+
+pub use parser::{parse, ParseError};
+pub use writer::{write, WriteError};
+
+/// A typ, min, max triple; NA stands as None.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Triple {
+    pub typ: Option<f64>,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+}
+
+impl Triple {
+    pub fn new(typ: f64, min: f64, max: f64) -> Self {
+        Triple { typ: Some(typ), min: Some(min), max: Some(max) }
+    }
+
+    pub fn get(&self, column: Column) -> Option<f64> {
+        match column {
+            Column::Typ => self.typ,
+            Column::Min => self.min,
+            Column::Max => self.max,
+        }
+    }
+}
+
+/// The three columns of an IBIS table, in the order they are written.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Column {
+    Typ,
+    Min,
+    Max,
+}
+
+impl Column {
+    pub const ALL: [Column; 3] = [Column::Typ, Column::Min, Column::Max];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Column::Typ => "typ",
+            Column::Min => "min",
+            Column::Max => "max",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<Column> {
+        match name {
+            "typ" => Some(Column::Typ),
+            "min" => Some(Column::Min),
+            "max" => Some(Column::Max),
+            _ => None,
+        }
+    }
+}
+
+/// One row of an I-V table: the voltage and the current of each column.
+#[derive(Clone, Debug, PartialEq)]
+pub struct IvRow {
+    pub voltage: f64,
+    pub current: Triple,
+}
+
+/// The four I-V keywords of a 3-state model.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum IvKind {
+    Pulldown,
+    Pullup,
+    GndClamp,
+    PowerClamp,
+}
+
+impl IvKind {
+    pub const ALL: [IvKind; 4] = [IvKind::Pulldown, IvKind::Pullup, IvKind::GndClamp, IvKind::PowerClamp];
+
+    /// The keyword as IBIS spells it, without brackets.
+    pub fn keyword(self) -> &'static str {
+        match self {
+            IvKind::Pulldown => "Pulldown",
+            IvKind::Pullup => "Pullup",
+            IvKind::GndClamp => "GND Clamp",
+            IvKind::PowerClamp => "POWER Clamp",
+        }
+    }
+
+    /// Tables read against VDDIO minus PAD rather than PAD.
+    pub fn supply_referenced(self) -> bool {
+        matches!(self, IvKind::Pullup | IvKind::PowerClamp)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct IvTable {
+    pub kind: IvKind,
+    pub rows: Vec<IvRow>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Model {
+    pub name: String,
+    pub model_type: String,
+    pub c_comp: Triple,
+    pub voltage_range: Triple,
+    pub temperature_range: Triple,
+    pub iv: Vec<IvTable>,
+}
+
+impl Model {
+    pub fn table(&self, kind: IvKind) -> Option<&IvTable> {
+        self.iv.iter().find(|t| t.kind == kind)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub signal: String,
+    pub model: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct IbisFile {
+    pub file_name: String,
+    pub ibis_ver: String,
+    pub file_rev: String,
+    pub source: String,
+    pub notes: String,
+    pub component: String,
+    pub manufacturer: String,
+    /// R_pkg, L_pkg, C_pkg.
+    pub package: [Triple; 3],
+    pub pins: Vec<Pin>,
+    pub model: Model,
+}
+
+// ---- Table lookup ----------------------------------------------------------
+
+impl IvTable {
+    /// Current of one column at a table voltage: straight lines between rows,
+    /// the end row's value held beyond either end. None where the column is
+    /// NA at a row that the lookup needs.
+    pub fn current(&self, column: Column, voltage: f64) -> Option<f64> {
+        let rows = &self.rows;
+        let first = rows.first()?;
+        let last = rows.last()?;
+        if voltage <= first.voltage {
+            return first.current.get(column);
+        }
+        if voltage >= last.voltage {
+            return last.current.get(column);
+        }
+        let upper = rows.partition_point(|r| r.voltage <= voltage);
+        let (a, b) = (&rows[upper - 1], &rows[upper]);
+        let (ia, ib) = (a.current.get(column)?, b.current.get(column)?);
+        let t = (voltage - a.voltage) / (b.voltage - a.voltage);
+        Some(ia + t * (ib - ia))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table() -> IvTable {
+        let row = |v: f64, t: f64, n: f64, x: f64| IvRow { voltage: v, current: Triple::new(t, n, x) };
+        IvTable {
+            kind: IvKind::Pulldown,
+            rows: vec![row(-1.0, -0.5, -0.3, -0.7), row(0.0, 0.0, 0.01, -0.02), row(2.0, 0.1, 0.06, 0.15)],
+        }
+    }
+
+    #[test]
+    fn lookup_off_grid_and_in_last_interval() {
+        let t = table();
+        assert!((t.current(Column::Typ, -0.25).unwrap() - (-0.125)).abs() < 1e-12);
+        assert!((t.current(Column::Min, -0.25).unwrap() - (-0.3 + 0.75 * 0.31)).abs() < 1e-12);
+        assert!((t.current(Column::Max, 1.5).unwrap() - (-0.02 + 0.75 * 0.17)).abs() < 1e-12);
+        assert!((t.current(Column::Typ, 1.5).unwrap() - 0.075).abs() < 1e-12);
+    }
+
+    #[test]
+    fn lookup_holds_ends_and_refuses_na() {
+        let mut t = table();
+        assert_eq!(t.current(Column::Max, -5.0), Some(-0.7));
+        assert_eq!(t.current(Column::Min, 9.0), Some(0.06));
+        t.rows[1].current.min = None;
+        assert_eq!(t.current(Column::Min, 0.5), None);
+        assert!(t.current(Column::Typ, 0.5).is_some());
+    }
+}

@@ -1,0 +1,14 @@
+// ---------------------------------------------------------------------------
+// lib.rs
+// IBIS regression bench for sky130_fd_io output pads
+// ---------------------------------------------------------------------------
+
+pub mod cache;
+pub mod deck;
+pub mod config;
+pub mod error;
+pub mod extract;
+pub mod flow;
+pub mod ibis;
+pub mod netlist;
+pub mod ngspice;

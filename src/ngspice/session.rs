@@ -1,0 +1,212 @@
+// ---------------------------------------------------------------------------
+// session.rs
+// Worker side: one libngspice session through a job
+// ---------------------------------------------------------------------------
+
+use std::fs;
+use std::path::Path;
+use std::time::Instant;
+
+use super::binding::{Ngspice, Values};
+use super::{Analysis, Done, Job, JobResult};
+use crate::cache::{self, Cache, KeyParts, Vectors};
+use crate::deck;
+use crate::error::{Error, Result};
+use crate::fail;
+
+/// Start-up lines every worker sets, whatever the option set says.
+pub const FIXED_INIT: &[&str] = &["set num_threads=1"];
+
+// ---- Error lines -----------------------------------------------------------
+
+/// Output lines that void the analysis that printed them.
+pub fn is_error_line(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    const MARKS: &[&str] = &[
+        "error",
+        "timestep too small",
+        "no convergence",
+        "singular matrix",
+        "simulation(s) aborted",
+        "could not find a valid modelname",
+        "failed",
+        "fatal",
+    ];
+    MARKS.iter().any(|mark| lower.contains(mark))
+}
+
+fn check_output(ngspice: &Ngspice, what: &str) -> Result<Vec<String>> {
+    let output = ngspice.take_output();
+    let errors: Vec<&String> = output.iter().filter(|l| is_error_line(l)).collect();
+    if errors.is_empty() {
+        Ok(output)
+    } else {
+        let shown: Vec<&str> = errors.iter().take(6).map(|l| l.trim_start_matches("stderr ").trim()).collect();
+        Err(fail!("{what} failed: {}", shown.join(" | ")))
+    }
+}
+
+// ---- Session ---------------------------------------------------------------
+
+struct Session {
+    ngspice: Ngspice,
+    loaded: bool,
+    load_seconds: Option<f64>,
+}
+
+impl Session {
+    fn load(&mut self, deck: &Path) -> Result<()> {
+        if self.loaded {
+            return Ok(());
+        }
+        let start = Instant::now();
+        self.ngspice.take_output();
+        self.ngspice.command(&format!("source {}", deck.display()))?;
+        check_output(&self.ngspice, &format!("loading {}", deck.display()))?;
+        self.loaded = true;
+        self.load_seconds = Some(start.elapsed().as_secs_f64());
+        Ok(())
+    }
+
+    fn run(&mut self, analysis: &Analysis) -> Result<Vectors> {
+        let what = format!("analysis {} ({})", analysis.name, analysis.line);
+        self.ngspice.take_output();
+        for alter in &analysis.alters {
+            self.ngspice.command(alter).map_err(|e| e.context(&what))?;
+        }
+        self.ngspice.command("delete all").map_err(|e| e.context(&what))?;
+        self.ngspice.command(&format!("save {}", analysis.save.join(" "))).map_err(|e| e.context(&what))?;
+        check_output(&self.ngspice, &what)?;
+        let before = self.ngspice.current_plot();
+        self.ngspice.command(&analysis.line).map_err(|e| e.context(&what))?;
+        check_output(&self.ngspice, &what)?;
+        let plot = self.ngspice.current_plot();
+        if plot == before {
+            return Err(fail!("{what} made no plot"));
+        }
+        let mut vectors = Vectors::new();
+        for name in &analysis.save {
+            let values = self.ngspice.vector(name).map_err(|e| e.context(&what))?;
+            let length = match &values {
+                Values::Real(v) => v.len(),
+                Values::Complex(v) => v.len(),
+            };
+            if let Some(points) = analysis.points {
+                if length != points {
+                    return Err(fail!("{what}: {name} holds {length} points, not {points}"));
+                }
+            }
+            let finite = match &values {
+                Values::Real(v) => v.iter().all(|x| x.is_finite()),
+                Values::Complex(v) => v.iter().all(|(a, b)| a.is_finite() && b.is_finite()),
+            };
+            if !finite {
+                return Err(fail!("{what}: {name} holds a value that is not finite"));
+            }
+            vectors.insert(name.clone(), values);
+        }
+        self.ngspice.command(&format!("destroy {plot}")).map_err(|e| e.context(&what))?;
+        check_output(&self.ngspice, &what)?;
+        Ok(vectors)
+    }
+}
+
+// ---- Start-up files --------------------------------------------------------
+
+fn spinit_text(ngspice: &Ngspice) -> Result<String> {
+    ngspice.take_output();
+    ngspice.command("echo $sourcepath")?;
+    let output = ngspice.take_output();
+    for line in &output {
+        for folder in line.split_whitespace() {
+            let candidate = Path::new(folder).join("spinit");
+            if candidate.is_file() {
+                return Ok(fs::read_to_string(&candidate)?);
+            }
+        }
+    }
+    Err(fail!("ngspice's spinit was not found on its sourcepath ({})", output.join(" ")))
+}
+
+fn version_text(ngspice: &Ngspice) -> Result<String> {
+    ngspice.take_output();
+    ngspice.command("version -s")?;
+    let lines: Vec<String> = ngspice
+        .take_output()
+        .into_iter()
+        .map(|l| l.trim_start_matches("stdout ").trim().to_string())
+        .filter(|l| l.contains("ngspice"))
+        .collect();
+    match lines.first() {
+        Some(line) => Ok(line.clone()),
+        None => Err(fail!("ngspice printed no version")),
+    }
+}
+
+pub fn spiceinit_text(job: &Job) -> String {
+    let mut text = String::new();
+    for line in job.init.iter().map(String::as_str).chain(FIXED_INIT.iter().copied()) {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text
+}
+
+// ---- Job -------------------------------------------------------------------
+
+/// Runs a job in the current folder, which is the worker's run folder.
+pub fn run_job(job: &Job) -> Result<JobResult> {
+    let spiceinit = spiceinit_text(job);
+    fs::write(".spiceinit", &spiceinit)?;
+    let ngspice = Ngspice::open()?;
+    check_output(&ngspice, "starting ngspice")?;
+    let version = version_text(&ngspice)?;
+    let spinit = spinit_text(&ngspice)?;
+    let flat = deck::flatten(&job.deck).map_err(|e| fail!("flattening {}: {e}", job.deck.display()))?;
+    let deck_hash = cache::sha256_hex(flat.as_bytes());
+    let store = Cache::new(&job.cache);
+    let mut session = Session { ngspice, loaded: false, load_seconds: None };
+    let mut done = Vec::new();
+    for analysis in &job.analyses {
+        let key = cache::key(&KeyParts {
+            version: &version,
+            spinit: &spinit,
+            spiceinit: &spiceinit,
+            options: &job.options,
+            deck_hash: &deck_hash,
+            alters: &analysis.alters,
+            line: &analysis.line,
+            save: &analysis.save,
+        });
+        let start = Instant::now();
+        let hit = store.with_lock(&key, || {
+            if store.contains(&key)? {
+                return Ok(true);
+            }
+            session.load(&job.deck)?;
+            let vectors = session.run(analysis)?;
+            store.write(&key, &vectors)?;
+            Ok(false)
+        })?;
+        done.push(Done { name: analysis.name.clone(), key, hit, seconds: start.elapsed().as_secs_f64() });
+    }
+    Ok(JobResult { version, load_seconds: session.load_seconds, analyses: done })
+}
+
+/// Entry point of `runway-ibis worker FOLDER`.
+pub fn worker_main(folder: &Path) -> Result<()> {
+    std::env::set_current_dir(folder).map_err(|e| fail!("run folder {}: {e}", folder.display()))?;
+    let job: Job = toml::from_str(&fs::read_to_string("job.toml")?)?;
+    match run_job(&job) {
+        Ok(result) => {
+            let text = toml::to_string(&result).map_err(|e| Error::new(e.to_string()))?;
+            fs::write("result.toml.tmp", text)?;
+            fs::rename("result.toml.tmp", "result.toml")?;
+            Ok(())
+        }
+        Err(error) => {
+            fs::write("error.txt", &error.message)?;
+            Err(error)
+        }
+    }
+}

@@ -1,0 +1,1 @@
+R1  a   b	1k   $ load at the pad

@@ -1,0 +1,249 @@
+// ---------------------------------------------------------------------------
+// netlist_deck.rs
+// Netlist extraction, templates, kit header and flattening
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::ffi::OsString;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use runway_ibis::deck::{self, DeckError};
+use runway_ibis::netlist::{self, NetlistError};
+
+const OPATH:          &str  = "sky130_fd_io__gpiov2_opath";
+const OPATH_COUNT:    usize = 54;
+const TOP_GPIO:       &str  = "sky130_fd_io__top_gpiov2";
+const TOP_GPIO_COUNT: usize = 95;
+
+fn cases(folder: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(folder)
+}
+
+fn read(path: &Path) -> String {
+    fs::read_to_string(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("netlist_deck").join(name);
+    if folder.exists() {
+        fs::remove_dir_all(&folder).expect("clearing scratch folder");
+    }
+    fs::create_dir_all(&folder).expect("creating scratch folder");
+    folder
+}
+
+fn copy_tree(from: &Path, to: &Path) {
+    fs::create_dir_all(to).expect("creating copy folder");
+    for entry in fs::read_dir(from).expect("listing case folder") {
+        let entry = entry.expect("reading case folder");
+        let target = to.join(entry.file_name());
+        if entry.path().is_dir() {
+            copy_tree(&entry.path(), &target);
+        } else {
+            fs::copy(entry.path(), &target).expect("copying case file");
+        }
+    }
+}
+
+fn kit_text() -> String {
+    let path = netlist::kit_netlist_path("sky130").expect("kit netlist from PDK_ROOT and PDK");
+    read(&path)
+}
+
+fn numbers(pairs: &[(&str, f64)]) -> Vec<(String, toml::Value)> {
+    pairs
+        .iter()
+        .map(|(name, value)| (name.to_string(), toml::Value::Float(*value)))
+        .collect()
+}
+
+fn values(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
+    pairs.iter().map(|(name, value)| (name.to_string(), value.to_string())).collect()
+}
+
+// ---- Netlist extraction ----------------------------------------------------
+
+#[test]
+fn extract_small_kit_keeps_used_cells_leaves_first() {
+    let kit = read(&cases("netlist").join("small_kit.spice"));
+    let text = netlist::extract_cell(&kit, "driver").expect("driver extracts");
+    assert_eq!(text, read(&cases("netlist").join("driver.expected")));
+    assert_eq!(netlist::subcircuit_names(&text), ["inverter", "buffer", "driver"]);
+}
+
+#[test]
+fn extract_missing_cell_fails() {
+    let kit = read(&cases("netlist").join("small_kit.spice"));
+    let error = netlist::extract_cell(&kit, "receiver").unwrap_err();
+    assert!(matches!(error, NetlistError::MissingCell(_)));
+    assert!(error.to_string().contains("receiver"));
+}
+
+#[test]
+fn kit_path_unknown_kit_fails() {
+    let error = netlist::kit_netlist_path("nokit").unwrap_err();
+    assert!(matches!(error, NetlistError::UnknownKit(_)));
+    assert!(error.to_string().contains("nokit"));
+}
+
+#[test]
+fn kit_path_without_pdk_root_fails() {
+    let error =
+        netlist::kit_netlist_path_in("sky130", None, Some(OsString::from("sky130A"))).unwrap_err();
+    assert!(error.to_string().contains("PDK_ROOT"));
+}
+
+#[test]
+fn kit_path_missing_file_fails() {
+    let root = scratch("empty_root");
+    let error = netlist::kit_netlist_path_in(
+        "sky130",
+        Some(root.into_os_string()),
+        Some(OsString::from("sky130A")),
+    )
+    .unwrap_err();
+    assert!(matches!(error, NetlistError::MissingFile(_)));
+    assert!(error.to_string().contains("sky130_fd_io.spice"));
+}
+
+#[test]
+fn kit_opath_extracts() {
+    let text = netlist::extract_cell(&kit_text(), OPATH).expect("opath extracts");
+    let names = netlist::subcircuit_names(&text);
+    assert_eq!(names.len(), OPATH_COUNT);
+    assert_eq!(names.last().map(String::as_str), Some(OPATH));
+    assert!(!text.contains(".SUBCKT sky130_fd_pr__"));
+}
+
+#[test]
+fn kit_top_gpio_extracts() {
+    let text = netlist::extract_cell(&kit_text(), TOP_GPIO).expect("top_gpiov2 extracts");
+    let names = netlist::subcircuit_names(&text);
+    assert_eq!(names.len(), TOP_GPIO_COUNT);
+    assert!(names.iter().any(|name| name == OPATH));
+}
+
+#[test]
+fn written_netlist_has_header_and_no_partial_file() {
+    let folder = scratch("written").join("netlist");
+    let out = folder.join("opath.spice");
+    netlist::write_cell_netlist("sky130", OPATH, &out).expect("netlist written");
+    let text = read(&out);
+    let mut lines = text.lines();
+    assert_eq!(lines.next(), Some(netlist::HEADER));
+    assert_eq!(lines.next(), Some(format!("* cell {OPATH}").as_str()));
+    let entries = fs::read_dir(&folder).expect("listing output folder").count();
+    assert_eq!(entries, 1);
+}
+
+// ---- Templates -------------------------------------------------------------
+
+#[test]
+fn fill_missing_value_fails() {
+    let error = deck::fill("V1 pad 0 {{vpad}}\n", &values(&[])).unwrap_err();
+    assert!(matches!(error, DeckError::MissingValues(_)));
+    assert!(error.to_string().contains("vpad"));
+}
+
+#[test]
+fn fill_unused_value_fails() {
+    let template = "V1 pad 0 {{vpad}}\n";
+    let error = deck::fill(template, &values(&[("vpad", "1.0"), ("rload", "50")])).unwrap_err();
+    assert!(matches!(error, DeckError::UnusedValues(_)));
+    assert!(error.to_string().contains("rload"));
+}
+
+#[test]
+fn fill_leaves_spice_braces() {
+    let template = "V1 pad 0 {vdd}\nR1 pad out {{rload}}\nE1 a 0 {vdd*0.5}\n";
+    let text = deck::fill(template, &values(&[("rload", "50")])).expect("template fills");
+    assert_eq!(text, "V1 pad 0 {vdd}\nR1 pad out 50\nE1 a 0 {vdd*0.5}\n");
+}
+
+// ---- Flattening ------------------------------------------------------------
+
+#[test]
+fn flatten_nested_include_and_section() {
+    let text = deck::flatten(&cases("deck").join("nested/top.spice")).expect("deck flattens");
+    assert_eq!(text, read(&cases("deck").join("nested.expected")));
+}
+
+#[test]
+fn flatten_missing_include_fails() {
+    let error = deck::flatten_text(".include absent.spice\n", &cases("deck")).unwrap_err();
+    assert!(matches!(error, DeckError::MissingFile { .. }));
+    assert!(error.to_string().contains("absent.spice"));
+}
+
+#[test]
+fn flatten_missing_section_fails() {
+    let deck_text = ".lib nested/models/library.lib fast\n";
+    let error = deck::flatten_text(deck_text, &cases("deck")).unwrap_err();
+    assert!(matches!(error, DeckError::MissingSection { .. }));
+    assert!(error.to_string().contains("fast"));
+}
+
+#[test]
+fn flatten_ignores_deck_folder() {
+    let root = scratch("copies");
+    copy_tree(&cases("deck").join("nested"), &root.join("first"));
+    copy_tree(&cases("deck").join("nested"), &root.join("second/deeper"));
+    let first = deck::flatten(&root.join("first/top.spice")).expect("first copy");
+    let second = deck::flatten(&root.join("second/deeper/top.spice")).expect("second copy");
+    assert_eq!(first, second);
+    assert!(!first.contains(root.to_string_lossy().as_ref()));
+}
+
+// ---- Kit header ------------------------------------------------------------
+
+#[test]
+fn kit_header_matches_signoff_form() {
+    let library = deck::model_library_path().expect("model library from PDK_ROOT and PDK");
+    let folder = library.parent().expect("library folder");
+    let template = read(&cases("deck").join("signoff_min.spice"));
+    let signoff = deck::fill(&template, &values(&[("library", &folder.to_string_lossy())]))
+        .expect("sign-off form fills");
+
+    let params = numbers(&[("vdd", 3.0), ("vccd", 1.62)]);
+    let header = deck::kit_header("min", "ss", &toml::Value::Integer(125), &params)
+        .expect("header for ss");
+    let signoff_lines: Vec<&str> = signoff.lines().map(str::trim_end).collect();
+    assert_eq!(header.lines().collect::<Vec<_>>(), signoff_lines);
+
+    let flat_header = deck::flatten_text(&header, folder).expect("header flattens");
+    let flat_signoff = deck::flatten_text(&signoff, folder).expect("sign-off form flattens");
+    assert!(flat_header == flat_signoff, "flattened headers differ");
+    assert!(!flat_header.contains(folder.to_string_lossy().as_ref()));
+}
+
+#[test]
+fn kit_header_unknown_process_fails() {
+    let error = deck::kit_header("min", "xx", &toml::Value::Integer(125), &[]).unwrap_err();
+    assert!(matches!(error, DeckError::UnknownProcess { .. }));
+    assert!(error.to_string().contains("xx"));
+}
+
+/// Run with `cargo test --release --test netlist_deck -- --ignored --nocapture`.
+#[test]
+#[ignore]
+fn flatten_timing_on_kit() {
+    let folder = scratch("timing");
+    netlist::write_cell_netlist("sky130", OPATH, &folder.join("opath.spice"))
+        .expect("netlist written");
+    let params = numbers(&[("vdd", 3.3), ("vccd", 1.8)]);
+    let header = deck::kit_header("typ", "tt", &toml::Value::Integer(27), &params)
+        .expect("header for tt");
+    let deck_path = folder.join("deck.spice");
+    fs::write(&deck_path, format!("{header}.include opath.spice\n.end\n")).expect("deck written");
+
+    let start = Instant::now();
+    let text = deck::flatten(&deck_path).expect("deck flattens");
+    let seconds = start.elapsed().as_secs_f64();
+    println!(
+        "flatten: {seconds:.3} s, {} bytes, {} cards",
+        text.len(),
+        text.lines().count()
+    );
+}

@@ -1,0 +1,105 @@
+// ---------------------------------------------------------------------------
+// worker.rs
+// Worker sessions, their isolation and the cache
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use runway_ibis::extract::ccomp;
+use runway_ibis::ngspice::binding::Values;
+use runway_ibis::ngspice::worker::{run_tasks, Task};
+use runway_ibis::ngspice::{Analysis, Job};
+
+fn executable() -> PathBuf {
+    PathBuf::from(env!("CARGO_BIN_EXE_runway-ibis"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("worker").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).expect("scratch folder");
+    folder
+}
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/worker").join(name)
+}
+
+fn dc_sweep() -> Analysis {
+    Analysis {
+        name: "dc".into(),
+        alters: vec![],
+        line: "dc vsweep 0 2 0.5".into(),
+        save: vec!["v(mid)".into(), "i(vsweep)".into()],
+        points: Some(5),
+    }
+}
+
+fn job(deck: PathBuf, cache: PathBuf, options: &str, analyses: Vec<Analysis>) -> Job {
+    Job { deck, cache, init: vec!["set ngbehavior=hsa".into()], options: options.into(), analyses }
+}
+
+// ---- Two sessions at once --------------------------------------------------
+
+#[test]
+fn two_sessions_at_once_each_get_their_own_result() {
+    let root = scratch("two_sessions");
+    let cache = root.join("cache");
+    let tasks = [
+        Task { folder: root.join("good"), job: job(case("divider.cir"), cache.clone(), "reltol=1e-3", vec![dc_sweep()]) },
+        Task { folder: root.join("bad"), job: job(case("unknown_model.cir"), cache.clone(), "reltol=1e-3", vec![dc_sweep()]) },
+    ];
+    let mut outcomes = run_tasks(&executable(), &tasks, 2).into_iter();
+    let good = outcomes.next().expect("first result").expect("the divider runs");
+    let bad = outcomes.next().expect("second result");
+    let mid = match good.vectors("dc").expect("dc vectors").get("v(mid)") {
+        Some(Values::Real(v)) => v.clone(),
+        other => panic!("v(mid) is {other:?}"),
+    };
+    assert_eq!(mid.len(), 5);
+    assert!((mid[4] - 1.5).abs() < 1e-9, "2 V over 1k and 3k gives 1.5 V, got {}", mid[4]);
+    let message = bad.err().expect("the unknown model fails").message;
+    assert!(message.contains("loading") || message.contains("dc"), "{message}");
+}
+
+#[test]
+fn a_failed_analysis_names_itself() {
+    let root = scratch("failed_analysis");
+    let mut broken = dc_sweep();
+    broken.name = "sweep_of_nothing".into();
+    broken.line = "dc vnothing 0 1 0.5".into();
+    let tasks = [Task { folder: root.join("run"), job: job(case("divider.cir"), root.join("cache"), "", vec![broken]) }];
+    let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result");
+    let message = outcome.err().expect("a sweep of a missing source fails").message;
+    assert!(message.contains("sweep_of_nothing"), "{message}");
+}
+
+// ---- Cache -----------------------------------------------------------------
+
+#[test]
+fn warm_cache_hits_and_reltol_alone_misses() {
+    let root = scratch("cache");
+    let cache = root.join("cache");
+    let run = |folder: &str, options: &str| {
+        let tasks = [Task { folder: root.join(folder), job: job(case("divider.cir"), cache.clone(), options, vec![dc_sweep()]) }];
+        let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result").expect("the divider runs");
+        outcome.result.analyses[0].hit
+    };
+    assert!(!run("first", "method=gear reltol=1e-3"));
+    assert!(run("second", "method=gear reltol=1e-3"));
+    assert!(!run("third", "method=gear reltol=1e-4"));
+}
+
+// ---- C_comp ----------------------------------------------------------------
+
+#[test]
+fn ccomp_of_a_known_capacitor() {
+    let root = scratch("ccomp");
+    let frequency = 10e6;
+    let analysis = ccomp::ac_analysis("ac", vec!["alter rsweep = 1e-6".into()], 1.65, frequency);
+    let tasks = [Task { folder: root.join("run"), job: job(case("one_picofarad.cir"), root.join("cache"), "", vec![analysis]) }];
+    let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result").expect("the AC run");
+    let farads = ccomp::capacitance(outcome.vectors("ac").expect("ac vectors"), frequency).expect("capacitance");
+    // By hand: Y = 1/1meg + j 2 pi 10MHz 1pF, so Im(Y) / 2 pi f = 1 pF.
+    assert!((farads - 1e-12).abs() < 1e-15, "C_comp of 1 pF read as {farads}");
+}
