@@ -7,7 +7,6 @@ use std::collections::BTreeMap;
 use std::ffi::OsString;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::time::Instant;
 
 use runway_ibis::deck::{self, DeckError};
 use runway_ibis::netlist::{self, NetlistError};
@@ -225,25 +224,3 @@ fn kit_header_unknown_process_fails() {
     assert!(error.to_string().contains("xx"));
 }
 
-/// Run with `cargo test --release --test netlist_deck -- --ignored --nocapture`.
-#[test]
-#[ignore]
-fn flatten_timing_on_kit() {
-    let folder = scratch("timing");
-    netlist::write_cell_netlist("sky130", OPATH, &folder.join("opath.spice"))
-        .expect("netlist written");
-    let params = numbers(&[("vdd", 3.3), ("vccd", 1.8)]);
-    let header = deck::kit_header("typ", "tt", &toml::Value::Integer(27), &params)
-        .expect("header for tt");
-    let deck_path = folder.join("deck.spice");
-    fs::write(&deck_path, format!("{header}.include opath.spice\n.end\n")).expect("deck written");
-
-    let start = Instant::now();
-    let text = deck::flatten(&deck_path).expect("deck flattens");
-    let seconds = start.elapsed().as_secs_f64();
-    println!(
-        "flatten: {seconds:.3} s, {} bytes, {} cards",
-        text.len(),
-        text.lines().count()
-    );
-}

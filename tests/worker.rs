@@ -59,7 +59,7 @@ fn two_sessions_at_once_each_get_their_own_result() {
     assert_eq!(mid.len(), 5);
     assert!((mid[4] - 1.5).abs() < 1e-9, "2 V over 1k and 3k gives 1.5 V, got {}", mid[4]);
     let message = bad.err().expect("the unknown model fails").message;
-    assert!(message.contains("loading") || message.contains("dc"), "{message}");
+    assert!(message.contains("loading") && message.contains("unknown subckt"), "{message}");
 }
 
 #[test]
