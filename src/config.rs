@@ -110,7 +110,6 @@ pub struct SweepSpec {
     pub clamp_step: f64,
     pub refine_factor: u32,
     pub refine_limit: u32,
-    pub max_rows: usize,
     pub interpolation_floor: f64,
     pub interpolation_share: f64,
 }
@@ -125,8 +124,8 @@ pub struct CcompSpec {
 pub fn read_spec(path: &Path) -> Result<Spec> {
     let text = fs::read_to_string(path).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
     let spec: Spec = toml::from_str(&text).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
-    if spec.sweep.step <= 0.0 || spec.sweep.clamp_step <= 0.0 || spec.sweep.max_rows < 2 {
-        return Err(fail!("spec file {}: sweep step, clamp step and row limit must be positive", path.display()));
+    if spec.sweep.step <= 0.0 || spec.sweep.clamp_step <= 0.0 {
+        return Err(fail!("spec file {}: sweep step and clamp step must be positive", path.display()));
     }
     Ok(spec)
 }

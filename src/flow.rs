@@ -69,7 +69,7 @@ impl Project {
         Ok(Stretch { from: -high, to: 2 * high, step })
     }
 
-    fn levels(&self, corner: &Corner) -> Result<Levels> {
+    pub fn levels(&self, corner: &Corner) -> Result<Levels> {
         let vdd = corner.vdd()?;
         let vccd = corner.param("vccd")?;
         let get = |name: &str| -> Result<f64> {
@@ -161,7 +161,8 @@ fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Ve
     ])
 }
 
-fn task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
+/// A worker task for one corner's session, in the round's own folder.
+pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
     let deck_text = project.session_deck(&run.corner, &run.header, &run.netlist)?;
     let deck_path = run.folder.join("session.cir");
     fs::create_dir_all(&run.folder)?;
@@ -197,7 +198,7 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
             if round == 0 {
                 analyses.extend(ac_analyses(project, &run.corner, &levels)?);
             }
-            tasks.push(task(project, run, round, analyses)?);
+            tasks.push(corner_task(project, run, round, analyses)?);
         }
         let outcomes = worker::run_tasks(executable, &tasks, worker::cores());
         for ((run, outcome), slot) in runs.iter().zip(outcomes).zip(data.iter_mut()) {
@@ -250,7 +251,7 @@ pub fn row_rule(spec: &Spec) -> RowRule {
         step: spec.sweep.clamp_step,
         floor: spec.sweep.interpolation_floor,
         share: spec.sweep.interpolation_share,
-        max_rows: spec.sweep.max_rows,
+        max_rows: ibis::writer::IV_TABLE_ROWS,
     }
 }
 

@@ -293,6 +293,23 @@ pub fn subcircuit_names(netlist: &str) -> Vec<String> {
         .collect()
 }
 
+/// Port names of a subcircuit, continuation lines joined.
+pub fn subcircuit_ports(netlist: &str, cell: &str) -> Result<Vec<String>, NetlistError> {
+    let mut lines = netlist.lines().skip_while(|line| {
+        !(is_keyword(line, ".subckt") && line.split_whitespace().nth(1) == Some(cell))
+    });
+    let first = lines.next().ok_or_else(|| NetlistError::MissingCell(cell.to_string()))?;
+    let mut ports: Vec<String> = first.split_whitespace().skip(2).map(str::to_string).collect();
+    for line in lines {
+        match line.strip_prefix('+') {
+            Some(rest) => ports.extend(rest.split_whitespace().map(str::to_string)),
+            None => break,
+        }
+    }
+    ports.retain(|port| !port.contains('='));
+    Ok(ports)
+}
+
 // ---- Output ----------------------------------------------------------------
 
 fn io_error(path: &Path) -> impl FnOnce(io::Error) -> NetlistError + '_ {

@@ -103,3 +103,35 @@ fn ccomp_of_a_known_capacitor() {
     // By hand: Y = 1/1meg + j 2 pi 10MHz 1pF, so Im(Y) / 2 pi f = 1 pF.
     assert!((farads - 1e-12).abs() < 1e-15, "C_comp of 1 pF read as {farads}");
 }
+
+#[test]
+fn a_copy_in_another_folder_hits_the_cache() {
+    let root = scratch("copies");
+    let cache = root.join("cache");
+    let mut results = Vec::new();
+    for copy in ["first", "second/deeper"] {
+        let folder = root.join(copy);
+        std::fs::create_dir_all(&folder).expect("copy folder");
+        let deck = folder.join("divider.cir");
+        std::fs::copy(case("divider.cir"), &deck).expect("deck copied");
+        let tasks = [Task { folder: folder.join("run"), job: job(deck, cache.clone(), "", vec![dc_sweep()]) }];
+        let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result").expect("the divider runs");
+        results.push(outcome.result.analyses[0].hit);
+    }
+    assert_eq!(results, [false, true]);
+}
+
+#[test]
+fn two_workers_on_one_key_simulate_it_once() {
+    let root = scratch("one_key");
+    let cache = root.join("cache");
+    let tasks: Vec<Task> = ["a", "b"]
+        .iter()
+        .map(|name| Task { folder: root.join(name), job: job(case("divider.cir"), cache.clone(), "", vec![dc_sweep()]) })
+        .collect();
+    let hits: Vec<bool> = run_tasks(&executable(), &tasks, 2)
+        .into_iter()
+        .map(|outcome| outcome.expect("the divider runs").result.analyses[0].hit)
+        .collect();
+    assert_eq!(hits.iter().filter(|hit| !**hit).count(), 1, "hits {hits:?}");
+}

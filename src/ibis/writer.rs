@@ -162,10 +162,13 @@ impl Limits {
             pin_name:       5,
             signal_name:    20,
             // Section 6, [Pulldown] [Pullup] [GND Clamp] [POWER Clamp]
-            table_rows:     100,
+            table_rows:     IV_TABLE_ROWS,
         }
     }
 }
+
+/// Rows an I-V table may hold, IBIS specification Section 6.
+pub const IV_TABLE_ROWS: usize = 100;
 
 // ---- Layout ---------------------------------------------------------------
 

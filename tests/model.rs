@@ -1,0 +1,157 @@
+// ---------------------------------------------------------------------------
+// model.rs
+// The three-corner file against the transistor netlist
+// ---------------------------------------------------------------------------
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use runway_ibis::deck;
+use runway_ibis::extract::iv::{self, State};
+use runway_ibis::flow::{self, CornerRun, Project};
+use runway_ibis::ibis::{self, Column, IvKind};
+use runway_ibis::netlist;
+use runway_ibis::ngspice::binding::Values;
+use runway_ibis::ngspice::worker::{run_tasks, Task};
+use runway_ibis::ngspice::{Analysis, Job};
+
+const CELL: &str = "sky130_fd_io__gpiov2_opath";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn executable() -> PathBuf {
+    PathBuf::from(env!("CARGO_BIN_EXE_runway-ibis"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("model").join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).expect("scratch folder");
+    folder
+}
+
+fn project() -> Project {
+    Project::load(
+        &root(),
+        Path::new("corners/sky130.toml"),
+        Path::new("specs/sky130_gpiov2.toml"),
+        Path::new("options/default.toml"),
+    )
+    .expect("project inputs")
+}
+
+fn cell_netlist(folder: &Path, cell: &str) -> PathBuf {
+    let path = folder.join(format!("{cell}.spice"));
+    netlist::write_cell_netlist("sky130", cell, &path).expect("netlist step");
+    path
+}
+
+// ---- Three-corner file -----------------------------------------------------
+
+// One test holds the whole three-corner extraction, since every corner's
+// session costs minutes; the cache in build/ serves the main job after it.
+#[test]
+fn three_corner_file_reads_back_and_matches_the_transistors() {
+    let project = project();
+    let folder = scratch("three_corners");
+    let netlist = cell_netlist(&folder, CELL);
+    let runs: Vec<CornerRun> = project
+        .corners
+        .iter()
+        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
+        .collect();
+    let data = flow::extract(&project, &runs, &executable()).expect("extraction at every corner");
+    let built = flow::build(&project, &runs, &data).expect("model");
+    let text = ibis::write(&built.file).expect("writer");
+    let parsed = ibis::parse(&text).expect("parser reads the file back");
+
+    // Shared rows stay within IBIS's 100 (design review R8)
+    for kind in IvKind::ALL {
+        let table = parsed.model.table(kind).expect("table present");
+        assert!(table.rows.len() <= 100, "[{}] has {} rows", kind.keyword(), table.rows.len());
+        for row in &table.rows {
+            for column in Column::ALL {
+                assert!(row.current.get(column).is_some(), "[{}] NA at {} V", kind.keyword(), row.voltage);
+            }
+        }
+    }
+
+    // Figures of every column
+    for (run, d) in runs.iter().zip(&data) {
+        let figures = flow::column_figures(&project.spec, &text, &parsed, run, d).expect("figures");
+        let get = |name: &str| figures.iter().find(|f| f.name == name).map(|f| f.value).expect(name);
+        assert_eq!(get("iv_tables_not_ascending"), 0.0);
+        assert!(get("iv_readback_error_ppm") < 1.0, "{} readback {}", run.corner.name, get("iv_readback_error_ppm"));
+        assert!(get("clamp_sum_error_ratio") <= 2.0, "{} clamp sum {}", run.corner.name, get("clamp_sum_error_ratio"));
+        assert!(get("ccomp_pf") > 0.0);
+    }
+
+    // Pulldown at typ against a direct operating point (second simulation)
+    let typ = runs.iter().position(|r| r.column == Column::Typ).expect("typ corner");
+    let pulldown = parsed.model.table(IvKind::Pulldown).expect("pulldown");
+    let row = pulldown
+        .rows
+        .iter()
+        .min_by(|a, b| (a.voltage - 1.2).abs().total_cmp(&(b.voltage - 1.2).abs()))
+        .expect("a row near 1.2 V");
+    let levels = project.levels(&runs[typ].corner).expect("levels");
+    let operating_point = |state: State| {
+        let mut alters = iv::state_alters(state, &levels);
+        alters.retain(|a| !a.starts_with("alter vsweep"));
+        alters.push(format!("alter vsweep dc = {}", row.voltage));
+        Analysis {
+            name: format!("op_{}", state.name()),
+            alters,
+            line: "op".into(),
+            save: vec!["i(vsweep)".into()],
+            points: Some(1),
+        }
+    };
+    let task = flow::corner_task(&project, &runs[typ], 9, vec![operating_point(State::Low), operating_point(State::Off)])
+        .expect("op task");
+    let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("operating points");
+    let current = |name: &str| match outcome.vectors(name).expect(name).get("i(vsweep)") {
+        Some(Values::Real(v)) => -v[0],
+        other => panic!("{name}: {other:?}"),
+    };
+    let direct = current("op_low") - current("op_off");
+    let table = row.current.typ.expect("typ current");
+    assert!(direct > 0.02, "the pulldown sinks tens of mA at {} V, got {direct}", row.voltage);
+    assert!((table - direct).abs() <= 0.01 * direct.abs(), "table {table} A, operating point {direct} A at {} V", row.voltage);
+}
+
+// ---- Whole pad -------------------------------------------------------------
+
+#[test]
+fn whole_pad_stops_on_the_esd_device_bin() {
+    let project = project();
+    let folder = scratch("top_gpiov2");
+    let netlist = cell_netlist(&folder, "sky130_fd_io__top_gpiov2");
+    let typ = project.corners.iter().find(|c| c.name == "typ").expect("typ corner");
+    let header = deck::kit_header(&typ.name, &typ.process, &typ.temp, &typ.header_params()).expect("header");
+    let netlist_text = fs::read_to_string(&netlist).expect("netlist");
+    let ports = netlist::subcircuit_ports(&netlist_text, "sky130_fd_io__top_gpiov2").expect("top cell ports");
+    let nodes: Vec<String> = ports.iter().map(|p| format!("n_{}", p.to_ascii_lowercase().replace(['[', ']'], "_"))).collect();
+    let deck_path = folder.join("top.cir");
+    fs::write(
+        &deck_path,
+        format!(
+            "* whole pad\n{header}.include {}\nXtop {} sky130_fd_io__top_gpiov2\nVsweep n_pad 0 dc 0\n.end\n",
+            netlist.display(),
+            nodes.join(" ")
+        ),
+    )
+    .expect("deck");
+    let job = Job {
+        deck: deck_path,
+        cache: folder.join("cache"),
+        init: project.options.init.clone(),
+        options: project.options.canonical(),
+        analyses: vec![Analysis { name: "op".into(), alters: vec![], line: "op".into(), save: vec!["i(vsweep)".into()], points: Some(1) }],
+    };
+    let outcome = run_tasks(&executable(), &[Task { folder: folder.join("run"), job }], 1).pop().expect("one result");
+    let message = outcome.err().expect("the whole pad must not simulate on this kit").message;
+    assert!(message.contains("could not find a valid modelname"), "{message}");
+}
