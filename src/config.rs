@@ -71,7 +71,6 @@ pub fn parse_corners(text: &str) -> Result<Vec<Corner>> {
         return Err(fail!("no [[corner]] table"));
     }
     for corner in &file.corner {
-        corner.vdd()?;
         corner.temp()?;
         if !(corner.vdd()? > 0.0) {
             return Err(fail!("corner {}: vdd must be positive", corner.name));
@@ -124,10 +123,30 @@ pub struct CcompSpec {
 pub fn read_spec(path: &Path) -> Result<Spec> {
     let text = fs::read_to_string(path).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
     let spec: Spec = toml::from_str(&text).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
+    for (port, expression) in &spec.control {
+        if !control_names().any(|name| name == port) {
+            return Err(fail!("spec file {}: unknown control port {port}", path.display()));
+        }
+        level(expression, 1.0, 1.0).map_err(|e| e.context(format!("spec file {}", path.display())))?;
+    }
+    if let Some(missing) = control_names().find(|name| !spec.control.contains_key(*name)) {
+        return Err(fail!("spec file {}: no control level for {missing}", path.display()));
+    }
     if spec.sweep.step <= 0.0 || spec.sweep.clamp_step <= 0.0 {
         return Err(fail!("spec file {}: sweep step and clamp step must be positive", path.display()));
     }
     Ok(spec)
+}
+
+/// Ports held at one level through every analysis.
+pub const STATIC_PORTS: &[&str] =
+    &["dm_h2", "dm_h1", "dm_h0", "dm_h_n2", "dm_h_n1", "dm_h_n0", "hld_i_h_n", "hld_i_ovr_h", "od_h", "slow"];
+
+/// Levels that the driver states switch OE_N and OUT between.
+pub const STATE_LEVELS: &[&str] = &["oe_n_driving", "oe_n_off", "out_low", "out_high"];
+
+fn control_names() -> impl Iterator<Item = &'static str> {
+    STATIC_PORTS.iter().chain(STATE_LEVELS).copied()
 }
 
 /// A control level of the spec file as a voltage at this corner.
@@ -177,5 +196,9 @@ fn plain(value: &toml::Value) -> String {
 
 pub fn read_options(path: &Path) -> Result<OptionSet> {
     let text = fs::read_to_string(path).map_err(|e| fail!("option set {}: {e}", path.display()))?;
-    toml::from_str(&text).map_err(|e| fail!("option set {}: {e}", path.display()))
+    let set: OptionSet = toml::from_str(&text).map_err(|e| fail!("option set {}: {e}", path.display()))?;
+    if set.options.is_empty() || !(set.tmax > 0.0) {
+        return Err(fail!("option set {}: needs an [options] table and a positive tmax", path.display()));
+    }
+    Ok(set)
 }

@@ -99,9 +99,7 @@ impl Project {
         put("vccd", format!("{vccd}"));
         put("cell", self.spec.cell.name.clone());
         put("open", "1e15".into());
-        for port in [
-            "dm_h2", "dm_h1", "dm_h0", "dm_h_n2", "dm_h_n1", "dm_h_n0", "hld_i_h_n", "hld_i_ovr_h", "od_h", "slow",
-        ] {
+        for &port in config::STATIC_PORTS {
             let expression = self.spec.control.get(port).ok_or_else(|| fail!("spec file has no control level {port}"))?;
             put(port, format!("{}", config::level(expression, vdd, vccd)?));
         }
@@ -363,7 +361,11 @@ pub fn tables_not_ascending(text: &str) -> Result<usize> {
         }
         if line.starts_with('[') {
             finish(current.take());
-            let keyword = line.trim_start_matches('[').split(']').next().map(|k| k.to_ascii_lowercase().replace('_', " "));
+            let keyword = line
+                .trim_start_matches('[')
+                .split(']')
+                .next()
+                .map(|k| k.to_ascii_lowercase().replace('_', " ").split_whitespace().collect::<Vec<_>>().join(" "));
             if let Some(keyword) = keyword {
                 if IvKind::ALL.iter().any(|k| k.keyword().to_ascii_lowercase() == keyword) {
                     current = Some((keyword, Vec::new()));

@@ -88,6 +88,19 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         assert!(get("ccomp_pf") > 0.0);
     }
 
+    // A writer that exchanged min and max on merging fails the read-back
+    let mut exchanged = parsed.clone();
+    for table in exchanged.model.iv.iter_mut() {
+        for row in table.rows.iter_mut() {
+            std::mem::swap(&mut row.current.min, &mut row.current.max);
+        }
+    }
+    for (run, d) in runs.iter().zip(&data).filter(|(r, _)| r.column != Column::Typ) {
+        let figures = flow::column_figures(&project.spec, &text, &exchanged, run, d).expect("figures");
+        let readback = figures.iter().find(|f| f.name == "iv_readback_error_ppm").expect("readback").value;
+        assert!(readback > 1e4, "{} column read back within {readback} ppm after the exchange", run.corner.name);
+    }
+
     // Pulldown at typ against a direct operating point (second simulation)
     let typ = runs.iter().position(|r| r.column == Column::Typ).expect("typ corner");
     let pulldown = parsed.model.table(IvKind::Pulldown).expect("pulldown");
@@ -119,6 +132,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
     let direct = current("op_low") - current("op_off");
     let table = row.current.typ.expect("typ current");
     assert!(direct > 0.02, "the pulldown sinks tens of mA at {} V, got {direct}", row.voltage);
+    println!("pulldown at {} V: table {table} A, operating point {direct} A", row.voltage);
     assert!((table - direct).abs() <= 0.01 * direct.abs(), "table {table} A, operating point {direct} A at {} V", row.voltage);
 }
 

@@ -132,6 +132,7 @@ impl Sweep {
             return Err(fail!("sweep {} holds {} points, not {}", stretch.tag(), pad.len(), stretch.points()));
         }
         let slot = State::ALL.iter().position(|s| *s == state).ok_or_else(|| fail!("unknown state"))?;
+        let mut checked = Vec::with_capacity(pad.len());
         for (k, (&v, &i)) in pad.iter().zip(source).enumerate() {
             let grid = stretch.from + k as Microvolts * stretch.step;
             if (v - to_volts(grid)).abs() > 1e-9 {
@@ -139,8 +140,10 @@ impl Sweep {
             }
             // The source's branch current flows into its + terminal, so the
             // current into the buffer is its negative.
-            let entry = self.points.entry(grid).or_insert([f64::NAN; 3]);
-            entry[slot] = -i;
+            checked.push((grid, -i));
+        }
+        for (grid, current) in checked {
+            self.points.entry(grid).or_insert([f64::NAN; 3])[slot] = current;
         }
         Ok(())
     }
@@ -209,13 +212,17 @@ pub fn candidates(kind: IvKind, corners: &[CornerSweep]) -> Result<Vec<(Microvol
     let vdd_low = corners.iter().map(|c| c.vdd).min().ok_or_else(|| fail!("no corner"))?;
     let vdd_high = corners.iter().map(|c| c.vdd).max().ok_or_else(|| fail!("no corner"))?;
     let (from, to) = axis_range(kind, vdd_low, vdd_high);
-    let first = &corners[0];
+    // Axis points of every corner, since refined points of a supply-referenced
+    // table sit at different pad voltages in each corner
+    let mut axes: Vec<Microvolts> = corners
+        .iter()
+        .flat_map(|c| c.sweep.points.keys().map(move |&pad| if kind.supply_referenced() { c.vdd - pad } else { pad }))
+        .filter(|axis| *axis >= from && *axis <= to)
+        .collect();
+    axes.sort();
+    axes.dedup();
     let mut rows = Vec::new();
-    for &pad in first.sweep.points.keys() {
-        let axis = if kind.supply_referenced() { first.vdd - pad } else { pad };
-        if axis < from || axis > to {
-            continue;
-        }
+    for axis in axes {
         let currents: Option<Vec<f64>> = corners
             .iter()
             .map(|c| table_current(kind, c.sweep, pad_voltage(kind, c.vdd, axis)))

@@ -146,6 +146,9 @@ impl IvTable {
     /// the end row's value held beyond either end. None where the column is
     /// NA at a row that the lookup needs.
     pub fn current(&self, column: Column, voltage: f64) -> Option<f64> {
+        if voltage.is_nan() {
+            return None;
+        }
         let rows = &self.rows;
         let first = rows.first()?;
         let last = rows.last()?;
@@ -157,6 +160,9 @@ impl IvTable {
         }
         let upper = rows.partition_point(|r| r.voltage <= voltage);
         let (a, b) = (&rows[upper - 1], &rows[upper]);
+        if a.voltage == voltage {
+            return a.current.get(column);
+        }
         let (ia, ib) = (a.current.get(column)?, b.current.get(column)?);
         let t = (voltage - a.voltage) / (b.voltage - a.voltage);
         Some(ia + t * (ib - ia))
@@ -192,5 +198,9 @@ mod tests {
         t.rows[1].current.min = None;
         assert_eq!(t.current(Column::Min, 0.5), None);
         assert!(t.current(Column::Typ, 0.5).is_some());
+        t.rows[1].current.min = Some(0.01);
+        t.rows[2].current.typ = None;
+        assert_eq!(t.current(Column::Typ, 0.0), Some(0.0));
+        assert_eq!(t.current(Column::Typ, f64::NAN), None);
     }
 }

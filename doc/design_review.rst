@@ -1,0 +1,150 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst
+.. Findings on the plan and what covers them
+.. ---------------------------------------------------------------------------
+
+=====================================
+runway-ibis design review findings
+=====================================
+
+1. Findings of the first review
+===============================
+
+The plan's design review, "Design review of the architecture", section 1,
+lists ten findings. The table below keeps the project's own record of each:
+the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. A row whose part is not built yet names that part and
+its row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The switching-coefficient equations carried the fixture current with
+       the wrong sign, so every played-back edge would drive the wrong way.
+     - high
+     - KCL with currents into the buffer positive; [POWER Clamp] read
+       against VDDIO minus PAD.
+     - Not built yet: the playback driver (pending row
+       runway-ibis:playback). The I-V tables already keep the sign
+       convention; the pulldown of the typ column agrees in sign and size
+       with a direct operating point (tests/model.rs,
+       three_corner_file_reads_back_and_matches_the_transistors).
+   * - R2
+     - Settling judged by flatness accepts a min-corner run still 249 mV
+       short.
+     - high
+     - Settle against the operating point of the final state into the same
+       load, 2 mV, count-limited doubling.
+     - Not built yet: V-t tables (pending row runway-ibis:vt_tables).
+   * - R3
+     - Thresholds fixed as shares of vdd do not exist on a 50 ohm fixture.
+     - high
+     - Every threshold a share of the waveform's own swing.
+     - Not built yet: V-t tables and correlation.
+   * - R4
+     - A bench that never opens $SIGNOFF_NETLIST or $SIGNOFF_HEADER is void
+       at every corner.
+     - high
+     - The session deck includes both under signoff and takes the corner
+       from $SIGNOFF_CORNER.
+     - CI's signoff run: every [[spec]] row reports three values, one at
+       each of typ, min and max.
+   * - R5
+     - Benches started at all corners at once race on fixed output paths.
+     - high
+     - Each bench run writes in its own $SIGNOFF_DIR; only the main job
+       writes build/ibis.
+     - The model bench keeps its run folders and its .ibs in $SIGNOFF_DIR.
+       The correlation bench is not built yet.
+   * - R6
+     - A lossless TRA line aborts with "timestep too small".
+     - high
+     - LTRA with r = 0 and g = 0.
+     - Not built yet: the line classes (pending rows
+       runway-ibis:correlation_line and runway-ibis:correlation_line_cap).
+   * - R7
+     - Path-keyed caches miss in signoff's copies and CI runs past 60
+       minutes.
+     - high
+     - Content-keyed cache shared by the main job, signoff and fault copies,
+       per-key file lock, tmax from a convergence study.
+     - The content-keyed part: tests/worker.rs,
+       a_copy_in_another_folder_hits_the_cache and
+       two_workers_on_one_key_simulate_it_once; signoff's model bench hits
+       the cache that the tests filled. The CI time on 2 cores is in the
+       README, section 5. The tmax study comes with the V-t tables.
+   * - R8
+     - A 33 mA clamp step needs 151 rows of the shared three-column table.
+     - medium
+     - The spec file states 75 mA.
+     - tests/model.rs holds every shared table within 100 rows; the
+       iv_rows row of signoff bounds it at every corner.
+   * - R9
+     - Caching every vector of the circuit takes gigabytes.
+     - medium
+     - Workers save only the vectors they read and destroy each plot.
+     - The cache size after one whole run is in the README, section 5.
+   * - R10
+     - Two sessions in one process share ngspice's global state.
+     - medium
+     - Every use of ngspice goes through a worker process, tests included.
+     - tests/worker.rs, two_sessions_at_once_each_get_their_own_result.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification, "Cases from a second
+review of the plan", raised five cases. Each is entered below with its state
+in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - No.
+     - Case
+     - State
+     - What was done
+   * - S1
+     - No sign-off row judges the three-corner file. Each bench read back a
+       file of its own corner only, so a writer that exchanged the min and
+       max columns on merging would pass.
+     - fixed for the model figures
+     - The model bench extracts every corner through the cache, writes the
+       three-corner file in $SIGNOFF_DIR, reads it back and takes its
+       figures from its own column. iv_readback compares that column with
+       the corner's own sweep, so exchanged columns fail it. Drift and
+       correlation will take the same route (pending rows
+       runway-ibis:baseline_drift and runway-ibis:correlation_report).
+   * - S2
+     - The cache key omitted simulator settings made outside the deck.
+     - fixed
+     - The key holds the resolved option set, the run folder's .spiceinit
+       and ngspice's spinit text besides the flattened deck. The worker
+       writes its own .spiceinit, which ngspice reads before any in HOME.
+       tests/worker.rs, warm_cache_hits_and_reltol_alone_misses.
+   * - S3
+     - The 5 pF load was marked as seen in extraction and escaped the bound.
+     - not built yet
+     - The pending row runway-ibis:correlation_cap states that 5 pF and
+       30 pF to ground both count as unseen loads.
+   * - S4
+     - Shared [GND Clamp] rows up to vdd(max) count the upper clamp current
+       twice at the min corner.
+     - fixed
+     - [GND Clamp] ends at the lowest vdd of the set. The clamp_sum row
+       compares both parsed clamp tables with the three-stated sweep beyond
+       both rails at every corner.
+   * - S5
+     - The V-t tables of different corners have no shared time column.
+     - not built yet
+     - The pending row runway-ibis:vt_tables states the rule: every corner
+       runs to the set's longest settled stop time and the corners share
+       one time column within 1000 rows.

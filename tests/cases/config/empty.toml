@@ -1,0 +1,4 @@
+# ---------------------------------------------------------------------------
+# empty.toml
+# Corner file with no corner at all
+# ---------------------------------------------------------------------------

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# no_corners.toml
+# Corner file with an empty corner list
+# ---------------------------------------------------------------------------
+
+corner = []

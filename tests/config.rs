@@ -1,0 +1,139 @@
+// ---------------------------------------------------------------------------
+// config.rs
+// Corner file, spec file, option set and control levels
+// ---------------------------------------------------------------------------
+
+use std::path::PathBuf;
+
+use runway_ibis::config::{self, read_corners, read_options, read_spec};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/config").join(name)
+}
+
+// ---- Project files ---------------------------------------------------------
+
+#[test]
+fn corner_file_reads() {
+    let corners = read_corners(&root().join("corners/sky130.toml")).expect("corner file reads");
+    let read: Vec<(&str, &str, f64, f64, f64)> = corners
+        .iter()
+        .map(|c| {
+            let number = |value: Result<f64, _>| value.expect("number");
+            (c.name.as_str(), c.process.as_str(), number(c.vdd()), number(c.temp()), number(c.param("vccd")))
+        })
+        .collect();
+    assert_eq!(
+        read,
+        [
+            ("typ", "tt", 3.3, 25.0,  1.8),
+            ("min", "ss", 3.0, 125.0, 1.62),
+            ("max", "ff", 3.6, -40.0, 1.98),
+        ]
+    );
+    assert!(corners[0].param("vccio").is_err(), "a parameter the corner lacks");
+}
+
+#[test]
+fn spec_file_reads() {
+    let spec = read_spec(&root().join("specs/sky130_gpiov2.toml")).expect("spec file reads");
+    assert_eq!(spec.cell.name, "sky130_fd_io__gpiov2_opath");
+    assert_eq!(spec.cell.kit, "sky130");
+    assert_eq!(spec.cell.file, "gpiov2.ibs");
+    assert_eq!(spec.control.get("oe_n_off").map(String::as_str), Some("vccd"));
+    assert_eq!(spec.control.get("dm_h0").map(String::as_str), Some("0"));
+    assert_eq!((spec.sweep.step, spec.sweep.clamp_step), (0.01, 0.075));
+    assert_eq!((spec.sweep.refine_factor, spec.sweep.refine_limit), (10, 3));
+    assert_eq!((spec.sweep.interpolation_floor, spec.sweep.interpolation_share), (2e-4, 0.01));
+    assert_eq!((spec.ccomp.bias_share, spec.ccomp.frequency), (0.5, 10e6));
+}
+
+#[test]
+fn option_set_reads() {
+    let options = read_options(&root().join("options/default.toml")).expect("option set reads");
+    assert_eq!(options.name, "default");
+    assert_eq!(options.init, ["set ngbehavior=hsa", "set ng_nomodcheck"]);
+    assert_eq!(options.tmax, 10e-12);
+    assert_eq!(options.card(), "method=gear reltol=0.001");
+}
+
+// ---- Broken corner files ---------------------------------------------------
+
+fn corner_error(name: &str) -> String {
+    read_corners(&case(name)).expect_err(name).message
+}
+
+#[test]
+fn corner_without_vdd_fails() {
+    let message = corner_error("no_vdd.toml");
+    assert!(message.contains("vdd"), "{message}");
+}
+
+#[test]
+fn corner_with_vdd_as_text_fails() {
+    let message = corner_error("vdd_string.toml");
+    assert!(message.contains("corner max: vdd is not a number"), "{message}");
+}
+
+#[test]
+fn corner_with_zero_vdd_fails() {
+    let message = corner_error("zero_vdd.toml");
+    assert!(message.contains("corner typ: vdd must be positive"), "{message}");
+}
+
+#[test]
+fn empty_corner_file_fails() {
+    corner_error("empty.toml");
+    let message = corner_error("no_corners.toml");
+    assert!(message.contains("no [[corner]] table"), "{message}");
+    assert!(read_corners(&case("absent.toml")).is_err(), "file that does not exist");
+}
+
+// ---- Broken spec files -----------------------------------------------------
+
+#[test]
+fn spec_with_unknown_sweep_key_fails() {
+    let error = read_spec(&case("spec_unknown_key.toml")).expect_err("unknown sweep key refused");
+    assert!(error.message.contains("row_limit"), "{error}");
+}
+
+#[test]
+fn spec_with_unknown_control_port_fails() {
+    // The output path has no inp_dis port, so the level would never reach
+    // the deck.
+    let error = read_spec(&case("spec_unknown_port.toml")).expect_err("unknown control port refused");
+    assert!(error.message.contains("inp_dis"), "{error}");
+}
+
+// ---- Control levels --------------------------------------------------------
+
+#[test]
+fn control_levels_are_0_vdd_or_vccd() {
+    let (vdd, vccd) = (3.3, 1.8);
+    assert_eq!(config::level("0", vdd, vccd).expect("0"), 0.0);
+    assert_eq!(config::level("vdd", vdd, vccd).expect("vdd"), 3.3);
+    assert_eq!(config::level(" vccd ", vdd, vccd).expect("vccd"), 1.8);
+    for other in ["vddio", "VDD", "1.8", "vdd/2", "vss", ""] {
+        let error = config::level(other, vdd, vccd).expect_err(other);
+        assert!(error.message.contains("none of 0, vdd, vccd"), "{other}: {error}");
+    }
+}
+
+// ---- Option set ------------------------------------------------------------
+
+#[test]
+fn canonical_option_set_follows_reltol() {
+    let options = read_options(&root().join("options/default.toml")).expect("option set reads");
+    let mut tighter = options.clone();
+    tighter.options.insert("reltol".to_string(), toml::Value::Float(1.1e-3));
+    assert_ne!(tighter.canonical(), options.canonical());
+    assert!(tighter.canonical().contains("reltol=0.0011"), "{}", tighter.canonical());
+
+    // The name does not decide any result, so it stays out of the key.
+    let renamed = config::OptionSet { name: "renamed".to_string(), ..options.clone() };
+    assert_eq!(renamed.canonical(), options.canonical());
+}
