@@ -1,0 +1,128 @@
+# runway-ibis
+
+## 1. Design
+
+runway-ibis is a regression bench for IBIS models of sky130_fd_io output pads.
+A reliability engineer runs it to learn when a device-model file, an ngspice
+option, the netlist or a corner changes how the pad behaves. At each corner it
+loads the kit's device models and the pad's transistor netlist into one
+libngspice session, measures the I-V tables and C_comp, writes one .ibs file
+for the corner set, and reads that file back with its own parser. Every
+figure after the write is computed from the parsed file.
+
+The stages below run in order. Each ngspice session runs in a worker process
+of its own, one a corner, with one thread and its own run folder.
+
+| stage | reads | writes |
+|---|---|---|
+| netlist | the kit's sky130_fd_io.spice, the cell name | build/netlist/CELL.spice |
+| session | corner, option set, netlist, decks/session.cir | vectors in build/cache, keyed by content |
+| extract | vectors, spec file | I-V tables and C_comp |
+| write | tables of all corners | build/ibis/gpiov2.ibs |
+| read back | the .ibs file | the parsed model and its figures, build/reports/model.md |
+
+The V-t tables, [Ramp], playback, correlation and drift are not built yet.
+signoff/pending lists each of them.
+
+## 2. Cell under test
+
+The cell under test is sky130_fd_io__gpiov2_opath, the output path of the
+GPIO pad, in strong push-pull mode (drive mode 110). The whole pad
+sky130_fd_io__top_gpiov2 stops in ngspice with "could not find a valid
+modelname" on sky130_fd_pr__esd_nfet_g5v0d10v5 with W = 5.4 um, narrower than
+the smallest bin of that model. A test keeps loading the whole pad and expects
+that failure, so a kit that fixes the bin makes it fail. The input buffer, its
+ESD devices and the analog mux are left out, so C_comp and the clamp currents
+lack their share of the pad's loading. The kit's netlist gives no drain areas
+for the driver devices, so C_comp holds no drain junction capacitance.
+
+## 3. Setting up and running
+
+The bench needs Rust with cargo, libngspice 45, the sky130A kit under
+$PDK_ROOT, and `signoff`, the sign-off command of this machine. Only a last
+line of `SIGNOFF PASS` from `signoff run signoff/gpio.toml` is signed off.
+
+Two commands set up a fresh machine. The first runs the main job on the
+embedded default (corners/sky130.toml, specs/sky130_gpiov2.toml and
+options/default.toml) and writes build/ibis/gpiov2.ibs and
+build/reports/model.md.
+
+    cargo run --release -- run
+
+The second passes the tests: the cargo tests, the main job and the sign-off
+run. It prints signoff/pending and fails when an accuracy gate stands on it.
+
+    bash scripts/check
+
+`runway-ibis run` takes `--corners`, `--spec`, `--options` and `--out` to run
+another corner file, spec file or option set into another folder.
+
+## 4. Method
+
+The pad voltage is swept from -vdd(max) to 2 vdd(max) on one 10 mV grid at
+every corner, with the driver low, high and three-stated, and currents are
+positive into the buffer. [Pulldown] and [Pullup] are the low and high
+currents less the three-stated current. [GND Clamp] runs from -vdd(max) to the
+lowest vdd of the set, so no column counts the upper clamp's current that
+[POWER Clamp] holds. [Pullup] and [POWER Clamp] are tabulated against vdd
+minus the pad voltage. Rows are simulated grid points shared by all three
+columns. They are chosen so that neighbouring rows differ by at most the clamp
+step and straight lines between rows stay within the spec file's
+interpolation tolerance. C_comp is the imaginary part of the pad admittance
+over 2 pi f with the driver three-stated, at vdd/2, and the file's [Notes]
+give its values at 0 and vdd.
+
+The cache key is a SHA-256 over the flattened session deck, the resolved
+option set, the run folder's .spiceinit, ngspice's spinit, the version
+string, the alter state, the analysis line and the saved vectors. A copy of
+the project in another folder hits the cache, and so do the signoff benches,
+whose headers flatten to the same text as the project's own.
+
+## 5. Measured figures
+
+The table gives the step times of a cold run of `runway-ibis run` on a fresh
+clone of commit ecb7a6b, on six cores of this machine while a CI run held the
+other two. Each corner's session ran in its own worker, all three at once.
+
+| step | typ | min | max |
+|---|---|---|---|
+| session parse, s | 1.0 | 1.2 | 1.4 |
+| I-V sweep low, s | 58.8 | 59.6 | 93.0 |
+| I-V sweep high, s | 61.5 | 63.2 | 73.1 |
+| I-V sweep three-stated, s | 64.1 | 51.0 | 62.8 |
+| each AC run, s | 0.1 | 0.1 | 0.1 |
+
+The whole run took 229 s of wall time and 585 s of CPU time, with a peak of
+224 MB in one process. The cache held 0.2 MB after it. A CI run of .ci/run on
+a fresh clone of the same commit, held to two cores with an empty HOME, took
+6 minutes 0 s, cargo's first build included.
+
+The plan expected about 1 s a DC sweep and 8 s a parse. The parse takes about
+1 s with the combined library. A sweep of 1081 points takes about a minute.
+The kit's start-up file asks for ngspice's HSPICE compatibility mode
+(ngbehavior=hsa), which signoff's own runs use too, and in that mode ngspice
+solves every DC sweep point from a cold start. A 51-point sweep of the typ
+session deck, run at ngspice's command line, took 2132 Newton iterations in
+that mode and 263 without it, by ngspice's rusage. The pulldown currents of
+the two runs differed by 0.09% at 1.2 V.
+
+The same run gave these model figures, each taken from the parsed file.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| rows of the largest I-V table | 87 | 87 | 87 |
+| worst step between rows, mA | 74.84 | 74.84 | 74.84 |
+| read-back error against the sweep, ppm | 0.41 | 0.44 | 0.44 |
+| clamp sum error, row tolerances | 0.97 | 0.97 | 1.00 |
+| C_comp at vdd/2, pF | 0.221 | 0.220 | 0.224 |
+| C_comp at 0 V, pF | 0.246 | 0.290 | 0.237 |
+| C_comp at vdd, pF | 0.250 | 0.309 | 0.242 |
+
+## 6. Sign-off
+
+signoff/gpio.toml runs the `model` bench at every corner of the corner file.
+The bench assembles the three-corner file through the cache in $SIGNOFF_DIR,
+reads it back, and prints its own column's figures. Its [[spec]] rows are
+the limits of this part of the bench. The project's record of the design
+review, "runway-ibis design review findings", gives each finding with the
+test or run that covers it.
