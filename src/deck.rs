@@ -490,3 +490,26 @@ pub fn flatten_text(text: &str, base: &Path) -> Result<String, DeckError> {
     flattener.lines(text.lines(), base, base)?;
     Ok(flattener.text)
 }
+
+// ---- Control templates -----------------------------------------------------
+
+/// Fills a control template and splits it into the alter lines and the
+/// analysis line, which comes last. White space is folded so that the cache
+/// key does not follow the template's column alignment.
+pub fn control(template: &str, values: &BTreeMap<String, String>) -> Result<(Vec<String>, String), DeckError> {
+    let filled = fill(template, values)?;
+    let mut lines: Vec<String> = filled
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('*'))
+        .map(|line| line.split_whitespace().collect::<Vec<_>>().join(" "))
+        .collect();
+    let analysis = lines.pop().ok_or_else(|| DeckError::Malformed {
+        from: PathBuf::from("control template"),
+        card: "no analysis line".into(),
+    })?;
+    if let Some(stray) = lines.iter().find(|line| !line.starts_with("alter ")) {
+        return Err(DeckError::Malformed { from: PathBuf::from("control template"), card: stray.clone() });
+    }
+    Ok((lines, analysis))
+}

@@ -28,6 +28,8 @@ pub struct Project {
     pub spec: Spec,
     pub options: OptionSet,
     pub template: String,
+    /// Control templates of decks/, by name: iv_sweep, ac and op.
+    pub controls: BTreeMap<String, String>,
 }
 
 impl Project {
@@ -37,12 +39,18 @@ impl Project {
         let options = config::read_options(&root.join(options))?;
         let template_path = root.join("decks/session.cir");
         let template = fs::read_to_string(&template_path).map_err(|e| fail!("{}: {e}", template_path.display()))?;
+        let mut controls = BTreeMap::new();
+        for name in ["iv_sweep", "ac", "op"] {
+            let path = root.join(format!("decks/{name}.ctl"));
+            let text = fs::read_to_string(&path).map_err(|e| fail!("{}: {e}", path.display()))?;
+            controls.insert(name.to_string(), text);
+        }
         let mut names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         names.sort();
         if names != ["max", "min", "typ"] {
             return Err(fail!("the corner set must hold typ, min and max once each, not {names:?}"));
         }
-        Ok(Project { root: root.to_path_buf(), corners, spec, options, template })
+        Ok(Project { root: root.to_path_buf(), corners, spec, options, template, controls })
     }
 
     pub fn cache_dir(&self) -> PathBuf {
@@ -98,7 +106,6 @@ impl Project {
         put("vdd", format!("{vdd}"));
         put("vccd", format!("{vccd}"));
         put("cell", self.spec.cell.name.clone());
-        put("open", "1e15".into());
         for &port in config::STATIC_PORTS {
             let expression = self.spec.control.get(port).ok_or_else(|| fail!("spec file has no control level {port}"))?;
             put(port, format!("{}", config::level(expression, vdd, vccd)?));
@@ -148,14 +155,32 @@ pub fn own_run(corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerR
     Ok(CornerRun { corner: corner.clone(), column: column_of(corner)?, header, netlist: netlist.to_path_buf(), folder: folder.to_path_buf() })
 }
 
+impl Project {
+    fn control(&self, name: &str) -> Result<&str> {
+        self.controls.get(name).map(String::as_str).ok_or_else(|| fail!("no control template decks/{name}.ctl"))
+    }
+
+    /// An operating point from decks/op.ctl, the pad held at `bias`.
+    pub fn operating_point(&self, name: &str, corner: &Corner, state: State, bias: f64) -> Result<Analysis> {
+        let (oe_n, out) = iv::state_levels(state, &self.levels(corner)?);
+        let values: BTreeMap<String, String> = [("oe_n", oe_n), ("out", out), ("bias", bias)]
+            .into_iter()
+            .map(|(k, v)| (k.to_string(), format!("{v}")))
+            .collect();
+        let (alters, line) = deck::control(self.control("op")?, &values).map_err(|e| fail!("decks/op.ctl: {e}"))?;
+        Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+    }
+}
+
 fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Vec<Analysis>> {
     let vdd = corner.vdd()?;
     let frequency = project.spec.ccomp.frequency;
-    let off = iv::state_alters(State::Off, levels);
+    let (oe_n, out) = iv::state_levels(State::Off, levels);
+    let template = project.control("ac")?;
     Ok(vec![
-        ccomp::ac_analysis("ac_zero", off.clone(), 0.0, frequency),
-        ccomp::ac_analysis("ac_bias", off.clone(), project.spec.ccomp.bias_share * vdd, frequency),
-        ccomp::ac_analysis("ac_vdd", off, vdd, frequency),
+        ccomp::ac_analysis("ac_zero", template, oe_n, out, 0.0, frequency)?,
+        ccomp::ac_analysis("ac_bias", template, oe_n, out, project.spec.ccomp.bias_share * vdd, frequency)?,
+        ccomp::ac_analysis("ac_vdd", template, oe_n, out, vdd, frequency)?,
     ])
 }
 
@@ -192,7 +217,10 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
         let mut tasks = Vec::new();
         for run in runs {
             let levels = project.levels(&run.corner)?;
-            let mut analyses: Vec<Analysis> = stretches.iter().flat_map(|s| iv::sweep_analyses(*s, &levels)).collect();
+            let mut analyses = Vec::new();
+            for stretch in &stretches {
+                analyses.extend(iv::sweep_analyses(*stretch, &levels, project.control("iv_sweep")?)?);
+            }
             if round == 0 {
                 analyses.extend(ac_analyses(project, &run.corner, &levels)?);
             }

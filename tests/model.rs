@@ -7,7 +7,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::deck;
-use runway_ibis::extract::iv::{self, State};
+use runway_ibis::extract::iv::State;
 use runway_ibis::flow::{self, CornerRun, Project};
 use runway_ibis::ibis::{self, Column, IvKind};
 use runway_ibis::netlist;
@@ -109,18 +109,10 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         .iter()
         .min_by(|a, b| (a.voltage - 1.2).abs().total_cmp(&(b.voltage - 1.2).abs()))
         .expect("a row near 1.2 V");
-    let levels = project.levels(&runs[typ].corner).expect("levels");
     let operating_point = |state: State| {
-        let mut alters = iv::state_alters(state, &levels);
-        alters.retain(|a| !a.starts_with("alter vsweep"));
-        alters.push(format!("alter vsweep dc = {}", row.voltage));
-        Analysis {
-            name: format!("op_{}", state.name()),
-            alters,
-            line: "op".into(),
-            save: vec!["i(vsweep)".into()],
-            points: Some(1),
-        }
+        project
+            .operating_point(&format!("op_{}", state.name()), &runs[typ].corner, state, row.voltage)
+            .expect("decks/op.ctl")
     };
     let task = flow::corner_task(&project, &runs[typ], 9, vec![operating_point(State::Low), operating_point(State::Off)])
         .expect("op task");

@@ -224,3 +224,23 @@ fn kit_header_unknown_process_fails() {
     assert!(error.to_string().contains("xx"));
 }
 
+
+// ---- Control templates -----------------------------------------------------
+
+#[test]
+fn control_template_splits_alters_from_the_analysis() {
+    let template = "* banner\nalter rsweep    = 1e-6\nalter vout dc   = {{out}}\n\ndc vsweep {{from}} 1 0.5\n";
+    let mut values = BTreeMap::new();
+    values.insert("out".to_string(), "1.8".to_string());
+    values.insert("from".to_string(), "-1".to_string());
+    let (alters, line) = deck::control(template, &values).expect("control template");
+    assert_eq!(alters, ["alter rsweep = 1e-6", "alter vout dc = 1.8"]);
+    assert_eq!(line, "dc vsweep -1 1 0.5");
+}
+
+#[test]
+fn control_template_without_analysis_or_with_stray_line_fails() {
+    let values = BTreeMap::new();
+    assert!(deck::control("* only a comment\n", &values).is_err());
+    assert!(deck::control("alter rsweep = 1e-6\nprint v(pad)\nop\n", &values).is_err());
+}

@@ -96,7 +96,13 @@ fn warm_cache_hits_and_reltol_alone_misses() {
 fn ccomp_of_a_known_capacitor() {
     let root = scratch("ccomp");
     let frequency = 10e6;
-    let analysis = ccomp::ac_analysis("ac", vec!["alter rsweep = 1e-6".into()], 1.65, frequency);
+    let analysis = Analysis {
+        name: "ac".into(),
+        alters: vec!["alter vsweep dc = 1.65".into()],
+        line: format!("ac lin 1 {frequency} {frequency}"),
+        save: vec!["v(pad)".into(), "i(vsweep)".into()],
+        points: Some(1),
+    };
     let tasks = [Task { folder: root.join("run"), job: job(case("one_picofarad.cir"), root.join("cache"), "", vec![analysis]) }];
     let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result").expect("the AC run");
     let farads = ccomp::capacitance(outcome.vectors("ac").expect("ac vectors"), frequency).expect("capacitance");

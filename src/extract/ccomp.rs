@@ -3,22 +3,28 @@
 // C_comp from the pad admittance in an AC run
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
+
 use crate::cache::Vectors;
+use crate::deck;
 use crate::error::Result;
 use crate::fail;
 use crate::ngspice::binding::Values;
 use crate::ngspice::Analysis;
 
-pub fn ac_analysis(name: &str, state_alters: Vec<String>, bias: f64, frequency: f64) -> Analysis {
-    let mut alters: Vec<String> = state_alters.into_iter().filter(|a| !a.starts_with("alter vsweep")).collect();
-    alters.push(format!("alter vsweep dc = {bias}"));
-    Analysis {
-        name: name.to_string(),
-        alters,
-        line: format!("ac lin 1 {frequency} {frequency}"),
-        save: vec!["v(pad)".into(), "i(vsweep)".into()],
-        points: Some(1),
-    }
+/// The AC run of decks/ac.ctl with the driver three-stated and the pad at `bias`.
+pub fn ac_analysis(name: &str, template: &str, oe_n: f64, out: f64, bias: f64, frequency: f64) -> Result<Analysis> {
+    let values: BTreeMap<String, String> = [
+        ("oe_n", format!("{oe_n}")),
+        ("out", format!("{out}")),
+        ("bias", format!("{bias}")),
+        ("frequency", format!("{frequency}")),
+    ]
+    .into_iter()
+    .map(|(k, v)| (k.to_string(), v))
+    .collect();
+    let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/ac.ctl: {e}"))?;
+    Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
 }
 
 fn complex(vectors: &Vectors, name: &str) -> Result<(f64, f64)> {

@@ -6,6 +6,7 @@
 use std::collections::BTreeMap;
 
 use crate::cache::Vectors;
+use crate::deck;
 use crate::error::Result;
 use crate::fail;
 use crate::ibis::{Column, IvKind, IvRow, IvTable, Triple};
@@ -54,19 +55,13 @@ pub struct Levels {
     pub out_high: f64,
 }
 
-/// The full alter state of a sweep in the given driver state.
-pub fn state_alters(state: State, levels: &Levels) -> Vec<String> {
-    let (oe_n, out) = match state {
+/// OE_N and OUT levels of a driver state.
+pub fn state_levels(state: State, levels: &Levels) -> (f64, f64) {
+    match state {
         State::Low => (levels.oe_n_driving, levels.out_low),
         State::High => (levels.oe_n_driving, levels.out_high),
         State::Off => (levels.oe_n_off, levels.out_low),
-    };
-    vec![
-        "alter rsweep = 1e-6".to_string(),
-        format!("alter voe_n dc = {oe_n}"),
-        format!("alter vout dc = {out}"),
-        "alter vsweep dc = 0".to_string(),
-    ]
+    }
 }
 
 // ---- Sweep plan ------------------------------------------------------------
@@ -89,20 +84,30 @@ impl Stretch {
     }
 }
 
-pub fn sweep_analyses(stretch: Stretch, levels: &Levels) -> Vec<Analysis> {
+/// The three driver states swept over one stretch, from decks/iv_sweep.ctl.
+pub fn sweep_analyses(stretch: Stretch, levels: &Levels, template: &str) -> Result<Vec<Analysis>> {
     State::ALL
         .iter()
-        .map(|&state| Analysis {
-            name: format!("iv_{}_{}", state.name(), stretch.tag()),
-            alters: state_alters(state, levels),
-            line: format!(
-                "dc vsweep {} {} {}",
-                to_volts(stretch.from),
-                to_volts(stretch.to),
-                to_volts(stretch.step)
-            ),
-            save: vec!["v(sweep)".into(), "i(vsweep)".into()],
-            points: Some(stretch.points()),
+        .map(|&state| {
+            let (oe_n, out) = state_levels(state, levels);
+            let values: BTreeMap<String, String> = [
+                ("oe_n", format!("{oe_n}")),
+                ("out", format!("{out}")),
+                ("from", format!("{}", to_volts(stretch.from))),
+                ("to", format!("{}", to_volts(stretch.to))),
+                ("step", format!("{}", to_volts(stretch.step))),
+            ]
+            .into_iter()
+            .map(|(k, v)| (k.to_string(), v))
+            .collect();
+            let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/iv_sweep.ctl: {e}"))?;
+            Ok(Analysis {
+                name: format!("iv_{}_{}", state.name(), stretch.tag()),
+                alters,
+                line,
+                save: vec!["v(sweep)".into(), "i(vsweep)".into()],
+                points: Some(stretch.points()),
+            })
         })
         .collect()
 }

@@ -210,3 +210,27 @@ pub fn worker_main(folder: &Path) -> Result<()> {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::is_error_line;
+
+    #[test]
+    fn error_lines_void_and_warnings_pass() {
+        for line in [
+            "stderr Error: unknown subckt: xbad",
+            "stderr doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+            "stderr Warning: singular matrix:  check node pad",
+            "stderr dc simulation(s) aborted",
+            "stderr Fatal error: DC Transfer Function",
+            "stderr could not find a valid modelname",
+            "stderr Transient solution failed",
+            "stderr gmin stepping failed",
+        ] {
+            assert!(is_error_line(line), "{line}");
+        }
+        for line in ["stdout Warning: Model issue on line 1787 :", "stdout No. of Data Rows : 1081", "stdout Note: Compatibility modes selected: hs a"] {
+            assert!(!is_error_line(line), "{line}");
+        }
+    }
+}

@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* op.ctl
+* Operating point with the pad held by the sweep source
+* ---------------------------------------------------------------------------
+alter rsweep    = 1e-6
+alter rfixture  = 1e15
+alter cfixture  = 1e-21
+alter cnear     = 1e-21
+alter rline     = 1e15
+alter cfar      = 1e-21
+alter voe_n dc  = {{oe_n}}
+alter vout dc   = {{out}}
+alter vsweep dc = {{bias}}
+op

@@ -103,8 +103,8 @@ The kit's start-up file asks for ngspice's HSPICE compatibility mode
 (ngbehavior=hsa), which signoff's own runs use too, and in that mode ngspice
 solves every DC sweep point from a cold start. A 51-point sweep of the typ
 session deck, run at ngspice's command line, took 2132 Newton iterations in
-that mode and 263 without it, by ngspice's rusage. The pulldown currents of
-the two runs differed by 0.09% at 1.2 V.
+that mode and 263 without it, by ngspice's rusage. Operating points at 1.2 V
+with and without the mode gave pulldown currents 0.09% apart.
 
 The same run gave these model figures, each taken from the parsed file.
 
