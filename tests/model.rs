@@ -161,3 +161,42 @@ fn whole_pad_stops_on_the_esd_device_bin() {
     let message = outcome.err().expect("the whole pad must not simulate on this kit").message;
     assert!(message.contains("could not find a valid modelname"), "{message}");
 }
+
+// ---- Bench inputs ----------------------------------------------------------
+
+fn bench(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Output {
+    std::process::Command::new(executable())
+        .arg("model")
+        .current_dir(root())
+        .env("SIGNOFF_CORNER", "min")
+        .env("SIGNOFF_VDD", vdd)
+        .env("SIGNOFF_TEMP", "125")
+        .env("SIGNOFF_HEADER", header)
+        .env("SIGNOFF_NETLIST", netlist)
+        .env("SIGNOFF_DIR", folder)
+        .output()
+        .expect("bench starts")
+}
+
+#[test]
+fn bench_refuses_a_missing_netlist_and_a_foreign_corner() {
+    let project = project();
+    let folder = scratch("bench_inputs");
+    let min = project.corners.iter().find(|c| c.name == "min").expect("min corner");
+    let header = folder.join("header.spice");
+    fs::write(&header, deck::kit_header(&min.name, &min.process, &min.temp, &min.header_params()).expect("header"))
+        .expect("header written");
+
+    let missing = bench(&folder.join("missing"), &header, &folder.join("no_such_netlist.spice"), "3.0");
+    assert!(!missing.status.success(), "a missing netlist passed");
+    let said = String::from_utf8_lossy(&missing.stderr);
+    assert!(said.contains("no_such_netlist.spice"), "{said}");
+    assert!(String::from_utf8_lossy(&missing.stdout).trim().is_empty(), "figures printed without a netlist");
+
+    let netlist = cell_netlist(&folder, CELL);
+    let foreign = bench(&folder.join("foreign"), &header, &netlist, "3.3");
+    assert!(!foreign.status.success(), "vdd 3.3 passed as corner min");
+
+    let bare = std::process::Command::new(executable()).arg("model").current_dir(root()).env_remove("SIGNOFF_CORNER").output().expect("bench starts");
+    assert!(!bare.status.success(), "the bench ran outside signoff");
+}

@@ -1,3 +1,7 @@
+| ---------------------------------------------------------------------------
+| ascending.ibs
+| Model with tables in ascending order
+| ---------------------------------------------------------------------------
 |
 | gpiov2 output pad, every table in ascending voltage order
 |

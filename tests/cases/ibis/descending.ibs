@@ -1,3 +1,7 @@
+| ---------------------------------------------------------------------------
+| descending.ibs
+| Model with tables in descending order
+| ---------------------------------------------------------------------------
 |
 | gpiov2 output pad, every table in descending voltage order
 |

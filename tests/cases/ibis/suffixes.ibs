@@ -1,3 +1,7 @@
+| ---------------------------------------------------------------------------
+| suffixes.ibs
+| Model written with scale and unit letters
+| ---------------------------------------------------------------------------
 | Scale letters, unit letters and keyword spellings
 [IBIS Ver]   2.1
 [Comment Char]  #_char

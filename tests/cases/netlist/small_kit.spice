@@ -1,3 +1,7 @@
+* ---------------------------------------------------------------------------
+* small_kit.spice
+* Made-up kit netlist of three levels
+* ---------------------------------------------------------------------------
 * Small made-up kit: driver uses buffer and inverter, buffer uses inverter.
 * The spare cell is never used, and the fets and the diode come from the
 * device model library.

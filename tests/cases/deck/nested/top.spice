@@ -1,3 +1,7 @@
+* ---------------------------------------------------------------------------
+* top.spice
+* Deck with nested includes and a section
+* ---------------------------------------------------------------------------
 * Nested includes and a library section
 .title nested
 

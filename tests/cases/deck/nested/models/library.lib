@@ -1,3 +1,7 @@
+* ---------------------------------------------------------------------------
+* library.lib
+* Library with typical and spare sections
+* ---------------------------------------------------------------------------
 * Two sections, of which the deck calls one
 .lib typical
 .param corner=0

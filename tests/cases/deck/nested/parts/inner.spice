@@ -1,3 +1,7 @@
+* ---------------------------------------------------------------------------
+* inner.spice
+* Middle include of the nested deck
+* ---------------------------------------------------------------------------
 * Paths here are relative to this folder
 .param   vdd=3.3
 .inc leaf.spice

@@ -1,1 +1,5 @@
+* ---------------------------------------------------------------------------
+* leaf.spice
+* Innermost include of the nested deck
+* ---------------------------------------------------------------------------
 R1  a   b	1k   $ load at the pad
