@@ -444,10 +444,12 @@ pub fn column_figures(spec: &Spec, text: &str, parsed: &IbisFile, run: &CornerRu
     let mut step_misses = 0;
     let mut jump_max: f64 = 0.0;
     let mut readback: f64 = 0.0;
+    let mut jumps = Vec::new();
     for kind in IvKind::ALL {
         let table = parsed.model.table(kind).ok_or_else(|| fail!("the parsed file lacks [{}]", kind.keyword()))?;
         rows_max = rows_max.max(table.rows.len());
         let jump = worst_jump(table);
+        jumps.push(figure(&format!("jump_{}_ma", kind.keyword().to_ascii_lowercase().replace(' ', "_")), jump * 1e3));
         jump_max = jump_max.max(jump);
         if jump > spec.sweep.clamp_step {
             step_misses += 1;
@@ -463,6 +465,7 @@ pub fn column_figures(spec: &Spec, text: &str, parsed: &IbisFile, run: &CornerRu
     figures.push(figure("iv_rows_max", rows_max as f64));
     figures.push(figure("iv_step_misses", step_misses as f64));
     figures.push(figure("iv_worst_jump_ma", jump_max * 1e3));
+    figures.extend(jumps);
     figures.push(figure("iv_readback_error_ppm", readback * 1e6));
     figures.push(figure("clamp_sum_error_ratio", clamp_sum_error(spec, parsed, column, vdd, &data.sweep)?));
     let c_comp = parsed.model.c_comp.get(column).ok_or_else(|| fail!("C_comp has NA in the {} column", column.name()))?;

@@ -298,12 +298,17 @@ fn column_figures_match_hand_values() {
     assert_eq!(iv::to_microvolts(run_of("typ").corner.vdd().expect("vdd")), VDD);
     let figures = grid_figures("typ").expect("figures");
 
-    // The readback error is 4.9e-9 A out of 12.3456749 mA, 0.396900 ppm.
+    // The readback error is 4.9e-9 A out of 12.3456749 mA, 0.396900 ppm. The
+    // file keeps that pulldown as 12.34567 mA, its step up from 0 V.
     let hand = [
         ("iv_tables_not_ascending", 0.0),
         ("iv_rows_max",             10.0),
         ("iv_step_misses",          1.0),
         ("iv_worst_jump_ma",        75.1),
+        ("jump_pulldown_ma",        12.34567),
+        ("jump_pullup_ma",          11.0),
+        ("jump_gnd_clamp_ma",       75.1),
+        ("jump_power_clamp_ma",     74.9),
         ("iv_readback_error_ppm",   0.396900),
         ("clamp_sum_error_ratio",   0.0),
         ("ccomp_pf",                2.1),
