@@ -81,21 +81,22 @@ whose headers flatten to the same text as the project's own.
 ## 5. Measured figures
 
 The table gives the step times of a cold run of `runway-ibis run` on a fresh
-clone of commit ecb7a6b, on six cores of this machine while a CI run held the
+clone of commit a51caed, on six cores of this machine while a CI run held the
 other two. Each corner's session ran in its own worker, all three at once.
 
 | step | typ | min | max |
 |---|---|---|---|
-| session parse, s | 1.0 | 1.2 | 1.4 |
-| I-V sweep low, s | 58.8 | 59.6 | 93.0 |
-| I-V sweep high, s | 61.5 | 63.2 | 73.1 |
-| I-V sweep three-stated, s | 64.1 | 51.0 | 62.8 |
+| session parse, s | 0.9 | 0.9 | 1.3 |
+| I-V sweep low, s | 51.4 | 49.4 | 54.7 |
+| I-V sweep high, s | 40.4 | 44.1 | 54.1 |
+| I-V sweep three-stated, s | 49.4 | 37.5 | 56.8 |
 | each AC run, s | 0.1 | 0.1 | 0.1 |
 
-The whole run took 229 s of wall time and 585 s of CPU time, with a peak of
-224 MB in one process. The cache held 0.2 MB after it. A CI run of .ci/run on
-a fresh clone of the same commit, held to two cores with an empty HOME, took
-6 minutes 0 s, cargo's first build included.
+The whole run took 166 s of wall time and 435 s of CPU time, with a peak of
+224 MB in one process. The cache held 0.2 MB after it. The CI run of .ci/run
+beside it, on a fresh clone of the same commit held to two cores with an
+empty HOME, took 5 minutes 38 s, cargo's first build included, and ended
+with SIGNOFF PASS.
 
 The plan expected about 1 s a DC sweep and 8 s a parse. The parse takes about
 1 s with the combined library. A sweep of 1081 points takes about a minute.
@@ -112,7 +113,7 @@ The same run gave these model figures, each taken from the parsed file.
 |---|---|---|---|
 | rows of the largest I-V table | 87 | 87 | 87 |
 | worst step between rows, mA | 74.84 | 74.84 | 74.84 |
-| read-back error against the sweep, ppm | 0.41 | 0.44 | 0.44 |
+| read-back error against the sweep, ppm | 0.41 | 0.44 | 0.43 |
 | clamp sum error, row tolerances | 0.97 | 0.97 | 1.00 |
 | C_comp at vdd/2, pF | 0.221 | 0.220 | 0.224 |
 | C_comp at 0 V, pF | 0.246 | 0.290 | 0.237 |
