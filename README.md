@@ -102,9 +102,9 @@ The plan expected about 1 s a DC sweep and 8 s a parse. The parse takes about
 1 s with the combined library. A sweep of 1081 points takes about a minute.
 The kit's start-up file asks for ngspice's HSPICE compatibility mode
 (ngbehavior=hsa), which signoff's own runs use too, and in that mode ngspice
-solves every DC sweep point from a cold start. A 51-point sweep of the typ
-session deck, run at ngspice's command line, took 2132 Newton iterations in
-that mode and 263 without it, by ngspice's rusage. Operating points at 1.2 V
+solves every DC sweep point from a cold start. A 51-point sweep of a prototype
+of the typ session deck, run at ngspice's command line, took 2132 Newton
+iterations in that mode and 263 without it, by ngspice's rusage. Operating points at 1.2 V
 with and without the mode gave pulldown currents 0.09% apart.
 
 The same run gave these model figures, each taken from the parsed file.
