@@ -493,6 +493,11 @@ pub fn flatten_text(text: &str, base: &Path) -> Result<String, DeckError> {
 
 // ---- Control templates -----------------------------------------------------
 
+/// Placeholder values of a control template, each number as Rust prints it.
+pub fn values(pairs: &[(&str, f64)]) -> BTreeMap<String, String> {
+    pairs.iter().map(|(name, value)| (name.to_string(), format!("{value}"))).collect()
+}
+
 /// Fills a control template and splits it into the alter lines and the
 /// analysis line, which comes last. White space is folded so that the cache
 /// key does not follow the template's column alignment.

@@ -92,6 +92,18 @@ impl Project {
         })
     }
 
+    fn control(&self, name: &str) -> Result<&str> {
+        self.controls.get(name).map(String::as_str).ok_or_else(|| fail!("no control template decks/{name}.ctl"))
+    }
+
+    /// An operating point from decks/op.ctl, the pad held at `bias`.
+    pub fn operating_point(&self, name: &str, corner: &Corner, state: State, bias: f64) -> Result<Analysis> {
+        let (oe_n, out) = iv::state_levels(state, &self.levels(corner)?);
+        let values = deck::values(&[("oe_n", oe_n), ("out", out), ("bias", bias)]);
+        let (alters, line) = deck::control(self.control("op")?, &values).map_err(|e| fail!("decks/op.ctl: {e}"))?;
+        Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+    }
+
     /// The session deck of one corner, filled from the template.
     pub fn session_deck(&self, corner: &Corner, header: &Path, netlist: &Path) -> Result<String> {
         let vdd = corner.vdd()?;
@@ -155,22 +167,6 @@ pub fn own_run(corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerR
     Ok(CornerRun { corner: corner.clone(), column: column_of(corner)?, header, netlist: netlist.to_path_buf(), folder: folder.to_path_buf() })
 }
 
-impl Project {
-    fn control(&self, name: &str) -> Result<&str> {
-        self.controls.get(name).map(String::as_str).ok_or_else(|| fail!("no control template decks/{name}.ctl"))
-    }
-
-    /// An operating point from decks/op.ctl, the pad held at `bias`.
-    pub fn operating_point(&self, name: &str, corner: &Corner, state: State, bias: f64) -> Result<Analysis> {
-        let (oe_n, out) = iv::state_levels(state, &self.levels(corner)?);
-        let values: BTreeMap<String, String> = [("oe_n", oe_n), ("out", out), ("bias", bias)]
-            .into_iter()
-            .map(|(k, v)| (k.to_string(), format!("{v}")))
-            .collect();
-        let (alters, line) = deck::control(self.control("op")?, &values).map_err(|e| fail!("decks/op.ctl: {e}"))?;
-        Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
-    }
-}
 
 fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Vec<Analysis>> {
     let vdd = corner.vdd()?;
@@ -389,11 +385,7 @@ pub fn tables_not_ascending(text: &str) -> Result<usize> {
         }
         if line.starts_with('[') {
             finish(current.take());
-            let keyword = line
-                .trim_start_matches('[')
-                .split(']')
-                .next()
-                .map(|k| k.to_ascii_lowercase().replace('_', " ").split_whitespace().collect::<Vec<_>>().join(" "));
+            let keyword = line.trim_start_matches('[').split(']').next().map(ibis::parser::keyword_name);
             if let Some(keyword) = keyword {
                 if IvKind::ALL.iter().any(|k| k.keyword().to_ascii_lowercase() == keyword) {
                     current = Some((keyword, Vec::new()));

@@ -107,6 +107,7 @@ struct Subcircuit<'a> {
     name:     &'a str,
     lines:    Vec<&'a str>,
     children: Vec<String>,
+    ports:    Vec<String>,
 }
 
 fn is_comment(line: &str) -> bool {
@@ -146,11 +147,15 @@ fn instance_master(card: &str) -> Option<&str> {
 /// Children are taken from whole cards, because an X card often names its
 /// master on a continuation line.
 fn close_card(card: &mut String, open: &mut Option<Subcircuit>) {
-    if let Some(subcircuit) = open.as_mut()
-        && card.starts_with(['x', 'X'])
-        && let Some(master) = instance_master(card)
-    {
-        subcircuit.children.push(key(master));
+    if let Some(subcircuit) = open.as_mut() {
+        if card.starts_with(['x', 'X'])
+            && let Some(master) = instance_master(card)
+        {
+            subcircuit.children.push(key(master));
+        } else if is_keyword(card, ".subckt") {
+            subcircuit.ports =
+                card.split_whitespace().skip(2).filter(|token| !token.contains('=')).map(str::to_string).collect();
+        }
     }
     card.clear();
 }
@@ -197,7 +202,7 @@ fn parse_subcircuits(text: &str) -> Result<Vec<Subcircuit<'_>>, NetlistError> {
                 line:   number,
                 reason: ".SUBCKT without a name".to_string(),
             })?;
-            open = Some(Subcircuit { name, lines: vec![line], children: Vec::new() });
+            open = Some(Subcircuit { name, lines: vec![line], children: Vec::new(), ports: Vec::new() });
             open_line = number;
         } else if is_keyword(line, ".ends") {
             let subcircuit = open.take().ok_or_else(|| NetlistError::Malformed {
@@ -293,21 +298,13 @@ pub fn subcircuit_names(netlist: &str) -> Vec<String> {
         .collect()
 }
 
-/// Port names of a subcircuit, continuation lines joined.
+/// Port names of a subcircuit, from its joined .SUBCKT card.
 pub fn subcircuit_ports(netlist: &str, cell: &str) -> Result<Vec<String>, NetlistError> {
-    let mut lines = netlist.lines().skip_while(|line| {
-        !(is_keyword(line, ".subckt") && line.split_whitespace().nth(1) == Some(cell))
-    });
-    let first = lines.next().ok_or_else(|| NetlistError::MissingCell(cell.to_string()))?;
-    let mut ports: Vec<String> = first.split_whitespace().skip(2).map(str::to_string).collect();
-    for line in lines {
-        match line.strip_prefix('+') {
-            Some(rest) => ports.extend(rest.split_whitespace().map(str::to_string)),
-            None => break,
-        }
-    }
-    ports.retain(|port| !port.contains('='));
-    Ok(ports)
+    parse_subcircuits(netlist)?
+        .into_iter()
+        .find(|subcircuit| key(subcircuit.name) == key(cell))
+        .map(|subcircuit| subcircuit.ports)
+        .ok_or_else(|| NetlistError::MissingCell(cell.to_string()))
 }
 
 // ---- Output ----------------------------------------------------------------

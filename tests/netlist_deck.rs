@@ -244,3 +244,11 @@ fn control_template_without_analysis_or_with_stray_line_fails() {
     assert!(deck::control("* only a comment\n", &values).is_err());
     assert!(deck::control("alter rsweep = 1e-6\nprint v(pad)\nop\n", &values).is_err());
 }
+
+#[test]
+fn subcircuit_ports_read_case_blind_from_the_joined_card() {
+    let kit = read(&cases("netlist").join("small_kit.spice"));
+    let ports = netlist::subcircuit_ports(&kit, "DRIVER").expect("driver ports");
+    assert_eq!(ports, ["IN", "PAD", "VDD", "VSS"]);
+    assert!(netlist::subcircuit_ports(&kit, "nokit_cell").is_err());
+}

@@ -3,8 +3,6 @@
 // C_comp from the pad admittance in an AC run
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
-
 use crate::cache::Vectors;
 use crate::deck;
 use crate::error::Result;
@@ -14,15 +12,7 @@ use crate::ngspice::Analysis;
 
 /// The AC run of decks/ac.ctl with the driver three-stated and the pad at `bias`.
 pub fn ac_analysis(name: &str, template: &str, oe_n: f64, out: f64, bias: f64, frequency: f64) -> Result<Analysis> {
-    let values: BTreeMap<String, String> = [
-        ("oe_n", format!("{oe_n}")),
-        ("out", format!("{out}")),
-        ("bias", format!("{bias}")),
-        ("frequency", format!("{frequency}")),
-    ]
-    .into_iter()
-    .map(|(k, v)| (k.to_string(), v))
-    .collect();
+    let values = deck::values(&[("oe_n", oe_n), ("out", out), ("bias", bias), ("frequency", frequency)]);
     let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/ac.ctl: {e}"))?;
     Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
 }

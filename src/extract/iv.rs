@@ -90,16 +90,13 @@ pub fn sweep_analyses(stretch: Stretch, levels: &Levels, template: &str) -> Resu
         .iter()
         .map(|&state| {
             let (oe_n, out) = state_levels(state, levels);
-            let values: BTreeMap<String, String> = [
-                ("oe_n", format!("{oe_n}")),
-                ("out", format!("{out}")),
-                ("from", format!("{}", to_volts(stretch.from))),
-                ("to", format!("{}", to_volts(stretch.to))),
-                ("step", format!("{}", to_volts(stretch.step))),
-            ]
-            .into_iter()
-            .map(|(k, v)| (k.to_string(), v))
-            .collect();
+            let values = deck::values(&[
+                ("oe_n", oe_n),
+                ("out", out),
+                ("from", to_volts(stretch.from)),
+                ("to", to_volts(stretch.to)),
+                ("step", to_volts(stretch.step)),
+            ]);
             let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/iv_sweep.ctl: {e}"))?;
             Ok(Analysis {
                 name: format!("iv_{}_{}", state.name(), stretch.tag()),

@@ -143,7 +143,7 @@ fn triple(line: usize, what: &str, tokens: &[&str]) -> Result<Triple, ParseError
 // ---- Keywords -------------------------------------------------------------
 
 /// Keyword in lower case, one space between words
-fn keyword_name(inner: &str) -> String {
+pub fn keyword_name(inner: &str) -> String {
     inner
         .split(|c: char| c == '_' || c.is_whitespace())
         .filter(|word| !word.is_empty())
