@@ -31,18 +31,5 @@ Xpad dm_h2 dm_h1 dm_h0 dm_h_n2 dm_h_n1 dm_h_n0 hld_i_h_n hld_i_ovr_h od_h
 + oe_n out pad slow tie_hi_esd tie_lo_esd vddio 0 0 vccd vccd {{cell}}
 
 * ---- Switched loads
-* Every switch starts open, at 1e15 ohm or 1e-21 F, and the analyses close
-* theirs with alter. An open resistor leaks 3.3 fA at 3.3 V.
-Rsweep    pad        sweep      1e15
-Vsweep    sweep      0          dc 0 ac 1
-Rfixture  pad        fixture    1e15
-Vfixture  fixture    0          dc 0
-Cfixture  pad        0          1e-21
-Cnear     pad        0          1e-21
-Rline     pad        line_near  1e15
-Oline     line_near  0  line_far  0  line50
-Cfar      line_far   0          1e-21
-
-* Lossless line, 50 ohm and 1 ns; TRA stops on "timestep too small" here.
-.model line50 ltra r=0 g=0 l=50n c=20p len=1
+.include {{loads}}
 .end

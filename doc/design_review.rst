@@ -31,11 +31,16 @@ its row on signoff/pending.
      - high
      - KCL with currents into the buffer positive; [POWER Clamp] read
        against VDDIO minus PAD.
-     - Not built yet: the playback driver (pending row
-       runway-ibis:playback). The I-V tables already keep the sign
-       convention; the pulldown of the typ column agrees in sign and size
-       with a direct operating point (tests/model.rs,
-       three_corner_file_reads_back_and_matches_the_transistors).
+     - Covered at DC. Played back high into 100 ohm to ground, the model
+       sources current out of the pad and settles within the level bound
+       of the transistor run at every corner (tests/playback.rs,
+       high_into_100_ohm_to_ground_agrees_in_sign_and_level), and the
+       dc_level row of signoff bounds all twelve DC loads at each corner.
+       The pulldown of the typ column agrees in sign and size with a direct
+       operating point (tests/model.rs,
+       three_corner_file_reads_back_and_matches_the_transistors). The full
+       test, playback into fixtures A and B, comes with the V-t part of the
+       playback driver (pending row runway-ibis:playback).
    * - R2
      - Settling judged by flatness accepts a min-corner run still 249 mV
        short.

@@ -88,6 +88,8 @@ pub struct Spec {
     pub control: BTreeMap<String, String>,
     pub sweep: SweepSpec,
     pub ccomp: CcompSpec,
+    pub dc_playback: DcPlaybackSpec,
+    pub correlation: CorrelationSpec,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -120,6 +122,22 @@ pub struct CcompSpec {
     pub frequency: f64,
 }
 
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DcPlaybackSpec {
+    /// Load resistors, ohms.
+    pub resistances: Vec<f64>,
+    /// Where each resistor ends: "0" or "vdd".
+    pub terminations: Vec<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CorrelationSpec {
+    /// Largest settled-level error of the model against the transistors, V.
+    pub level_bound: f64,
+}
+
 pub fn read_spec(path: &Path) -> Result<Spec> {
     let text = fs::read_to_string(path).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
     let spec: Spec = toml::from_str(&text).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
@@ -134,6 +152,21 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     }
     if spec.sweep.step <= 0.0 || spec.sweep.clamp_step <= 0.0 {
         return Err(fail!("spec file {}: sweep step and clamp step must be positive", path.display()));
+    }
+    let loads = &spec.dc_playback;
+    if loads.resistances.is_empty() || loads.resistances.iter().any(|r| !(*r > 0.0)) {
+        return Err(fail!("spec file {}: dc_playback needs positive resistances", path.display()));
+    }
+    if loads.terminations.is_empty() {
+        return Err(fail!("spec file {}: dc_playback needs terminations", path.display()));
+    }
+    for termination in &loads.terminations {
+        if !matches!(termination.trim(), "0" | "vdd") {
+            return Err(fail!("spec file {}: dc_playback termination {termination:?} is neither 0 nor vdd", path.display()));
+        }
+    }
+    if !(spec.correlation.level_bound > 0.0) {
+        return Err(fail!("spec file {}: correlation level_bound must be positive", path.display()));
     }
     Ok(spec)
 }

@@ -17,18 +17,25 @@ use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, Selecti
 use crate::fail;
 use crate::ibis::{self, Column, IbisFile, IvKind, Model, Pin, Triple};
 use crate::netlist;
+use crate::ngspice::binding::Values;
 use crate::ngspice::worker::{self, Task};
 use crate::ngspice::{Analysis, Job};
+use crate::playback::dc::{self, DcLoad, DcPoint, DcSummary};
+use crate::playback::{self, Buffer, Hold};
 
 // ---- Inputs ----------------------------------------------------------------
 
+#[derive(Clone)]
 pub struct Project {
     pub root: PathBuf,
     pub corners: Vec<Corner>,
     pub spec: Spec,
     pub options: OptionSet,
+    /// Simulation cache, build/cache under the root unless a test moves it.
+    pub cache: PathBuf,
     pub template: String,
-    /// Control templates of decks/, by name: iv_sweep, ac and op.
+    pub playback_template: String,
+    /// Control templates of decks/, by name.
     pub controls: BTreeMap<String, String>,
 }
 
@@ -37,10 +44,14 @@ impl Project {
         let corners = config::read_corners(&root.join(corners))?;
         let spec = config::read_spec(&root.join(spec))?;
         let options = config::read_options(&root.join(options))?;
-        let template_path = root.join("decks/session.cir");
-        let template = fs::read_to_string(&template_path).map_err(|e| fail!("{}: {e}", template_path.display()))?;
+        let read = |name: &str| {
+            let path = root.join("decks").join(name);
+            fs::read_to_string(&path).map_err(|e| fail!("{}: {e}", path.display()))
+        };
+        let template = read("session.cir")?;
+        let playback_template = read("playback.cir")?;
         let mut controls = BTreeMap::new();
-        for name in ["iv_sweep", "ac", "op"] {
+        for name in ["iv_sweep", "ac", "op", "playback_op"] {
             let path = root.join(format!("decks/{name}.ctl"));
             let text = fs::read_to_string(&path).map_err(|e| fail!("{}: {e}", path.display()))?;
             controls.insert(name.to_string(), text);
@@ -50,11 +61,20 @@ impl Project {
         if names != ["max", "min", "typ"] {
             return Err(fail!("the corner set must hold typ, min and max once each, not {names:?}"));
         }
-        Ok(Project { root: root.to_path_buf(), corners, spec, options, template, controls })
+        Ok(Project {
+            root: root.to_path_buf(),
+            corners,
+            spec,
+            options,
+            cache: root.join("build/cache"),
+            template,
+            playback_template,
+            controls,
+        })
     }
 
-    pub fn cache_dir(&self) -> PathBuf {
-        self.root.join("build/cache")
+    fn loads_path(&self) -> PathBuf {
+        self.root.join("decks/loads.cir")
     }
 
     fn vdd_range(&self) -> Result<(Microvolts, Microvolts)> {
@@ -92,14 +112,16 @@ impl Project {
         })
     }
 
-    fn control(&self, name: &str) -> Result<&str> {
+    pub fn control(&self, name: &str) -> Result<&str> {
         self.controls.get(name).map(String::as_str).ok_or_else(|| fail!("no control template decks/{name}.ctl"))
     }
 
-    /// An operating point from decks/op.ctl, the pad held at `bias`.
-    pub fn operating_point(&self, name: &str, corner: &Corner, state: State, bias: f64) -> Result<Analysis> {
+    /// An operating point of the transistor session from decks/op.ctl.
+    pub fn operating_point(&self, name: &str, corner: &Corner, state: State, hold: Hold) -> Result<Analysis> {
         let (oe_n, out) = iv::state_levels(state, &self.levels(corner)?);
-        let values = deck::values(&[("oe_n", oe_n), ("out", out), ("bias", bias)]);
+        let mut pairs = vec![("oe_n", oe_n), ("out", out)];
+        pairs.extend(hold.values());
+        let values = deck::values(&pairs);
         let (alters, line) = deck::control(self.control("op")?, &values).map_err(|e| fail!("decks/op.ctl: {e}"))?;
         Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
     }
@@ -114,6 +136,7 @@ impl Project {
         };
         put("header", header.display().to_string());
         put("netlist", netlist.display().to_string());
+        put("loads", self.loads_path().display().to_string());
         put("options", self.options.card());
         put("vdd", format!("{vdd}"));
         put("vccd", format!("{vccd}"));
@@ -132,6 +155,7 @@ impl Project {
 // ---- Corner runs -----------------------------------------------------------
 
 /// Where one corner's session reads its header and netlist and keeps its files.
+#[derive(Clone)]
 pub struct CornerRun {
     pub corner: Corner,
     pub column: Column,
@@ -150,6 +174,8 @@ pub struct CornerData {
     pub sweep: Sweep,
     /// C_comp at pad 0, at the spec's bias and at vdd.
     pub ccomp: [f64; 3],
+    /// Pad voltage of the transistor session into each DC load.
+    pub dc: Vec<(DcLoad, f64)>,
     pub timing: Timing,
 }
 
@@ -180,6 +206,27 @@ fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Ve
     ])
 }
 
+fn dc_name(load: &DcLoad) -> String {
+    format!("dc_{}", load.name())
+}
+
+/// Operating points of the transistor session into the DC loads.
+fn dc_analyses(project: &Project, corner: &Corner) -> Result<Vec<Analysis>> {
+    let vdd = corner.vdd()?;
+    dc::loads(&project.spec.dc_playback)
+        .iter()
+        .map(|load| project.operating_point(&dc_name(load), corner, load.state, load.hold(vdd)))
+        .collect()
+}
+
+fn pad_level(vectors: &crate::cache::Vectors) -> Result<f64> {
+    match vectors.get("v(pad)") {
+        Some(Values::Real(v)) if v.len() == 1 => Ok(v[0]),
+        Some(other) => Err(fail!("v(pad) of an operating point is {other:?}, not one real value")),
+        None => Err(fail!("vector v(pad) is missing")),
+    }
+}
+
 /// A worker task for one corner's session, in the round's own folder.
 pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
     let deck_text = project.session_deck(&run.corner, &run.header, &run.netlist)?;
@@ -191,10 +238,11 @@ pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: V
         folder: run.folder.join(format!("round{round}")),
         job: Job {
             deck: deck_path,
-            cache: project.cache_dir(),
+            cache: project.cache.clone(),
             init: project.options.init.clone(),
             options: project.options.canonical(),
             analyses,
+            stepping: false,
         },
     })
 }
@@ -205,7 +253,7 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
     let main = project.main_stretch()?;
     let mut data: Vec<CornerData> = runs
         .iter()
-        .map(|_| CornerData { sweep: Sweep::default(), ccomp: [f64::NAN; 3], timing: Timing::default() })
+        .map(|_| CornerData { sweep: Sweep::default(), ccomp: [f64::NAN; 3], dc: Vec::new(), timing: Timing::default() })
         .collect();
     let mut stretches = vec![main];
     let mut step = main.step;
@@ -219,6 +267,7 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
             }
             if round == 0 {
                 analyses.extend(ac_analyses(project, &run.corner, &levels)?);
+                analyses.extend(dc_analyses(project, &run.corner)?);
             }
             tasks.push(corner_task(project, run, round, analyses)?);
         }
@@ -241,6 +290,10 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
                 let frequency = project.spec.ccomp.frequency;
                 for (index, name) in ["ac_zero", "ac_bias", "ac_vdd"].iter().enumerate() {
                     slot.ccomp[index] = ccomp::capacitance(outcome.vectors(name)?, frequency)?;
+                }
+                for load in dc::loads(&project.spec.dc_playback) {
+                    let level = pad_level(outcome.vectors(&dc_name(&load))?)?;
+                    slot.dc.push((load, level));
                 }
             }
         }
@@ -511,9 +564,130 @@ fn write_ibis(built: &Built, path: &Path) -> Result<(String, IbisFile)> {
         fs::create_dir_all(folder)?;
     }
     fs::write(path, &text)?;
-    let read = fs::read_to_string(path)?;
-    let parsed = ibis::parse(&read).map_err(|e| fail!("reading back {}: {e}", path.display()))?;
-    Ok((read, parsed))
+    read_model(path)
+}
+
+/// Reads a written .ibs back; every figure after this comes from it.
+pub fn read_model(path: &Path) -> Result<(String, IbisFile)> {
+    let text = fs::read_to_string(path).map_err(|e| fail!("reading back {}: {e}", path.display()))?;
+    let parsed = ibis::parse(&text).map_err(|e| fail!("reading back {}: {e}", path.display()))?;
+    Ok((text, parsed))
+}
+
+// ---- DC playback -----------------------------------------------------------
+
+/// The playback circuit of one column, written into the folder given.
+pub fn playback_task(project: &Project, buffer: &Buffer, folder: &Path, analyses: Vec<Analysis>) -> Result<Task> {
+    let loads = project.loads_path().display().to_string();
+    let text = playback::playback_deck(&project.playback_template, buffer, &project.options.card(), &loads)?;
+    fs::create_dir_all(folder)?;
+    let deck_path = folder.join("playback.cir");
+    fs::write(&deck_path, text)?;
+    Ok(Task {
+        folder: folder.join("run"),
+        job: Job {
+            deck: fs::canonicalize(&deck_path)?,
+            cache: project.cache.clone(),
+            init: project.options.init.clone(),
+            options: project.options.canonical(),
+            analyses,
+            // Newton's first iteration starts with Ku and Kd at 0 V, and on a
+            // steep table it can cycle; ngspice then reaches the level by
+            // source stepping, and the load-line solve checks that level.
+            stepping: true,
+        },
+    })
+}
+
+/// Plays the parsed model back into every DC load at each corner given, one
+/// worker a corner, and sets each level beside the transistor session's and
+/// the load line's.
+pub fn play_dc(project: &Project, parsed: &IbisFile, corners: &[(&CornerRun, &CornerData)], executable: &Path) -> Result<Vec<Vec<DcPoint>>> {
+    let template = project.control("playback_op")?;
+    let mut buffers = Vec::new();
+    let mut tasks = Vec::new();
+    for (run, data) in corners {
+        let buffer = Buffer::new(parsed, run.column).map_err(|e| e.context(format!("playback at {}", run.corner.name)))?;
+        let analyses = data
+            .dc
+            .iter()
+            .map(|(load, _)| playback::operating_point(template, &dc_name(load), load.state, load.hold(buffer.vdd)))
+            .collect::<Result<Vec<_>>>()?;
+        tasks.push(playback_task(project, &buffer, &run.folder.join("playback"), analyses)?);
+        buffers.push(buffer);
+    }
+    let outcomes = worker::run_tasks(executable, &tasks, worker::cores());
+    let mut all = Vec::new();
+    for (((run, data), buffer), outcome) in corners.iter().zip(&buffers).zip(outcomes) {
+        let outcome = outcome.map_err(|e| e.context(format!("playback at {}", run.corner.name)))?;
+        let mut points = Vec::new();
+        for (load, transistor) in &data.dc {
+            let playback = pad_level(outcome.vectors(&dc_name(load))?)?;
+            let termination = match load.hold(buffer.vdd) {
+                Hold::Resistor { termination, .. } => termination,
+                Hold::Pad { .. } => return Err(fail!("load {} holds the pad", load.name())),
+            };
+            let solved = dc::solve_level(buffer, load.state, load.ohms, termination)
+                .map_err(|e| e.context(format!("load line at {}", run.corner.name)))?;
+            points.push(DcPoint { load: load.clone(), transistor: *transistor, playback, solved });
+        }
+        all.push(points);
+    }
+    Ok(all)
+}
+
+/// Figures of one corner's DC playback: the worst error against the
+/// transistor netlist, in mV and over its bound, and each load's error.
+pub fn dc_figures(spec: &Spec, points: &[DcPoint]) -> Result<(Vec<Figure>, DcSummary)> {
+    let bound = spec.correlation.level_bound;
+    let summary = dc::summarise(points, bound)?;
+    let mut figures = vec![
+        figure("dc_level_error_mv", summary.worst_error * 1e3),
+        figure("dc_level_error_ratio", summary.worst_error / bound),
+        figure("dc_level_misses", summary.misses.len() as f64),
+        figure("dc_solver_error_mv", summary.worst_solver_error * 1e3),
+    ];
+    for point in points {
+        figures.push(figure(&format!("dc_error_mv_{}", point.load.name()), point.error() * 1e3));
+    }
+    Ok((figures, summary))
+}
+
+/// The DC section of the report: every load at every corner, then the misses.
+pub fn dc_report(spec: &Spec, corners: &[(&str, &[DcPoint])]) -> Result<String> {
+    let bound = spec.correlation.level_bound;
+    let mut text = format!(
+        "\n# DC playback\n\nThe parsed I-V tables drive each load as B-sources. Levels are in volts; the \
+         error is the playback less the transistor netlist, bounded at {} mV.\n\n\
+         | corner | load | transistor | playback | load line | error mV | within |\n|---|---|---|---|---|---|---|\n",
+        bound * 1e3
+    );
+    let mut misses = Vec::new();
+    for (corner, points) in corners {
+        for point in points.iter() {
+            let within = point.error() <= bound;
+            text.push_str(&format!(
+                "| {corner} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {} |\n",
+                point.load.name(),
+                point.transistor,
+                point.playback,
+                point.solved,
+                (point.playback - point.transistor) * 1e3,
+                if within { "yes" } else { "no" }
+            ));
+        }
+        let summary = dc::summarise(points, bound)?;
+        misses.extend(summary.misses.into_iter().map(|(name, error)| format!("{corner} {name}: {:.2} mV", error * 1e3)));
+    }
+    if misses.is_empty() {
+        text.push_str("\nEvery load is within the bound.\n");
+    } else {
+        text.push_str("\nLoads past the bound:\n\n");
+        for miss in misses {
+            text.push_str(&format!("- {miss}\n"));
+        }
+    }
+    Ok(text)
 }
 
 // ---- Commands --------------------------------------------------------------
@@ -543,11 +717,15 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     let built = build(&project, &runs, &data)?;
     let path = out.join("ibis").join(&project.spec.cell.file);
     let (text, parsed) = write_ibis(&built, &path)?;
+    let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
+    let dc_points = play_dc(&project, &parsed, &corners, executable)?;
     let mut report = String::from("# Model figures\n\nEach figure is taken from the parsed file.\n\n| figure |");
     let mut table: Vec<(String, Vec<f64>)> = Vec::new();
-    for (run, d) in runs.iter().zip(&data) {
+    for ((run, d), points) in runs.iter().zip(&data).zip(&dc_points) {
         report.push_str(&format!(" {} |", run.corner.name));
-        for (index, f) in column_figures(&project.spec, &text, &parsed, run, d)?.into_iter().enumerate() {
+        let mut figures = column_figures(&project.spec, &text, &parsed, run, d)?;
+        figures.extend(dc_figures(&project.spec, points)?.0);
+        for (index, f) in figures.into_iter().enumerate() {
             if table.len() <= index {
                 table.push((f.name.clone(), Vec::new()));
             }
@@ -559,6 +737,8 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
         let cells: Vec<String> = values.iter().map(|v| format_value(*v)).collect();
         report.push_str(&format!("| {name} | {} |\n", cells.join(" | ")));
     }
+    let named: Vec<(&str, &[DcPoint])> = runs.iter().map(|r| r.corner.name.as_str()).zip(dc_points.iter().map(Vec::as_slice)).collect();
+    report.push_str(&dc_report(&project.spec, &named)?);
     report.push_str("\n# Step times\n\n| corner | load s | analysis | seconds | cached |\n|---|---|---|---|---|\n");
     for (run, d) in runs.iter().zip(&data) {
         let load = d.timing.load.map(|s| format!("{s:.1}")).unwrap_or_else(|| "cached".into());
@@ -566,7 +746,7 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
             report.push_str(&format!("| {} | {load} | {name} | {seconds:.1} | {hit} |\n", run.corner.name));
         }
     }
-    let cache_bytes = Cache::new(project.cache_dir()).size_bytes()?;
+    let cache_bytes = Cache::new(project.cache.clone()).size_bytes()?;
     report.push_str(&format!(
         "\nWhole run: {:.1} s. Cache: {:.1} MB.\n",
         start.elapsed().as_secs_f64(),
@@ -617,7 +797,15 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     let built = build(&project, &runs, &data)?;
     let (text, parsed) = write_ibis(&built, &folder.join(&project.spec.cell.file))?;
     let index = runs.iter().position(|r| r.corner.name == corner_name).ok_or_else(|| fail!("own corner lost"))?;
-    let figures = column_figures(&project.spec, &text, &parsed, &runs[index], &data[index])?;
+    let mut figures = column_figures(&project.spec, &text, &parsed, &runs[index], &data[index])?;
+    let points = play_dc(&project, &parsed, &[(&runs[index], &data[index])], executable)?
+        .pop()
+        .ok_or_else(|| fail!("DC playback gave no result at {corner_name}"))?;
+    let (dc, summary) = dc_figures(&project.spec, &points)?;
+    figures.extend(dc);
+    for (name, error) in &summary.misses {
+        eprintln!("DC level past its bound at {corner_name}: {name}, {:.2} mV", error * 1e3);
+    }
     print_figures(&figures);
     Ok(())
 }

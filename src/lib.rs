@@ -12,3 +12,4 @@ pub mod flow;
 pub mod ibis;
 pub mod netlist;
 pub mod ngspice;
+pub mod playback;

@@ -50,6 +50,9 @@ fn spec_file_reads() {
     assert_eq!((spec.sweep.refine_factor, spec.sweep.refine_limit), (10, 3));
     assert_eq!((spec.sweep.interpolation_floor, spec.sweep.interpolation_share), (2e-4, 0.01));
     assert_eq!((spec.ccomp.bias_share, spec.ccomp.frequency), (0.5, 10e6));
+    assert_eq!(spec.dc_playback.resistances, [25.0, 100.0, 1000.0]);
+    assert_eq!(spec.dc_playback.terminations, ["0", "vdd"]);
+    assert_eq!(spec.correlation.level_bound, 20e-3);
 }
 
 #[test]
@@ -107,6 +110,13 @@ fn spec_with_unknown_control_port_fails() {
     // the deck.
     let error = read_spec(&case("spec_unknown_port.toml")).expect_err("unknown control port refused");
     assert!(error.message.contains("inp_dis"), "{error}");
+}
+
+#[test]
+fn spec_with_a_load_to_another_supply_fails() {
+    // A resistor to VCCD would need a level the playback circuit lacks.
+    let error = read_spec(&case("spec_load_to_vccd.toml")).expect_err("termination vccd refused");
+    assert!(error.message.contains("\"vccd\" is neither 0 nor vdd"), "{error}");
 }
 
 // ---- Control levels --------------------------------------------------------

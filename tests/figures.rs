@@ -289,7 +289,7 @@ fn grid_figures(corner: &str) -> runway_ibis::error::Result<Vec<flow::Figure>> {
     let sweep = grid_sweep();
     let text = ibis::write(&grid_file(&sweep)).expect("grid file writes");
     let parsed = ibis::parse(&text).expect("grid file parses");
-    let data = CornerData { sweep, ccomp: [1.9e-12, 2.1e-12, 1.7e-12], timing: Timing::default() };
+    let data = CornerData { sweep, ccomp: [1.9e-12, 2.1e-12, 1.7e-12], dc: Vec::new(), timing: Timing::default() };
     flow::column_figures(&spec(), &text, &parsed, &run_of(corner), &data)
 }
 

@@ -14,6 +14,7 @@ use runway_ibis::netlist;
 use runway_ibis::ngspice::binding::Values;
 use runway_ibis::ngspice::worker::{run_tasks, Task};
 use runway_ibis::ngspice::{Analysis, Job};
+use runway_ibis::playback::Hold;
 
 const CELL: &str = "sky130_fd_io__gpiov2_opath";
 
@@ -111,7 +112,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         .expect("a row near 1.2 V");
     let operating_point = |state: State| {
         project
-            .operating_point(&format!("op_{}", state.name()), &runs[typ].corner, state, row.voltage)
+            .operating_point(&format!("op_{}", state.name()), &runs[typ].corner, state, Hold::Pad { volts: row.voltage })
             .expect("decks/op.ctl")
     };
     let task = flow::corner_task(&project, &runs[typ], 9, vec![operating_point(State::Low), operating_point(State::Off)])
@@ -156,6 +157,7 @@ fn whole_pad_stops_on_the_esd_device_bin() {
         init: project.options.init.clone(),
         options: project.options.canonical(),
         analyses: vec![Analysis { name: "op".into(), alters: vec![], line: "op".into(), save: vec!["i(vsweep)".into()], points: Some(1) }],
+        stepping: false,
     };
     let outcome = run_tasks(&executable(), &[Task { folder: folder.join("run"), job }], 1).pop().expect("one result");
     let message = outcome.err().expect("the whole pad must not simulate on this kit").message;

@@ -36,7 +36,7 @@ fn dc_sweep() -> Analysis {
 }
 
 fn job(deck: PathBuf, cache: PathBuf, options: &str, analyses: Vec<Analysis>) -> Job {
-    Job { deck, cache, init: vec!["set ngbehavior=hsa".into()], options: options.into(), analyses }
+    Job { deck, cache, init: vec!["set ngbehavior=hsa".into()], options: options.into(), analyses, stepping: false }
 }
 
 // ---- Two sessions at once --------------------------------------------------

@@ -31,6 +31,10 @@ pub struct Job {
     /// The resolved option set, as it enters the cache key.
     pub options: String,
     pub analyses: Vec<Analysis>,
+    /// An operating point that ngspice reached by source stepping, after its
+    /// direct solve and gmin stepping failed, stands; otherwise it voids.
+    #[serde(default)]
+    pub stepping: bool,
 }
 
 /// What a worker reports back.

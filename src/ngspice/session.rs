@@ -35,9 +35,23 @@ pub fn is_error_line(line: &str) -> bool {
     MARKS.iter().any(|mark| lower.contains(mark))
 }
 
+/// Error lines of one command's output. Where the job accepts stepping, a
+/// failed gmin stepping is a fallback once source stepping has completed.
+pub fn voiding_lines(output: &[String], stepping: bool) -> Vec<&String> {
+    let completed = stepping && output.iter().any(|l| l.to_ascii_lowercase().contains("source stepping completed"));
+    output
+        .iter()
+        .filter(|l| is_error_line(l) && !(completed && l.to_ascii_lowercase().contains("gmin stepping failed")))
+        .collect()
+}
+
 fn check_output(ngspice: &Ngspice, what: &str) -> Result<Vec<String>> {
+    check_analysis_output(ngspice, what, false)
+}
+
+fn check_analysis_output(ngspice: &Ngspice, what: &str, stepping: bool) -> Result<Vec<String>> {
     let output = ngspice.take_output();
-    let errors: Vec<&String> = output.iter().filter(|l| is_error_line(l)).collect();
+    let errors = voiding_lines(&output, stepping);
     if errors.is_empty() {
         Ok(output)
     } else {
@@ -50,6 +64,7 @@ fn check_output(ngspice: &Ngspice, what: &str) -> Result<Vec<String>> {
 
 struct Session {
     ngspice: Ngspice,
+    stepping: bool,
     loaded: bool,
     load_seconds: Option<f64>,
 }
@@ -79,7 +94,7 @@ impl Session {
         check_output(&self.ngspice, &what)?;
         let before = self.ngspice.current_plot();
         self.ngspice.command(&analysis.line).map_err(|e| e.context(&what))?;
-        check_output(&self.ngspice, &what)?;
+        check_analysis_output(&self.ngspice, &what, self.stepping)?;
         let plot = self.ngspice.current_plot();
         if plot == before {
             return Err(fail!("{what} made no plot"));
@@ -165,7 +180,7 @@ pub fn run_job(job: &Job) -> Result<JobResult> {
     let flat = deck::flatten(&job.deck).map_err(|e| fail!("flattening {}: {e}", job.deck.display()))?;
     let deck_hash = cache::sha256_hex(flat.as_bytes());
     let store = Cache::new(&job.cache);
-    let mut session = Session { ngspice, loaded: false, load_seconds: None };
+    let mut session = Session { ngspice, stepping: job.stepping, loaded: false, load_seconds: None };
     let mut done = Vec::new();
     for analysis in &job.analyses {
         let key = cache::key(&KeyParts {
@@ -213,7 +228,7 @@ pub fn worker_main(folder: &Path) -> Result<()> {
 
 #[cfg(test)]
 mod tests {
-    use super::is_error_line;
+    use super::{is_error_line, voiding_lines};
 
     #[test]
     fn error_lines_void_and_warnings_pass() {
@@ -232,5 +247,22 @@ mod tests {
         for line in ["stdout Warning: Model issue on line 1787 :", "stdout No. of Data Rows : 1081", "stdout Note: Compatibility modes selected: hs a"] {
             assert!(!is_error_line(line), "{line}");
         }
+    }
+
+    #[test]
+    fn stepping_is_a_fallback_only_where_accepted_and_completed() {
+        let lines = |text: &[&str]| text.iter().map(|l| l.to_string()).collect::<Vec<String>>();
+        let stepped = lines(&[
+            "stdout Note: Starting dynamic gmin stepping",
+            "stderr Warning: Dynamic gmin stepping failed",
+            "stderr Warning: True gmin stepping failed",
+            "stdout Note: Source stepping completed",
+        ]);
+        assert_eq!(voiding_lines(&stepped, false).len(), 2, "a strict job voids any stepping");
+        assert!(voiding_lines(&stepped, true).is_empty(), "completed source stepping is a fallback");
+        let unfinished = lines(&["stderr Warning: True gmin stepping failed", "stderr Warning: source stepping failed"]);
+        assert_eq!(voiding_lines(&unfinished, true).len(), 2, "stepping that never completed voids");
+        let other = lines(&["stderr Warning: True gmin stepping failed", "stdout Note: Source stepping completed", "stderr Error: no such vector"]);
+        assert_eq!(voiding_lines(&other, true).len(), 1, "other errors still void");
     }
 }

@@ -49,3 +49,10 @@ interpolation_share  = 0.01
 [ccomp]
 bias_share = 0.5
 frequency  = 10e6
+
+[dc_playback]
+resistances  = [25, 100, 1000]
+terminations = ["0", "vdd"]
+
+[correlation]
+level_bound = 20e-3

@@ -1,0 +1,234 @@
+// ---------------------------------------------------------------------------
+// playback/mod.rs
+// The parsed model as behavioural sources in ngspice
+// ---------------------------------------------------------------------------
+
+pub mod dc;
+
+use std::collections::BTreeMap;
+
+use crate::deck;
+use crate::error::Result;
+use crate::extract::iv::State;
+use crate::fail;
+use crate::ibis::{Column, IbisFile, IvKind, IvTable};
+use crate::ngspice::Analysis;
+
+// ---- Buffer of one column --------------------------------------------------
+
+/// One column of the parsed model: its four I-V tables, C_comp and vdd.
+#[derive(Clone, Debug)]
+pub struct Buffer<'a> {
+    pub file: &'a IbisFile,
+    pub column: Column,
+    pub vdd: f64,
+    pub c_comp: f64,
+}
+
+impl<'a> Buffer<'a> {
+    /// Takes a column of the parsed file, refusing any NA that playback
+    /// would have to read.
+    pub fn new(file: &'a IbisFile, column: Column) -> Result<Buffer<'a>> {
+        let name = column.name();
+        let model = &file.model;
+        let vdd = model.voltage_range.get(column).ok_or_else(|| fail!("[Voltage Range] has NA in the {name} column"))?;
+        let c_comp = model.c_comp.get(column).ok_or_else(|| fail!("C_comp has NA in the {name} column"))?;
+        for kind in IvKind::ALL {
+            let table = model.table(kind).ok_or_else(|| fail!("the model lacks [{}]", kind.keyword()))?;
+            if table.rows.len() < 2 {
+                return Err(fail!("[{}] has {} rows; playback needs two", kind.keyword(), table.rows.len()));
+            }
+            if let Some(row) = table.rows.iter().find(|r| r.current.get(column).is_none()) {
+                return Err(fail!("[{}] has NA at {} V in the {name} column", kind.keyword(), row.voltage));
+            }
+            if table.rows.windows(2).any(|pair| pair[1].voltage <= pair[0].voltage) {
+                return Err(fail!("[{}] is not in rising voltage order as the parser leaves it", kind.keyword()));
+            }
+        }
+        Ok(Buffer { file, column, vdd, c_comp })
+    }
+
+    pub fn table(&self, kind: IvKind) -> Result<&'a IvTable> {
+        self.file.model.table(kind).ok_or_else(|| fail!("the model lacks [{}]", kind.keyword()))
+    }
+
+    /// Table voltage of a pad voltage.
+    pub fn axis(&self, kind: IvKind, pad: f64) -> f64 {
+        if kind.supply_referenced() { self.vdd - pad } else { pad }
+    }
+
+    /// One table's current into the buffer at a pad voltage.
+    pub fn table_current(&self, kind: IvKind, pad: f64) -> Result<f64> {
+        let axis = self.axis(kind, pad);
+        self.table(kind)?
+            .current(self.column, axis)
+            .ok_or_else(|| fail!("[{}] gives no {} current at {axis} V", kind.keyword(), self.column.name()))
+    }
+
+    /// Current into the buffer at a pad voltage with the driver in a state.
+    pub fn current(&self, state: State, pad: f64) -> Result<f64> {
+        let (pullup, pulldown) = coefficients(state);
+        let mut total = self.table_current(IvKind::GndClamp, pad)? + self.table_current(IvKind::PowerClamp, pad)?;
+        if pullup != 0.0 {
+            total += pullup * self.table_current(IvKind::Pullup, pad)?;
+        }
+        if pulldown != 0.0 {
+            total += pulldown * self.table_current(IvKind::Pulldown, pad)?;
+        }
+        Ok(total)
+    }
+
+    /// Pad voltages where some table the state uses has a row.
+    pub fn breakpoints(&self, state: State) -> Result<Vec<f64>> {
+        let (pullup, pulldown) = coefficients(state);
+        let mut kinds = vec![IvKind::GndClamp, IvKind::PowerClamp];
+        if pullup != 0.0 {
+            kinds.push(IvKind::Pullup);
+        }
+        if pulldown != 0.0 {
+            kinds.push(IvKind::Pulldown);
+        }
+        let mut points = Vec::new();
+        for kind in kinds {
+            points.extend(self.table(kind)?.rows.iter().map(|row| self.axis(kind, row.voltage)));
+        }
+        points.sort_by(f64::total_cmp);
+        points.dedup();
+        Ok(points)
+    }
+}
+
+/// Ku and Kd of a settled driver state.
+pub fn coefficients(state: State) -> (f64, f64) {
+    match state {
+        State::High => (1.0, 0.0),
+        State::Low => (0.0, 1.0),
+        State::Off => (0.0, 0.0),
+    }
+}
+
+// ---- Rendering -------------------------------------------------------------
+
+/// Node expression of each table's voltage axis in decks/playback.cir.
+fn axis_expression(kind: IvKind) -> &'static str {
+    if kind.supply_referenced() { "v(vddio)-v(pad)" } else { "v(pad)" }
+}
+
+/// One column of a table as an ngspice pwl() of its axis, held at its end
+/// values. Numbers are written in full so that ngspice reads the parsed
+/// values back unchanged.
+pub fn render_table(table: &IvTable, column: Column) -> Result<String> {
+    let first = table.rows.first().ok_or_else(|| fail!("[{}] has no rows", table.kind.keyword()))?;
+    let last = table.rows.last().ok_or_else(|| fail!("[{}] has no rows", table.kind.keyword()))?;
+    let mut text = format!("pwl(min(max({}, {:e}), {:e})", axis_expression(table.kind), first.voltage, last.voltage);
+    for (index, row) in table.rows.iter().enumerate() {
+        let current = row
+            .current
+            .get(column)
+            .ok_or_else(|| fail!("[{}] has NA at {} V in the {} column", table.kind.keyword(), row.voltage, column.name()))?;
+        if index % 4 == 0 {
+            text.push_str("\n+ ");
+        } else {
+            text.push(' ');
+        }
+        text.push_str(&format!(", {:e}, {:e}", row.voltage, current));
+    }
+    text.push(')');
+    Ok(text)
+}
+
+/// The playback circuit of one column, filled from decks/playback.cir.
+pub fn playback_deck(template: &str, buffer: &Buffer, options: &str, loads: &str) -> Result<String> {
+    let mut values = BTreeMap::new();
+    values.insert("options".to_string(), options.to_string());
+    values.insert("loads".to_string(), loads.to_string());
+    values.insert("vdd".to_string(), format!("{:e}", buffer.vdd));
+    values.insert("c_comp".to_string(), format!("{:e}", buffer.c_comp));
+    for (name, kind) in [
+        ("pulldown", IvKind::Pulldown),
+        ("pullup", IvKind::Pullup),
+        ("gnd_clamp", IvKind::GndClamp),
+        ("power_clamp", IvKind::PowerClamp),
+    ] {
+        values.insert(name.to_string(), render_table(buffer.table(kind)?, buffer.column)?);
+    }
+    deck::fill(template, &values).map_err(|e| fail!("decks/playback.cir: {e}"))
+}
+
+// ---- Operating points ------------------------------------------------------
+
+/// How an operating point holds the pad: through the sweep switch at a
+/// voltage, or into a resistor to a termination voltage.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Hold {
+    Pad { volts: f64 },
+    Resistor { ohms: f64, termination: f64 },
+}
+
+const CLOSED: f64 = 1e-6;
+const OPEN: f64 = 1e15;
+
+impl Hold {
+    /// Switch values of decks/op.ctl and decks/playback_op.ctl.
+    pub fn values(self) -> [(&'static str, f64); 4] {
+        match self {
+            Hold::Pad { volts } => [("sweep", CLOSED), ("bias", volts), ("fixture", OPEN), ("termination", 0.0)],
+            Hold::Resistor { ohms, termination } => {
+                [("sweep", OPEN), ("bias", 0.0), ("fixture", ohms), ("termination", termination)]
+            }
+        }
+    }
+}
+
+/// An operating point of the playback circuit from decks/playback_op.ctl.
+pub fn operating_point(template: &str, name: &str, state: State, hold: Hold) -> Result<Analysis> {
+    let (pullup, pulldown) = coefficients(state);
+    let mut pairs = vec![("ku", pullup), ("kd", pulldown)];
+    pairs.extend(hold.values());
+    let (alters, line) = deck::control(template, &deck::values(&pairs)).map_err(|e| fail!("decks/playback_op.ctl: {e}"))?;
+    Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ibis::{IvRow, Triple};
+
+    fn pulldown() -> IvTable {
+        let row = |voltage: f64, typ: f64, min: Option<f64>| IvRow { voltage, current: Triple { typ: Some(typ), min, max: None } };
+        IvTable { kind: IvKind::Pulldown, rows: vec![row(-1.5, -0.25, Some(-0.2)), row(0.0, 0.0, None), row(2.5, 0.125, Some(0.1))] }
+    }
+
+    #[test]
+    fn rendered_table_holds_its_ends_and_keeps_every_digit() {
+        let text = render_table(&pulldown(), Column::Typ).expect("typ column renders");
+        assert!(text.starts_with("pwl(min(max(v(pad), -1.5e0), 2.5e0)"), "{text}");
+        assert!(text.contains(", -1.5e0, -2.5e-1"), "{text}");
+        assert!(text.ends_with(", 2.5e0, 1.25e-1)"), "{text}");
+        let mut pullup = pulldown();
+        pullup.kind = IvKind::Pullup;
+        pullup.rows[1].current.typ = Some(1.0 / 3.0);
+        let text = render_table(&pullup, Column::Typ).expect("pullup renders");
+        assert!(text.starts_with("pwl(min(max(v(vddio)-v(pad),"), "{text}");
+        assert!(text.contains(&format!("{:e}", 1.0 / 3.0)), "{text}");
+    }
+
+    #[test]
+    fn rendered_table_refuses_na() {
+        let error = render_table(&pulldown(), Column::Min).expect_err("NA at 0 V");
+        assert!(error.message.contains("NA at 0 V in the min column"), "{error}");
+        assert!(render_table(&pulldown(), Column::Max).is_err());
+    }
+
+    #[test]
+    fn hold_values_close_one_switch() {
+        assert_eq!(
+            Hold::Pad { volts: 1.2 }.values(),
+            [("sweep", 1e-6), ("bias", 1.2), ("fixture", 1e15), ("termination", 0.0)]
+        );
+        assert_eq!(
+            Hold::Resistor { ohms: 25.0, termination: 3.3 }.values(),
+            [("sweep", 1e15), ("bias", 0.0), ("fixture", 25.0), ("termination", 3.3)]
+        );
+    }
+}

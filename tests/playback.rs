@@ -1,0 +1,286 @@
+// ---------------------------------------------------------------------------
+// playback.rs
+// DC playback of the parsed model against ngspice and the transistors
+// ---------------------------------------------------------------------------
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use runway_ibis::extract::iv::State;
+use runway_ibis::flow::{self, CornerData, CornerRun, Project};
+use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
+use runway_ibis::ngspice::binding::Values;
+use runway_ibis::ngspice::worker::run_tasks;
+use runway_ibis::playback::dc::{DcLoad, DcPoint};
+use runway_ibis::playback::{self, Buffer, Hold};
+
+const CELL: &str = "sky130_fd_io__gpiov2_opath";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn executable() -> PathBuf {
+    PathBuf::from(env!("CARGO_BIN_EXE_runway-ibis"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("playback").join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).expect("scratch folder");
+    folder
+}
+
+fn project() -> Project {
+    Project::load(
+        &root(),
+        Path::new("corners/sky130.toml"),
+        Path::new("specs/sky130_gpiov2.toml"),
+        Path::new("options/default.toml"),
+    )
+    .expect("project inputs")
+}
+
+// ---- Synthetic model -------------------------------------------------------
+
+fn typ(value: f64) -> Triple {
+    Triple { typ: Some(value), min: None, max: None }
+}
+
+fn table(kind: IvKind, rows: &[(f64, f64)]) -> IvTable {
+    IvTable { kind, rows: rows.iter().map(|&(voltage, current)| IvRow { voltage, current: typ(current) }).collect() }
+}
+
+/// Four tables whose rows all differ, bent at every row.
+fn bent_model() -> IbisFile {
+    IbisFile {
+        file_name: "bent.ibs".into(),
+        ibis_ver: String::new(),
+        file_rev: "1.0".into(),
+        source: String::new(),
+        notes: String::new(),
+        component: "bent".into(),
+        manufacturer: "none".into(),
+        package: [typ(0.0), typ(0.0), typ(0.0)],
+        pins: vec![Pin { name: "1".into(), signal: "PAD".into(), model: "bent".into() }],
+        model: Model {
+            name: "bent".into(),
+            model_type: "3-state".into(),
+            c_comp: typ(0.37e-12),
+            voltage_range: typ(3.3),
+            temperature_range: typ(25.0),
+            iv: vec![
+                table(IvKind::Pulldown, &[(-3.3, -0.21), (0.0, 0.0), (0.7, 0.031), (1.9, 0.058), (6.6, 0.093)]),
+                table(IvKind::Pullup, &[(-3.3, 0.17), (0.0, 0.0), (0.8, -0.027), (2.1, -0.049), (6.6, -0.081)]),
+                table(IvKind::GndClamp, &[(-3.3, -2.9), (-0.9, -0.011), (-0.4, -1.3e-5), (0.0, 0.0), (3.3, 2.1e-8)]),
+                table(IvKind::PowerClamp, &[(-3.3, 2.4), (-0.8, 0.0093), (-0.3, 4e-6), (0.0, -1.1e-9)]),
+            ],
+        },
+    }
+}
+
+fn real(vectors: &runway_ibis::cache::Vectors, name: &str) -> f64 {
+    match vectors.get(name) {
+        Some(Values::Real(v)) if v.len() == 1 => v[0],
+        other => panic!("{name}: {other:?}"),
+    }
+}
+
+// ---- B-sources against the Rust lookup -------------------------------------
+
+// The pad is held off the grid in each table, in the first and last
+// intervals and beyond a table's end, and ngspice's current is a second
+// computation of the lookup that the load-line solver uses.
+#[test]
+fn b_sources_match_the_table_lookup_off_the_grid() {
+    let mut project = project();
+    let folder = scratch("b_sources");
+    project.cache = folder.join("cache");
+    let file = bent_model();
+    let buffer = Buffer::new(&file, Column::Typ).expect("buffer");
+    let template = project.control("playback_op").expect("playback_op.ctl");
+    let mut analyses = Vec::new();
+    let mut cases = Vec::new();
+    for state in State::ALL {
+        for volts in [-0.6, 0.35, 1.3, 4.2] {
+            let name = format!("{}_{volts}", state.name());
+            analyses.push(playback::operating_point(template, &name, state, Hold::Pad { volts }).expect("analysis"));
+            cases.push((name, state));
+        }
+    }
+    let task = flow::playback_task(&project, &buffer, &folder.join("circuit"), analyses).expect("task");
+    let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs");
+    for (name, state) in cases {
+        let vectors = outcome.vectors(&name).expect(&name);
+        let pad = real(vectors, "v(pad)");
+        let simulated = -real(vectors, "i(vsweep)");
+        let looked_up = buffer.current(state, pad).expect("lookup");
+        println!("{name}: pad {pad} V, ngspice {simulated} A, lookup {looked_up} A");
+        assert!(
+            (simulated - looked_up).abs() <= 1e-9 + 1e-6 * looked_up.abs(),
+            "{name}: ngspice {simulated} A against the lookup {looked_up} A"
+        );
+    }
+    // The high state at 4.2 V reads [Pullup] at -0.9 V, between its first rows
+    let pullup = 0.17 + (-0.9 + 3.3) / 3.3 * (0.0 - 0.17);
+    let clamps = 2.1e-8 + (2.4 + (-0.9 + 3.3) / 2.5 * (0.0093 - 2.4));
+    let by_hand = buffer.current(State::High, 4.2).expect("lookup");
+    assert!((by_hand - (pullup + clamps)).abs() < 1e-12, "{by_hand} against {}", pullup + clamps);
+}
+
+#[test]
+fn load_line_agrees_with_the_playback_operating_point() {
+    let mut project = project();
+    let folder = scratch("load_line");
+    project.cache = folder.join("cache");
+    let file = bent_model();
+    let buffer = Buffer::new(&file, Column::Typ).expect("buffer");
+    let template = project.control("playback_op").expect("playback_op.ctl");
+    let loads: Vec<DcLoad> = runway_ibis::playback::dc::loads(&project.spec.dc_playback);
+    let analyses = loads
+        .iter()
+        .map(|load| playback::operating_point(template, &load.name(), load.state, load.hold(3.3)).expect("analysis"))
+        .collect();
+    let task = flow::playback_task(&project, &buffer, &folder.join("circuit"), analyses).expect("task");
+    let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs");
+    for load in &loads {
+        let simulated = real(outcome.vectors(&load.name()).expect("op"), "v(pad)");
+        let termination = if load.to_vdd { 3.3 } else { 0.0 };
+        let solved = playback::dc::solve_level(&buffer, load.state, load.ohms, termination).expect("load line");
+        assert!((simulated - solved).abs() < 1e-6, "{}: ngspice {simulated} V, load line {solved} V", load.name());
+    }
+}
+
+// ---- Bench inputs ----------------------------------------------------------
+
+#[test]
+fn missing_or_garbled_model_fails() {
+    let folder = scratch("inputs");
+    let missing = flow::read_model(&folder.join("absent.ibs")).expect_err("a missing file must fail");
+    assert!(missing.message.contains("absent.ibs"), "{missing}");
+
+    let text = ibis::write(&bent_model()).expect("writer");
+    let path = folder.join("garbled.ibs");
+    let line = text.lines().position(|l| l.starts_with("7.000000e-1")).expect("a pulldown row") + 1;
+    let garbled: Vec<String> = text
+        .lines()
+        .enumerate()
+        .map(|(i, l)| if i + 1 == line { l.replacen("3.100000e-2", "3.1x0000e-2", 1) } else { l.to_string() })
+        .collect();
+    fs::write(&path, garbled.join("\n")).expect("write");
+    let error = flow::read_model(&path).expect_err("a garbled row must fail");
+    assert!(error.message.contains(&format!("line {line}")), "{error}");
+
+    fs::write(&path, &text[..text.len() / 2]).expect("write");
+    flow::read_model(&path).expect_err("a cut file must fail");
+}
+
+#[test]
+fn a_level_just_past_the_bound_fails_its_row() {
+    let spec = project().spec;
+    let load = DcLoad { state: State::High, ohms: 100.0, to_vdd: false };
+    let point = |error: f64| DcPoint { load: load.clone(), transistor: 2.0, playback: 2.0 + error, solved: 2.0 + error };
+    let (figures, summary) = flow::dc_figures(&spec, &[point(0.0201)]).expect("figures");
+    let ratio = figures.iter().find(|f| f.name == "dc_level_error_ratio").expect("ratio").value;
+    assert!(ratio > 1.0, "20.1 mV gave ratio {ratio}");
+    assert_eq!(summary.misses.len(), 1);
+    let (figures, _) = flow::dc_figures(&spec, &[point(-0.0199)]).expect("figures");
+    let ratio = figures.iter().find(|f| f.name == "dc_level_error_ratio").expect("ratio").value;
+    assert!(ratio < 1.0, "19.9 mV gave ratio {ratio}");
+}
+
+// ---- The pad's own model ---------------------------------------------------
+
+fn three_corner_model(project: &Project, folder: &Path) -> (Vec<CornerRun>, Vec<CornerData>, String) {
+    let netlist = folder.join(format!("{CELL}.spice"));
+    runway_ibis::netlist::write_cell_netlist("sky130", CELL, &netlist).expect("netlist step");
+    let runs: Vec<CornerRun> = project
+        .corners
+        .iter()
+        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
+        .collect();
+    let data = flow::extract(project, &runs, &executable()).expect("extraction at every corner");
+    let built = flow::build(project, &runs, &data).expect("model");
+    let text = ibis::write(&built.file).expect("writer");
+    (runs, data, text)
+}
+
+/// The same text with the rows of every I-V table in falling voltage order.
+fn descending(text: &str) -> String {
+    let keywords: Vec<String> = IvKind::ALL.iter().map(|k| format!("[{}]", k.keyword())).collect();
+    let mut out = Vec::new();
+    let mut rows: Vec<&str> = Vec::new();
+    let mut in_table = false;
+    for line in text.lines() {
+        let is_row = in_table && !line.starts_with('|') && !line.starts_with('[') && !line.trim().is_empty();
+        if is_row {
+            rows.push(line);
+            continue;
+        }
+        if !rows.is_empty() {
+            out.extend(rows.drain(..).rev().map(str::to_string));
+        }
+        if line.starts_with('[') {
+            in_table = keywords.iter().any(|k| line.trim() == k);
+        }
+        out.push(line.to_string());
+    }
+    out.extend(rows.drain(..).rev().map(str::to_string));
+    out.join("\n") + "\n"
+}
+
+// The brief's invariant: a table written descending and read back plays the
+// same. Each file plays in a cache of its own, so both are simulated.
+#[test]
+fn descending_tables_play_back_bit_identical() {
+    let project = project();
+    let folder = scratch("descending");
+    let (runs, data, text) = three_corner_model(&project, &folder);
+    let reversed = descending(&text);
+    assert_eq!(flow::tables_not_ascending(&text).expect("order"), 0);
+    assert_eq!(flow::tables_not_ascending(&reversed).expect("order"), IvKind::ALL.len());
+    let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
+    let mut levels = Vec::new();
+    for (name, body) in [("ascending", &text), ("descending", &reversed)] {
+        let path = folder.join(format!("{name}.ibs"));
+        fs::write(&path, body).expect("write");
+        let (_, parsed) = flow::read_model(&path).expect("read back");
+        let mut own = project.clone();
+        own.cache = folder.join(format!("cache_{name}"));
+        let moved: Vec<CornerRun> = runs
+            .iter()
+            .map(|r| CornerRun { folder: folder.join(name).join(&r.corner.name), ..r.clone() })
+            .collect();
+        let pairs: Vec<(&CornerRun, &CornerData)> = moved.iter().zip(corners.iter().map(|(_, d)| *d)).collect();
+        levels.push(flow::play_dc(&own, &parsed, &pairs, &executable()).expect("DC playback"));
+    }
+    for (ascending, descending) in levels[0].iter().flatten().zip(levels[1].iter().flatten()) {
+        assert_eq!(ascending.playback.to_bits(), descending.playback.to_bits(), "{}", ascending.load.name());
+        assert_eq!(ascending.solved.to_bits(), descending.solved.to_bits(), "{}", ascending.load.name());
+    }
+    assert_eq!(levels[0].iter().flatten().count(), 3 * 12);
+}
+
+// Design review R1 at DC: driven high into 100 ohm to ground, the model
+// sources current out of the pad, as the transistors do, to the same level.
+#[test]
+fn high_into_100_ohm_to_ground_agrees_in_sign_and_level() {
+    let project = project();
+    let folder = scratch("sign");
+    let (runs, data, text) = three_corner_model(&project, &folder);
+    let path = folder.join("gpiov2.ibs");
+    fs::write(&path, &text).expect("write");
+    let (_, parsed) = flow::read_model(&path).expect("read back");
+    let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
+    let points = flow::play_dc(&project, &parsed, &corners, &executable()).expect("DC playback");
+    for (run, corner_points) in runs.iter().zip(&points) {
+        let point = corner_points.iter().find(|p| p.load.name() == "high_100ohm_to_gnd").expect("load");
+        let buffer = Buffer::new(&parsed, run.column).expect("buffer");
+        let pullup = buffer.table_current(IvKind::Pullup, point.playback).expect("pullup");
+        println!("{}: transistor {} V, playback {} V, pullup {pullup} A", run.corner.name, point.transistor, point.playback);
+        assert!(point.transistor > 0.5 && point.playback > 0.5, "{}: {point:?}", run.corner.name);
+        assert!(pullup < 0.0, "{}: the pullup must source current out of the pad, got {pullup} A", run.corner.name);
+        assert!((pullup + point.playback / 100.0).abs() < 1e-4, "{}: pullup {pullup} A into 100 ohm at {} V", run.corner.name, point.playback);
+        assert!(point.error() <= project.spec.correlation.level_bound, "{}: {point:?}", run.corner.name);
+    }
+}

@@ -8,7 +8,9 @@ option, the netlist or a corner changes how the pad behaves. At each corner it
 loads the kit's device models and the pad's transistor netlist into one
 libngspice session, measures the I-V tables and C_comp, writes one .ibs file
 for the corner set, and reads that file back with its own parser. Every
-figure after the write is computed from the parsed file.
+figure after the write is computed from the parsed file. The parsed I-V
+tables are then played back as behavioural sources into resistive loads and
+set beside the transistor netlist's levels in the same loads.
 
 The stages below run in order. Each ngspice session runs in a worker process
 of its own, one a corner, with one thread and its own run folder.
@@ -20,9 +22,11 @@ of its own, one a corner, with one thread and its own run folder.
 | extract | vectors, spec file | I-V tables and C_comp |
 | write | tables of all corners | build/ibis/gpiov2.ibs |
 | read back | the .ibs file | the parsed model and its figures, build/reports/model.md |
+| DC playback | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load, the DC section of build/reports/model.md |
 
-The V-t tables, [Ramp], playback, correlation and drift are not built yet.
-signoff/pending lists each of them.
+The V-t tables, [Ramp], the V-t part of playback, the correlation into cap
+and line loads and drift are not built yet. signoff/pending lists each of
+them.
 
 ## 2. Cell under test
 
@@ -71,6 +75,20 @@ step and straight lines between rows stay within the spec file's
 interpolation tolerance. C_comp is the imaginary part of the pad admittance
 over 2 pi f with the driver three-stated, at vdd/2, and the file's [Notes]
 give its values at 0 and vdd.
+
+The parsed tables of each column drive the light circuit decks/playback.cir,
+which holds no device models. Each table is an ngspice B-source whose pwl()
+reads [Pulldown] and [GND Clamp] against the pad and [Pullup] and
+[POWER Clamp] against VDDIO minus the pad, holding its end values beyond its
+range as the parser's lookup does. Ku and Kd scale the pullup and the
+pulldown, and C_comp is a capacitor. decks/loads.cir holds the switched
+loads of both the session and the playback circuit. At DC each corner drives
+every resistor of the spec file's [dc_playback] table to ground and to
+VDDIO, driven low and driven high, and every level is solved three ways. The transistor
+session and the playback circuit each give an operating point, and the
+bench intersects the parsed tables with the load line itself. The error of
+a load is the playback level less the transistor level, and the spec file's
+level_bound bounds it.
 
 The cache key is a SHA-256 over the flattened session deck, the resolved
 option set, the run folder's .spiceinit, ngspice's spinit, the version
@@ -123,7 +141,19 @@ The same run gave these model figures, each taken from the parsed file.
 
 signoff/gpio.toml runs the `model` bench at every corner of the corner file.
 The bench assembles the three-corner file through the cache in $SIGNOFF_DIR,
-reads it back, and prints its own column's figures. Its [[spec]] rows are
-the limits of this part of the bench. The project's record of the design
+reads it back, and prints its own column's figures. It then plays its own
+column back into the DC loads and prints the worst level error in mV, that
+error over the spec file's level_bound, and each load's error by name. Its
+[[spec]] rows are the limits of this part of the bench. The dc_level row is
+an accuracy gate, so scripts/check fails when it stands on signoff/pending.
+
+The fault "pulldown current scaled by 1000" is tests/faults/pulldown_scaled.patch.
+signoff applies it to a copy of the project, rebuilds the binary there and
+expects the dc_level row to fail by value. The playback circuit reaches the
+faulty model's levels only by ngspice's source stepping, so its operating
+points accept that fallback where the transistor session's do not, and
+every such level is checked against the bench's own load-line solve.
+
+The project's record of the design
 review, "runway-ibis design review findings", gives each finding with the
 test or run that covers it.
