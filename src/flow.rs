@@ -52,9 +52,7 @@ impl Project {
         let playback_template = read("playback.cir")?;
         let mut controls = BTreeMap::new();
         for name in ["iv_sweep", "ac", "op", "playback_op"] {
-            let path = root.join(format!("decks/{name}.ctl"));
-            let text = fs::read_to_string(&path).map_err(|e| fail!("{}: {e}", path.display()))?;
-            controls.insert(name.to_string(), text);
+            controls.insert(name.to_string(), read(&format!("{name}.ctl"))?);
         }
         let mut names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         names.sort();
@@ -623,11 +621,7 @@ pub fn play_dc(project: &Project, parsed: &IbisFile, corners: &[(&CornerRun, &Co
         let mut points = Vec::new();
         for (load, transistor) in &data.dc {
             let playback = pad_level(outcome.vectors(&dc_name(load))?)?;
-            let termination = match load.hold(buffer.vdd) {
-                Hold::Resistor { termination, .. } => termination,
-                Hold::Pad { .. } => return Err(fail!("load {} holds the pad", load.name())),
-            };
-            let solved = dc::solve_level(buffer, load.state, load.ohms, termination)
+            let solved = dc::solve_level(buffer, load.state, load.ohms, load.termination(buffer.vdd))
                 .map_err(|e| e.context(format!("load line at {}", run.corner.name)))?;
             points.push(DcPoint { load: load.clone(), transistor: *transistor, playback, solved });
         }

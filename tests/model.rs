@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use runway_ibis::deck;
 use runway_ibis::extract::iv::State;
-use runway_ibis::flow::{self, CornerRun, Project};
+use runway_ibis::flow::{self, CornerRun};
 use runway_ibis::ibis::{self, Column, IvKind};
 use runway_ibis::netlist;
 use runway_ibis::ngspice::binding::Values;
@@ -16,37 +16,12 @@ use runway_ibis::ngspice::worker::{run_tasks, Task};
 use runway_ibis::ngspice::{Analysis, Job};
 use runway_ibis::playback::Hold;
 
-const CELL: &str = "sky130_fd_io__gpiov2_opath";
+mod common;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn executable() -> PathBuf {
-    PathBuf::from(env!("CARGO_BIN_EXE_runway-ibis"))
-}
+use common::{cell_netlist, executable, project, root, CELL};
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("model").join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).expect("scratch folder");
-    folder
-}
-
-fn project() -> Project {
-    Project::load(
-        &root(),
-        Path::new("corners/sky130.toml"),
-        Path::new("specs/sky130_gpiov2.toml"),
-        Path::new("options/default.toml"),
-    )
-    .expect("project inputs")
-}
-
-fn cell_netlist(folder: &Path, cell: &str) -> PathBuf {
-    let path = folder.join(format!("{cell}.spice"));
-    netlist::write_cell_netlist("sky130", cell, &path).expect("netlist step");
-    path
+    common::scratch("model", name)
 }
 
 // ---- Three-corner file -----------------------------------------------------

@@ -10,35 +10,17 @@ use runway_ibis::extract::iv::State;
 use runway_ibis::flow::{self, CornerData, CornerRun, Project};
 use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
 use runway_ibis::ngspice::binding::Values;
-use runway_ibis::ngspice::worker::run_tasks;
+use runway_ibis::ngspice::worker::{run_tasks, Outcome};
+use runway_ibis::ngspice::Analysis;
 use runway_ibis::playback::dc::{DcLoad, DcPoint};
 use runway_ibis::playback::{self, Buffer, Hold};
 
-const CELL: &str = "sky130_fd_io__gpiov2_opath";
+mod common;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn executable() -> PathBuf {
-    PathBuf::from(env!("CARGO_BIN_EXE_runway-ibis"))
-}
+use common::{cell_netlist, executable, project, CELL};
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("playback").join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).expect("scratch folder");
-    folder
-}
-
-fn project() -> Project {
-    Project::load(
-        &root(),
-        Path::new("corners/sky130.toml"),
-        Path::new("specs/sky130_gpiov2.toml"),
-        Path::new("options/default.toml"),
-    )
-    .expect("project inputs")
+    common::scratch("playback", name)
 }
 
 // ---- Synthetic model -------------------------------------------------------
@@ -86,6 +68,15 @@ fn real(vectors: &runway_ibis::cache::Vectors, name: &str) -> f64 {
     }
 }
 
+/// Runs the playback circuit of a buffer in a scratch folder and cache.
+fn play(project: &Project, buffer: &Buffer, name: &str, analyses: Vec<Analysis>) -> Outcome {
+    let folder = scratch(name);
+    let mut own = project.clone();
+    own.cache = folder.join("cache");
+    let task = flow::playback_task(&own, buffer, &folder.join("circuit"), analyses).expect("task");
+    run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs")
+}
+
 // ---- B-sources against the Rust lookup -------------------------------------
 
 // The pad is held off the grid in each table, in the first and last
@@ -93,9 +84,7 @@ fn real(vectors: &runway_ibis::cache::Vectors, name: &str) -> f64 {
 // computation of the lookup that the load-line solver uses.
 #[test]
 fn b_sources_match_the_table_lookup_off_the_grid() {
-    let mut project = project();
-    let folder = scratch("b_sources");
-    project.cache = folder.join("cache");
+    let project = project();
     let file = bent_model();
     let buffer = Buffer::new(&file, Column::Typ).expect("buffer");
     let template = project.control("playback_op").expect("playback_op.ctl");
@@ -108,8 +97,7 @@ fn b_sources_match_the_table_lookup_off_the_grid() {
             cases.push((name, state));
         }
     }
-    let task = flow::playback_task(&project, &buffer, &folder.join("circuit"), analyses).expect("task");
-    let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs");
+    let outcome = play(&project, &buffer, "b_sources", analyses);
     for (name, state) in cases {
         let vectors = outcome.vectors(&name).expect(&name);
         let pad = real(vectors, "v(pad)");
@@ -130,9 +118,7 @@ fn b_sources_match_the_table_lookup_off_the_grid() {
 
 #[test]
 fn load_line_agrees_with_the_playback_operating_point() {
-    let mut project = project();
-    let folder = scratch("load_line");
-    project.cache = folder.join("cache");
+    let project = project();
     let file = bent_model();
     let buffer = Buffer::new(&file, Column::Typ).expect("buffer");
     let template = project.control("playback_op").expect("playback_op.ctl");
@@ -141,12 +127,10 @@ fn load_line_agrees_with_the_playback_operating_point() {
         .iter()
         .map(|load| playback::operating_point(template, &load.name(), load.state, load.hold(3.3)).expect("analysis"))
         .collect();
-    let task = flow::playback_task(&project, &buffer, &folder.join("circuit"), analyses).expect("task");
-    let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs");
+    let outcome = play(&project, &buffer, "load_line", analyses);
     for load in &loads {
         let simulated = real(outcome.vectors(&load.name()).expect("op"), "v(pad)");
-        let termination = if load.to_vdd { 3.3 } else { 0.0 };
-        let solved = playback::dc::solve_level(&buffer, load.state, load.ohms, termination).expect("load line");
+        let solved = playback::dc::solve_level(&buffer, load.state, load.ohms, load.termination(3.3)).expect("load line");
         assert!((simulated - solved).abs() < 1e-6, "{}: ngspice {simulated} V, load line {solved} V", load.name());
     }
 }
@@ -192,8 +176,7 @@ fn a_level_just_past_the_bound_fails_its_row() {
 // ---- The pad's own model ---------------------------------------------------
 
 fn three_corner_model(project: &Project, folder: &Path) -> (Vec<CornerRun>, Vec<CornerData>, String) {
-    let netlist = folder.join(format!("{CELL}.spice"));
-    runway_ibis::netlist::write_cell_netlist("sky130", CELL, &netlist).expect("netlist step");
+    let netlist = cell_netlist(folder, CELL);
     let runs: Vec<CornerRun> = project
         .corners
         .iter()

@@ -25,8 +25,12 @@ impl DcLoad {
         format!("{}_{}ohm_to_{}", self.state.name(), self.ohms, if self.to_vdd { "vddio" } else { "gnd" })
     }
 
+    pub fn termination(&self, vdd: f64) -> f64 {
+        if self.to_vdd { vdd } else { 0.0 }
+    }
+
     pub fn hold(&self, vdd: f64) -> Hold {
-        Hold::Resistor { ohms: self.ohms, termination: if self.to_vdd { vdd } else { 0.0 } }
+        Hold::Resistor { ohms: self.ohms, termination: self.termination(vdd) }
     }
 }
 

@@ -137,6 +137,28 @@ The same run gave these model figures, each taken from the parsed file.
 | C_comp at 0 V, pF | 0.246 | 0.290 | 0.237 |
 | C_comp at vdd, pF | 0.250 | 0.309 | 0.242 |
 
+A cold run of `runway-ibis run` on a fresh clone of commit a75dc01, on six
+cores while the CI run of the same commit held the other two, took 527 s of
+wall time. Its I-V sweeps took 119 to 208 s each, so this machine ran them
+two to four times slower than at a51caed, and each transistor operating point
+into a DC load took 0.1 to 0.2 s. The same run gave these DC playback
+figures, each the playback level less the transistor level.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| worst DC level error, mV | 9.32 | 10.10 | 8.61 |
+| load of the worst error | low_25ohm_to_vddio | low_25ohm_to_vddio | high_25ohm_to_gnd |
+| worst error over level_bound | 0.47 | 0.50 | 0.43 |
+| loads past level_bound | 0 | 0 | 0 |
+| playback against the load-line solve, mV | 0.000 | 0.000 | 0.000 |
+
+The pulldown into 25 ohm to VDDIO is the worst load at typ and min, where the
+playback sits 9 to 10 mV above the transistors. Driven high into 1000 ohm to
+VDDIO the model settles 4 to 6 mV below vdd, where the transistors sit at
+vdd. There the typ column of [Pullup] has its nearest rows at -0.18 V and
+0.16 V, and the straight line between them gives 0.16 mA at 0 V, inside the
+0.2 mA floor of the row tolerance.
+
 ## 6. Sign-off
 
 signoff/gpio.toml runs the `model` bench at every corner of the corner file.
