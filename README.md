@@ -139,10 +139,14 @@ The same run gave these model figures, each taken from the parsed file.
 
 A cold run of `runway-ibis run` on a fresh clone of commit a75dc01, on six
 cores while the CI run of the same commit held the other two, took 527 s of
-wall time. Its I-V sweeps took 119 to 208 s each, so this machine ran them
-two to four times slower than at a51caed, and each transistor operating point
-into a DC load took 0.1 to 0.2 s. The same run gave these DC playback
-figures, each the playback level less the transistor level.
+wall time. Its I-V sweeps took 119 to 208 s each, 2.6 to 3.8 times as long
+as the same sweep at a51caed, and each transistor operating point
+into a DC load took 0.1 to 0.2 s. The CI run of .ci/run beside it, on a
+fresh clone of a75dc01 held to two cores with an empty HOME, took 16 minutes
+0 s and ended with SIGNOFF PASS. The tests' three-corner extraction took
+858 s of it, and signoff's run of the pulldown fault 26 s. The cold run gave
+these DC playback figures, each the playback level less the transistor
+level.
 
 | figure | typ | min | max |
 |---|---|---|---|
