@@ -17,7 +17,6 @@ use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, Selecti
 use crate::fail;
 use crate::ibis::{self, Column, IbisFile, IvKind, Model, Pin, Triple};
 use crate::netlist;
-use crate::ngspice::binding::Values;
 use crate::ngspice::worker::{self, Task};
 use crate::ngspice::{Analysis, Job};
 use crate::playback::dc::{self, DcLoad, DcPoint, DcSummary};
@@ -217,14 +216,6 @@ fn dc_analyses(project: &Project, corner: &Corner) -> Result<Vec<Analysis>> {
         .collect()
 }
 
-fn pad_level(vectors: &crate::cache::Vectors) -> Result<f64> {
-    match vectors.get("v(pad)") {
-        Some(Values::Real(v)) if v.len() == 1 => Ok(v[0]),
-        Some(other) => Err(fail!("v(pad) of an operating point is {other:?}, not one real value")),
-        None => Err(fail!("vector v(pad) is missing")),
-    }
-}
-
 /// A worker task for one corner's session, in the round's own folder.
 pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
     let deck_text = project.session_deck(&run.corner, &run.header, &run.netlist)?;
@@ -290,7 +281,7 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
                     slot.ccomp[index] = ccomp::capacitance(outcome.vectors(name)?, frequency)?;
                 }
                 for load in dc::loads(&project.spec.dc_playback) {
-                    let level = pad_level(outcome.vectors(&dc_name(&load))?)?;
+                    let level = iv::single(outcome.vectors(&dc_name(&load))?, "v(pad)")?;
                     slot.dc.push((load, level));
                 }
             }
@@ -620,7 +611,7 @@ pub fn play_dc(project: &Project, parsed: &IbisFile, corners: &[(&CornerRun, &Co
         let outcome = outcome.map_err(|e| e.context(format!("playback at {}", run.corner.name)))?;
         let mut points = Vec::new();
         for (load, transistor) in &data.dc {
-            let playback = pad_level(outcome.vectors(&dc_name(load))?)?;
+            let playback = iv::single(outcome.vectors(&dc_name(load))?, "v(pad)")?;
             let solved = dc::solve_level(buffer, load.state, load.ohms, load.termination(buffer.vdd))
                 .map_err(|e| e.context(format!("load line at {}", run.corner.name)))?;
             points.push(DcPoint { load: load.clone(), transistor: *transistor, playback, solved });

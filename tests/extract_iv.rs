@@ -502,3 +502,15 @@ fn lookup_through_na_fails() {
     let empty = IvTable { kind: IvKind::GndClamp, rows: Vec::new() };
     assert_eq!(empty.current(Column::Typ, 0.0), None);
 }
+
+#[test]
+fn an_operating_point_value_is_one_real_point() {
+    let mut vectors = Vectors::new();
+    vectors.insert("v(pad)".to_string(), Values::Real(vec![1.25]));
+    vectors.insert("v(two)".to_string(), Values::Real(vec![1.0, 2.0]));
+    vectors.insert("v(ac)".to_string(), Values::Complex(vec![(1.0, 0.0)]));
+    assert_eq!(iv::single(&vectors, "v(pad)").expect("one point"), 1.25);
+    assert!(iv::single(&vectors, "v(two)").expect_err("two points").message.contains("2 points"));
+    assert!(iv::single(&vectors, "v(ac)").expect_err("complex").message.contains("complex"));
+    assert!(iv::single(&vectors, "v(none)").expect_err("missing").message.contains("missing"));
+}

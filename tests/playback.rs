@@ -6,10 +6,9 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use runway_ibis::extract::iv::State;
+use runway_ibis::extract::iv::{single, State};
 use runway_ibis::flow::{self, CornerData, CornerRun, Project};
 use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
-use runway_ibis::ngspice::binding::Values;
 use runway_ibis::ngspice::worker::{run_tasks, Outcome};
 use runway_ibis::ngspice::Analysis;
 use runway_ibis::playback::dc::{DcLoad, DcPoint};
@@ -61,13 +60,6 @@ fn bent_model() -> IbisFile {
     }
 }
 
-fn real(vectors: &runway_ibis::cache::Vectors, name: &str) -> f64 {
-    match vectors.get(name) {
-        Some(Values::Real(v)) if v.len() == 1 => v[0],
-        other => panic!("{name}: {other:?}"),
-    }
-}
-
 /// Runs the playback circuit of a buffer in a scratch folder and cache.
 fn play(project: &Project, buffer: &Buffer, name: &str, analyses: Vec<Analysis>) -> Outcome {
     let folder = scratch(name);
@@ -100,8 +92,8 @@ fn b_sources_match_the_table_lookup_off_the_grid() {
     let outcome = play(&project, &buffer, "b_sources", analyses);
     for (name, state) in cases {
         let vectors = outcome.vectors(&name).expect(&name);
-        let pad = real(vectors, "v(pad)");
-        let simulated = -real(vectors, "i(vsweep)");
+        let pad = single(vectors, "v(pad)").expect("v(pad)");
+        let simulated = -single(vectors, "i(vsweep)").expect("i(vsweep)");
         let looked_up = buffer.current(state, pad).expect("lookup");
         println!("{name}: pad {pad} V, ngspice {simulated} A, lookup {looked_up} A");
         assert!(
@@ -129,7 +121,7 @@ fn load_line_agrees_with_the_playback_operating_point() {
         .collect();
     let outcome = play(&project, &buffer, "load_line", analyses);
     for load in &loads {
-        let simulated = real(outcome.vectors(&load.name()).expect("op"), "v(pad)");
+        let simulated = single(outcome.vectors(&load.name()).expect("op"), "v(pad)").expect("v(pad)");
         let solved = playback::dc::solve_level(&buffer, load.state, load.ohms, load.termination(3.3)).expect("load line");
         assert!((simulated - solved).abs() < 1e-6, "{}: ngspice {simulated} V, load line {solved} V", load.name());
     }

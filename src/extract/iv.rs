@@ -117,11 +117,19 @@ pub struct Sweep {
     pub points: BTreeMap<Microvolts, [f64; 3]>,
 }
 
-fn real<'a>(vectors: &'a Vectors, name: &str) -> Result<&'a [f64]> {
+pub fn real<'a>(vectors: &'a Vectors, name: &str) -> Result<&'a [f64]> {
     match vectors.get(name) {
         Some(Values::Real(v)) => Ok(v),
         Some(Values::Complex(_)) => Err(fail!("vector {name} is complex, not real")),
         None => Err(fail!("vector {name} is missing")),
+    }
+}
+
+/// The one value of a real vector, as an operating point saves it.
+pub fn single(vectors: &Vectors, name: &str) -> Result<f64> {
+    match real(vectors, name)? {
+        [value] => Ok(*value),
+        values => Err(fail!("vector {name} holds {} points, not 1", values.len())),
     }
 }
 
