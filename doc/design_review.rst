@@ -153,3 +153,52 @@ in this tree.
      - The pending row runway-ibis:vt_tables states the rule: every corner
        runs to the set's longest settled stop time and the corners share
        one time column within 1000 rows.
+
+3. Cases of the extracted-netlist review
+========================================
+
+"Design review of the architecture", section 3, reviewed the change to a
+magic-extracted netlist and raised five cases. The extracted netlist is not
+built yet, so the plain kit netlist is still the cell under test, and the
+pending row runway-ibis:extracted_netlist stands for it. The table gives
+each case's state in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - No.
+     - Case
+     - State
+     - What was done
+   * - E1
+     - Metal nets that touch only capacitors leave the extracted matrix
+       singular.
+     - not built yet
+     - Waits for the extracted netlist.
+   * - E2
+     - signoff's [[cell]] named the plain cut while the main job would
+       write the extracted model.
+     - not built yet
+     - Waits for the extracted netlist.
+   * - E3
+     - A quasi-static ramp costs more than the DC sweep it was to replace.
+     - fixed
+     - No ramp. Each I-V table has an adaptive grid that refines where a
+       midpoint leaves the straight line by more than the row tolerance or
+       neighbours jump. tests/model.rs,
+       adaptive_table_reproduces_the_dense_sweep_at_max, sweeps the max
+       corner at 10 mV over the whole range and finds no dense point off
+       the written table by more than the row tolerance. The README,
+       section 5, gives the study at every corner with its point counts
+       and times.
+   * - E4
+     - The budget did not close with 1,081-point sweeps.
+     - in part
+     - The adaptive grid of E3. The benches split by fault and the
+       recomputed budget wait for the V-t tables, the kit comparison and
+       the correlation. The README, section 5, gives CI's time on 2 cores.
+   * - E5
+     - The extraction key did not cover the technology file and script.
+     - not built yet
+     - Waits for the extracted netlist.

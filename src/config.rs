@@ -107,12 +107,15 @@ pub struct CellSpec {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct SweepSpec {
-    pub step: f64,
+    pub base_step: f64,
+    pub finest_step: f64,
     pub clamp_step: f64,
     pub refine_factor: u32,
     pub refine_limit: u32,
     pub interpolation_floor: f64,
     pub interpolation_share: f64,
+    pub split_jump_share: f64,
+    pub row_fit_share: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -150,8 +153,17 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     if let Some(missing) = control_names().find(|name| !spec.control.contains_key(*name)) {
         return Err(fail!("spec file {}: no control level for {missing}", path.display()));
     }
-    if spec.sweep.step <= 0.0 || spec.sweep.clamp_step <= 0.0 {
-        return Err(fail!("spec file {}: sweep step and clamp step must be positive", path.display()));
+    let sweep = &spec.sweep;
+    let share = |x: f64| x > 0.0 && x <= 1.0;
+    if !(sweep.finest_step > 0.0 && sweep.base_step >= sweep.finest_step && sweep.clamp_step > 0.0)
+        || !share(sweep.split_jump_share)
+        || !share(sweep.row_fit_share)
+    {
+        return Err(fail!(
+            "spec file {}: the sweep needs a positive finest step, a base step no finer, a positive clamp step \
+             and shares above 0 and at most 1",
+            path.display()
+        ));
     }
     let loads = &spec.dc_playback;
     if loads.resistances.is_empty() || loads.resistances.iter().any(|r| !(*r > 0.0)) {

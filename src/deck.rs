@@ -9,6 +9,8 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
+use crate::kit::{self, KitError};
+
 const MODEL_LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
 
 // ---- Errors ----------------------------------------------------------------
@@ -18,7 +20,7 @@ pub enum DeckError {
     MissingValues(Vec<String>),
     UnusedValues(Vec<String>),
     BadPlaceholder(String),
-    MissingVariable(&'static str),
+    Kit(KitError),
     UnknownProcess { process: String, library: PathBuf },
     NotANumber { name: String, value: String },
     MissingFile { path: PathBuf, from: Option<PathBuf> },
@@ -41,9 +43,7 @@ impl fmt::Display for DeckError {
             DeckError::BadPlaceholder(text) => {
                 write!(f, "malformed placeholder near '{text}'")
             }
-            DeckError::MissingVariable(name) => {
-                write!(f, "environment variable {name} is not set")
-            }
+            DeckError::Kit(error) => write!(f, "{error}"),
             DeckError::UnknownProcess { process, library } => {
                 write!(f, "process '{process}' has no .lib section in {}", library.display())
             }
@@ -76,6 +76,7 @@ impl fmt::Display for DeckError {
 impl std::error::Error for DeckError {
     fn source(&self) -> Option<&(dyn std::error::Error + 'static)> {
         match self {
+            DeckError::Kit(error) => Some(error),
             DeckError::Io { source, .. } => Some(source),
             _ => None,
         }
@@ -300,14 +301,8 @@ fn section_lines<'a>(
 
 // ---- Kit header ------------------------------------------------------------
 
-pub fn model_library_path() -> Result<PathBuf, DeckError> {
-    let root = std::env::var_os("PDK_ROOT")
-        .filter(|value| !value.is_empty())
-        .ok_or(DeckError::MissingVariable("PDK_ROOT"))?;
-    let pdk = std::env::var_os("PDK")
-        .filter(|value| !value.is_empty())
-        .ok_or(DeckError::MissingVariable("PDK"))?;
-    Ok(PathBuf::from(root).join(pdk).join(MODEL_LIBRARY))
+pub fn model_library_path(kit: &str) -> Result<PathBuf, DeckError> {
+    kit::environment_kit_file(kit, Path::new(MODEL_LIBRARY)).map_err(DeckError::Kit)
 }
 
 fn number(name: &str, value: &toml::Value) -> Result<String, DeckError> {
@@ -323,12 +318,13 @@ fn quoted_if_needed(path: &Path) -> String {
 }
 
 pub fn kit_header(
+    kit: &str,
     corner: &str,
     process: &str,
     temp: &toml::Value,
     params: &[(String, toml::Value)],
 ) -> Result<String, DeckError> {
-    let library = model_library_path()?;
+    let library = model_library_path(kit)?;
     library_header(&library, corner, process, temp, params)
 }
 

@@ -3,7 +3,7 @@
 // Main job and sign-off bench over a corner set
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -13,6 +13,7 @@ use crate::config::{self, Corner, OptionSet, Spec};
 use crate::deck;
 use crate::error::Result;
 use crate::extract::ccomp;
+use crate::extract::grid::{self, Grid, GridRule};
 use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, Selection, State, Stretch, Sweep};
 use crate::fail;
 use crate::ibis::{self, Column, IbisFile, IvKind, Model, Pin, Triple};
@@ -74,7 +75,7 @@ impl Project {
         self.root.join("decks/loads.cir")
     }
 
-    fn vdd_range(&self) -> Result<(Microvolts, Microvolts)> {
+    pub fn vdd_range(&self) -> Result<(Microvolts, Microvolts)> {
         let mut low = Microvolts::MAX;
         let mut high = Microvolts::MIN;
         for corner in &self.corners {
@@ -85,11 +86,12 @@ impl Project {
         Ok((low, high))
     }
 
-    fn main_stretch(&self) -> Result<Stretch> {
+    /// The whole sweep range at the finest step, as a dense sweep takes it.
+    pub fn dense_stretch(&self) -> Result<Stretch> {
         let (_, high) = self.vdd_range()?;
-        let step = iv::to_microvolts(self.spec.sweep.step);
-        if step <= 0 || (3 * high) % step != 0 || high % step != 0 {
-            return Err(fail!("the sweep step must divide vdd(max) on the microvolt grid"));
+        let step = iv::to_microvolts(self.spec.sweep.finest_step);
+        if step <= 0 || high % step != 0 {
+            return Err(fail!("the finest step must divide vdd(max) on the microvolt grid"));
         }
         Ok(Stretch { from: -high, to: 2 * high, step })
     }
@@ -173,6 +175,8 @@ pub struct CornerData {
     pub ccomp: [f64; 3],
     /// Pad voltage of the transistor session into each DC load.
     pub dc: Vec<(DcLoad, f64)>,
+    /// Axis points of each table's grid, the same at every corner.
+    pub grids: Vec<(IvKind, Vec<Microvolts>)>,
     pub timing: Timing,
 }
 
@@ -180,10 +184,12 @@ pub fn column_of(corner: &Corner) -> Result<Column> {
     Column::from_name(&corner.name).ok_or_else(|| fail!("corner {} is not typ, min or max", corner.name))
 }
 
-/// Writes the project's own header of a corner into its run folder.
+/// Writes the project's own header of a corner into its run folder. The
+/// header comes from sky130, the one kit served, so callers check the spec
+/// file's kit first.
 pub fn own_run(corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
     fs::create_dir_all(folder)?;
-    let header_text = deck::kit_header(&corner.name, &corner.process, &corner.temp, &corner.header_params())
+    let header_text = deck::kit_header(crate::kit::SKY130, &corner.name, &corner.process, &corner.temp, &corner.header_params())
         .map_err(|e| fail!("header of corner {}: {e}", corner.name))?;
     let header = folder.join("header.spice");
     fs::write(&header, header_text)?;
@@ -224,6 +230,7 @@ pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: V
     fs::write(&deck_path, deck_text)?;
     let deck_path = fs::canonicalize(&deck_path)?;
     Ok(Task {
+        label: format!("{} round {round}", run.corner.name),
         folder: run.folder.join(format!("round{round}")),
         job: Job {
             deck: deck_path,
@@ -236,32 +243,77 @@ pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: V
     })
 }
 
-/// Runs every corner's session, one worker a corner, and refines the grid
-/// where a current jumps by more than the clamp step.
+/// Sweeps that simulate the points asked for by the grids at one corner,
+/// leaving out points and states the sweep already holds.
+fn sweep_plan(requests: &[(IvKind, Vec<Microvolts>)], vdd: Microvolts, sweep: &Sweep) -> Vec<(Stretch, State)> {
+    let mut pads: BTreeMap<State, BTreeSet<Microvolts>> = BTreeMap::new();
+    for (kind, points) in requests {
+        for &axis in points {
+            let pad = iv::pad_voltage(*kind, vdd, axis);
+            for &state in grid::states(*kind) {
+                if sweep.current(state, pad).is_none() {
+                    pads.entry(state).or_default().insert(pad);
+                }
+            }
+        }
+    }
+    let mut plan = Vec::new();
+    for (state, points) in pads {
+        let points: Vec<Microvolts> = points.into_iter().collect();
+        plan.extend(grid::stretches(&points).into_iter().map(|stretch| (stretch, state)));
+    }
+    plan
+}
+
+pub fn grid_rule(spec: &Spec) -> GridRule {
+    GridRule {
+        base: iv::to_microvolts(spec.sweep.base_step),
+        finest: iv::to_microvolts(spec.sweep.finest_step),
+        refine_factor: spec.sweep.refine_factor as Microvolts,
+        refine_limit: spec.sweep.refine_limit,
+        jump_share: spec.sweep.split_jump_share,
+        rows: row_rule(spec),
+    }
+}
+
+/// Runs every corner's session, one worker a corner and round. Each round
+/// simulates at every corner the points that the four tables' grids asked for, then
+/// the grids judge their open intervals on all three corners together.
 pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Result<Vec<CornerData>> {
-    let main = project.main_stretch()?;
+    let rule = grid_rule(&project.spec);
+    let (vdd_low, vdd_high) = project.vdd_range()?;
+    let mut grids = IvKind::ALL.iter().map(|&kind| Grid::new(kind, vdd_low, vdd_high, &rule)).collect::<Result<Vec<_>>>()?;
     let mut data: Vec<CornerData> = runs
         .iter()
-        .map(|_| CornerData { sweep: Sweep::default(), ccomp: [f64::NAN; 3], dc: Vec::new(), timing: Timing::default() })
+        .map(|_| CornerData { sweep: Sweep::default(), ccomp: [f64::NAN; 3], dc: Vec::new(), grids: Vec::new(), timing: Timing::default() })
         .collect();
-    let mut stretches = vec![main];
-    let mut step = main.step;
-    for round in 0..=project.spec.sweep.refine_limit as usize {
+    let limit = rule.round_limit();
+    for round in 0.. {
+        let requests: Vec<(IvKind, Vec<Microvolts>)> = grids.iter_mut().map(|g| (g.kind, g.take_requests())).collect();
+        if requests.iter().all(|(_, points)| points.is_empty()) {
+            break;
+        }
+        if round >= limit {
+            return Err(fail!("the I-V grid still asks for points after {limit} rounds"));
+        }
         let mut tasks = Vec::new();
-        for run in runs {
+        let mut plans = Vec::new();
+        for (run, slot) in runs.iter().zip(&data) {
             let levels = project.levels(&run.corner)?;
-            let mut analyses = Vec::new();
-            for stretch in &stretches {
-                analyses.extend(iv::sweep_analyses(*stretch, &levels, project.control("iv_sweep")?)?);
-            }
+            let plan = sweep_plan(&requests, iv::to_microvolts(run.corner.vdd()?), &slot.sweep);
+            let mut analyses = plan
+                .iter()
+                .map(|(stretch, state)| iv::sweep_analysis(*stretch, *state, &levels, project.control("iv_sweep")?))
+                .collect::<Result<Vec<_>>>()?;
             if round == 0 {
                 analyses.extend(ac_analyses(project, &run.corner, &levels)?);
                 analyses.extend(dc_analyses(project, &run.corner)?);
             }
             tasks.push(corner_task(project, run, round, analyses)?);
+            plans.push(plan);
         }
         let outcomes = worker::run_tasks(executable, &tasks, worker::cores());
-        for ((run, outcome), slot) in runs.iter().zip(outcomes).zip(data.iter_mut()) {
+        for (((run, outcome), slot), plan) in runs.iter().zip(outcomes).zip(data.iter_mut()).zip(&plans) {
             let outcome = outcome.map_err(|e| e.context(format!("corner {}", run.corner.name)))?;
             if slot.timing.load.is_none() {
                 slot.timing.load = outcome.result.load_seconds;
@@ -269,11 +321,9 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
             for done in &outcome.result.analyses {
                 slot.timing.analyses.push((done.name.clone(), done.seconds, done.hit));
             }
-            for stretch in &stretches {
-                for state in State::ALL {
-                    let name = format!("iv_{}_{}", state.name(), stretch.tag());
-                    slot.sweep.add(*stretch, state, outcome.vectors(&name)?)?;
-                }
+            for (stretch, state) in plan {
+                let name = format!("iv_{}_{}", state.name(), stretch.tag());
+                slot.sweep.add(*stretch, *state, outcome.vectors(&name)?)?;
             }
             if round == 0 {
                 let frequency = project.spec.ccomp.frequency;
@@ -286,21 +336,44 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
                 }
             }
         }
-        let mut jumps: Vec<(Microvolts, Microvolts)> =
-            data.iter().flat_map(|d| d.sweep.jumps(project.spec.sweep.clamp_step)).collect();
-        jumps.sort();
-        jumps.dedup();
-        let factor = project.spec.sweep.refine_factor as Microvolts;
-        if jumps.is_empty() || round == project.spec.sweep.refine_limit as usize || factor < 2 {
-            break;
+        let corners = corner_sweeps(runs, &data)?;
+        for grid in grids.iter_mut() {
+            grid.refine(&corners, &rule)?;
         }
-        step /= factor;
-        if step < 1 {
-            break;
-        }
-        stretches = jumps.into_iter().map(|(from, to)| Stretch { from, to, step: ((to - from) / factor).max(1) }).collect();
+    }
+    for slot in data.iter_mut() {
+        slot.grids = grids.iter().map(|g| (g.kind, g.points.iter().copied().collect())).collect();
     }
     Ok(data)
+}
+
+fn corner_sweeps<'a>(runs: &[CornerRun], data: &'a [CornerData]) -> Result<Vec<CornerSweep<'a>>> {
+    runs.iter()
+        .zip(data)
+        .map(|(run, d)| Ok(CornerSweep { column: run.column, vdd: iv::to_microvolts(run.corner.vdd()?), sweep: &d.sweep }))
+        .collect()
+}
+
+/// One corner swept densely over the whole range at the finest step, the
+/// grid's second simulation.
+pub fn dense_sweep(project: &Project, run: &CornerRun, executable: &Path) -> Result<Sweep> {
+    let stretch = project.dense_stretch()?;
+    let levels = project.levels(&run.corner)?;
+    let analyses = State::ALL
+        .iter()
+        .map(|&state| iv::sweep_analysis(stretch, state, &levels, project.control("iv_sweep")?))
+        .collect::<Result<Vec<_>>>()?;
+    let task = corner_task(project, run, 0, analyses)?;
+    let task = Task { folder: run.folder.join("dense"), ..task };
+    let outcome = worker::run_tasks(executable, std::slice::from_ref(&task), 1)
+        .pop()
+        .ok_or_else(|| fail!("dense sweep gave no result"))?
+        .map_err(|e| e.context(format!("dense sweep at {}", run.corner.name)))?;
+    let mut sweep = Sweep::default();
+    for state in State::ALL {
+        sweep.add(stretch, state, outcome.vectors(&format!("iv_{}_{}", state.name(), stretch.tag()))?)?;
+    }
+    Ok(sweep)
 }
 
 // ---- Model -----------------------------------------------------------------
@@ -315,6 +388,7 @@ pub fn row_rule(spec: &Spec) -> RowRule {
         step: spec.sweep.clamp_step,
         floor: spec.sweep.interpolation_floor,
         share: spec.sweep.interpolation_share,
+        fit_share: spec.sweep.row_fit_share,
         max_rows: ibis::writer::IV_TABLE_ROWS,
     }
 }
@@ -333,11 +407,7 @@ fn triple(runs: &[CornerRun], value: impl Fn(usize) -> Result<f64>) -> Result<Tr
 }
 
 pub fn build(project: &Project, runs: &[CornerRun], data: &[CornerData]) -> Result<Built> {
-    let corners: Vec<CornerSweep> = runs
-        .iter()
-        .zip(data)
-        .map(|(run, d)| Ok(CornerSweep { column: run.column, vdd: iv::to_microvolts(run.corner.vdd()?), sweep: &d.sweep }))
-        .collect::<Result<_>>()?;
+    let corners = corner_sweeps(runs, data)?;
     let rule = row_rule(&project.spec);
     let mut tables = Vec::new();
     let mut selections = Vec::new();
@@ -566,13 +636,14 @@ pub fn read_model(path: &Path) -> Result<(String, IbisFile)> {
 // ---- DC playback -----------------------------------------------------------
 
 /// The playback circuit of one column, written into the folder given.
-pub fn playback_task(project: &Project, buffer: &Buffer, folder: &Path, analyses: Vec<Analysis>) -> Result<Task> {
+pub fn playback_task(project: &Project, buffer: &Buffer, label: &str, folder: &Path, analyses: Vec<Analysis>) -> Result<Task> {
     let loads = project.loads_path().display().to_string();
     let text = playback::playback_deck(&project.playback_template, buffer, &project.options.card(), &loads)?;
     fs::create_dir_all(folder)?;
     let deck_path = folder.join("playback.cir");
     fs::write(&deck_path, text)?;
     Ok(Task {
+        label: label.to_string(),
         folder: folder.join("run"),
         job: Job {
             deck: fs::canonicalize(&deck_path)?,
@@ -602,7 +673,8 @@ pub fn play_dc(project: &Project, parsed: &IbisFile, corners: &[(&CornerRun, &Co
             .iter()
             .map(|(load, _)| playback::operating_point(template, &dc_name(load), load.state, load.hold(buffer.vdd)))
             .collect::<Result<Vec<_>>>()?;
-        tasks.push(playback_task(project, &buffer, &run.folder.join("playback"), analyses)?);
+        let label = format!("playback {}", run.corner.name);
+        tasks.push(playback_task(project, &buffer, &label, &run.folder.join("playback"), analyses)?);
         buffers.push(buffer);
     }
     let outcomes = worker::run_tasks(executable, &tasks, worker::cores());
@@ -687,9 +759,10 @@ pub struct MainOptions {
 /// `runway-ibis run`: every corner, the three-corner file, its figures.
 pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()> {
     let start = Instant::now();
-    let project = Project::load(root, &opts.corners, &opts.spec, &opts.options)?;
+    let mut project = Project::load(root, &opts.corners, &opts.spec, &opts.options)?;
     let out = root.join(&opts.out);
-    let netlist = root.join(format!("build/netlist/{}.spice", project.spec.cell.name));
+    project.cache = out.join("cache");
+    let netlist = out.join(format!("netlist/{}.spice", project.spec.cell.name));
     netlist::write_cell_netlist(&project.spec.cell.kit, &project.spec.cell.name, &netlist)
         .map_err(|e| fail!("netlist step: {e}"))?;
     let netlist = fs::canonicalize(&netlist)?;
@@ -724,6 +797,20 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     }
     let named: Vec<(&str, &[DcPoint])> = runs.iter().map(|r| r.corner.name.as_str()).zip(dc_points.iter().map(Vec::as_slice)).collect();
     report.push_str(&dc_report(&project.spec, &named)?);
+    report.push_str(
+        "\n# I-V grid\n\nEach corner simulated the points that the four tables' adaptive grids asked for.\n\n\
+         | corner | currents solved | DC sweeps | sweep seconds |\n|---|---|---|---|\n",
+    );
+    for (run, d) in runs.iter().zip(&data) {
+        let sweeps: Vec<f64> = d.timing.analyses.iter().filter(|(name, _, _)| name.starts_with("iv_")).map(|(_, s, _)| *s).collect();
+        report.push_str(&format!(
+            "| {} | {} | {} | {:.1} |\n",
+            run.corner.name,
+            d.sweep.solved(),
+            sweeps.len(),
+            sweeps.iter().sum::<f64>()
+        ));
+    }
     report.push_str("\n# Step times\n\n| corner | load s | analysis | seconds | cached |\n|---|---|---|---|---|\n");
     for (run, d) in runs.iter().zip(&data) {
         let load = d.timing.load.map(|s| format!("{s:.1}")).unwrap_or_else(|| "cached".into());
@@ -753,6 +840,7 @@ fn env(name: &str) -> Result<String> {
 /// the three-corner file through the cache and prints its own column.
 pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
+    crate::kit::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
     let corner_name = env("SIGNOFF_CORNER")?;
     let header = PathBuf::from(env("SIGNOFF_HEADER")?);
     let netlist = PathBuf::from(env("SIGNOFF_NETLIST")?);

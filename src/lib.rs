@@ -10,6 +10,7 @@ pub mod error;
 pub mod extract;
 pub mod flow;
 pub mod ibis;
+pub mod kit;
 pub mod netlist;
 pub mod ngspice;
 pub mod playback;

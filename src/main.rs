@@ -3,57 +3,110 @@
 // Command line of runway-ibis
 // ---------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
+
+use clap::{Args, Parser, Subcommand};
 
 use runway_ibis::error::{Error, Result};
 use runway_ibis::flow::{self, MainOptions};
-use runway_ibis::{fail, netlist};
+use runway_ibis::{kit, netlist};
 
-const USAGE: &str = "usage:
-  runway-ibis run [--corners FILE] [--spec FILE] [--options FILE] [--out DIR]
-  runway-ibis model                       sign-off bench at $SIGNOFF_CORNER
-  runway-ibis netlist CELL OUT            the cell's hierarchy from the kit
-  runway-ibis worker FOLDER               one ngspice session (internal)";
+// ---- Command line ----------------------------------------------------------
 
-fn main_options(args: &[String]) -> Result<MainOptions> {
-    let mut opts = MainOptions {
-        corners: PathBuf::from("corners/sky130.toml"),
-        spec: PathBuf::from("specs/sky130_gpiov2.toml"),
-        options: PathBuf::from("options/default.toml"),
-        out: PathBuf::from("build"),
-    };
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| fail!("{flag} needs a value\n{USAGE}"))?;
-        match flag.as_str() {
-            "--corners" => opts.corners = value.into(),
-            "--spec" => opts.spec = value.into(),
-            "--options" => opts.options = value.into(),
-            "--out" => opts.out = value.into(),
-            other => return Err(fail!("unknown flag {other}\n{USAGE}")),
-        }
-    }
-    Ok(opts)
+const ENVIRONMENT: &str = "\
+The kit is read from $PDK_ROOT/$PDK. PDK may be left unset, and the spec
+file's kit sky130 then means $PDK_ROOT/sky130A.
+
+Exit status is 0 on success, 1 on a failed run and 2 on a usage error.";
+
+const SIGNOFF_VARIABLES: &str = "\
+signoff sets SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR. The bench reads corners/sky130.toml,
+specs/sky130_gpiov2.toml and options/default.toml.";
+
+#[derive(Parser)]
+#[command(
+    name = "runway-ibis",
+    version,
+    about = "IBIS models of the sky130 GPIO output pad from ngspice runs of the kit",
+    after_help = ENVIRONMENT
+)]
+struct CommandLine {
+    #[command(subcommand)]
+    command: Command,
 }
 
-fn dispatch(args: &[String]) -> Result<()> {
+#[derive(Subcommand)]
+enum Command {
+    /// Every corner, the three-corner IBIS file and its figures
+    Run(RunArgs),
+    /// Sign-off bench at one corner, run by the `signoff` command
+    #[command(after_help = SIGNOFF_VARIABLES)]
+    Model,
+    /// Write a cell's subcircuit hierarchy from the kit's I/O netlist
+    Netlist {
+        /// Kit to read the cell from
+        #[arg(long, value_name = "KIT", default_value = kit::SKY130)]
+        kit: String,
+        /// Cell name, as the kit's netlist spells it
+        #[arg(value_name = "CELL")]
+        cell: String,
+        /// Netlist file to write
+        #[arg(value_name = "OUT")]
+        out: PathBuf,
+    },
+    /// One ngspice session in FOLDER (internal)
+    #[command(hide = true)]
+    Worker {
+        #[arg(value_name = "FOLDER")]
+        folder: PathBuf,
+    },
+}
+
+#[derive(Args)]
+struct RunArgs {
+    /// Corner file
+    #[arg(long, value_name = "FILE", default_value = "corners/sky130.toml")]
+    corners: PathBuf,
+    /// Spec file, naming the cell and its kit
+    #[arg(long, value_name = "FILE", default_value = "specs/sky130_gpiov2.toml")]
+    spec:    PathBuf,
+    /// Option set of ngspice
+    #[arg(long, value_name = "FILE", default_value = "options/default.toml")]
+    options: PathBuf,
+    /// Folder of the model, reports, run folders and simulation cache
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out:     PathBuf,
+}
+
+// ---- Dispatch --------------------------------------------------------------
+
+fn dispatch(command: Command) -> Result<()> {
     let root = std::env::current_dir()?;
     let executable = std::env::current_exe()?;
-    match args.first().map(String::as_str) {
-        Some("run") => flow::run_main(&root, &main_options(&args[1..])?, &executable),
-        Some("model") if args.len() == 1 => flow::run_bench(&root, &executable),
-        Some("netlist") if args.len() == 3 => {
-            netlist::write_cell_netlist("sky130", &args[1], Path::new(&args[2])).map_err(|e| Error::new(e.to_string()))
+    match command {
+        Command::Run(args) => {
+            let opts = MainOptions {
+                corners: args.corners,
+                spec:    args.spec,
+                options: args.options,
+                out:     args.out,
+            };
+            flow::run_main(&root, &opts, &executable)
         }
-        Some("worker") if args.len() == 2 => runway_ibis::ngspice::session::worker_main(Path::new(&args[1])),
-        _ => Err(Error::new(USAGE)),
+        Command::Model => flow::run_bench(&root, &executable),
+        Command::Netlist { kit, cell, out } => {
+            netlist::write_cell_netlist(&kit, &cell, &out).map_err(|e| Error::new(e.to_string()))
+        }
+        Command::Worker { folder } => runway_ibis::ngspice::session::worker_main(&folder),
     }
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    match dispatch(&args) {
+    // Usage errors exit with 2, --help and --version with 0
+    let command_line = CommandLine::parse();
+    match dispatch(command_line.command) {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("runway-ibis: {error}");

@@ -14,7 +14,7 @@ use runway_ibis::ngspice::binding::Values;
 
 /// The gpiov2 spec's 75 mA step, 0.2 mA floor and 1 % share, with the IBIS
 /// limit of 100 rows
-const RULE: RowRule = RowRule { step: 0.075, floor: 2e-4, share: 0.01, max_rows: IV_TABLE_ROWS };
+const RULE: RowRule = RowRule { step: 0.075, floor: 2e-4, share: 0.01, fit_share: 1.0, max_rows: IV_TABLE_ROWS };
 
 type Points = Vec<(Microvolts, Vec<f64>)>;
 
@@ -69,6 +69,22 @@ fn jump_just_over_step_keeps_both_neighbours() {
             assert_eq!(selection.indices, rows, "{what}");
             assert_eq!(selection.widened, 1.0, "{what}");
             assert!((selection.worst_jump - jump).abs() < 1e-12, "{what}: worst jump {}", selection.worst_jump);
+        }
+    }
+}
+
+#[test]
+fn fit_share_keeps_a_row_the_full_tolerance_would_drop() {
+    // Three points, the middle one 0.95 tolerances off the line in one column
+    for (fit_share, rows) in [(1.0, vec![0, 2]), (0.9, vec![0, 1, 2])] {
+        for sign in [1.0, -1.0] {
+            let table = points(0.0, 0.01, 3, |k, _| {
+                let bow = if k == 1 { sign * 0.95 * 2e-4 } else { 0.0 };
+                [0.001 + bow, 0.002, 0.003]
+            });
+            let rule = RowRule { fit_share, ..RULE };
+            let selection = select_rows(&table, &rule).expect("three points select");
+            assert_eq!(selection.indices, rows, "fit share {fit_share}, bow sign {sign}");
         }
     }
 }
@@ -163,14 +179,6 @@ fn source_of(stretch: Stretch, into_buffer: &[f64]) -> Vectors {
     vectors(Values::Real(grid_volts(stretch)), Values::Real(source))
 }
 
-fn sweep_of(stretch: Stretch, low: &[f64], high: &[f64], off: &[f64]) -> Sweep {
-    let mut sweep = Sweep::default();
-    for (state, currents) in [(State::Low, low), (State::High, high), (State::Off, off)] {
-        sweep.add(stretch, state, &source_of(stretch, currents)).expect("sweep adds");
-    }
-    sweep
-}
-
 #[test]
 fn sweep_stores_the_negative_of_the_branch_current() {
     let mut sweep = Sweep::default();
@@ -220,33 +228,6 @@ fn sweep_refuses_points_off_the_grid() {
         let result = Sweep::default().add(STRETCH, State::Low, &moved);
         assert_eq!(result.is_ok(), accepted, "point moved by {offset} V: {result:?}");
     }
-}
-
-#[test]
-fn jumps_found_just_over_the_limit_in_either_direction() {
-    // Four points 10 mV apart, the jump between 10 mV and 20 mV
-    let stretch = Stretch { from: 0, to: 30_000, step: 10_000 };
-    let flat = [0.003, 0.003, 0.003, 0.003];
-    let step = |jump: f64| [0.010, 0.010, 0.010 + jump, 0.010 + jump];
-    for jump in [0.0751, -0.0751] {
-        for sweep in [sweep_of(stretch, &step(jump), &flat, &flat), sweep_of(stretch, &flat, &flat, &step(jump))] {
-            assert_eq!(sweep.jumps(0.075), [(10_000, 20_000)], "{} mA", jump * 1e3);
-        }
-    }
-    for jump in [0.0749, -0.0749] {
-        let sweep = sweep_of(stretch, &flat, &step(jump), &flat);
-        assert!(sweep.jumps(0.075).is_empty(), "{} mA", jump * 1e3);
-    }
-}
-
-#[test]
-fn jumps_take_the_worst_state() {
-    let stretch = Stretch { from: 0, to: 10_000, step: 10_000 };
-    let under = [0.0, 0.0749];
-    let over = [0.0, -0.0751];
-    let quiet = [0.001, 0.002];
-    assert_eq!(sweep_of(stretch, &over, &under, &quiet).jumps(0.075), [(0, 10_000)]);
-    assert_eq!(sweep_of(stretch, &quiet, &under, &over).jumps(0.075), [(0, 10_000)]);
 }
 
 // ---- Table axes ------------------------------------------------------------

@@ -289,7 +289,7 @@ fn grid_figures(corner: &str) -> runway_ibis::error::Result<Vec<flow::Figure>> {
     let sweep = grid_sweep();
     let text = ibis::write(&grid_file(&sweep)).expect("grid file writes");
     let parsed = ibis::parse(&text).expect("grid file parses");
-    let data = CornerData { sweep, ccomp: [1.9e-12, 2.1e-12, 1.7e-12], dc: Vec::new(), timing: Timing::default() };
+    let data = CornerData { sweep, ccomp: [1.9e-12, 2.1e-12, 1.7e-12], dc: Vec::new(), grids: Vec::new(), timing: Timing::default() };
     flow::column_figures(&spec(), &text, &parsed, &run_of(corner), &data)
 }
 
@@ -358,11 +358,11 @@ fn wrap_keeps_words_and_line_breaks() {
 #[test]
 fn row_rule_takes_each_limit_from_the_spec() {
     let mut spec = spec();
-    spec.sweep.step = 0.005;
     spec.sweep.clamp_step = 0.081;
     spec.sweep.interpolation_floor = 3e-4;
     spec.sweep.interpolation_share = 0.02;
+    spec.sweep.row_fit_share = 0.85;
     let rule = flow::row_rule(&spec);
-    assert_eq!((rule.step, rule.floor, rule.share), (0.081, 3e-4, 0.02));
+    assert_eq!((rule.step, rule.floor, rule.share, rule.fit_share), (0.081, 3e-4, 0.02, 0.85));
     assert_eq!(rule.max_rows, 100, "the IBIS limit on I-V rows");
 }

@@ -7,7 +7,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::deck;
-use runway_ibis::extract::iv::State;
+use runway_ibis::extract::grid;
+use runway_ibis::extract::iv::{self, State};
 use runway_ibis::flow::{self, CornerRun};
 use runway_ibis::ibis::{self, Column, IvKind};
 use runway_ibis::netlist;
@@ -64,6 +65,20 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         assert!(get("ccomp_pf") > 0.0);
     }
 
+    // Every corner simulated every point of each table's grid
+    for (index, kind) in IvKind::ALL.iter().enumerate() {
+        let grid = &data[0].grids[index];
+        assert_eq!(grid.0, *kind);
+        for (run, d) in runs.iter().zip(&data) {
+            let vdd = iv::to_microvolts(run.corner.vdd().expect("vdd"));
+            for &axis in &grid.1 {
+                let current = iv::table_current(*kind, &d.sweep, iv::pad_voltage(*kind, vdd, axis));
+                assert!(current.is_some(), "[{}] {} V not simulated at {}", kind.keyword(), iv::to_volts(axis), run.corner.name);
+            }
+        }
+        println!("[{}]: {} grid points at every corner", kind.keyword(), grid.1.len());
+    }
+
     // A writer that exchanged min and max on merging fails the read-back
     let mut exchanged = parsed.clone();
     for table in exchanged.model.iv.iter_mut() {
@@ -104,6 +119,45 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
     assert!((table - direct).abs() <= 0.01 * direct.abs(), "table {table} A, operating point {direct} A at {} V", row.voltage);
 }
 
+// ---- Dense sweep -----------------------------------------------------------
+
+// The grid's second simulation: max, the corner with the steepest clamps,
+// swept at 10 mV over the whole range while the adaptive extraction runs.
+#[test]
+fn adaptive_table_reproduces_the_dense_sweep_at_max() {
+    let project = project();
+    let folder = scratch("dense_max");
+    let netlist = cell_netlist(&folder, CELL);
+    let runs: Vec<CornerRun> = project
+        .corners
+        .iter()
+        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
+        .collect();
+    let max = runs.iter().position(|r| r.column == Column::Max).expect("max corner");
+    let (dense, data) = std::thread::scope(|scope| {
+        let dense = scope.spawn(|| flow::dense_sweep(&project, &runs[max], &executable()).expect("dense sweep"));
+        let data = flow::extract(&project, &runs, &executable()).expect("extraction at every corner");
+        (dense.join().expect("dense thread"), data)
+    });
+    let built = flow::build(&project, &runs, &data).expect("model");
+    let parsed = ibis::parse(&ibis::write(&built.file).expect("writer")).expect("parser");
+    let range = project.vdd_range().expect("vdd range");
+    let vdd = iv::to_microvolts(runs[max].corner.vdd().expect("vdd"));
+    let rule = flow::row_rule(&project.spec);
+    let check = grid::dense_check(&parsed.model.iv, Column::Max, vdd, range, &dense, &data[max].sweep, &rule, &IvKind::ALL)
+        .expect("dense check");
+    println!(
+        "max: {} dense points, grid {:.3} and table {:.3} tolerances at worst; {} of {} currents solved",
+        check.points,
+        check.worst_grid,
+        check.worst_table,
+        data[max].sweep.solved(),
+        dense.solved()
+    );
+    assert!(check.misses.is_empty(), "dense points off the written table: {:?}", &check.misses[..check.misses.len().min(8)]);
+    assert!(data[max].sweep.solved() * 4 <= dense.solved(), "the adaptive grid solved more than a quarter of the dense points");
+}
+
 // ---- Whole pad -------------------------------------------------------------
 
 #[test]
@@ -112,7 +166,7 @@ fn whole_pad_stops_on_the_esd_device_bin() {
     let folder = scratch("top_gpiov2");
     let netlist = cell_netlist(&folder, "sky130_fd_io__top_gpiov2");
     let typ = project.corners.iter().find(|c| c.name == "typ").expect("typ corner");
-    let header = deck::kit_header(&typ.name, &typ.process, &typ.temp, &typ.header_params()).expect("header");
+    let header = deck::kit_header(&project.spec.cell.kit, &typ.name, &typ.process, &typ.temp, &typ.header_params()).expect("header");
     let netlist_text = fs::read_to_string(&netlist).expect("netlist");
     let ports = netlist::subcircuit_ports(&netlist_text, "sky130_fd_io__top_gpiov2").expect("top cell ports");
     let nodes: Vec<String> = ports.iter().map(|p| format!("n_{}", p.to_ascii_lowercase().replace(['[', ']'], "_"))).collect();
@@ -134,7 +188,7 @@ fn whole_pad_stops_on_the_esd_device_bin() {
         analyses: vec![Analysis { name: "op".into(), alters: vec![], line: "op".into(), save: vec!["i(vsweep)".into()], points: Some(1) }],
         stepping: false,
     };
-    let outcome = run_tasks(&executable(), &[Task { folder: folder.join("run"), job }], 1).pop().expect("one result");
+    let outcome = run_tasks(&executable(), &[Task { label: "whole pad".into(), folder: folder.join("run"), job }], 1).pop().expect("one result");
     let message = outcome.err().expect("the whole pad must not simulate on this kit").message;
     assert!(message.contains("could not find a valid modelname"), "{message}");
 }
@@ -161,7 +215,7 @@ fn bench_refuses_a_missing_netlist_and_a_foreign_corner() {
     let folder = scratch("bench_inputs");
     let min = project.corners.iter().find(|c| c.name == "min").expect("min corner");
     let header = folder.join("header.spice");
-    fs::write(&header, deck::kit_header(&min.name, &min.process, &min.temp, &min.header_params()).expect("header"))
+    fs::write(&header, deck::kit_header(&project.spec.cell.kit, &min.name, &min.process, &min.temp, &min.header_params()).expect("header"))
         .expect("header written");
 
     let missing = bench(&folder.join("missing"), &header, &folder.join("no_such_netlist.spice"), "3.0");

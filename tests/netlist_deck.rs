@@ -9,6 +9,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::deck::{self, DeckError};
+use runway_ibis::kit::KitError;
 use runway_ibis::netlist::{self, NetlistError};
 
 const OPATH:          &str  = "sky130_fd_io__gpiov2_opath";
@@ -83,28 +84,45 @@ fn extract_missing_cell_fails() {
 #[test]
 fn kit_path_unknown_kit_fails() {
     let error = netlist::kit_netlist_path("nokit").unwrap_err();
-    assert!(matches!(error, NetlistError::UnknownKit(_)));
-    assert!(error.to_string().contains("nokit"));
+    assert!(matches!(error, NetlistError::Kit(KitError::Unknown(_))));
+    assert!(error.to_string().contains("'nokit'"));
+    assert!(error.to_string().contains("serves sky130"));
 }
 
 #[test]
 fn kit_path_without_pdk_root_fails() {
     let error =
         netlist::kit_netlist_path_in("sky130", None, Some(OsString::from("sky130A"))).unwrap_err();
-    assert!(error.to_string().contains("PDK_ROOT"));
+    assert!(matches!(error, NetlistError::Kit(KitError::NoRoot(_))));
+    assert!(error.to_string().contains("$PDK_ROOT/sky130A"), "{error}");
 }
 
 #[test]
-fn kit_path_missing_file_fails() {
+fn kit_path_without_pdk_takes_sky130a() {
+    let root = std::env::var_os("PDK_ROOT").expect("PDK_ROOT names the kits of this machine");
+    let path = netlist::kit_netlist_path_in("sky130", Some(root.clone()), None)
+        .expect("kit netlist from PDK_ROOT alone");
+    assert!(path.starts_with(Path::new(&root).join("sky130A")), "{}", path.display());
+}
+
+#[test]
+fn kit_path_missing_folder_or_file_fails() {
     let root = scratch("empty_root");
     let error = netlist::kit_netlist_path_in(
         "sky130",
-        Some(root.into_os_string()),
+        Some(root.clone().into_os_string()),
         Some(OsString::from("sky130A")),
     )
     .unwrap_err();
-    assert!(matches!(error, NetlistError::MissingFile(_)));
-    assert!(error.to_string().contains("sky130_fd_io.spice"));
+    assert!(matches!(error, NetlistError::Kit(KitError::MissingFolder(_))));
+    assert!(error.to_string().contains(root.join("sky130A").to_string_lossy().as_ref()), "{error}");
+
+    fs::create_dir_all(root.join("sky130A")).expect("empty kit folder");
+    let error = netlist::kit_netlist_path_in("sky130", Some(root.clone().into_os_string()), None)
+        .unwrap_err();
+    assert!(matches!(error, NetlistError::Kit(KitError::MissingFile(_))));
+    let expected = root.join("sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice");
+    assert!(error.to_string().contains(expected.to_string_lossy().as_ref()), "{error}");
 }
 
 #[test]
@@ -199,14 +217,14 @@ fn flatten_ignores_deck_folder() {
 
 #[test]
 fn kit_header_matches_signoff_form() {
-    let library = deck::model_library_path().expect("model library from PDK_ROOT and PDK");
+    let library = deck::model_library_path("sky130").expect("model library from PDK_ROOT and PDK");
     let folder = library.parent().expect("library folder");
     let template = read(&cases("deck").join("signoff_min.spice"));
     let signoff = deck::fill(&template, &values(&[("library", &folder.to_string_lossy())]))
         .expect("sign-off form fills");
 
     let params = numbers(&[("vdd", 3.0), ("vccd", 1.62)]);
-    let header = deck::kit_header("min", "ss", &toml::Value::Integer(125), &params)
+    let header = deck::kit_header("sky130", "min", "ss", &toml::Value::Integer(125), &params)
         .expect("header for ss");
     let signoff_lines: Vec<&str> = signoff.lines().map(str::trim_end).collect();
     assert_eq!(header.lines().collect::<Vec<_>>(), signoff_lines);
@@ -219,7 +237,7 @@ fn kit_header_matches_signoff_form() {
 
 #[test]
 fn kit_header_unknown_process_fails() {
-    let error = deck::kit_header("min", "xx", &toml::Value::Integer(125), &[]).unwrap_err();
+    let error = deck::kit_header("sky130", "min", "xx", &toml::Value::Integer(125), &[]).unwrap_err();
     assert!(matches!(error, DeckError::UnknownProcess { .. }));
     assert!(error.to_string().contains("xx"));
 }

@@ -65,7 +65,7 @@ fn play(project: &Project, buffer: &Buffer, name: &str, analyses: Vec<Analysis>)
     let folder = scratch(name);
     let mut own = project.clone();
     own.cache = folder.join("cache");
-    let task = flow::playback_task(&own, buffer, &folder.join("circuit"), analyses).expect("task");
+    let task = flow::playback_task(&own, buffer, name, &folder.join("circuit"), analyses).expect("task");
     run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs")
 }
 

@@ -84,29 +84,24 @@ impl Stretch {
     }
 }
 
-/// The three driver states swept over one stretch, from decks/iv_sweep.ctl.
-pub fn sweep_analyses(stretch: Stretch, levels: &Levels, template: &str) -> Result<Vec<Analysis>> {
-    State::ALL
-        .iter()
-        .map(|&state| {
-            let (oe_n, out) = state_levels(state, levels);
-            let values = deck::values(&[
-                ("oe_n", oe_n),
-                ("out", out),
-                ("from", to_volts(stretch.from)),
-                ("to", to_volts(stretch.to)),
-                ("step", to_volts(stretch.step)),
-            ]);
-            let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/iv_sweep.ctl: {e}"))?;
-            Ok(Analysis {
-                name: format!("iv_{}_{}", state.name(), stretch.tag()),
-                alters,
-                line,
-                save: vec!["v(sweep)".into(), "i(vsweep)".into()],
-                points: Some(stretch.points()),
-            })
-        })
-        .collect()
+/// One driver state swept over one stretch, from decks/iv_sweep.ctl.
+pub fn sweep_analysis(stretch: Stretch, state: State, levels: &Levels, template: &str) -> Result<Analysis> {
+    let (oe_n, out) = state_levels(state, levels);
+    let values = deck::values(&[
+        ("oe_n", oe_n),
+        ("out", out),
+        ("from", to_volts(stretch.from)),
+        ("to", to_volts(stretch.to)),
+        ("step", to_volts(stretch.step)),
+    ]);
+    let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/iv_sweep.ctl: {e}"))?;
+    Ok(Analysis {
+        name: format!("iv_{}_{}", state.name(), stretch.tag()),
+        alters,
+        line,
+        save: vec!["v(sweep)".into(), "i(vsweep)".into()],
+        points: Some(stretch.points()),
+    })
 }
 
 // ---- Sweep data ------------------------------------------------------------
@@ -163,22 +158,9 @@ impl Sweep {
         self.points.get(&grid).map(|p| p[slot]).filter(|x| x.is_finite())
     }
 
-    /// Grid stretches where some state's current jumps by more than `step`
-    /// between neighbours.
-    pub fn jumps(&self, limit: f64) -> Vec<(Microvolts, Microvolts)> {
-        let grids: Vec<&Microvolts> = self.points.keys().collect();
-        let mut found = Vec::new();
-        for pair in grids.windows(2) {
-            let (a, b) = (*pair[0], *pair[1]);
-            let jump = State::ALL
-                .iter()
-                .filter_map(|&s| Some((self.current(s, b)? - self.current(s, a)?).abs()))
-                .fold(0.0, f64::max);
-            if jump > limit {
-                found.push((a, b));
-            }
-        }
-        found
+    /// Simulated currents, one a point and state.
+    pub fn solved(&self) -> usize {
+        self.points.values().map(|p| p.iter().filter(|x| x.is_finite()).count()).sum()
     }
 }
 
@@ -255,6 +237,9 @@ pub struct RowRule {
     pub step: f64,
     pub floor: f64,
     pub share: f64,
+    /// Share of the tolerance that lines between rows may use at a grid
+    /// point; the rest is left for the curve between grid points.
+    pub fit_share: f64,
     pub max_rows: usize,
 }
 
@@ -285,7 +270,7 @@ fn fits(points: &[(Microvolts, Vec<f64>)], from: usize, to: usize, rule: &RowRul
         let t = (point.0 - xa) as f64 / (xb - xa) as f64;
         for column in 0..ya.len() {
             let line = ya[column] + t * (yb[column] - ya[column]);
-            if (line - point.1[column]).abs() > rule.tolerance(point.1[column]) * scale {
+            if (line - point.1[column]).abs() > rule.tolerance(point.1[column]) * rule.fit_share * scale {
                 return false;
             }
         }

@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod binding;
+pub mod progress;
 pub mod session;
 pub mod worker;
 

@@ -8,6 +8,7 @@ use std::path::Path;
 use std::time::Instant;
 
 use super::binding::{Ngspice, Values};
+use super::progress::{announce, Event};
 use super::{Analysis, Done, Job, JobResult};
 use crate::cache::{self, Cache, KeyParts, Vectors};
 use crate::deck;
@@ -193,6 +194,7 @@ pub fn run_job(job: &Job) -> Result<JobResult> {
             line: &analysis.line,
             save: &analysis.save,
         });
+        announce(&Event::Started { analysis: analysis.name.clone() });
         let start = Instant::now();
         let hit = store.with_lock(&key, || {
             if store.contains(&key)? {
@@ -203,7 +205,9 @@ pub fn run_job(job: &Job) -> Result<JobResult> {
             store.write(&key, &vectors)?;
             Ok(false)
         })?;
-        done.push(Done { name: analysis.name.clone(), key, hit, seconds: start.elapsed().as_secs_f64() });
+        let seconds = start.elapsed().as_secs_f64();
+        announce(&Event::Finished { analysis: analysis.name.clone(), seconds, hit });
+        done.push(Done { name: analysis.name.clone(), key, hit, seconds });
     }
     Ok(JobResult { version, load_seconds: session.load_seconds, analyses: done })
 }

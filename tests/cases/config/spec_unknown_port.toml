@@ -38,12 +38,15 @@ out_high      = "vccd"
 # A clamp step of 75 mA leaves the shared three-column clamp table under
 # 100 rows; the pad draws 3.81 A at -3.6 V at max, 12.8 mA per 10 mV.
 [sweep]
-step                 = 0.01
+base_step            = 0.32
+finest_step          = 0.01
 clamp_step           = 0.075
+split_jump_share     = 0.5
 refine_factor        = 10
 refine_limit         = 3
 interpolation_floor  = 2e-4
 interpolation_share  = 0.01
+row_fit_share        = 0.9
 
 # C_comp from the pad admittance, driver three-stated, pad at vdd/2.
 [ccomp]

@@ -46,6 +46,12 @@ The bench needs Rust with cargo, libngspice 45, the sky130A kit under
 $PDK_ROOT, and `signoff`, the sign-off command of this machine. Only a last
 line of `SIGNOFF PASS` from `signoff run signoff/gpio.toml` is signed off.
 
+The kit's files are read from $PDK_ROOT/$PDK. PDK may be left unset, and the
+spec file's kit sky130 then means $PDK_ROOT/sky130A. A set PDK is used as
+given. When PDK_ROOT is unset, or the kit folder or one of its files is
+missing, the bench stops and names the path it looked for. A spec file whose
+kit the bench does not serve stops the run before any simulation.
+
 Two commands set up a fresh machine. The first runs the main job on the
 embedded default (corners/sky130.toml, specs/sky130_gpiov2.toml and
 options/default.toml) and writes build/ibis/gpiov2.ibs and
@@ -59,22 +65,52 @@ run. It prints signoff/pending and fails when an accuracy gate stands on it.
     bash scripts/check
 
 `runway-ibis run` takes `--corners`, `--spec`, `--options` and `--out` to run
-another corner file, spec file or option set into another folder.
+another corner file, spec file or option set into another folder, which then
+holds its own simulation cache. While a run works, stderr gets a line as each
+analysis of each corner starts and ends, with its seconds and whether the
+cache served it; on a terminal each running session shows a spinner
+instead. The report goes to stdout.
+`runway-ibis --help` lists the commands, and `runway-ibis run --help` lists
+the flags of a run with their defaults. The `model` command is the sign-off
+bench and runs only under `signoff`, which sets its SIGNOFF_* variables.
+
+The command ends with one of three exit statuses.
+
+| status | meaning |
+|---|---|
+| 0 | success, or `--help` and `--version` |
+| 1 | a failed run, with the reason on stderr after `runway-ibis:` |
+| 2 | a usage error, such as an unknown flag or a missing argument |
 
 ## 4. Method
 
-The pad voltage is swept from -vdd(max) to 2 vdd(max) on one 10 mV grid at
-every corner, with the driver low, high and three-stated, and currents are
-positive into the buffer. [Pulldown] and [Pullup] are the low and high
-currents less the three-stated current. [GND Clamp] runs from -vdd(max) to the
-lowest vdd of the set, so no column counts the upper clamp's current that
-[POWER Clamp] holds. [Pullup] and [POWER Clamp] are tabulated against vdd
-minus the pad voltage. Rows are simulated grid points shared by all three
-columns. They are chosen so that neighbouring rows differ by at most the clamp
-step and straight lines between rows stay within the spec file's
-interpolation tolerance. C_comp is the imaginary part of the pad admittance
-over 2 pi f with the driver three-stated, at vdd/2, and the file's [Notes]
-give its values at 0 and vdd.
+Each I-V table has an adaptive grid of its own on its own axis, from
+-vdd(max) to 2 vdd(max) at the widest, and every corner simulates the same
+axis points of it, so the three columns share their voltages. The driver is
+low, high or three-stated, and currents are positive into the buffer.
+[Pulldown] and [Pullup] are the low and high currents less the three-stated
+current, so their grids simulate two states, and the clamp tables' grids only
+the three-stated one. [GND Clamp] runs from -vdd(max) to the lowest vdd of
+the set, so no column counts the upper clamp's current that [POWER Clamp]
+holds. [Pullup] and [POWER Clamp] are tabulated against vdd minus the pad
+voltage.
+
+The spec file's [sweep] table sets the grid. A grid starts from base_step
+with the midpoint of every interval. After each round of simulations at all
+three corners, an interval is split where its midpoint leaves the straight
+line between its ends by more than the row tolerance at any corner, or where
+its ends differ by more than split_jump_share of clamp_step. Splitting stops
+at finest_step, and an interval that narrow whose ends still jump is swept
+again at its width over refine_factor, at most refine_limit times. The
+points of one round become as few DC sweeps as possible, one for each run of
+equal spacing.
+
+Rows are simulated grid points. They are chosen so that neighbouring rows
+differ by at most clamp_step and straight lines between rows stay within
+row_fit_share of the row tolerance at every grid point, which leaves the
+rest of the tolerance for the curve between grid points. C_comp is the imaginary part of
+the pad admittance over 2 pi f with the driver three-stated, at vdd/2, and
+the file's [Notes] give its values at 0 and vdd.
 
 The parsed tables of each column drive the light circuit decks/playback.cir,
 which holds no device models. Each table is an ngspice B-source whose pwl()
