@@ -364,7 +364,7 @@ pub fn dense_sweep(project: &Project, run: &CornerRun, executable: &Path) -> Res
         .map(|&state| iv::sweep_analysis(stretch, state, &levels, project.control("iv_sweep")?))
         .collect::<Result<Vec<_>>>()?;
     let task = corner_task(project, run, 0, analyses)?;
-    let task = Task { folder: run.folder.join("dense"), ..task };
+    let task = Task { folder: run.folder.join("dense"), label: format!("{} dense", run.corner.name), ..task };
     let outcome = worker::run_tasks(executable, std::slice::from_ref(&task), 1)
         .pop()
         .ok_or_else(|| fail!("dense sweep gave no result"))?

@@ -259,6 +259,18 @@ fn dense_points_off_the_table_are_found() {
 }
 
 #[test]
+fn worst_dense_error_is_the_larger_in_either_order() {
+    let file = clamp_table(&[(-0.1, 0.010), (0.1, 0.0)]);
+    let adaptive = off_sweep(&[(-100_000, 0.010), (100_000, 0.0)]);
+    for (left, right) in [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)] {
+        let dense = off_sweep(&[(-100_000, 0.010), (-50_000, 0.0075 + left), (50_000, 0.0025 + right), (100_000, 0.0)]);
+        let check = clamp_check(&file, &dense, &adaptive).expect("check");
+        assert!((check.worst_table - 0.5e-3 / 2e-4).abs() < 1e-6, "bows {left} and {right}: {}", check.worst_table);
+        assert_eq!(check.misses.len(), 2);
+    }
+}
+
+#[test]
 fn dense_check_refuses_missing_input() {
     let file = clamp_table(&[(-0.1, 0.010), (0.1, 0.0)]);
     let adaptive = off_sweep(&[(-100_000, 0.010), (100_000, 0.0)]);

@@ -19,7 +19,7 @@ use runway_ibis::playback::Hold;
 
 mod common;
 
-use common::{cell_netlist, executable, project, root, CELL};
+use common::{cell_netlist, corner_runs, executable, project, root, CELL};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("model", name)
@@ -33,12 +33,7 @@ fn scratch(name: &str) -> PathBuf {
 fn three_corner_file_reads_back_and_matches_the_transistors() {
     let project = project();
     let folder = scratch("three_corners");
-    let netlist = cell_netlist(&folder, CELL);
-    let runs: Vec<CornerRun> = project
-        .corners
-        .iter()
-        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
-        .collect();
+    let runs: Vec<CornerRun> = corner_runs(&project, &folder);
     let data = flow::extract(&project, &runs, &executable()).expect("extraction at every corner");
     let built = flow::build(&project, &runs, &data).expect("model");
     let text = ibis::write(&built.file).expect("writer");
@@ -127,12 +122,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
 fn adaptive_table_reproduces_the_dense_sweep_at_max() {
     let project = project();
     let folder = scratch("dense_max");
-    let netlist = cell_netlist(&folder, CELL);
-    let runs: Vec<CornerRun> = project
-        .corners
-        .iter()
-        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
-        .collect();
+    let runs: Vec<CornerRun> = corner_runs(&project, &folder);
     let max = runs.iter().position(|r| r.column == Column::Max).expect("max corner");
     let (dense, data) = std::thread::scope(|scope| {
         let dense = scope.spawn(|| flow::dense_sweep(&project, &runs[max], &executable()).expect("dense sweep"));

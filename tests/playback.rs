@@ -16,7 +16,7 @@ use runway_ibis::playback::{self, Buffer, Hold};
 
 mod common;
 
-use common::{cell_netlist, executable, project, CELL};
+use common::{corner_runs, executable, project};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("playback", name)
@@ -168,12 +168,7 @@ fn a_level_just_past_the_bound_fails_its_row() {
 // ---- The pad's own model ---------------------------------------------------
 
 fn three_corner_model(project: &Project, folder: &Path) -> (Vec<CornerRun>, Vec<CornerData>, String) {
-    let netlist = cell_netlist(folder, CELL);
-    let runs: Vec<CornerRun> = project
-        .corners
-        .iter()
-        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
-        .collect();
+    let runs: Vec<CornerRun> = corner_runs(project, folder);
     let data = flow::extract(project, &runs, &executable()).expect("extraction at every corner");
     let built = flow::build(project, &runs, &data).expect("model");
     let text = ibis::write(&built.file).expect("writer");

@@ -7,7 +7,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use runway_ibis::flow::Project;
+use runway_ibis::flow::{self, CornerRun, Project};
 use runway_ibis::netlist;
 
 pub const CELL: &str = "sky130_fd_io__gpiov2_opath";
@@ -43,4 +43,14 @@ pub fn cell_netlist(folder: &Path, cell: &str) -> PathBuf {
     let path = folder.join(format!("{cell}.spice"));
     netlist::write_cell_netlist("sky130", cell, &path).expect("netlist step");
     path
+}
+
+/// The cell's netlist and one run folder a corner, all under `folder`.
+pub fn corner_runs(project: &Project, folder: &Path) -> Vec<CornerRun> {
+    let netlist = cell_netlist(folder, CELL);
+    project
+        .corners
+        .iter()
+        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
+        .collect()
 }
