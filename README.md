@@ -134,70 +134,85 @@ whose headers flatten to the same text as the project's own.
 
 ## 5. Measured figures
 
-The table gives the step times of a cold run of `runway-ibis run` on a fresh
-clone of commit a51caed, on six cores of this machine while a CI run held the
-other two. Each corner's session ran in its own worker, all three at once.
+### 5.1 I-V grid
 
-| step | typ | min | max |
+The adaptive grid replaced one dense sweep of 1,081 points a state and
+corner, 10 mV apart. Two cold runs of `runway-ibis run` of each commit were
+timed as whole processes in turn, on six cores of this machine while the CI
+run of commit c080dce held the other two. Commit 66dd9a2 sweeps densely, and
+commit c080dce is the first with the adaptive grid. Each run started from an
+empty build folder, so the cache served nothing. Sweep seconds are the sums
+of the I-V analyses in each run's build/reports/model.md, from the last run
+of each commit.
+
+| figure | 66dd9a2, dense | c080dce, adaptive |
+|---|---|---|
+| currents solved at typ, min, max | 3,243 each | 766, 762, 753 |
+| I-V sweep seconds at typ | 353.1 | 95.0 |
+| I-V sweep seconds at min | 330.0 | 81.8 |
+| I-V sweep seconds at max | 412.4 | 98.1 |
+| whole run, wall seconds, median | 436.7 | 130.6 |
+| whole run, CPU seconds, median | 1,150.7 | 327.7 |
+
+The adaptive grid solves 23.2% to 23.6% of the dense currents, and the
+whole run takes 0.30 of the dense run's wall time and 0.28 of its CPU time,
+pair by pair at the median. A point costs about the same in both, 0.10 to
+0.13 s, since ngspice's HSPICE compatibility mode, which the kit's start-up
+file selects, solves every DC sweep point from a cold start.
+
+`cargo run --release --example grid_study` on commit c080dce swept every
+corner densely beside the adaptive extraction and compared the two. Every
+dense point within a table's range was checked, 3,124 a corner over the
+four tables, which includes every row of the dense model. Errors are shares
+of the row tolerance at the dense point. The grid error is the straight
+line between the adaptive grid's own points, and the table error is the
+written three-corner table.
+
+| corner | worst grid error | worst table error | dense points past the tolerance |
 |---|---|---|---|
-| session parse, s | 0.9 | 0.9 | 1.3 |
-| I-V sweep low, s | 51.4 | 49.4 | 54.7 |
-| I-V sweep high, s | 40.4 | 44.1 | 54.1 |
-| I-V sweep three-stated, s | 49.4 | 37.5 | 56.8 |
-| each AC run, s | 0.1 | 0.1 | 0.1 |
+| typ | 0.322 | 0.977 | 0 |
+| min | 0.473 | 0.896 | 0 |
+| max | 0.635 | 0.925 | 0 |
 
-The whole run took 166 s of wall time and 435 s of CPU time, with a peak of
-224 MB in one process. The cache held 0.2 MB after it. The CI run of .ci/run
-beside it, on a fresh clone of the same commit held to two cores with an
-empty HOME, took 5 minutes 38 s, cargo's first build included, and ended
-with SIGNOFF PASS.
+The written tables have 30 rows of [Pulldown], 29 of [Pullup], 89 of
+[GND Clamp] and 56 of [POWER Clamp].
 
-The plan expected about 1 s a DC sweep and 8 s a parse. The parse takes about
-1 s with the combined library. A sweep of 1081 points takes about a minute.
-The kit's start-up file asks for ngspice's HSPICE compatibility mode
-(ngbehavior=hsa), which signoff's own runs use too, and in that mode ngspice
-solves every DC sweep point from a cold start. A 51-point sweep of a prototype
-of the typ session deck, run at ngspice's command line, took 2132 Newton
-iterations in that mode and 263 without it, by ngspice's rusage. Operating points at 1.2 V
-with and without the mode gave pulldown currents 0.09% apart.
+### 5.2 Model figures
 
-The same run gave these model figures, each taken from the parsed file.
+The last cold run of commit c080dce above gave these figures, each taken from
+the parsed file. Its cache held 0.1 MB after it.
 
 | figure | typ | min | max |
 |---|---|---|---|
-| rows of the largest I-V table | 87 | 87 | 87 |
+| rows of the largest I-V table | 89 | 89 | 89 |
 | worst step between rows, mA | 74.84 | 74.84 | 74.84 |
-| read-back error against the sweep, ppm | 0.41 | 0.44 | 0.43 |
-| clamp sum error, row tolerances | 0.97 | 0.97 | 1.00 |
+| read-back error against the sweep, ppm | 0.45 | 0.43 | 0.47 |
+| clamp sum error, row tolerances | 0.88 | 0.90 | 0.83 |
 | C_comp at vdd/2, pF | 0.221 | 0.220 | 0.224 |
 | C_comp at 0 V, pF | 0.246 | 0.290 | 0.237 |
 | C_comp at vdd, pF | 0.250 | 0.309 | 0.242 |
-
-A cold run of `runway-ibis run` on a fresh clone of commit a75dc01, on six
-cores while the CI run of the same commit held the other two, took 527 s of
-wall time. Its I-V sweeps took 119 to 208 s each, 2.6 to 3.8 times as long
-as the same sweep at a51caed, and each transistor operating point
-into a DC load took 0.1 to 0.2 s. The CI run of .ci/run beside it, on a
-fresh clone of a75dc01 held to two cores with an empty HOME, took 16 minutes
-0 s and ended with SIGNOFF PASS. The tests' three-corner extraction took
-858 s of it, and signoff's run of the pulldown fault 26 s. The cold run gave
-these DC playback figures, each the playback level less the transistor
-level.
-
-| figure | typ | min | max |
-|---|---|---|---|
-| worst DC level error, mV | 9.32 | 10.10 | 8.61 |
-| load of the worst error | low_25ohm_to_vddio | low_25ohm_to_vddio | high_25ohm_to_gnd |
-| worst error over level_bound | 0.47 | 0.50 | 0.43 |
+| worst DC level error, mV | 6.13 | 5.65 | 11.33 |
+| load of the worst error | low_25ohm_to_vddio | high_100ohm_to_gnd | low_25ohm_to_vddio |
+| worst error over level_bound | 0.31 | 0.28 | 0.57 |
 | loads past level_bound | 0 | 0 | 0 |
 | playback against the load-line solve, mV | 0.000 | 0.000 | 0.000 |
 
-The pulldown into 25 ohm to VDDIO is the worst load at typ and min, where the
-playback sits 9 to 10 mV above the transistors. Driven high into 1000 ohm to
-VDDIO the model settles 4 to 6 mV below vdd, where the transistors sit at
-vdd. There the typ column of [Pullup] has its nearest rows at -0.18 V and
-0.16 V, and the straight line between them gives 0.16 mA at 0 V, inside the
-0.2 mA floor of the row tolerance.
+Each DC error is the playback level less the transistor level. At max the
+pulldown into 25 ohm to VDDIO settles at 1.318 V in the transistors and
+11.3 mV higher in the playback, against 8.2 mV with the dense tables of
+commit a75dc01. The pulldown sinks 91 mA there, so one row tolerance is
+0.91 mA, and with the driver in saturation that current moves the level by
+up to 23 mV through 25 ohm, more than level_bound. The row tolerance, not
+the grid, sets this figure, and the 0.2 mA floor alone would allow 5 mV.
+
+### 5.3 Continuous integration
+
+The CI run of .ci/run on a fresh clone of commit c080dce, held to two cores
+with an empty HOME beside the timing runs of section 5.1, took 10 minutes
+50 s, cargo's first build included, and ended with SIGNOFF PASS. The same
+run of commit a75dc01 took 16 minutes 0 s. The model tests took 490 s of it,
+most of that in the dense sweep of the max corner, and signoff's run of the
+pulldown fault 28 s.
 
 ## 6. Sign-off
 
@@ -210,8 +225,10 @@ error over the spec file's level_bound, and each load's error by name. Its
 an accuracy gate, so scripts/check fails when it stands on signoff/pending.
 
 The fault "pulldown current scaled by 1000" is tests/faults/pulldown_scaled.patch.
-signoff applies it to a copy of the project, rebuilds the binary there and
-expects the dc_level row to fail by value. The playback circuit reaches the
+It scales the current as the table's rows are written, after the grid and
+the row selection, so the copy simulates no I-V point again. signoff applies
+it to a copy of the project, rebuilds the binary there and expects the
+dc_level row to fail by value. The playback circuit reaches the
 faulty model's levels only by ngspice's source stepping, so its operating
 points accept that fallback where the transistor session's do not, and
 every such level is checked against the bench's own load-line solve.
