@@ -28,7 +28,7 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
     runway_ibis::netlist::write_cell_netlist(&project.spec.cell.kit, &project.spec.cell.name, &netlist)?;
     let netlist: PathBuf = std::fs::canonicalize(&netlist)?;
     let runs: Vec<CornerRun> =
-        project.corners.iter().map(|c| flow::own_run(c, &folder.join(&c.name), &netlist)).collect::<Result<_, _>>()?;
+        project.corners.iter().map(|c| flow::own_run(&project, c, &folder.join(&c.name), &netlist)).collect::<Result<_, _>>()?;
 
     // Dense sweeps beside the adaptive extraction
     let (dense, data) = std::thread::scope(|scope| {

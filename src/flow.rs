@@ -184,12 +184,11 @@ pub fn column_of(corner: &Corner) -> Result<Column> {
     Column::from_name(&corner.name).ok_or_else(|| fail!("corner {} is not typ, min or max", corner.name))
 }
 
-/// Writes the project's own header of a corner into its run folder. The
-/// header comes from sky130, the one kit served, so callers check the spec
-/// file's kit first.
-pub fn own_run(corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
+/// Writes the project's own header of a corner, from the spec file's kit,
+/// into its run folder.
+pub fn own_run(project: &Project, corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
     fs::create_dir_all(folder)?;
-    let header_text = deck::kit_header(crate::kit::SKY130, &corner.name, &corner.process, &corner.temp, &corner.header_params())
+    let header_text = deck::kit_header(&project.spec.cell.kit, &corner.name, &corner.process, &corner.temp, &corner.header_params())
         .map_err(|e| fail!("header of corner {}: {e}", corner.name))?;
     let header = folder.join("header.spice");
     fs::write(&header, header_text)?;
@@ -769,7 +768,7 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     let runs: Vec<CornerRun> = project
         .corners
         .iter()
-        .map(|c| own_run(c, &out.join("run").join(&c.name), &netlist))
+        .map(|c| own_run(&project, c, &out.join("run").join(&c.name), &netlist))
         .collect::<Result<_>>()?;
     let data = extract(&project, &runs, executable)?;
     let built = build(&project, &runs, &data)?;
@@ -863,7 +862,7 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
             fs::create_dir_all(&run_folder)?;
             runs.push(CornerRun { corner: corner.clone(), column: column_of(corner)?, header: header.clone(), netlist: netlist.clone(), folder: run_folder });
         } else {
-            runs.push(own_run(corner, &run_folder, &netlist)?);
+            runs.push(own_run(&project, corner, &run_folder, &netlist)?);
         }
     }
     let data = extract(&project, &runs, executable)?;

@@ -221,3 +221,12 @@ fn bench_refuses_a_missing_netlist_and_a_foreign_corner() {
     let bare = std::process::Command::new(executable()).arg("model").current_dir(root()).env_remove("SIGNOFF_CORNER").output().expect("bench starts");
     assert!(!bare.status.success(), "the bench ran outside signoff");
 }
+
+#[test]
+fn corner_header_comes_from_the_spec_files_kit() {
+    let mut project = project();
+    let folder = scratch("header_kit");
+    project.spec.cell.kit = "nokit".into();
+    let error = flow::own_run(&project, &project.corners[0], &folder, &folder.join("cell.spice")).err().expect("nokit header");
+    assert!(error.message.contains("'nokit'"), "{}", error.message);
+}

@@ -51,6 +51,6 @@ pub fn corner_runs(project: &Project, folder: &Path) -> Vec<CornerRun> {
     project
         .corners
         .iter()
-        .map(|c| flow::own_run(c, &folder.join(&c.name), &netlist).expect("corner run"))
+        .map(|c| flow::own_run(project, c, &folder.join(&c.name), &netlist).expect("corner run"))
         .collect()
 }
