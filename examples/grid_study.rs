@@ -6,6 +6,7 @@
 use runway_ibis::extract::grid;
 use runway_ibis::extract::iv;
 use runway_ibis::flow;
+use runway_ibis::project;
 use runway_ibis::ibis::{self, IvKind};
 
 mod common;
@@ -15,15 +16,15 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
 
     // Dense sweeps beside the adaptive extraction
     let (dense, data) = std::thread::scope(|scope| {
-        let dense: Vec<_> = runs.iter().map(|run| scope.spawn(|| flow::dense_sweep(&project, run, &executable))).collect();
+        let dense: Vec<_> = runs.iter().map(|run| scope.spawn(|| flow::iv::dense_sweep(&project, run, &executable))).collect();
         let data = flow::extract(&project, &runs, &executable);
         (dense.into_iter().map(|d| d.join().expect("dense sweep thread")).collect::<Vec<_>>(), data)
     });
     let data = data?;
-    let built = flow::build(&project, &runs, &data)?;
+    let built = flow::build_model(&project, &runs, &data)?;
     let parsed = ibis::parse(&ibis::write(&built.file)?)?;
     let range = project.vdd_range()?;
-    let rule = flow::row_rule(&project.spec);
+    let rule = project::row_rule(&project.spec);
 
     // Rows of each table
     println!("| table | rows |\n|---|---|");

@@ -6,7 +6,8 @@
 use std::collections::BTreeMap;
 
 use runway_ibis::extract::vt;
-use runway_ibis::flow::{self, Transient};
+use runway_ibis::flow;
+use runway_ibis::project::{self, Transient};
 use runway_ibis::ngspice::worker::{self, Task};
 
 // ---- Study limits ------------------------------------------------------------
@@ -39,8 +40,8 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
         for run in &runs {
             for &transient in &transients {
                 let name = transient.name(&project.spec);
-                let analyses = flow::transient_analyses(&project, &run.corner, transient, window, tmax)?.to_vec();
-                let task = flow::corner_task(&project, run, 0, analyses)?;
+                let analyses = flow::vt::transient_analyses(&project, &run.corner, transient, window, tmax)?.to_vec();
+                let task = project::corner_task(&project, run, 0, analyses)?;
                 let label = format!("{} {name} tmax {} ps", run.corner.name, tmax * 1e12);
                 let folder = run.folder.join(format!("{name}_{:.1}ps", tmax * 1e12));
                 tasks.push(Task { label, folder, ..task });
@@ -55,7 +56,7 @@ fn main() -> Result<(), Box<dyn std::error::Error>> {
     let mut seconds: BTreeMap<u64, f64> = BTreeMap::new();
     for ((corner, name, tmax, transient), outcome) in keys.into_iter().zip(outcomes) {
         let outcome = outcome.map_err(|e| format!("{name} at {corner}, tmax {tmax}: {e}"))?;
-        let (trace, level) = flow::read_transient(&outcome, &project, transient)?;
+        let (trace, level) = flow::vt::read_transient(&outcome, &project, transient)?;
         let mut crossings = [f64::NAN; 3];
         for (slot, share) in crossings.iter_mut().zip(SHARES) {
             let target = trace.first() + share * (level - trace.first());

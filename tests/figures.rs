@@ -8,7 +8,9 @@ use std::path::{Path, PathBuf};
 use runway_ibis::cache::Vectors;
 use runway_ibis::config::{self, Spec};
 use runway_ibis::extract::iv::{self, Microvolts, State, Stretch, Sweep};
-use runway_ibis::flow::{self, CornerData, CornerRun, Timing};
+use runway_ibis::figures;
+use runway_ibis::project::{self, CornerData, CornerRun, Timing};
+use runway_ibis::report;
 use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
 use runway_ibis::ngspice::binding::Values;
 
@@ -74,15 +76,15 @@ fn line_of(text: &str, start: &str) -> usize {
 
 #[test]
 fn ascending_tables_count_none() {
-    assert_eq!(flow::tables_not_ascending(TABLES).expect("figure"), 0);
+    assert_eq!(figures::tables_not_ascending(TABLES).expect("figure"), 0);
     ibis::parse(TABLES).expect("case file parses");
 }
 
 #[test]
 fn one_descending_table_counts_one() {
-    assert_eq!(flow::tables_not_ascending(ONE_DESCENDING).expect("figure"), 1);
+    assert_eq!(figures::tables_not_ascending(ONE_DESCENDING).expect("figure"), 1);
     let spelled = ONE_DESCENDING.replace("[POWER Clamp]", "[power_clamp]");
-    assert_eq!(flow::tables_not_ascending(&spelled).expect("figure"), 1, "keyword in lower case with underscore");
+    assert_eq!(figures::tables_not_ascending(&spelled).expect("figure"), 1, "keyword in lower case with underscore");
 }
 
 #[test]
@@ -92,14 +94,14 @@ fn keyword_spelled_as_the_parser_reads_it_counts() {
     let spaced = ONE_DESCENDING.replace("[POWER Clamp]", "[POWER  Clamp]");
     let parsed = ibis::parse(&spaced).expect("spaced keyword parses");
     assert!(parsed.model.table(IvKind::PowerClamp).is_some());
-    assert_eq!(flow::tables_not_ascending(&spaced).expect("figure"), 1);
+    assert_eq!(figures::tables_not_ascending(&spaced).expect("figure"), 1);
 }
 
 #[test]
 fn repeated_voltage_counts_as_not_rising() {
     let row = line_of(TABLES, "[GND Clamp]") + 4;
     let text = with_voltage(TABLES, row, "-1.000000e0");
-    assert_eq!(flow::tables_not_ascending(&text).expect("figure"), 1);
+    assert_eq!(figures::tables_not_ascending(&text).expect("figure"), 1);
 }
 
 #[test]
@@ -107,7 +109,7 @@ fn garbled_voltage_fails() {
     let row = line_of(TABLES, "[Pullup]") + 3;
     for garbled in ["-1,2", "NA", "volts"] {
         let text = with_voltage(TABLES, row, garbled);
-        let error = flow::tables_not_ascending(&text).expect_err("garbled voltage refused");
+        let error = figures::tables_not_ascending(&text).expect_err("garbled voltage refused");
         assert!(error.message.contains(&format!("line {row}")), "{garbled}: {error}");
     }
 }
@@ -137,13 +139,13 @@ fn worst_jump_is_found_first_or_last() {
             row(2.0,  0.050, 0.071, -0.052),
         ],
     };
-    assert!((flow::worst_jump(&first) - 0.090).abs() < 1e-12, "{}", flow::worst_jump(&first));
-    assert!((flow::worst_jump(&last) - 0.090).abs() < 1e-12, "{}", flow::worst_jump(&last));
+    assert!((figures::worst_jump(&first) - 0.090).abs() < 1e-12, "{}", figures::worst_jump(&first));
+    assert!((figures::worst_jump(&last) - 0.090).abs() < 1e-12, "{}", figures::worst_jump(&last));
 
     // NA in typ at 0 V leaves the 40 mA steps of max as the worst.
     let mut hidden = first.clone();
     hidden.rows[1].current.typ = None;
-    assert!((flow::worst_jump(&hidden) - 0.040).abs() < 1e-12, "{}", flow::worst_jump(&hidden));
+    assert!((figures::worst_jump(&hidden) - 0.040).abs() < 1e-12, "{}", figures::worst_jump(&hidden));
 }
 
 // ---- Clamp sum -------------------------------------------------------------
@@ -179,7 +181,7 @@ const POWER_ROWS:  [(f64, f64); 3] = [(-1.0, 0.018), (-0.5, 0.012), (0.0, 0.0)];
 
 fn clamp_error(ground: &[(f64, f64)], power: &[(f64, f64)], sweep: &Sweep) -> runway_ibis::error::Result<f64> {
     let file = file_with(vec![typ_table(IvKind::GndClamp, ground), typ_table(IvKind::PowerClamp, power)]);
-    flow::clamp_sum_error(&spec(), &file, Column::Typ, VDD, sweep)
+    figures::clamp_sum_error(&spec(), &file, Column::Typ, VDD, sweep)
 }
 
 #[test]
@@ -216,7 +218,7 @@ fn clamp_sum_without_points_beyond_the_rails_fails() {
     assert!(clamp_error(&GROUND_ROWS, &POWER_ROWS, &unswept).is_err());
 
     let file = file_with(vec![typ_table(IvKind::GndClamp, &GROUND_ROWS)]);
-    assert!(flow::clamp_sum_error(&spec(), &file, Column::Typ, VDD, &off_sweep(&CLAMPED)).is_err(), "no [POWER Clamp]");
+    assert!(figures::clamp_sum_error(&spec(), &file, Column::Typ, VDD, &off_sweep(&CLAMPED)).is_err(), "no [POWER Clamp]");
 }
 
 // ---- Column figures --------------------------------------------------------
@@ -281,18 +283,18 @@ fn grid_file(sweep: &Sweep) -> IbisFile {
 fn run_of(name: &str) -> CornerRun {
     let corners = config::read_corners(&root().join("corners/sky130.toml")).expect("corner file reads");
     let corner = corners.into_iter().find(|c| c.name == name).expect("corner in the file");
-    let column = flow::column_of(&corner).expect("typ, min or max");
+    let column = project::column_of(&corner).expect("typ, min or max");
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("figures");
     CornerRun { corner, column, header: PathBuf::new(), netlist: PathBuf::new(), folder }
 }
 
 /// Figures of one corner against the grid file, written and read back
-fn grid_figures(corner: &str) -> runway_ibis::error::Result<Vec<flow::Figure>> {
+fn grid_figures(corner: &str) -> runway_ibis::error::Result<Vec<figures::Figure>> {
     let sweep = grid_sweep();
     let text = ibis::write(&grid_file(&sweep)).expect("grid file writes");
     let parsed = ibis::parse(&text).expect("grid file parses");
     let data = CornerData { sweep, ccomp: [1.9e-12, 2.1e-12, 1.7e-12], dc: Vec::new(), grids: Vec::new(), transients: Vec::new(), timing: Timing::default() };
-    flow::column_figures(&spec(), &text, &parsed, &run_of(corner), &data)
+    figures::column_figures(&spec(), &text, &parsed, &run_of(corner), &data)
 }
 
 #[test]
@@ -335,9 +337,9 @@ fn column_figures_refuse_na_in_their_column() {
 #[test]
 fn wrap_fills_lines_up_to_the_width() {
     // "aaaa bbbbb" is exactly ten characters.
-    assert_eq!(flow::wrap("aaaa bbbbb cc\ndd", 10), "aaaa bbbbb\ncc\ndd");
-    assert_eq!(flow::wrap("aaaa bbbbb cc\ndd", 9), "aaaa\nbbbbb cc\ndd");
-    assert_eq!(flow::wrap("first\n\nsecond", 72), "first\n\nsecond");
+    assert_eq!(report::wrap("aaaa bbbbb cc\ndd", 10), "aaaa bbbbb\ncc\ndd");
+    assert_eq!(report::wrap("aaaa bbbbb cc\ndd", 9), "aaaa\nbbbbb cc\ndd");
+    assert_eq!(report::wrap("first\n\nsecond", 72), "first\n\nsecond");
 }
 
 #[test]
@@ -346,12 +348,12 @@ fn wrap_keeps_words_and_line_breaks() {
                  The output path simulates and is the cell under test; the input buffer, its ESD and the analog mux are left out.\n\
                  Corner typ (tt 3.3 V 25 C): C_comp 2.1000 pF at 0 V, 1.9000 pF at vdd.";
     for width in [28, 40, 72] {
-        let wrapped = flow::wrap(notes, width);
+        let wrapped = report::wrap(notes, width);
         for line in wrapped.lines() {
             assert!(line.len() <= width, "width {width}: `{line}`");
         }
         // Each paragraph wraps on its own, so breaks stay where they were.
-        let by_paragraph: Vec<String> = notes.lines().map(|p| flow::wrap(p, width)).collect();
+        let by_paragraph: Vec<String> = notes.lines().map(|p| report::wrap(p, width)).collect();
         assert_eq!(wrapped, by_paragraph.join("\n"), "width {width}");
         assert_eq!(wrapped.split_whitespace().collect::<Vec<_>>(), notes.split_whitespace().collect::<Vec<_>>());
     }
@@ -364,7 +366,7 @@ fn row_rule_takes_each_limit_from_the_spec() {
     spec.sweep.interpolation_floor = 3e-4;
     spec.sweep.interpolation_share = 0.02;
     spec.sweep.row_fit_share = 0.85;
-    let rule = flow::row_rule(&spec);
+    let rule = project::row_rule(&spec);
     assert_eq!((rule.step, rule.floor, rule.share, rule.fit_share), (0.081, 3e-4, 0.02, 0.85));
     assert_eq!(rule.max_rows, 100, "the IBIS limit on I-V rows");
 }

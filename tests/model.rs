@@ -10,7 +10,9 @@ use runway_ibis::deck;
 use runway_ibis::extract::grid;
 use runway_ibis::extract::iv::{self, State};
 use runway_ibis::extract::vt::{self, Trace, Verdict};
-use runway_ibis::flow::{self, CornerRun};
+use runway_ibis::figures;
+use runway_ibis::flow;
+use runway_ibis::project::{self, CornerRun};
 use runway_ibis::ibis::{self, Column, IvKind};
 use runway_ibis::netlist;
 use runway_ibis::ngspice::binding::Values;
@@ -36,7 +38,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
     let folder = scratch("three_corners");
     let runs: Vec<CornerRun> = corner_runs(&project, &folder);
     let data = flow::extract(&project, &runs, &executable()).expect("extraction at every corner");
-    let built = flow::build(&project, &runs, &data).expect("model");
+    let built = flow::build_model(&project, &runs, &data).expect("model");
     let text = ibis::write(&built.file).expect("writer");
     let parsed = ibis::parse(&text).expect("parser reads the file back");
 
@@ -53,7 +55,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
 
     // Figures of every column
     for (run, d) in runs.iter().zip(&data) {
-        let figures = flow::column_figures(&project.spec, &text, &parsed, run, d).expect("figures");
+        let figures = figures::column_figures(&project.spec, &text, &parsed, run, d).expect("figures");
         let get = |name: &str| figures.iter().find(|f| f.name == name).map(|f| f.value).expect(name);
         assert_eq!(get("iv_tables_not_ascending"), 0.0);
         assert!(get("iv_readback_error_ppm") < 1.0, "{} readback {}", run.corner.name, get("iv_readback_error_ppm"));
@@ -79,7 +81,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
     let bound = spec_row_max("vt_load_line");
     let tolerance = project.spec.transient.settle_tolerance;
     for (run, d) in runs.iter().zip(&data) {
-        let figures = flow::transient_figures(&project.spec, &parsed, run, d).expect("V-t figures");
+        let figures = figures::transient_figures(&project.spec, &parsed, run, d).expect("V-t figures");
         let get = |name: &str| figures.iter().find(|f| f.name == name).map(|f| f.value).expect(name);
         println!(
             "{}: load line {:.5} of vdd, {} rows, row error ratio {:.3}",
@@ -97,7 +99,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         }
     }
     let min = runs.iter().position(|r| r.column == Column::Min).expect("min corner");
-    let rule = flow::settle_rule(&project.spec);
+    let rule = flow::vt::settle_rule(&project.spec);
     for settled in &data[min].transients {
         let name = settled.transient.name(&project.spec);
         let (probe, probe_error) = settled.rounds[0];
@@ -119,7 +121,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         }
     }
     for (run, d) in runs.iter().zip(&data).filter(|(r, _)| r.column != Column::Typ) {
-        let figures = flow::column_figures(&project.spec, &text, &exchanged, run, d).expect("figures");
+        let figures = figures::column_figures(&project.spec, &text, &exchanged, run, d).expect("figures");
         let readback = figures.iter().find(|f| f.name == "iv_readback_error_ppm").expect("readback").value;
         assert!(readback > 1e4, "{} column read back within {readback} ppm after the exchange", run.corner.name);
     }
@@ -137,7 +139,7 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
             .operating_point(&format!("op_{}", state.name()), &runs[typ].corner, state, Hold::Pad { volts: row.voltage })
             .expect("decks/op.ctl")
     };
-    let task = flow::corner_task(&project, &runs[typ], 9, vec![operating_point(State::Low), operating_point(State::Off)])
+    let task = project::corner_task(&project, &runs[typ], 9, vec![operating_point(State::Low), operating_point(State::Off)])
         .expect("op task");
     let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("operating points");
     let current = |name: &str| match outcome.vectors(name).expect(name).get("i(vsweep)") {
@@ -181,15 +183,15 @@ fn adaptive_table_reproduces_the_dense_sweep_at_max() {
     let runs: Vec<CornerRun> = corner_runs(&project, &folder);
     let max = runs.iter().position(|r| r.column == Column::Max).expect("max corner");
     let (dense, data) = std::thread::scope(|scope| {
-        let dense = scope.spawn(|| flow::dense_sweep(&project, &runs[max], &executable()).expect("dense sweep"));
+        let dense = scope.spawn(|| flow::iv::dense_sweep(&project, &runs[max], &executable()).expect("dense sweep"));
         let data = flow::extract(&project, &runs, &executable()).expect("extraction at every corner");
         (dense.join().expect("dense thread"), data)
     });
-    let built = flow::build(&project, &runs, &data).expect("model");
+    let built = flow::build_model(&project, &runs, &data).expect("model");
     let parsed = ibis::parse(&ibis::write(&built.file).expect("writer")).expect("parser");
     let range = project.vdd_range().expect("vdd range");
     let vdd = iv::to_microvolts(runs[max].corner.vdd().expect("vdd"));
-    let rule = flow::row_rule(&project.spec);
+    let rule = project::row_rule(&project.spec);
     let check = grid::dense_check(&parsed.model.iv, Column::Max, vdd, range, &dense, &data[max].sweep, &rule, &IvKind::ALL)
         .expect("dense check");
     println!(
@@ -283,6 +285,6 @@ fn corner_header_comes_from_the_spec_files_kit() {
     let mut project = project();
     let folder = scratch("header_kit");
     project.spec.cell.kit = "nokit".into();
-    let error = flow::own_run(&project, &project.corners[0], &folder, &folder.join("cell.spice")).err().expect("nokit header");
+    let error = project::own_run(&project, &project.corners[0], &folder, &folder.join("cell.spice")).err().expect("nokit header");
     assert!(error.message.contains("'nokit'"), "{}", error.message);
 }

@@ -7,7 +7,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::extract::iv::{single, State};
-use runway_ibis::flow::{self, CornerData, CornerRun, Project};
+use runway_ibis::figures;
+use runway_ibis::flow;
+use runway_ibis::project::{CornerData, CornerRun, Project};
 use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
 use runway_ibis::ngspice::worker::{run_tasks, Outcome};
 use runway_ibis::ngspice::Analysis;
@@ -67,7 +69,7 @@ fn play(project: &Project, buffer: &Buffer, name: &str, analyses: Vec<Analysis>)
     let folder = scratch(name);
     let mut own = project.clone();
     own.cache = folder.join("cache");
-    let task = flow::playback_task(&own, buffer, name, &folder.join("circuit"), analyses).expect("task");
+    let task = flow::dc::playback_task(&own, buffer, name, &folder.join("circuit"), analyses).expect("task");
     run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs")
 }
 
@@ -134,7 +136,7 @@ fn load_line_agrees_with_the_playback_operating_point() {
 #[test]
 fn missing_or_garbled_model_fails() {
     let folder = scratch("inputs");
-    let missing = flow::read_model(&folder.join("absent.ibs")).expect_err("a missing file must fail");
+    let missing = flow::build::read_model(&folder.join("absent.ibs")).expect_err("a missing file must fail");
     assert!(missing.message.contains("absent.ibs"), "{missing}");
 
     let text = ibis::write(&bent_model()).expect("writer");
@@ -146,11 +148,11 @@ fn missing_or_garbled_model_fails() {
         .map(|(i, l)| if i + 1 == line { l.replacen("3.100000e-2", "3.1x0000e-2", 1) } else { l.to_string() })
         .collect();
     fs::write(&path, garbled.join("\n")).expect("write");
-    let error = flow::read_model(&path).expect_err("a garbled row must fail");
+    let error = flow::build::read_model(&path).expect_err("a garbled row must fail");
     assert!(error.message.contains(&format!("line {line}")), "{error}");
 
     fs::write(&path, &text[..text.len() / 2]).expect("write");
-    flow::read_model(&path).expect_err("a cut file must fail");
+    flow::build::read_model(&path).expect_err("a cut file must fail");
 }
 
 #[test]
@@ -158,11 +160,11 @@ fn a_level_just_past_the_bound_fails_its_row() {
     let spec = project().spec;
     let load = DcLoad { state: State::High, ohms: 100.0, to_vdd: false };
     let point = |error: f64| DcPoint { load: load.clone(), transistor: 2.0, playback: 2.0 + error, solved: 2.0 + error };
-    let (figures, summary) = flow::dc_figures(&spec, &[point(0.0201)]).expect("figures");
+    let (figures, summary) = figures::dc_figures(&spec, &[point(0.0201)]).expect("figures");
     let ratio = figures.iter().find(|f| f.name == "dc_level_error_ratio").expect("ratio").value;
     assert!(ratio > 1.0, "20.1 mV gave ratio {ratio}");
     assert_eq!(summary.misses.len(), 1);
-    let (figures, _) = flow::dc_figures(&spec, &[point(-0.0199)]).expect("figures");
+    let (figures, _) = figures::dc_figures(&spec, &[point(-0.0199)]).expect("figures");
     let ratio = figures.iter().find(|f| f.name == "dc_level_error_ratio").expect("ratio").value;
     assert!(ratio < 1.0, "19.9 mV gave ratio {ratio}");
 }
@@ -172,7 +174,7 @@ fn a_level_just_past_the_bound_fails_its_row() {
 fn three_corner_model(project: &Project, folder: &Path) -> (Vec<CornerRun>, Vec<CornerData>, String) {
     let runs: Vec<CornerRun> = corner_runs(project, folder);
     let data = flow::extract(project, &runs, &executable()).expect("extraction at every corner");
-    let built = flow::build(project, &runs, &data).expect("model");
+    let built = flow::build_model(project, &runs, &data).expect("model");
     let text = ibis::write(&built.file).expect("writer");
     (runs, data, text)
 }
@@ -209,14 +211,14 @@ fn descending_tables_play_back_bit_identical() {
     let folder = scratch("descending");
     let (runs, data, text) = three_corner_model(&project, &folder);
     let reversed = descending(&text);
-    assert_eq!(flow::tables_not_ascending(&text).expect("order"), 0);
-    assert_eq!(flow::tables_not_ascending(&reversed).expect("order"), IvKind::ALL.len());
+    assert_eq!(figures::tables_not_ascending(&text).expect("order"), 0);
+    assert_eq!(figures::tables_not_ascending(&reversed).expect("order"), IvKind::ALL.len());
     let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
     let mut levels = Vec::new();
     for (name, body) in [("ascending", &text), ("descending", &reversed)] {
         let path = folder.join(format!("{name}.ibs"));
         fs::write(&path, body).expect("write");
-        let (_, parsed) = flow::read_model(&path).expect("read back");
+        let (_, parsed) = flow::build::read_model(&path).expect("read back");
         let mut own = project.clone();
         own.cache = folder.join(format!("cache_{name}"));
         let moved: Vec<CornerRun> = runs
@@ -224,7 +226,7 @@ fn descending_tables_play_back_bit_identical() {
             .map(|r| CornerRun { folder: folder.join(name).join(&r.corner.name), ..r.clone() })
             .collect();
         let pairs: Vec<(&CornerRun, &CornerData)> = moved.iter().zip(corners.iter().map(|(_, d)| *d)).collect();
-        levels.push(flow::play_dc(&own, &parsed, &pairs, &executable()).expect("DC playback"));
+        levels.push(flow::dc::play_dc(&own, &parsed, &pairs, &executable()).expect("DC playback"));
     }
     for (ascending, descending) in levels[0].iter().flatten().zip(levels[1].iter().flatten()) {
         assert_eq!(ascending.playback.to_bits(), descending.playback.to_bits(), "{}", ascending.load.name());
@@ -242,9 +244,9 @@ fn high_into_100_ohm_to_ground_agrees_in_sign_and_level() {
     let (runs, data, text) = three_corner_model(&project, &folder);
     let path = folder.join("gpiov2.ibs");
     fs::write(&path, &text).expect("write");
-    let (_, parsed) = flow::read_model(&path).expect("read back");
+    let (_, parsed) = flow::build::read_model(&path).expect("read back");
     let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
-    let points = flow::play_dc(&project, &parsed, &corners, &executable()).expect("DC playback");
+    let points = flow::dc::play_dc(&project, &parsed, &corners, &executable()).expect("DC playback");
     for (run, corner_points) in runs.iter().zip(&points) {
         let point = corner_points.iter().find(|p| p.load.name() == "high_100ohm_to_gnd").expect("load");
         let buffer = Buffer::new(&parsed, run.column).expect("buffer");

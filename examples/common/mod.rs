@@ -6,7 +6,7 @@
 use std::error::Error;
 use std::path::{Path, PathBuf};
 
-use runway_ibis::flow::{self, CornerRun, Project};
+use runway_ibis::project::{self, CornerRun, Project};
 
 pub struct Study {
     pub executable: PathBuf,
@@ -36,7 +36,7 @@ pub fn study(name: &str) -> Result<Study, Box<dyn Error>> {
     let runs = project
         .corners
         .iter()
-        .map(|c| flow::own_run(&project, c, &folder.join(&c.name), &netlist))
+        .map(|c| project::own_run(&project, c, &folder.join(&c.name), &netlist))
         .collect::<Result<Vec<_>, _>>()?;
     Ok(Study { executable, project, runs })
 }

@@ -25,6 +25,12 @@ impl DcLoad {
         format!("{}_{}ohm_to_{}", self.state.name(), self.ohms, if self.to_vdd { "vddio" } else { "gnd" })
     }
 
+    /// Name of the operating point into this load, in the transistor
+    /// session and in the playback circuit alike.
+    pub fn analysis(&self) -> String {
+        format!("dc_{}", self.name())
+    }
+
     pub fn termination(&self, vdd: f64) -> f64 {
         if self.to_vdd { vdd } else { 0.0 }
     }

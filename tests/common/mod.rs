@@ -7,7 +7,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use runway_ibis::flow::{self, CornerRun, Project};
+use runway_ibis::project::{self, CornerRun, Project};
 use runway_ibis::netlist;
 
 pub const CELL: &str = "sky130_fd_io__gpiov2_opath";
@@ -51,6 +51,6 @@ pub fn corner_runs(project: &Project, folder: &Path) -> Vec<CornerRun> {
     project
         .corners
         .iter()
-        .map(|c| flow::own_run(project, c, &folder.join(&c.name), &netlist).expect("corner run"))
+        .map(|c| project::own_run(project, c, &folder.join(&c.name), &netlist).expect("corner run"))
         .collect()
 }

@@ -1,0 +1,101 @@
+// ---------------------------------------------------------------------------
+// flow/build.rs
+// Three-corner IBIS file, its write and read back
+// ---------------------------------------------------------------------------
+
+use std::fs;
+use std::path::Path;
+
+use crate::error::Result;
+use crate::extract::iv::{self, Selection};
+use crate::fail;
+use crate::ibis::{self, IbisFile, IvKind, Model, Pin, Ramp, Triple, WaveformTable};
+use crate::project::{self, CornerData, CornerRun, Project};
+use crate::report;
+
+pub struct Built {
+    pub file: IbisFile,
+    pub selections: Vec<(IvKind, Selection)>,
+}
+
+// ---- Three-corner file -----------------------------------------------------
+
+/// The model of every corner run: its I-V tables from the sweeps, C_comp and
+/// ranges from the corners, and the V-t stage's [Ramp] and waveform tables.
+pub fn build(project: &Project, runs: &[CornerRun], data: &[CornerData], ramp: Ramp, waveforms: Vec<WaveformTable>) -> Result<Built> {
+    let corners = project::corner_sweeps(runs, data)?;
+    let rule = project::row_rule(&project.spec);
+    let mut tables = Vec::new();
+    let mut selections = Vec::new();
+    for kind in IvKind::ALL {
+        let (table, selection) = iv::build_table(kind, &corners, &rule)?;
+        tables.push(table);
+        selections.push((kind, selection));
+    }
+    let cell = &project.spec.cell;
+    let mut notes = format!(
+        "Cell under test: {}.\n{}\nC_comp is taken at vdd/2 with the driver three-stated.\n",
+        cell.name, cell.reason.trim()
+    );
+    for (run, d) in runs.iter().zip(data) {
+        notes.push_str(&format!(
+            "Corner {} ({} {} V {} C): C_comp {:.4} pF at 0 V, {:.4} pF at vdd.\n",
+            run.corner.name,
+            run.corner.process,
+            run.corner.vdd()?,
+            run.corner.temp()?,
+            d.ccomp[0] * 1e12,
+            d.ccomp[2] * 1e12
+        ));
+    }
+    notes.push_str(&format!(
+        "V-t tables start at the OUT edge ({} ps) and run until every corner has settled within {} mV of its operating \
+         point into the same fixture. A corner that settled earlier holds its last sample.\n",
+        project.spec.transient.edge_time * 1e12,
+        project.spec.transient.settle_tolerance * 1e3
+    ));
+    notes.push_str(&format!("Simulator option set: {}, tmax {} ps.", project.options.name, project.options.tmax * 1e12));
+    let notes = report::wrap(&notes, 72);
+    let model = Model {
+        name: cell.model.clone(),
+        model_type: "3-state".into(),
+        c_comp: project::triple(runs, |i| Ok(data[i].ccomp[1]))?,
+        voltage_range: project::triple(runs, |i| runs[i].corner.vdd())?,
+        temperature_range: project::triple(runs, |i| runs[i].corner.temp())?,
+        iv: tables,
+        ramp: Some(ramp),
+        waveforms,
+    };
+    let zero = Triple { typ: Some(0.0), min: None, max: None };
+    let file = IbisFile {
+        file_name: cell.file.clone(),
+        ibis_ver: String::new(),
+        file_rev: "1.0".into(),
+        source: "runway-ibis, from ngspice runs of the kit's transistor netlist".into(),
+        notes,
+        component: cell.component.clone(),
+        manufacturer: "SkyWater sky130 open process kit".into(),
+        package: [zero.clone(), zero.clone(), zero],
+        pins: vec![Pin { name: "1".into(), signal: cell.pin.clone(), model: cell.model.clone() }],
+        model,
+    };
+    Ok(Built { file, selections })
+}
+
+// ---- Write and read back ---------------------------------------------------
+
+pub fn write_ibis(built: &Built, path: &Path) -> Result<(String, IbisFile)> {
+    let text = ibis::write(&built.file).map_err(|e| fail!("writing {}: {e}", path.display()))?;
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder)?;
+    }
+    fs::write(path, &text)?;
+    read_model(path)
+}
+
+/// Reads a written .ibs back; every figure after this comes from it.
+pub fn read_model(path: &Path) -> Result<(String, IbisFile)> {
+    let text = fs::read_to_string(path).map_err(|e| fail!("reading back {}: {e}", path.display()))?;
+    let parsed = ibis::parse(&text).map_err(|e| fail!("reading back {}: {e}", path.display()))?;
+    Ok((text, parsed))
+}

@@ -1,0 +1,393 @@
+// ---------------------------------------------------------------------------
+// project.rs
+// Project inputs, corner runs and session decks
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::config::{self, Corner, OptionSet, Spec};
+use crate::deck;
+use crate::error::Result;
+use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, State, Stretch, Sweep};
+use crate::extract::vt::Trace;
+use crate::fail;
+use crate::ibis::{self, Column, Edge, Triple};
+use crate::ngspice::worker::Task;
+use crate::ngspice::{Analysis, Job};
+use crate::playback::Hold;
+use crate::playback::dc::DcLoad;
+
+// ---- Inputs ----------------------------------------------------------------
+
+#[derive(Clone)]
+pub struct Project {
+    pub root: PathBuf,
+    pub corners: Vec<Corner>,
+    pub spec: Spec,
+    pub options: OptionSet,
+    /// Simulation cache, build/cache under the root unless a test moves it.
+    pub cache: PathBuf,
+    pub template: String,
+    pub playback_template: String,
+    /// Control templates of decks/, by name.
+    pub controls: BTreeMap<String, String>,
+}
+
+impl Project {
+    pub fn load(root: &Path, corners: &Path, spec: &Path, options: &Path) -> Result<Project> {
+        let corners = config::read_corners(&root.join(corners))?;
+        let spec = config::read_spec(&root.join(spec))?;
+        let options = config::read_options(&root.join(options))?;
+        let read = |name: &str| {
+            let path = root.join("decks").join(name);
+            fs::read_to_string(&path).map_err(|e| fail!("{}: {e}", path.display()))
+        };
+        let template = read("session.cir")?;
+        let playback_template = read("playback.cir")?;
+        let mut controls = BTreeMap::new();
+        for name in ["iv_sweep", "ac", "op", "playback_op", "vt", "ramp"] {
+            controls.insert(name.to_string(), read(&format!("{name}.ctl"))?);
+        }
+        let mut names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+        names.sort();
+        if names != ["max", "min", "typ"] {
+            return Err(fail!("the corner set must hold typ, min and max once each, not {names:?}"));
+        }
+        Ok(Project {
+            root: root.to_path_buf(),
+            corners,
+            spec,
+            options,
+            cache: root.join("build/cache"),
+            template,
+            playback_template,
+            controls,
+        })
+    }
+
+    pub fn loads_path(&self) -> PathBuf {
+        self.root.join("decks/loads.cir")
+    }
+
+    pub fn vdd_range(&self) -> Result<(Microvolts, Microvolts)> {
+        let mut low = Microvolts::MAX;
+        let mut high = Microvolts::MIN;
+        for corner in &self.corners {
+            let vdd = iv::to_microvolts(corner.vdd()?);
+            low = low.min(vdd);
+            high = high.max(vdd);
+        }
+        Ok((low, high))
+    }
+
+    /// The whole sweep range at the finest step, as a dense sweep takes it.
+    pub fn dense_stretch(&self) -> Result<Stretch> {
+        let (_, high) = self.vdd_range()?;
+        let step = iv::to_microvolts(self.spec.sweep.finest_step);
+        if step <= 0 || high % step != 0 {
+            return Err(fail!("the finest step must divide vdd(max) on the microvolt grid"));
+        }
+        Ok(Stretch { from: -high, to: 2 * high, step })
+    }
+
+    pub fn levels(&self, corner: &Corner) -> Result<Levels> {
+        let vdd = corner.vdd()?;
+        let vccd = corner.param("vccd")?;
+        let get = |name: &str| -> Result<f64> {
+            let expression = self.spec.control.get(name).ok_or_else(|| fail!("spec file has no control level {name}"))?;
+            config::level(expression, vdd, vccd)
+        };
+        Ok(Levels {
+            oe_n_driving: get("oe_n_driving")?,
+            oe_n_off: get("oe_n_off")?,
+            out_low: get("out_low")?,
+            out_high: get("out_high")?,
+        })
+    }
+
+    pub fn control(&self, name: &str) -> Result<&str> {
+        self.controls.get(name).map(String::as_str).ok_or_else(|| fail!("no control template decks/{name}.ctl"))
+    }
+
+    /// An operating point of the transistor session from decks/op.ctl.
+    pub fn operating_point(&self, name: &str, corner: &Corner, state: State, hold: Hold) -> Result<Analysis> {
+        let (oe_n, out) = iv::state_levels(state, &self.levels(corner)?);
+        let mut pairs = vec![("oe_n", oe_n), ("out", out)];
+        pairs.extend(hold.values());
+        let values = deck::values(&pairs);
+        let (alters, line) = deck::control(self.control("op")?, &values).map_err(|e| fail!("decks/op.ctl: {e}"))?;
+        Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+    }
+
+    /// The session deck of one corner, filled from the template.
+    pub fn session_deck(&self, corner: &Corner, header: &Path, netlist: &Path) -> Result<String> {
+        let vdd = corner.vdd()?;
+        let vccd = corner.param("vccd")?;
+        let mut values = BTreeMap::new();
+        let mut put = |k: &str, v: String| {
+            values.insert(k.to_string(), v);
+        };
+        put("header", header.display().to_string());
+        put("netlist", netlist.display().to_string());
+        put("loads", self.loads_path().display().to_string());
+        put("options", self.options.card());
+        put("vdd", format!("{vdd}"));
+        put("vccd", format!("{vccd}"));
+        put("cell", self.spec.cell.name.clone());
+        for &port in config::STATIC_PORTS {
+            let expression = self.spec.control.get(port).ok_or_else(|| fail!("spec file has no control level {port}"))?;
+            put(port, format!("{}", config::level(expression, vdd, vccd)?));
+        }
+        let levels = self.levels(corner)?;
+        put("oe_n", format!("{}", levels.oe_n_off));
+        put("out", format!("{}", levels.out_low));
+        deck::fill(&self.template, &values).map_err(|e| fail!("decks/session.cir: {e}"))
+    }
+}
+
+/// The row rule of the I-V tables, from the spec file's [sweep] table.
+pub fn row_rule(spec: &Spec) -> RowRule {
+    RowRule {
+        step: spec.sweep.clamp_step,
+        floor: spec.sweep.interpolation_floor,
+        share: spec.sweep.interpolation_share,
+        fit_share: spec.sweep.row_fit_share,
+        max_rows: ibis::writer::IV_TABLE_ROWS,
+    }
+}
+
+// ---- Corner runs -----------------------------------------------------------
+
+/// Where one corner's session reads its header and netlist and keeps its files.
+#[derive(Clone)]
+pub struct CornerRun {
+    pub corner: Corner,
+    pub column: Column,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub folder: PathBuf,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Timing {
+    pub load: Option<f64>,
+    pub analyses: Vec<(String, f64, bool)>,
+}
+
+pub struct CornerData {
+    pub sweep: Sweep,
+    /// C_comp at pad 0, at the spec's bias and at vdd.
+    pub ccomp: [f64; 3],
+    /// Pad voltage of the transistor session into each DC load.
+    pub dc: Vec<(DcLoad, f64)>,
+    /// Axis points of each table's grid, the same at every corner.
+    pub grids: Vec<(ibis::IvKind, Vec<Microvolts>)>,
+    /// V-t and [Ramp] runs in the order of Transient::all.
+    pub transients: Vec<Settled>,
+    pub timing: Timing,
+}
+
+impl CornerData {
+    pub fn empty() -> CornerData {
+        CornerData {
+            sweep: Sweep::default(),
+            ccomp: [f64::NAN; 3],
+            dc: Vec::new(),
+            grids: Vec::new(),
+            transients: Vec::new(),
+            timing: Timing::default(),
+        }
+    }
+}
+
+pub fn column_of(corner: &Corner) -> Result<Column> {
+    Column::from_name(&corner.name).ok_or_else(|| fail!("corner {} is not typ, min or max", corner.name))
+}
+
+/// Writes the project's own header of a corner, from the spec file's kit,
+/// into its run folder.
+pub fn own_run(project: &Project, corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
+    fs::create_dir_all(folder)?;
+    let header_text = deck::kit_header(&project.spec.cell.kit, &corner.name, &corner.process, &corner.temp, &corner.header_params())
+        .map_err(|e| fail!("header of corner {}: {e}", corner.name))?;
+    let header = folder.join("header.spice");
+    fs::write(&header, header_text)?;
+    Ok(CornerRun { corner: corner.clone(), column: column_of(corner)?, header, netlist: netlist.to_path_buf(), folder: folder.to_path_buf() })
+}
+
+/// Each corner's sweep, with its column and vdd.
+pub fn corner_sweeps<'a>(runs: &[CornerRun], data: &'a [CornerData]) -> Result<Vec<CornerSweep<'a>>> {
+    runs.iter()
+        .zip(data)
+        .map(|(run, d)| Ok(CornerSweep { column: run.column, vdd: iv::to_microvolts(run.corner.vdd()?), sweep: &d.sweep }))
+        .collect()
+}
+
+/// One value of each corner run, placed in its IBIS column.
+pub fn triple(runs: &[CornerRun], value: impl Fn(usize) -> Result<f64>) -> Result<Triple> {
+    let mut t = Triple { typ: None, min: None, max: None };
+    for (index, run) in runs.iter().enumerate() {
+        let v = Some(value(index)?);
+        match run.column {
+            Column::Typ => t.typ = v,
+            Column::Min => t.min = v,
+            Column::Max => t.max = v,
+        }
+    }
+    Ok(t)
+}
+
+// ---- Session decks ---------------------------------------------------------
+
+/// Writes a deck that workers may be reading. The I-V rounds and the
+/// transients build tasks of one corner from two threads, and a worker that
+/// read a deck while another task rewrote it in place would simulate and
+/// cache a truncated circuit. A deck that already holds the text is left
+/// alone, and a new one is written aside and renamed into place.
+fn write_unchanged(path: &Path, text: &str) -> Result<()> {
+    if fs::read_to_string(path).map_or(false, |old| old == text) {
+        return Ok(());
+    }
+    static WRITES: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let serial = WRITES.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let aside = path.with_extension(format!("cir.{}.{serial}", std::process::id()));
+    fs::write(&aside, text)?;
+    fs::rename(&aside, path)?;
+    Ok(())
+}
+
+/// A worker task for one corner's session, in the round's own folder.
+pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
+    let deck_text = project.session_deck(&run.corner, &run.header, &run.netlist)?;
+    let deck_path = run.folder.join("session.cir");
+    fs::create_dir_all(&run.folder)?;
+    write_unchanged(&deck_path, &deck_text)?;
+    let deck_path = fs::canonicalize(&deck_path)?;
+    Ok(Task {
+        label: format!("{} round {round}", run.corner.name),
+        folder: run.folder.join(format!("round{round}")),
+        job: Job {
+            deck: deck_path,
+            cache: project.cache.clone(),
+            init: project.options.init.clone(),
+            options: project.options.canonical(),
+            analyses,
+            stepping: false,
+        },
+    })
+}
+
+// ---- Transient runs --------------------------------------------------------
+
+/// One transient of a corner: an output edge into a V-t fixture, or into
+/// R_load alone for [Ramp].
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Transient {
+    pub edge: Edge,
+    /// Index into the spec file's v_fixture list; None for the [Ramp] load.
+    pub fixture: Option<usize>,
+}
+
+impl Transient {
+    /// Four V-t runs, then the two [Ramp] runs.
+    pub fn all(spec: &Spec) -> Vec<Transient> {
+        let mut list = Vec::new();
+        for fixture in 0..spec.fixture.v_fixture.len() {
+            for edge in Edge::ALL {
+                list.push(Transient { edge, fixture: Some(fixture) });
+            }
+        }
+        for edge in Edge::ALL {
+            list.push(Transient { edge, fixture: None });
+        }
+        list
+    }
+
+    pub fn name(&self, spec: &Spec) -> String {
+        match self.fixture {
+            Some(index) => {
+                let end = if spec.fixture.v_fixture[index].trim() == "vdd" { "vddio" } else { "gnd" };
+                format!("vt_{}_{end}", self.edge.name())
+            }
+            None => format!("ramp_{}", self.edge.name()),
+        }
+    }
+
+    /// Driver state after the edge, and before it.
+    pub fn states(&self) -> (State, State) {
+        match self.edge {
+            Edge::Rising => (State::High, State::Low),
+            Edge::Falling => (State::Low, State::High),
+        }
+    }
+
+    /// Where the load ends at a corner. The [Ramp] runs pull against the
+    /// edge, rising into R_load to ground and falling into R_load to VDDIO.
+    pub fn termination(&self, spec: &Spec, vdd: f64) -> Result<f64> {
+        match self.fixture {
+            Some(index) => config::level(&spec.fixture.v_fixture[index], vdd, 0.0),
+            None => Ok(match self.edge {
+                Edge::Rising => 0.0,
+                Edge::Falling => vdd,
+            }),
+        }
+    }
+
+    pub fn ohms(&self, spec: &Spec) -> f64 {
+        match self.fixture {
+            Some(_) => spec.fixture.r_fixture,
+            None => spec.fixture.r_load,
+        }
+    }
+}
+
+/// A transient run to its settled level, with the stop and last-sample
+/// error of every round.
+#[derive(Clone, Debug)]
+pub struct Settled {
+    pub transient: Transient,
+    pub trace: Trace,
+    /// Operating point of the final state into the same load.
+    pub level: f64,
+    pub rounds: Vec<(f64, f64)>,
+    pub seconds: f64,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::write_unchanged;
+
+    // Two threads building tasks of one corner rewrite its deck while
+    // workers read it; a reader must never see a partial deck.
+    #[test]
+    fn deck_rewritten_under_readers_is_never_partial() {
+        let folder = std::env::temp_dir().join(format!("runway_deck_race_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).expect("scratch folder");
+        let path = folder.join("session.cir");
+        let texts: Vec<String> = (0..2).map(|k| format!("* deck {k}\n{}.end\n", "R1 a b 1k\n".repeat(20_000))).collect();
+        write_unchanged(&path, &texts[0]).expect("first write");
+        std::thread::scope(|scope| {
+            for writer in 0..4 {
+                let (path, texts) = (&path, &texts);
+                scope.spawn(move || {
+                    for round in 0..50 {
+                        write_unchanged(path, &texts[(writer + round) % 2]).expect("rewrite");
+                    }
+                });
+            }
+            for _ in 0..2 {
+                let (path, texts) = (&path, &texts);
+                scope.spawn(move || {
+                    for _ in 0..200 {
+                        let read = std::fs::read_to_string(path).expect("deck readable");
+                        assert!(texts.contains(&read), "a reader saw a partial deck of {} bytes", read.len());
+                    }
+                });
+            }
+        });
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+}

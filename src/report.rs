@@ -1,0 +1,154 @@
+// ---------------------------------------------------------------------------
+// report.rs
+// Model report sections and text wrapping
+// ---------------------------------------------------------------------------
+
+use crate::config::Spec;
+use crate::error::Result;
+use crate::figures::{self, Figure};
+use crate::playback::dc::{self, DcPoint};
+use crate::project::{CornerData, CornerRun};
+
+// ---- Model report ----------------------------------------------------------
+
+/// build/reports/model.md of the main job: every column's figures, the DC
+/// playback, the I-V grid, the V-t runs and the step times.
+pub fn model_report(
+    spec: &Spec,
+    runs: &[CornerRun],
+    data: &[CornerData],
+    columns: Vec<Vec<Figure>>,
+    dc_points: &[Vec<DcPoint>],
+    seconds: f64,
+    cache_bytes: u64,
+) -> Result<String> {
+    let mut report = String::from("# Model figures\n\nEach figure is taken from the parsed file.\n\n| figure |");
+    let mut table: Vec<(String, Vec<f64>)> = Vec::new();
+    for (run, figures) in runs.iter().zip(columns) {
+        report.push_str(&format!(" {} |", run.corner.name));
+        for (index, f) in figures.into_iter().enumerate() {
+            if table.len() <= index {
+                table.push((f.name.clone(), Vec::new()));
+            }
+            table[index].1.push(f.value);
+        }
+    }
+    report.push_str(&format!("\n|---|{}\n", "---|".repeat(runs.len())));
+    for (name, values) in &table {
+        let cells: Vec<String> = values.iter().map(|v| figures::format_value(*v)).collect();
+        report.push_str(&format!("| {name} | {} |\n", cells.join(" | ")));
+    }
+    let named: Vec<(&str, &[DcPoint])> = runs.iter().map(|r| r.corner.name.as_str()).zip(dc_points.iter().map(Vec::as_slice)).collect();
+    report.push_str(&dc_report(spec, &named)?);
+    report.push_str(
+        "\n# I-V grid\n\nEach corner simulated the points that the four tables' adaptive grids asked for.\n\n\
+         | corner | currents solved | DC sweeps | sweep seconds |\n|---|---|---|---|\n",
+    );
+    for (run, d) in runs.iter().zip(data) {
+        let sweeps: Vec<f64> = d.timing.analyses.iter().filter(|(name, _, _)| name.starts_with("iv_")).map(|(_, s, _)| *s).collect();
+        report.push_str(&format!(
+            "| {} | {} | {} | {:.1} |\n",
+            run.corner.name,
+            d.sweep.solved(),
+            sweeps.len(),
+            sweeps.iter().sum::<f64>()
+        ));
+    }
+    report.push_str(&transient_report(spec, runs, data));
+    report.push_str("\n# Step times\n\n| corner | load s | analysis | seconds | cached |\n|---|---|---|---|---|\n");
+    for (run, d) in runs.iter().zip(data) {
+        let load = d.timing.load.map(|s| format!("{s:.1}")).unwrap_or_else(|| "cached".into());
+        for (name, seconds, hit) in &d.timing.analyses {
+            report.push_str(&format!("| {} | {load} | {name} | {seconds:.1} | {hit} |\n", run.corner.name));
+        }
+    }
+    report.push_str(&format!("\nWhole run: {:.1} s. Cache: {:.1} MB.\n", seconds, cache_bytes as f64 / 1e6));
+    Ok(report)
+}
+
+// ---- Sections --------------------------------------------------------------
+
+/// The DC section of the report: every load at every corner, then the misses.
+pub fn dc_report(spec: &Spec, corners: &[(&str, &[DcPoint])]) -> Result<String> {
+    let bound = spec.correlation.level_bound;
+    let mut text = format!(
+        "\n# DC playback\n\nThe parsed I-V tables drive each load as B-sources. Levels are in volts; the \
+         error is the playback less the transistor netlist, bounded at {} mV.\n\n\
+         | corner | load | transistor | playback | load line | error mV | within |\n|---|---|---|---|---|---|---|\n",
+        bound * 1e3
+    );
+    let mut misses = Vec::new();
+    for (corner, points) in corners {
+        for point in points.iter() {
+            let within = point.error() <= bound;
+            text.push_str(&format!(
+                "| {corner} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {} |\n",
+                point.load.name(),
+                point.transistor,
+                point.playback,
+                point.solved,
+                (point.playback - point.transistor) * 1e3,
+                if within { "yes" } else { "no" }
+            ));
+        }
+        let summary = dc::summarise(points, bound)?;
+        misses.extend(summary.misses.into_iter().map(|(name, error)| format!("{corner} {name}: {:.2} mV", error * 1e3)));
+    }
+    if misses.is_empty() {
+        text.push_str("\nEvery load is within the bound.\n");
+    } else {
+        text.push_str("\nLoads past the bound:\n\n");
+        for miss in misses {
+            text.push_str(&format!("- {miss}\n"));
+        }
+    }
+    Ok(text)
+}
+
+/// The V-t section of the report: each run's stops, settling and CPU time.
+pub fn transient_report(spec: &Spec, runs: &[CornerRun], data: &[CornerData]) -> String {
+    let mut text = format!(
+        "\n# V-t and ramp runs\n\nEach run starts with a {} ns probe and is judged against the operating point of its \
+         final state into the same load, within {} mV.\n\n\
+         | corner | run | stops ns | last error mV | points | seconds |\n|---|---|---|---|---|---|\n",
+        spec.transient.probe_stop * 1e9,
+        spec.transient.settle_tolerance * 1e3
+    );
+    for (run, d) in runs.iter().zip(data) {
+        for settled in &d.transients {
+            let stops: Vec<String> = settled.rounds.iter().map(|(stop, _)| format!("{:.0}", stop * 1e9)).collect();
+            let error = settled.rounds.last().map(|(_, e)| e * 1e3).unwrap_or(f64::NAN);
+            text.push_str(&format!(
+                "| {} | {} | {} | {:.3} | {} | {:.1} |\n",
+                run.corner.name,
+                settled.transient.name(spec),
+                stops.join(", "),
+                error,
+                settled.trace.time.len(),
+                settled.seconds
+            ));
+        }
+    }
+    text
+}
+
+// ---- Text ------------------------------------------------------------------
+
+/// Folds text into lines of at most `width` characters, keeping line breaks.
+pub fn wrap(text: &str, width: usize) -> String {
+    let mut out = Vec::new();
+    for paragraph in text.lines() {
+        let mut line = String::new();
+        for word in paragraph.split_whitespace() {
+            if !line.is_empty() && line.len() + 1 + word.len() > width {
+                out.push(std::mem::take(&mut line));
+            }
+            if !line.is_empty() {
+                line.push(' ');
+            }
+            line.push_str(word);
+        }
+        out.push(line);
+    }
+    out.join("\n")
+}

@@ -6,27 +6,35 @@ runway-ibis is a regression bench for IBIS models of sky130_fd_io output pads.
 A reliability engineer runs it to learn when a device-model file, an ngspice
 option, the netlist or a corner changes how the pad behaves. At each corner it
 loads the kit's device models and the pad's transistor netlist into one
-libngspice session, measures the I-V tables and C_comp, writes one .ibs file
-for the corner set, and reads that file back with its own parser. Every
+libngspice session, measures the I-V tables, C_comp, the V-t tables and
+[Ramp], writes one .ibs file for the corner set, and reads that file back
+with its own parser. Every
 figure after the write is computed from the parsed file. The parsed I-V
 tables are then played back as behavioural sources into resistive loads and
 set beside the transistor netlist's levels in the same loads.
 
-The stages below run in order. Each ngspice session runs in a worker process
-of its own, one a corner, with one thread and its own run folder.
+The stages below run in order, each in a file of its own. src/flow/mod.rs
+runs them for the main job and for the sign-off bench. Each ngspice session
+runs in a worker process of its own, with one thread and its own run folder.
 
-| stage | reads | writes |
-|---|---|---|
-| netlist | the kit's sky130_fd_io.spice, the cell name | build/netlist/CELL.spice |
-| session | corner, option set, netlist, decks/session.cir | vectors in build/cache, keyed by content |
-| extract | vectors, spec file | I-V tables and C_comp |
-| write | tables of all corners | build/ibis/gpiov2.ibs |
-| read back | the .ibs file | the parsed model and its figures, build/reports/model.md |
-| DC playback | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load, the DC section of build/reports/model.md |
+| stage | code | reads | writes |
+|---|---|---|---|
+| netlist | src/netlist.rs | the kit's sky130_fd_io.spice, the cell name | build/netlist/CELL.spice |
+| session | src/project.rs, src/ngspice/ | corner, option set, netlist, decks/session.cir | vectors in build/cache, keyed by content |
+| I-V rounds | src/flow/iv.rs | vectors, spec file | I-V sweeps on adaptive grids, C_comp, transistor DC levels |
+| V-t runs and [Ramp] | src/flow/vt.rs | vectors, spec file | settled runs, four waveform tables, [Ramp] |
+| write | src/flow/build.rs | tables of all corners | build/ibis/gpiov2.ibs |
+| read back | src/flow/build.rs, src/figures.rs | the .ibs file | the parsed model and its figures |
+| DC playback | src/flow/dc.rs | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load |
+| report | src/report.rs | figures, levels, step times | build/reports/model.md |
 
-The V-t tables, [Ramp], the V-t part of playback, the correlation into cap
-and line loads and drift are not built yet. signoff/pending lists each of
-them.
+The stage files call src/project.rs, which holds the project, its corner
+runs and session decks, and the modules that hold no stage (src/extract/,
+src/ibis/, src/ngspice/, src/playback/, src/figures.rs and src/report.rs).
+No stage calls another stage or the commands. The V-t part of playback, [Test Load] and [Test Data], the
+correlation into cap and line loads, the extracted netlist, the baseline
+and drift, and the bench runner are not built yet. signoff/pending lists
+each of them.
 
 ## 2. Cell under test
 
