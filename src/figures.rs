@@ -31,8 +31,9 @@ pub fn print_figures(figures: &[Figure]) {
     }
 }
 
+/// Every figure in one format, six decimals, counts and stops included.
 pub fn format_value(value: f64) -> String {
-    if value == value.trunc() && value.abs() < 1e9 { format!("{value}") } else { format!("{value:.6}") }
+    format!("{value:.6}")
 }
 
 // ---- I-V tables ------------------------------------------------------------

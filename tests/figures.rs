@@ -332,6 +332,20 @@ fn column_figures_refuse_na_in_their_column() {
     assert!(error.message.contains("NA") && error.message.contains("min"), "{error}");
 }
 
+// ---- Printing --------------------------------------------------------------
+
+#[test]
+fn integral_and_fractional_figures_print_in_one_format() {
+    // A 120 ns stop is 1.2e-7 * 1e9 = 119.99999999999999 in floating point
+    let stop = 1.2e-7 * 1e9;
+    assert_ne!(stop, 120.0);
+    assert_eq!(figures::format_value(stop), "120.000000");
+    assert_eq!(figures::format_value(140.0), "140.000000");
+    assert_eq!(figures::format_value(89.0), "89.000000");
+    assert_eq!(figures::format_value(0.4891234567), "0.489123");
+    assert_eq!(figures::format_value(-1.91), "-1.910000");
+}
+
 // ---- Notes and rule --------------------------------------------------------
 
 #[test]
