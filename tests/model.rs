@@ -172,6 +172,20 @@ fn spec_row_max(row: &str) -> f64 {
         .unwrap_or_else(|| panic!("no [[spec]] row {row} with a max"))
 }
 
+// The build stage takes the V-t tables only after its I-V tables, so a run
+// whose sweeps hold nothing reports the I-V table and never the V-t one.
+#[test]
+fn build_reports_an_empty_sweep_before_the_vt_tables() {
+    let project = project();
+    let folder = scratch("empty_sweep");
+    let runs: Vec<CornerRun> = corner_runs(&project, &folder);
+    let data: Vec<project::CornerData> = runs.iter().map(|_| project::CornerData::empty()).collect();
+    let error = flow::build::build(&project, &runs, &data, || panic!("the V-t tables were asked for first"))
+        .err()
+        .expect("an empty sweep fails");
+    assert!(!error.message.is_empty());
+}
+
 // ---- Dense sweep -----------------------------------------------------------
 
 // The grid's second simulation: max, the corner with the steepest clamps,

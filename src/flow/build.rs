@@ -22,7 +22,14 @@ pub struct Built {
 
 /// The model of every corner run: its I-V tables from the sweeps, C_comp and
 /// ranges from the corners, and the V-t stage's [Ramp] and waveform tables.
-pub fn build(project: &Project, runs: &[CornerRun], data: &[CornerData], ramp: Ramp, waveforms: Vec<WaveformTable>) -> Result<Built> {
+/// The V-t stage's tables are built where the model takes them, after the
+/// I-V tables, so a run in which both fail reports the I-V table.
+pub fn build(
+    project: &Project,
+    runs: &[CornerRun],
+    data: &[CornerData],
+    timed: impl FnOnce() -> Result<(Ramp, Vec<WaveformTable>)>,
+) -> Result<Built> {
     let corners = project::corner_sweeps(runs, data)?;
     let rule = project::row_rule(&project.spec);
     let mut tables = Vec::new();
@@ -56,12 +63,16 @@ pub fn build(project: &Project, runs: &[CornerRun], data: &[CornerData], ramp: R
     ));
     notes.push_str(&format!("Simulator option set: {}, tmax {} ps.", project.options.name, project.options.tmax * 1e12));
     let notes = report::wrap(&notes, 72);
+    let c_comp = project::triple(runs, |i| Ok(data[i].ccomp[1]))?;
+    let voltage_range = project::triple(runs, |i| runs[i].corner.vdd())?;
+    let temperature_range = project::triple(runs, |i| runs[i].corner.temp())?;
+    let (ramp, waveforms) = timed()?;
     let model = Model {
         name: cell.model.clone(),
         model_type: "3-state".into(),
-        c_comp: project::triple(runs, |i| Ok(data[i].ccomp[1]))?,
-        voltage_range: project::triple(runs, |i| runs[i].corner.vdd())?,
-        temperature_range: project::triple(runs, |i| runs[i].corner.temp())?,
+        c_comp,
+        voltage_range,
+        temperature_range,
         iv: tables,
         ramp: Some(ramp),
         waveforms,

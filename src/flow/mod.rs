@@ -43,9 +43,7 @@ pub fn extract(project: &Project, runs: &[CornerRun], executable: &Path) -> Resu
 
 /// The three-corner model from the extracted data.
 pub fn build_model(project: &Project, runs: &[CornerRun], data: &[CornerData]) -> Result<Built> {
-    let ramp = vt::ramp(project, runs, data)?;
-    let waveforms = vt::waveform_tables(project, runs, data)?;
-    build::build(project, runs, data, ramp, waveforms)
+    build::build(project, runs, data, || Ok((vt::ramp(project, runs, data)?, vt::waveform_tables(project, runs, data)?)))
 }
 
 // ---- Main job --------------------------------------------------------------
@@ -80,10 +78,10 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     let dc_points = dc::play_dc(&project, &parsed, &corners, executable)?;
     let mut columns = Vec::new();
     for ((run, d), points) in runs.iter().zip(&data).zip(&dc_points) {
-        let mut figures = figures::column_figures(&project.spec, &text, &parsed, run, d)?;
-        figures.extend(figures::transient_figures(&project.spec, &parsed, run, d)?);
-        figures.extend(figures::dc_figures(&project.spec, points)?.0);
-        columns.push(figures);
+        let mut column = figures::column_figures(&project.spec, &text, &parsed, run, d)?;
+        column.extend(figures::transient_figures(&project.spec, &parsed, run, d)?);
+        column.extend(figures::dc_figures(&project.spec, points)?.0);
+        columns.push(column);
     }
     let cache_bytes = Cache::new(project.cache.clone()).size_bytes()?;
     let seconds = start.elapsed().as_secs_f64();
@@ -137,16 +135,16 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     let built = build_model(&project, &runs, &data)?;
     let (text, parsed) = build::write_ibis(&built, &folder.join(&project.spec.cell.file))?;
     let index = runs.iter().position(|r| r.corner.name == corner_name).ok_or_else(|| fail!("own corner lost"))?;
-    let mut figures = figures::column_figures(&project.spec, &text, &parsed, &runs[index], &data[index])?;
-    figures.extend(figures::transient_figures(&project.spec, &parsed, &runs[index], &data[index])?);
+    let mut column = figures::column_figures(&project.spec, &text, &parsed, &runs[index], &data[index])?;
+    column.extend(figures::transient_figures(&project.spec, &parsed, &runs[index], &data[index])?);
     let points = dc::play_dc(&project, &parsed, &[(&runs[index], &data[index])], executable)?
         .pop()
         .ok_or_else(|| fail!("DC playback gave no result at {corner_name}"))?;
     let (dc, summary) = figures::dc_figures(&project.spec, &points)?;
-    figures.extend(dc);
+    column.extend(dc);
     for (name, error) in &summary.misses {
         eprintln!("DC level past its bound at {corner_name}: {name}, {:.2} mV", error * 1e3);
     }
-    figures::print_figures(&figures);
+    figures::print_figures(&column);
     Ok(())
 }
