@@ -48,13 +48,14 @@ its row on signoff/pending.
      - Settle against the operating point of the final state into the same
        load, 2 mV, count-limited doubling.
      - tests/model.rs, three_corner_file_reads_back_and_matches_the_transistors.
-       At min, the 45 ns probes of the rising run into fixture A and the
-       falling run into fixture B end more than 2 mV short and are refused,
-       the same traces cut at 45 ns are refused again at the last round,
-       and the runs that follow settle within 2 mV. Every corner's four
-       tables meet the I-V load line within 1% of vdd, and the vt_load_line
-       row of signoff bounds it at each corner. The min_cut fault, which
-       keeps the min corner's probes, is caught by that row.
+       At min, the rising run into fixture A and the falling run into
+       fixture B end more than 2 mV short at the 45 ns probe stop and are
+       refused, the same traces cut at 45 ns are refused again at the last
+       round, and the runs that follow settle within 2 mV. Every corner's
+       four tables meet the I-V load line within 1% of vdd, and the
+       vt_load_line row of signoff bounds it at each corner. The min_cut
+       fault, which keeps the min corner's fine parts as its whole runs, is
+       caught by that row.
    * - R3
      - Thresholds fixed as shares of vdd do not exist on a 50 ohm fixture.
      - high
@@ -170,8 +171,8 @@ in this tree.
      - A table's time column runs to the latest corner's stop, and its rows
        come from the union of the corners' simulated times. A corner's
        value at another corner's time is the straight line between its own
-       samples, and a corner that settled earlier holds its last sample, as
-       an IBIS simulator holds a table's last row. The vt_row_error row
+       samples, and a corner that settled earlier is simulated on to the
+       table's last row (T4 below). The vt_row_error row
        compares each parsed table with every simulated sample of its
        corner, and vt_rows bounds the rows at 1000.
 
@@ -223,3 +224,80 @@ each case's state in this tree.
      - The extraction key did not cover the technology file and script.
      - not built yet
      - Waits for the extracted netlist.
+
+4. Cases of the restart review
+==============================
+
+"Design review of the architecture", section 4, reviewed the change that
+runs a V-t run's edge at tmax and carries its tail by .ic restarts at
+tail_tmax, and raised five cases. The table gives each case's state in this
+tree and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - No.
+     - Case
+     - State
+     - What was done
+   * - T1
+     - An .ic set that left out every name with '#' would drop magic's
+       unlabelled nets, such as a_27_47#, and solve them anew at the
+       restart.
+     - fixed
+     - The held nets are read from the session deck, the cell netlist and
+       the loads, and named as ngspice names them inside subcircuits, so
+       only the simulator's own internal nodes stay free.
+       tests/restart.rs, magic_nets_are_held_and_the_driven_net_is_not and
+       a_missing_or_non_finite_voltage_fails_by_name, give the writer a
+       netlist with magic-style nets and a driven net.
+       ladder_restart_follows_the_single_run_and_needs_its_magic_net
+       restarts an RC ladder whose middle net is a_27_47# in ngspice, with
+       that net held and without it, against a single run. Holding the
+       lossless line's far end as well left the line's current in no
+       equation, and every continuation stopped on a singular matrix at
+       oline#i2, so the far end of a line is left to the solver like a
+       driven net. The second simulation on the extracted netlist waits for
+       that netlist (pending row runway-ibis:extracted_netlist).
+   * - T2
+     - A probe served from the cache held only its saved vectors, so a
+       bench after the main job would simulate every probe again to
+       continue it.
+     - fixed
+     - A fine part's and a continuation's cache entry keep the voltages of
+       the held nets at their last point. tests/model.rs,
+       three_corner_file_reads_back_and_matches_the_transistors, extracts
+       every corner again in other folders and finds no analysis simulated,
+       continuations included, and every trace unchanged.
+   * - T3
+     - The budget did not close on the extracted netlist with every run at
+       tmax.
+     - fixed on the plain netlist
+     - The fine part ends edge_margin after the 80% crossing, and the tail
+       runs at tail_tmax. tests/model.rs,
+       restart_meets_a_single_run_typ_falling_into_fixture_b, compares typ
+       falling into fixture B with a single run at tmax to the same stop at
+       every continuation point. The README, sections 5.3 and 5.6, gives
+       the measured cost before and after and the budget as step counts.
+       The projection to the extracted netlist is arithmetic until that
+       netlist is built.
+   * - T4
+     - A three-corner table ran to the latest corner's stop while a faster
+       corner's run ended earlier, so its later rows held no simulated
+       value.
+     - fixed
+     - Every waveform run is continued by one more restart to the latest
+       stop of its table. tests/model.rs,
+       three_corner_file_reads_back_and_matches_the_transistors, checks
+       that the last row of every parsed waveform table lies within each
+       column's own run and that each run's parts join without a gap.
+   * - T5
+     - With tail_tmax in the keyed option set, changing the tail step alone
+       would miss the cache for every I-V point, AC run and probe.
+     - fixed
+     - An analysis is keyed on the options it passes to ngspice. tests/restart.rs,
+       tail_tmax_alone_keys_only_continuations, halves tail_tmax and finds
+       every I-V, AC, DC-level, transient-level and fine-part key
+       unchanged and every continuation key changed, and halves tmax and
+       finds the six fine parts' keys alone changed.

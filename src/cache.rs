@@ -33,6 +33,9 @@ pub struct KeyParts<'a> {
     pub alters: &'a [String],
     pub line: &'a str,
     pub save: &'a [String],
+    /// The breakpoint and margin that end a transient early, if any.
+    pub until: Option<&'a str>,
+    pub last: &'a [String],
 }
 
 pub fn sha256_hex(bytes: &[u8]) -> String {
@@ -57,6 +60,12 @@ pub fn key(parts: &KeyParts) -> String {
     }
     for name in parts.save {
         text.push_str(&format!("save {name}\n"));
+    }
+    if let Some(until) = parts.until {
+        text.push_str(&format!("until {until}\n"));
+    }
+    for name in parts.last {
+        text.push_str(&format!("last {name}\n"));
     }
     sha256_hex(text.as_bytes())
 }
@@ -223,6 +232,8 @@ mod tests {
             alters,
             line: "dc vsweep -3.6 7.2 0.01",
             save,
+            until: None,
+            last: &[],
         }
     }
 

@@ -148,6 +148,11 @@ pub struct TransientSpec {
     pub stop_margin: f64,
     pub doubling_limit: usize,
     pub row_error_share: f64,
+    /// The fine part runs this long past the 80% crossing, seconds.
+    pub edge_margin: f64,
+    /// A continuation's first point may differ from the fine part's last by
+    /// this share of settle_tolerance.
+    pub seam_share: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -225,11 +230,16 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
         && transient.stop_quantum > 0.0
         && transient.stop_margin >= 1.0
         && transient.row_error_share > 0.0
-        && transient.row_error_share < 1.0)
+        && transient.row_error_share < 1.0
+        && transient.edge_margin > 0.0
+        && transient.edge_margin < transient.probe_stop
+        && transient.seam_share > 0.0
+        && transient.seam_share <= 1.0)
     {
         return Err(fail!(
             "spec file {}: the transient needs a positive edge, tolerance and quantum, a probe longer than the edge, \
-             a margin of at least 1 and a row error share between 0 and 1",
+             a margin of at least 1, a row error share between 0 and 1, an edge margin shorter than the probe \
+             and a seam share above 0 and at most 1",
             path.display()
         ));
     }
@@ -270,8 +280,10 @@ pub struct OptionSet {
     pub init: Vec<String>,
     /// The .options card, as name and value.
     pub options: BTreeMap<String, toml::Value>,
-    /// Largest transient step, seconds.
+    /// Largest transient step up to the end of an edge, seconds.
     pub tmax: f64,
+    /// Largest step of a V-t run's continuation after its edge, seconds.
+    pub tail_tmax: f64,
 }
 
 impl OptionSet {
@@ -279,11 +291,12 @@ impl OptionSet {
         self.options.iter().map(|(k, v)| format!("{k}={}", plain(v))).collect::<Vec<_>>().join(" ")
     }
 
-    /// The resolved set as it enters the cache key.
+    /// The options every analysis passes to ngspice, as they enter the
+    /// cache key. The step limits are left out: each enters only through the
+    /// analysis lines that use it, so tail_tmax keys only continuations.
     pub fn canonical(&self) -> String {
         let mut text = format!("init {}\n", self.init.join(" ; "));
         text.push_str(&format!("options {}\n", self.card()));
-        text.push_str(&format!("tmax {:e}\n", self.tmax));
         text
     }
 }
@@ -298,8 +311,8 @@ fn plain(value: &toml::Value) -> String {
 pub fn read_options(path: &Path) -> Result<OptionSet> {
     let text = fs::read_to_string(path).map_err(|e| fail!("option set {}: {e}", path.display()))?;
     let set: OptionSet = toml::from_str(&text).map_err(|e| fail!("option set {}: {e}", path.display()))?;
-    if set.options.is_empty() || !(set.tmax > 0.0) {
-        return Err(fail!("option set {}: needs an [options] table and a positive tmax", path.display()));
+    if set.options.is_empty() || !(set.tmax > 0.0) || !(set.tail_tmax >= set.tmax) {
+        return Err(fail!("option set {}: needs an [options] table, a positive tmax and a tail_tmax no smaller", path.display()));
     }
     Ok(set)
 }

@@ -11,6 +11,7 @@ use crate::config::{self, Corner, OptionSet, Spec};
 use crate::deck;
 use crate::error::Result;
 use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, State, Stretch, Sweep};
+use crate::extract::restart::{self, Nets};
 use crate::extract::vt::Trace;
 use crate::fail;
 use crate::ibis::{self, Column, Edge, Triple};
@@ -118,7 +119,15 @@ impl Project {
         pairs.extend(hold.values());
         let values = deck::values(&pairs);
         let (alters, line) = deck::control(self.control("op")?, &values).map_err(|e| fail!("decks/op.ctl: {e}"))?;
-        Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+        Ok(Analysis::new(name, alters, line, &["v(pad)", "i(vsweep)"], Some(1)))
+    }
+
+    /// Nets of a corner's session circuit: the deck, the cell netlist and
+    /// the loads, by the names ngspice gives them.
+    pub fn session_nets(&self, run: &CornerRun) -> Result<Nets> {
+        let read = |path: &Path| fs::read_to_string(path).map_err(|e| fail!("{}: {e}", path.display()));
+        let text = [self.session_deck(&run.corner, &run.header, &run.netlist)?, read(&run.netlist)?, read(&self.loads_path())?].join("\n");
+        restart::circuit_nets(&text).map_err(|e| e.context(format!("nets of the session at {}", run.corner.name)))
     }
 
     /// The session deck of one corner, filled from the template.
@@ -258,6 +267,18 @@ fn write_unchanged(path: &Path, text: &str) -> Result<()> {
     Ok(())
 }
 
+/// A worker task that restarts a corner's session from .ic lines, with the
+/// deck written in the task's own folder.
+pub fn restart_task(project: &Project, run: &CornerRun, folder: &Path, ic: &str, analysis: Analysis) -> Result<Task> {
+    let session = project.session_deck(&run.corner, &run.header, &run.netlist)?;
+    let body = session.trim_end().strip_suffix(".end").ok_or_else(|| fail!("decks/session.cir does not end with .end"))?;
+    fs::create_dir_all(folder)?;
+    let deck_path = folder.join("restart.cir");
+    write_unchanged(&deck_path, &format!("{body}\n* ---- Restart\n{ic}.end\n"))?;
+    let task = corner_task(project, run, 0, vec![analysis])?;
+    Ok(Task { folder: folder.join("run"), job: Job { deck: fs::canonicalize(&deck_path)?, ..task.job }, ..task })
+}
+
 /// A worker task for one corner's session, in the round's own folder.
 pub fn corner_task(project: &Project, run: &CornerRun, round: usize, analyses: Vec<Analysis>) -> Result<Task> {
     let deck_text = project.session_deck(&run.corner, &run.header, &run.netlist)?;
@@ -343,16 +364,41 @@ impl Transient {
     }
 }
 
+/// One simulated part of a run: the fine part at tmax, or a continuation
+/// from an .ic restart at tail_tmax.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Part {
+    /// Run times of its first and last points.
+    pub start: f64,
+    pub end: f64,
+    /// Largest step.
+    pub step: f64,
+    pub points: usize,
+    /// A continuation's first point against its restart point; none for
+    /// the fine part.
+    pub seam: Option<f64>,
+    pub seconds: f64,
+    /// False where the cache served it.
+    pub simulated: bool,
+}
+
 /// A transient run to its settled level, with the stop and last-sample
-/// error of every round.
+/// error of every judged round and each part that made it.
 #[derive(Clone, Debug)]
 pub struct Settled {
     pub transient: Transient,
     pub trace: Trace,
-    /// Operating point of the final state into the same load.
+    /// Operating points of the start and final states into the same load.
+    pub start: f64,
     pub level: f64,
     pub rounds: Vec<(f64, f64)>,
+    pub parts: Vec<Part>,
+    /// Held nets' voltages at the last point, where a later restart starts.
+    pub voltages: BTreeMap<String, f64>,
     pub seconds: f64,
+    /// Analyses of the run, its two levels and every part, that the cache
+    /// did not serve.
+    pub simulated: usize,
 }
 
 #[cfg(test)]

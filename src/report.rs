@@ -3,11 +3,11 @@
 // Model report sections and text wrapping
 // ---------------------------------------------------------------------------
 
-use crate::config::Spec;
+use crate::config::{OptionSet, Spec};
 use crate::error::Result;
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
-use crate::project::{CornerData, CornerRun};
+use crate::project::{CornerData, CornerRun, Part};
 
 // ---- Model report ----------------------------------------------------------
 
@@ -15,6 +15,7 @@ use crate::project::{CornerData, CornerRun};
 /// playback, the I-V grid, the V-t runs and the step times.
 pub fn model_report(
     spec: &Spec,
+    options: &OptionSet,
     runs: &[CornerRun],
     data: &[CornerData],
     columns: Vec<Vec<Figure>>,
@@ -54,7 +55,7 @@ pub fn model_report(
             sweeps.iter().sum::<f64>()
         ));
     }
-    report.push_str(&transient_report(spec, runs, data));
+    report.push_str(&transient_report(spec, options, runs, data));
     report.push_str("\n# Step times\n\n| corner | load s | analysis | seconds | cached |\n|---|---|---|---|---|\n");
     for (run, d) in runs.iter().zip(data) {
         let load = d.timing.load.map(|s| format!("{s:.1}")).unwrap_or_else(|| "cached".into());
@@ -105,29 +106,60 @@ pub fn dc_report(spec: &Spec, corners: &[(&str, &[DcPoint])]) -> Result<String> 
     Ok(text)
 }
 
-/// The V-t section of the report: each run's stops, settling and CPU time.
-pub fn transient_report(spec: &Spec, runs: &[CornerRun], data: &[CornerData]) -> String {
+/// The V-t section of the report: each run's fine part, continuations,
+/// seams, settling and CPU time.
+pub fn transient_report(spec: &Spec, options: &OptionSet, runs: &[CornerRun], data: &[CornerData]) -> String {
+    let t = &spec.transient;
     let mut text = format!(
-        "\n# V-t and ramp runs\n\nEach run starts with a {} ns probe and is judged against the operating point of its \
-         final state into the same load, within {} mV.\n\n\
-         | corner | run | stops ns | last error mV | points | seconds |\n|---|---|---|---|---|---|\n",
-        spec.transient.probe_stop * 1e9,
-        spec.transient.settle_tolerance * 1e3
+        "\n# V-t and ramp runs\n\nEach run's fine part runs at tmax {} ps until {} ns past the pad's 80% crossing. \
+         Continuations restart from its node voltages at tail_tmax {} ps, first to the {} ns probe stop, and each \
+         run is judged against the operating point of its final state into the same load, within {} mV. A seam is \
+         a continuation's first point against the point it restarts from.\n\n\
+         | corner | run | fine part ends ns | continuations, stop ns at step ps | seams uV | points of each part | seconds of each part | last error mV |\n\
+         |---|---|---|---|---|---|---|---|\n",
+        options.tmax * 1e12,
+        t.edge_margin * 1e9,
+        options.tail_tmax * 1e12,
+        t.probe_stop * 1e9,
+        t.settle_tolerance * 1e3
     );
     for (run, d) in runs.iter().zip(data) {
         for settled in &d.transients {
-            let stops: Vec<String> = settled.rounds.iter().map(|(stop, _)| format!("{:.0}", stop * 1e9)).collect();
+            let fine_end = settled.parts.first().map_or(f64::NAN, |p| p.end);
+            let continued = &settled.parts[settled.parts.len().min(1)..];
+            let stops: Vec<String> = continued.iter().map(|p| format!("{:.1} at {:.0}", p.end * 1e9, p.step * 1e12)).collect();
+            let seams: Vec<String> = continued.iter().map(|p| format!("{:.2}", p.seam.unwrap_or(f64::NAN) * 1e6)).collect();
+            let points: Vec<String> = settled.parts.iter().map(|p| p.points.to_string()).collect();
+            let seconds: Vec<String> = settled.parts.iter().map(|p| format!("{:.1}", p.seconds)).collect();
             let error = settled.rounds.last().map(|(_, e)| e * 1e3).unwrap_or(f64::NAN);
             text.push_str(&format!(
-                "| {} | {} | {} | {:.3} | {} | {:.1} |\n",
+                "| {} | {} | {:.3} | {} | {} | {} | {} | {:.3} |\n",
                 run.corner.name,
                 settled.transient.name(spec),
-                stops.join(", "),
-                error,
-                settled.trace.time.len(),
-                settled.seconds
+                fine_end * 1e9,
+                if stops.is_empty() { "none".to_string() } else { stops.join(", ") },
+                if seams.is_empty() { "none".to_string() } else { seams.join(", ") },
+                points.join(", "),
+                seconds.join(", "),
+                error
             ));
         }
+    }
+    text.push_str(
+        "\nThe corners' transients took these worker-seconds. Points are simulated time points, each one accepted step.\n\n\
+         | corner | fine points | fine seconds | continuation points | continuation seconds |\n|---|---|---|---|---|\n",
+    );
+    for (run, d) in runs.iter().zip(data) {
+        let parts = || d.transients.iter().flat_map(|s| s.parts.iter().enumerate());
+        let sum = |fine: bool, pick: &dyn Fn(&Part) -> f64| parts().filter(|(i, _)| (*i == 0) == fine).map(|(_, p)| pick(p)).sum::<f64>();
+        text.push_str(&format!(
+            "| {} | {:.0} | {:.1} | {:.0} | {:.1} |\n",
+            run.corner.name,
+            sum(true, &|p| p.points as f64),
+            sum(true, &|p| p.seconds),
+            sum(false, &|p| p.points as f64),
+            sum(false, &|p| p.seconds)
+        ));
     }
     text
 }

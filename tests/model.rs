@@ -113,6 +113,36 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         }
     }
 
+    // Every row of every waveform column lies within its own run (design review T4)
+    for (run, d) in runs.iter().zip(&data) {
+        for settled in d.transients.iter().filter(|s| s.transient.fixture.is_some()) {
+            let name = settled.transient.name(&project.spec);
+            let vdd = run.corner.vdd().expect("vdd");
+            let table = figures::parsed_waveform(&parsed, &project.spec, settled.transient, run.column, vdd).expect("parsed table");
+            let last = table.rows.last().expect("rows").time;
+            assert!(last <= settled.trace.end() * (1.0 + 1e-12), "{} {name}: row at {last} s past its run's end {} s", run.corner.name, settled.trace.end());
+            let parts = &settled.parts;
+            assert!(parts.len() >= 2, "{} {name} has no continuation", run.corner.name);
+            for pair in parts.windows(2) {
+                assert_eq!(pair[1].start, pair[0].end, "{} {name}: parts leave a gap", run.corner.name);
+            }
+        }
+    }
+
+    // A bench after the main job simulates nothing, continuations included (design review T2)
+    let again_runs: Vec<CornerRun> = corner_runs(&project, &scratch("three_corners_again"));
+    let again = flow::extract(&project, &again_runs, &executable()).expect("extraction from the cache");
+    for ((run, first), second) in again_runs.iter().zip(&data).zip(&again) {
+        let simulated: Vec<&String> = second.timing.analyses.iter().filter(|(_, _, hit)| !hit).map(|(name, _, _)| name).collect();
+        assert!(simulated.is_empty(), "{} simulated {simulated:?} again", run.corner.name);
+        for (a, b) in first.transients.iter().zip(&second.transients) {
+            let name = b.transient.name(&project.spec);
+            assert_eq!(b.simulated, 0, "{} {name} simulated {} analyses again", run.corner.name, b.simulated);
+            assert!(a.simulated > 0 || a.parts.iter().all(|p| !p.simulated), "{} {name} counts its simulations", run.corner.name);
+            assert_eq!(a.trace, b.trace, "{} {name} came back from the cache changed", run.corner.name);
+        }
+    }
+
     // A writer that exchanged min and max on merging fails the read-back
     let mut exchanged = parsed.clone();
     for table in exchanged.model.iv.iter_mut() {
@@ -151,6 +181,47 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
     assert!(direct > 0.02, "the pulldown sinks tens of mA at {} V, got {direct}", row.voltage);
     println!("pulldown at {} V: table {table} A, operating point {direct} A", row.voltage);
     assert!((table - direct).abs() <= 0.01 * direct.abs(), "table {table} A, operating point {direct} A at {} V", row.voltage);
+}
+
+// ---- Restart against a single run -----------------------------------------
+
+// The second simulation of the .ic restart: typ falling into fixture B, the
+// run with the slowest tail at typ, once as fine part and continuations and
+// once whole at tmax to the same stop.
+#[test]
+fn restart_meets_a_single_run_typ_falling_into_fixture_b() {
+    let project = project();
+    let folder = scratch("restart_typ");
+    let runs: Vec<CornerRun> = corner_runs(&project, &folder);
+    let typ = runs.iter().find(|r| r.column == Column::Typ).expect("typ corner").clone();
+    let settled = flow::vt::settle_transients(&project, std::slice::from_ref(&typ), &executable()).expect("typ transients");
+    let run = settled[0].iter().find(|s| s.transient.name(&project.spec) == "vt_falling_vddio").expect("falling into fixture B");
+    let stop = run.trace.end();
+    let single = flow::vt::single_analysis(&project, &typ.corner, run.transient, stop, project.options.tmax).expect("single run");
+    let name = single.name.clone();
+    let task = project::corner_task(&project, &typ, 8, vec![single]).expect("single task");
+    let task = Task { folder: folder.join("single"), ..task };
+    let outcome = run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("single run");
+    let whole = flow::vt::read_trace(&outcome, &name).expect("single trace");
+    let fine_end = run.parts[0].end;
+    let mut worst: f64 = 0.0;
+    let mut at = fine_end;
+    for (&t, &v) in run.trace.time.iter().zip(&run.trace.voltage).filter(|(t, _)| **t > fine_end) {
+        let difference = (v - whole.at(t)).abs();
+        if difference > worst {
+            worst = difference;
+            at = t;
+        }
+    }
+    println!(
+        "typ vt_falling_vddio: fine part to {:.3} ns, stops {:?}, largest difference {:.2} uV at {:.2} ns",
+        fine_end * 1e9,
+        run.rounds,
+        worst * 1e6,
+        at * 1e9
+    );
+    assert!(whole.end() >= stop * (1.0 - 1e-12), "the single run ends at {} s", whole.end());
+    assert!(worst <= 0.1e-3, "the restart is {:.3} mV off the single run at {:.2} ns", worst * 1e3, at * 1e9);
 }
 
 /// The trace up to a stop time, as a run cut there would give it.
@@ -247,7 +318,7 @@ fn whole_pad_stops_on_the_esd_device_bin() {
         cache: folder.join("cache"),
         init: project.options.init.clone(),
         options: project.options.canonical(),
-        analyses: vec![Analysis { name: "op".into(), alters: vec![], line: "op".into(), save: vec!["i(vsweep)".into()], points: Some(1) }],
+        analyses: vec![Analysis::new("op", vec![], "op".into(), &["i(vsweep)"], Some(1))],
         stepping: false,
     };
     let outcome = run_tasks(&executable(), &[Task { label: "whole pad".into(), folder: folder.join("run"), job }], 1).pop().expect("one result");

@@ -63,6 +63,8 @@ fn rc_traces() -> (Trace, Trace) {
         line: format!("tran 1p {RC_STOP:e} 0 1p"),
         save: vec!["time".into(), "v(rise)".into(), "v(fall)".into()],
         points: None,
+        until: None,
+        last: Vec::new(),
     };
     let job = Job {
         deck: case("rc_step.cir"),

@@ -34,6 +34,8 @@ fn dc_sweep() -> Analysis {
         line: "dc vsweep 0 2 0.5".into(),
         save: vec!["v(mid)".into(), "i(vsweep)".into()],
         points: Some(5),
+        until: None,
+        last: Vec::new(),
     }
 }
 
@@ -104,6 +106,8 @@ fn ccomp_of_a_known_capacitor() {
         line: format!("ac lin 1 {frequency} {frequency}"),
         save: vec!["v(pad)".into(), "i(vsweep)".into()],
         points: Some(1),
+        until: None,
+        last: Vec::new(),
     };
     let tasks = [Task { label: "run".into(), folder: root.join("run"), job: job(case("one_picofarad.cir"), root.join("cache"), "", vec![analysis]) }];
     let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result").expect("the AC run");

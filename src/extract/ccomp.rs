@@ -14,7 +14,7 @@ use crate::ngspice::Analysis;
 pub fn ac_analysis(name: &str, template: &str, oe_n: f64, out: f64, bias: f64, frequency: f64) -> Result<Analysis> {
     let values = deck::values(&[("oe_n", oe_n), ("out", out), ("bias", bias), ("frequency", frequency)]);
     let (alters, line) = deck::control(template, &values).map_err(|e| fail!("decks/ac.ctl: {e}"))?;
-    Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+    Ok(Analysis::new(name, alters, line, &["v(pad)", "i(vsweep)"], Some(1)))
 }
 
 fn complex(vectors: &Vectors, name: &str) -> Result<(f64, f64)> {

@@ -101,6 +101,8 @@ pub fn sweep_analysis(stretch: Stretch, state: State, levels: &Levels, template:
         line,
         save: vec!["v(sweep)".into(), "i(vsweep)".into()],
         points: Some(stretch.points()),
+        until: None,
+        last: Vec::new(),
     })
 }
 

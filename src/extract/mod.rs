@@ -6,4 +6,5 @@
 pub mod ccomp;
 pub mod grid;
 pub mod iv;
+pub mod restart;
 pub mod vt;

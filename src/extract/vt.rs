@@ -153,6 +153,81 @@ pub fn tail_stop(trace: &Trace, level: f64, rule: &SettleRule) -> f64 {
     rounded.min(ceiling).max(end + rule.stop_quantum)
 }
 
+// ---- Fine part and continuation ------------------------------------------
+
+/// Share of the swing toward the final level whose crossing ends the edge.
+pub const EDGE_SHARE: f64 = 0.8;
+
+/// The pad level at the edge's end share, from the start level toward the
+/// operating point of the final state.
+pub fn edge_level(start: f64, level: f64) -> f64 {
+    start + EDGE_SHARE * (level - start)
+}
+
+/// The time the fine part must reach: the margin past the first crossing of
+/// the edge level. A trace that never crosses it fails.
+pub fn edge_end(trace: &Trace, start: f64, level: f64, margin: f64) -> Result<f64> {
+    let target = edge_level(start, level);
+    let sense = (level - start).signum();
+    if sense == 0.0 || sense.is_nan() {
+        return Err(fail!("the edge has no swing, {start} V to {level} V"));
+    }
+    let (times, volts) = (&trace.time, &trace.voltage);
+    for k in 1..volts.len() {
+        let (before, after) = (sense * volts[k - 1], sense * volts[k]);
+        if before < sense * target && after >= sense * target {
+            let share = (sense * target - before) / (after - before);
+            return Ok(times[k - 1] + share * (times[k] - times[k - 1]) + margin);
+        }
+    }
+    Err(fail!(
+        "the pad never passes {:.0}% of its swing ({target:.6} V) by {:.3} ns",
+        EDGE_SHARE * 100.0,
+        trace.end() * 1e9
+    ))
+}
+
+/// Checks that a fine part holds its whole edge, up to the margin past the
+/// edge level's crossing.
+pub fn check_edge(trace: &Trace, start: f64, level: f64, margin: f64) -> Result<f64> {
+    let end = edge_end(trace, start, level, margin)?;
+    if trace.end() < end {
+        return Err(fail!(
+            "the fine part ends at {:.4} ns, before its edge ends at {:.4} ns ({:.1} ns past the {:.0}% crossing)",
+            trace.end() * 1e9,
+            end * 1e9,
+            margin * 1e9,
+            EDGE_SHARE * 100.0
+        ));
+    }
+    Ok(end)
+}
+
+/// Distance of a continuation's first point from the point it restarts
+/// from, refused past the limit.
+pub fn seam(restart: f64, first: f64, limit: f64) -> Result<f64> {
+    let error = (first - restart).abs();
+    if !(error <= limit) {
+        return Err(fail!(
+            "the continuation starts at {first:.6} V where its restart point was {restart:.6} V, {:.4} mV apart, more than {:.4} mV",
+            error * 1e3,
+            limit * 1e3
+        ));
+    }
+    Ok(error)
+}
+
+/// A continuation appended to a run, its times shifted by the run's end.
+/// Its first point, which repeats the restart point, is left out.
+pub fn stitch(run: &Trace, continuation: &Trace) -> Result<Trace> {
+    let shift = run.end();
+    let mut time = run.time.clone();
+    let mut voltage = run.voltage.clone();
+    time.extend(continuation.time.iter().skip(1).map(|t| t + shift));
+    voltage.extend(continuation.voltage.iter().skip(1));
+    Trace::new(time, voltage)
+}
+
 // ---- Crossings -------------------------------------------------------------
 
 /// Last sample less first.

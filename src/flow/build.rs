@@ -57,11 +57,17 @@ pub fn build(
     }
     notes.push_str(&format!(
         "V-t tables start at the OUT edge ({} ps) and run until every corner has settled within {} mV of its operating \
-         point into the same fixture. A corner that settled earlier holds its last sample.\n",
+         point into the same fixture. A corner that settled earlier is simulated on to the table's last row.\n",
         project.spec.transient.edge_time * 1e12,
         project.spec.transient.settle_tolerance * 1e3
     ));
-    notes.push_str(&format!("Simulator option set: {}, tmax {} ps.", project.options.name, project.options.tmax * 1e12));
+    notes.push_str(&format!(
+        "Simulator option set: {}, tmax {} ps to {} ns past the 80% crossing, {} ps after it.",
+        project.options.name,
+        project.options.tmax * 1e12,
+        project.spec.transient.edge_margin * 1e9,
+        project.options.tail_tmax * 1e12
+    ));
     let notes = report::wrap(&notes, 72);
     let c_comp = project::triple(runs, |i| Ok(data[i].ccomp[1]))?;
     let voltage_range = project::triple(runs, |i| runs[i].corner.vdd())?;

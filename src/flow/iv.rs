@@ -20,7 +20,8 @@ use crate::project::{self, CornerData, CornerRun, Project};
 
 // ---- Round analyses --------------------------------------------------------
 
-fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Vec<Analysis>> {
+/// C_comp runs of round 0: the pad at 0, at the bias and at vdd.
+pub fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Vec<Analysis>> {
     let vdd = corner.vdd()?;
     let frequency = project.spec.ccomp.frequency;
     let (oe_n, out) = iv::state_levels(State::Off, levels);
@@ -33,7 +34,7 @@ fn ac_analyses(project: &Project, corner: &Corner, levels: &Levels) -> Result<Ve
 }
 
 /// Operating points of the transistor session into the DC loads.
-fn dc_analyses(project: &Project, corner: &Corner) -> Result<Vec<Analysis>> {
+pub fn dc_analyses(project: &Project, corner: &Corner) -> Result<Vec<Analysis>> {
     let vdd = corner.vdd()?;
     dc::loads(&project.spec.dc_playback)
         .iter()

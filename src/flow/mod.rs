@@ -85,7 +85,7 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     }
     let cache_bytes = Cache::new(project.cache.clone()).size_bytes()?;
     let seconds = start.elapsed().as_secs_f64();
-    let report = report::model_report(&project.spec, &runs, &data, columns, &dc_points, seconds, cache_bytes)?;
+    let report = report::model_report(&project.spec, &project.options, &runs, &data, columns, &dc_points, seconds, cache_bytes)?;
     let report_path = out.join("reports/model.md");
     fs::create_dir_all(out.join("reports"))?;
     fs::write(&report_path, &report)?;

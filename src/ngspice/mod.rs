@@ -20,6 +20,45 @@ pub struct Analysis {
     pub save: Vec<String>,
     /// Points every saved vector must hold, where the analysis fixes them.
     pub points: Option<usize>,
+    /// Ends a transient early, a margin after a vector first passes a level.
+    #[serde(default)]
+    pub until: Option<Until>,
+    /// Nodes whose value at the last point is kept, each under its own name.
+    /// The analysis then saves every vector, since ngspice's command line
+    /// would misread node names that hold '<' or '#'.
+    #[serde(default)]
+    pub last: Vec<String>,
+}
+
+impl Analysis {
+    pub fn new(name: &str, alters: Vec<String>, line: String, save: &[&str], points: Option<usize>) -> Analysis {
+        Analysis {
+            name: name.to_string(),
+            alters,
+            line,
+            save: save.iter().map(|s| s.to_string()).collect(),
+            points,
+            until: None,
+            last: Vec::new(),
+        }
+    }
+}
+
+/// A transient halted where `vector` first passes `level` in the given
+/// sense, then resumed until `margin` later.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Until {
+    pub vector: String,
+    pub rising: bool,
+    pub level: f64,
+    pub margin: f64,
+}
+
+impl Until {
+    /// The breakpoint as ngspice's stop command takes it.
+    pub fn breakpoint(&self) -> String {
+        format!("stop when {} {} {:e}", self.vector, if self.rising { ">" } else { "<" }, self.level)
+    }
 }
 
 /// What a worker is asked to do.

@@ -9,7 +9,7 @@ use std::time::Instant;
 
 use super::binding::{Ngspice, Values};
 use super::progress::{announce, Event};
-use super::{Analysis, Done, Job, JobResult};
+use super::{Analysis, Done, Job, JobResult, Until};
 use crate::cache::{self, Cache, KeyParts, Vectors};
 use crate::deck;
 use crate::error::{Error, Result};
@@ -91,16 +91,33 @@ impl Session {
             self.ngspice.command(alter).map_err(|e| e.context(&what))?;
         }
         self.ngspice.command("delete all").map_err(|e| e.context(&what))?;
-        self.ngspice.command(&format!("save {}", analysis.save.join(" "))).map_err(|e| e.context(&what))?;
+        let saved = if analysis.last.is_empty() { analysis.save.join(" ") } else { "all".to_string() };
+        self.ngspice.command(&format!("save {saved}")).map_err(|e| e.context(&what))?;
+        if let Some(until) = &analysis.until {
+            self.ngspice.command(&until.breakpoint()).map_err(|e| e.context(&what))?;
+        }
         check_output(&self.ngspice, &what)?;
         let before = self.ngspice.current_plot();
         self.ngspice.command(&analysis.line).map_err(|e| e.context(&what))?;
-        check_analysis_output(&self.ngspice, &what, self.stepping)?;
+        let output = check_analysis_output(&self.ngspice, &what, self.stepping)?;
         let plot = self.ngspice.current_plot();
         if plot == before {
             return Err(fail!("{what} made no plot"));
         }
+        if let Some(until) = &analysis.until {
+            self.resume_past(until, &output, &what)?;
+        }
         let mut vectors = Vectors::new();
+        for name in &analysis.last {
+            let value = match self.ngspice.vector(name).map_err(|e| e.context(&what))? {
+                Values::Real(v) => v.last().copied(),
+                Values::Complex(_) => None,
+            };
+            match value {
+                Some(v) if v.is_finite() => vectors.insert(name.clone(), Values::Real(vec![v])),
+                other => return Err(fail!("{what}: node {name} ends at {other:?}, not a finite voltage")),
+            };
+        }
         for name in &analysis.save {
             let values = self.ngspice.vector(name).map_err(|e| e.context(&what))?;
             let length = match &values {
@@ -125,6 +142,43 @@ impl Session {
         check_output(&self.ngspice, &what)?;
         Ok(vectors)
     }
+
+    /// After the breakpoint halted the transient, runs it on to the margin
+    /// past the halt. A run that reached its stop first is left as it is.
+    fn resume_past(&mut self, until: &Until, output: &[String], what: &str) -> Result<()> {
+        if !output.iter().any(|line| line.contains("simulation interrupted")) {
+            return Ok(());
+        }
+        let halted = match self.ngspice.vector("time").map_err(|e| e.context(what))? {
+            Values::Real(v) => v.last().copied().unwrap_or(f64::NAN),
+            Values::Complex(_) => f64::NAN,
+        };
+        if !halted.is_finite() {
+            return Err(fail!("{what}: the breakpoint halted at no time"));
+        }
+        for line in ["delete all".to_string(), format!("stop when time > {:e}", halted + until.margin), "resume".to_string()] {
+            self.ngspice.command(&line).map_err(|e| e.context(what))?;
+        }
+        check_analysis_output(&self.ngspice, what, self.stepping)?;
+        Ok(())
+    }
+}
+
+/// The cache key of one analysis of a job.
+pub fn analysis_key(version: &str, spinit: &str, spiceinit: &str, job: &Job, deck_hash: &str, analysis: &Analysis) -> String {
+    let until = analysis.until.as_ref().map(|u| format!("{} margin {:e}", u.breakpoint(), u.margin));
+    cache::key(&KeyParts {
+        version,
+        spinit,
+        spiceinit,
+        options: &job.options,
+        deck_hash,
+        alters: &analysis.alters,
+        line: &analysis.line,
+        save: &analysis.save,
+        until: until.as_deref(),
+        last: &analysis.last,
+    })
 }
 
 // ---- Start-up files --------------------------------------------------------
@@ -184,16 +238,7 @@ pub fn run_job(job: &Job) -> Result<JobResult> {
     let mut session = Session { ngspice, stepping: job.stepping, loaded: false, load_seconds: None };
     let mut done = Vec::new();
     for analysis in &job.analyses {
-        let key = cache::key(&KeyParts {
-            version: &version,
-            spinit: &spinit,
-            spiceinit: &spiceinit,
-            options: &job.options,
-            deck_hash: &deck_hash,
-            alters: &analysis.alters,
-            line: &analysis.line,
-            save: &analysis.save,
-        });
+        let key = analysis_key(&version, &spinit, &spiceinit, job, &deck_hash, analysis);
         announce(&Event::Started { analysis: analysis.name.clone() });
         let start = Instant::now();
         let hit = store.with_lock(&key, || {

@@ -186,7 +186,7 @@ pub fn operating_point(template: &str, name: &str, state: State, hold: Hold) -> 
     let mut pairs = vec![("ku", pullup), ("kd", pulldown)];
     pairs.extend(hold.values());
     let (alters, line) = deck::control(template, &deck::values(&pairs)).map_err(|e| fail!("decks/playback_op.ctl: {e}"))?;
-    Ok(Analysis { name: name.to_string(), alters, line, save: vec!["v(pad)".into(), "i(vsweep)".into()], points: Some(1) })
+    Ok(Analysis::new(name, alters, line, &["v(pad)", "i(vsweep)"], Some(1)))
 }
 
 #[cfg(test)]

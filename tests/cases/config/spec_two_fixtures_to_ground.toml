@@ -86,6 +86,8 @@ stop_quantum     = 10e-9
 stop_margin      = 1.2
 doubling_limit   = 3
 row_error_share  = 2e-3
+edge_margin      = 2e-9
+seam_share       = 0.05
 
 # DC playback of the parsed I-V tables into resistors that extraction never
 # used, driver high and low, each resistor to ground and to VDDIO.

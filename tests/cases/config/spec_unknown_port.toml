@@ -68,6 +68,8 @@ stop_quantum     = 10e-9
 stop_margin      = 1.2
 doubling_limit   = 3
 row_error_share  = 2e-3
+edge_margin      = 2e-9
+seam_share       = 0.05
 
 [dc_playback]
 resistances  = [25, 100, 1000]

@@ -126,26 +126,50 @@ the waveform tables, rising and falling into the fixture of the spec file's
 [fixture] table (R_fixture 50 ohm, C_fixture 5 pF, L_fixture 0) ending at
 ground (fixture A) and at VDDIO (fixture B), from decks/vt.ctl. Two feed
 [Ramp], rising into R_load to ground and falling into R_load to VDDIO, from
-decks/ramp.ctl. The pad's last few percent settle with a time constant of 20
-to 50 ns, so no run length suits every corner. Each run therefore starts as
-a probe of probe_stop and is judged against the operating point of its final
-input state into the same load, solved in the same session. It has settled
-when its last sample lies within settle_tolerance of that level. A probe that
-falls short sets the next stop from its own tail: the time constant from its
-errors at the half and the end, the time to reach the tolerance, stop_margin
-on top and rounded up to stop_quantum. After that the stop doubles, at most
-doubling_limit times, and a run still short fails by name with its error.
+decks/ramp.ctl. Each run first solves the operating points of its start
+and final input states into the same load.
+
+The option set's tmax governs only the edge. The fine part of a run runs at
+tmax until an ngspice breakpoint finds the pad past 80% of its swing toward
+the final level, and then for edge_margin more, so every 20%, 50% and 80%
+crossing lies in it. The pad's last few percent settle with a time constant
+of 20 to 50 ns, and that tail is carried by continuations at the option
+set's tail_tmax. A continuation restarts the run as SPICE restarts a
+transient. The voltage of every net at the fine part's last point is written
+as an .ic line, the session deck with those lines is loaded in a worker of
+its own, and a transient with OUT at its final level runs on, its times
+shifted by the fine part's end. ngspice solves the first point with those
+nets held and the devices' internal body nodes free. Each continuation must
+start within seam_share of settle_tolerance of the point it restarts from,
+or the run fails by name with both values.
+
+The held nets are the session circuit's own, read from the deck, the cell
+netlist and the loads and named as ngspice names them inside subcircuits.
+Magic names unlabelled nets like a_27_47#, so no name is left out for the
+characters it holds. Two kinds of net are left to the solver, because holding
+them would leave an element's own current in no equation. These are the net
+that each voltage source drives and the far end of the lossless line, which
+shorts to its near end at DC. A closed line or inductor keeps history that
+node voltages do not carry, so a restart with such a load is refused by
+name.
+
+A run has settled when its last sample lies within settle_tolerance of the
+operating point of its final state. The first continuation runs to
+probe_stop. One that falls short sets the next stop from its own tail: the
+time constant from its errors at the half and the end, the time to reach the
+tolerance, stop_margin on top and rounded up to stop_quantum. The run is
+continued from its own last point, and after that the stop doubles, at most
+doubling_limit times. A run still short fails by name with its error.
 
 A waveform table holds the three corners on one time column, which runs to
-the latest corner's stop. Rows are chosen from the union of the corners'
-simulated times so that straight lines between rows stay within
-row_error_share of each corner's own swing at every simulated time. A
-corner's value at another corner's time is the straight line between its
-own samples, and a corner that settled earlier holds its last sample, as an
-IBIS simulator holds a table's last row. dV/dt_r and dV/dt_f are 0.6 of the
-own swing over the time from its 20% to its 80% crossing. Every threshold is
-a share of the waveform's own swing, from its first sample to its last,
-because into 50 ohm the pad settles at 36% of vdd rising at min.
+the latest corner's stop. A corner that settled earlier is continued by one
+more restart to that stop, so every column holds simulated values up to the
+last row. Rows are chosen from the union of the corners' simulated times so
+that straight lines between rows stay within row_error_share of each
+corner's own swing at every simulated time. dV/dt_r and dV/dt_f are 0.6 of
+the own swing over the time from its 20% to its 80% crossing. Every
+threshold is a share of the waveform's own swing, from its first sample to
+its last, because into 50 ohm the pad settles at 36% of vdd rising at min.
 
 The last row of each waveform table must meet the intersection of the parsed
 I-V tables (pullup or pulldown with both clamps) with the fixture's load
@@ -166,11 +190,17 @@ bench intersects the parsed tables with the load line itself. The error of
 a load is the playback level less the transistor level, and the spec file's
 level_bound bounds it.
 
-The cache key is a SHA-256 over the flattened session deck, the resolved
-option set, the run folder's .spiceinit, ngspice's spinit, the version
-string, the alter state, the analysis line and the saved vectors. A copy of
-the project in another folder hits the cache, and so do the signoff benches,
-whose headers flatten to the same text as the project's own.
+The cache key is a SHA-256 over the flattened session deck, the option
+set's start-up lines and .options card, the run folder's .spiceinit,
+ngspice's spinit, the version string, the alter state, the analysis line,
+the saved vectors, a fine part's breakpoint, and the nets whose last
+voltages a V-t part keeps. The step limits enter only through the analysis
+lines that use them, so a changed tail_tmax misses the cache for the
+continuations alone. A fine part's entry keeps the voltages of its held
+nets, so a continuation is rebuilt from the cache without simulating the fine
+part again. A copy of the project in another folder hits the cache, and so
+do the signoff benches, whose headers flatten to the same text as the
+project's own.
 
 ## 5. Measured figures
 
