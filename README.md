@@ -277,60 +277,83 @@ the grid, sets this figure, and the 0.2 mA floor alone would allow 5 mV.
 
 ### 5.3 V-t runs
 
-The main job of commit 2f38eca, with tmax 10 ps, ran cold on six cores of
-this machine beside the CI run of section 5.5 on the other two. It took 459 s
-of wall time and 2,576 CPU-seconds, with the I-V rounds and the transients
-side by side. The transients took 2,536 seconds of the workers' time, 832 at
-typ, 1,141 at min and 563 at max, against 510 for the I-V sweeps. Every run
-started with its 45 ns probe. The runs that end at a rail settled within the
-probe, and the others took one more run to the stop set by the probe's tail.
-The table gives each run's stops and its last sample against the operating
-point of its final state, from build/reports/model.md. Seconds are the
-transient's own, probe included, with six workers sharing the cores.
+The main job of commit 04864a2 ran cold into a folder of its own on eight
+cores of this machine, with nothing else running. It took 108.1 s of wall
+time and 604 CPU-seconds, with the I-V rounds and the transients side by
+side. The main job of commit 4f4f3a6, the last before the restart, ran the
+same way and took 339.6 s and 1,962 CPU-seconds. Its runs each began with a
+45 ns probe at tmax 10 ps and ran again from time zero to the stop that the
+probe's tail set. The table gives the worker-seconds of each corner's
+transients in both runs. The figures of 04864a2 are the fine parts and
+continuations, each worker's deck load included, and leave out the 5.8 s of
+the level operating points.
 
-| corner | run | stops, ns | last sample off, mV | seconds |
+| corner | 4f4f3a6, s | 04864a2, s | fine points | continuation points |
 |---|---|---|---|---|
-| typ | rising into fixture A | 45, 140 | 0.532 | 153.8 |
-| typ | falling into fixture A | 45 | 0.017 | 60.7 |
-| typ | rising into fixture B | 45 | 0.020 | 54.1 |
-| typ | falling into fixture B | 45, 180 | 1.348 | 203.8 |
-| typ | [Ramp] rising | 45, 140 | 0.517 | 157.4 |
-| typ | [Ramp] falling | 45, 180 | 1.330 | 202.4 |
-| min | rising into fixture A | 45, 250 | 0.513 | 239.8 |
-| min | falling into fixture A | 45 | 0.023 | 54.5 |
-| min | rising into fixture B | 45 | 0.026 | 43.2 |
-| min | falling into fixture B | 45, 300 | 1.401 | 283.2 |
-| min | [Ramp] rising | 45, 250 | 0.506 | 246.1 |
-| min | [Ramp] falling | 45, 300 | 1.387 | 274.2 |
-| max | rising into fixture A | 45, 90 | 0.633 | 106.7 |
-| max | falling into fixture A | 45 | 0.013 | 49.6 |
-| max | rising into fixture B | 45 | 0.012 | 42.1 |
-| max | falling into fixture B | 45, 120 | 1.040 | 133.4 |
-| max | [Ramp] rising | 45, 90 | 0.607 | 102.7 |
-| max | [Ramp] falling | 45, 120 | 1.023 | 128.6 |
+| typ | 514.6 | 133.7 | 4,061 | 9,394 |
+| min | 799.0 | 151.7 | 7,941 | 11,273 |
+| max | 443.6 | 106.4 | 4,050 | 8,293 |
 
-The same run gave these figures from the parsed file. The load-line error
-is the last row of each waveform table less the intersection of the parsed
-I-V tables with the fixture's load line.
+The next table gives each run of 04864a2, from build/reports/model.md: where
+its fine part ends, the stop of each continuation (all at 100 ps), the
+points of each part and the last sample against the operating point of its
+final state. Every seam was below 0.01 uV, since ngspice holds the pad at its
+.ic value for the first point. Rising into fixture A and falling into
+fixture B end at 250 ns and 300 ns at every corner, the latest stop of
+their tables.
+
+| corner | run | fine part ends, ns | continuation stops, ns | points of each part | last sample off, mV |
+|---|---|---|---|---|---|
+| typ | rising into fixture A | 6.534 | 45, 140, 250 | 666, 400, 966, 1,116 | 0.069 |
+| typ | falling into fixture A | 3.324 | 45 | 347, 433 | 0.017 |
+| typ | rising into fixture B | 3.384 | 45 | 351, 432 | 0.020 |
+| typ | falling into fixture B | 10.323 | 45, 180, 300 | 1,047, 363, 1,366, 1,216 | 0.048 |
+| typ | [Ramp] rising | 6.114 | 45, 140 | 624, 405, 966 | 0.517 |
+| typ | [Ramp] falling | 10.113 | 45, 180 | 1,026, 365, 1,366 | 1.329 |
+| min | rising into fixture A | 10.045 | 45, 250 | 1,017, 365, 2,066 | 0.513 |
+| min | falling into fixture A | 3.682 | 45 | 381, 429 | 0.023 |
+| min | rising into fixture B | 3.765 | 45 | 389, 428 | 0.026 |
+| min | falling into fixture B | 26.022 | 45, 300 | 2,615, 206, 2,566 | 1.401 |
+| min | [Ramp] rising | 9.525 | 45, 250 | 965, 371, 2,066 | 0.506 |
+| min | [Ramp] falling | 25.612 | 45, 300 | 2,574, 210, 2,566 | 1.386 |
+| max | rising into fixture A | 9.674 | 45, 90, 250 | 980, 369, 466, 1,616 | 0.033 |
+| max | falling into fixture A | 3.113 | 45 | 325, 435 | 0.013 |
+| max | rising into fixture B | 3.155 | 45 | 328, 434 | 0.012 |
+| max | falling into fixture B | 7.432 | 45, 120, 300 | 757, 391, 766, 1,816 | 0.002 |
+| max | [Ramp] rising | 9.104 | 45, 90 | 923, 375, 466 | 0.607 |
+| max | [Ramp] falling | 7.232 | 45, 120 | 737, 393, 766 | 1.022 |
+
+The stops that the tails set are those of 4f4f3a6. The test
+restart_meets_a_single_run_typ_falling_into_fixture_b in tests/model.rs
+simulates typ falling into fixture B once whole at tmax 10 ps to its
+180 ns stop and compares it with the fine part and continuations at every
+continuation point. In the test run of 04864a2 the largest difference was
+61.93 uV, at 24.40 ns, against the test's bound of 0.1 mV.
+
+The same run of 04864a2 gave these figures from the parsed file. The
+load-line error is the last row of each waveform table less the intersection
+of the parsed I-V tables with the fixture's load line.
 
 | figure | typ | min | max |
 |---|---|---|---|
-| worst load-line error, share of vdd | 0.00148 | 0.00206 | 0.00087 |
-| load-line error rising into fixture A, mV | 4.89 | 6.18 | 3.13 |
-| load-line error falling into fixture B, mV | -1.91 | -4.35 | -3.03 |
+| worst load-line error, share of vdd | 0.00162 | 0.00206 | 0.00113 |
+| load-line error rising into fixture A, mV | 5.36 | 6.18 | 3.73 |
+| load-line error falling into fixture B, mV | -3.21 | -4.35 | -4.07 |
 | rows of the largest waveform table | 47 | 47 | 47 |
-| worst row error over its bound | 0.999 | 0.999 | 0.999 |
+| worst row error over its bound | 0.998 | 0.999 | 0.998 |
 | 50% crossing rising into fixture A, ns | 2.923 | 4.254 | 2.207 |
-| 50% crossing falling into fixture B, ns | 5.707 | 9.043 | 3.853 |
+| 50% crossing falling into fixture B, ns | 5.709 | 9.043 | 3.854 |
 | dV/dt_r, V/ns | 0.489 | 0.155 | 0.223 |
 | dV/dt_f, V/ns | 0.276 | 0.060 | 0.530 |
 
 Every table fits in 47 rows, so the file stays at [IBIS Ver] 2.1. The row
 selection uses all but a thousandth of the row error, which is why the worst
-ratio sits just under 1. The cache held 4.8 MB after the run. The min
-corner's transients took about 19 CPU-minutes on the shared machine, past
-the plan's ten a corner, and the two slow runs at min, each 250 or 300 ns
-after a 45 ns probe, are most of it.
+ratio sits just under 1. The cache held 1.8 MB after the run. At typ and max
+the load-line errors of the two slow tables grew against 4f4f3a6 (4.89 and
+-1.91 mV at typ), because those columns now run on to 250 and 300 ns and
+end within 0.07 mV of their levels where they ended 0.5 to 1.3 mV short
+before. The errors left are the I-V tables' own against the transistor
+level.
 
 ### 5.4 Transient step
 
@@ -365,16 +388,36 @@ They lie on the slow tail, where the waveform moves so little that half a
 picosecond there is a few microvolts of the waveform. The worst is the
 falling run into fixture B at min.
 
-The cost decides between 10 and 5 ps. The transients of the 5 ps study runs
+The cost decided between 10 and 5 ps. The transients of the 5 ps study runs
 took 1,113.7 s over all corners and those at 2.5 ps 2,135.2 s, so each
-halving doubles the V-t cost. The main job of commit 2ecfb1a, with the 5 ps
-option set, spent 5,180 worker-seconds in transients, and CI on two cores at
-that commit was stopped after 38 minutes 25 s with the model tests still
-running the typ and max transients. The budget in section 11 of "runway-ibis
-architecture" leaves about ten
-CPU-minutes a corner for the V-t runs. options/default.toml therefore keeps
-10 ps, and the unmet crossings stand on signoff/pending as
-runway-ibis:tmax_convergence.
+halving doubled the V-t cost while every run was simulated at tmax. The main
+job of commit 2ecfb1a, with the 5 ps option set, spent 5,180 worker-seconds
+in transients, and CI on two cores at that commit was stopped after
+38 minutes 25 s with the model tests still running the typ and max
+transients. options/default.toml therefore keeps 10 ps, and the unmet
+crossings stand on signoff/pending as runway-ibis:tmax_convergence. Since
+commit 04864a2 tmax governs only the fine parts, which took 124.6 of the
+391.8 transient worker-seconds of its cold main job (section 5.3), so
+halving tmax now doubles only that share. The choice is left to the budget
+of the extracted netlist.
+
+The tail step was studied the same way. `cargo run --release --example
+tmax_study -- tail` on commit 04864a2 settled every run of every corner at
+tail_tmax 100 ps and at 50 ps. The fine parts are the same in both, and the
+100 ps runs came from the cache of the tests before it. For each corner the
+table gives the worst move of the level at the end of the shorter run, and
+the worst difference at any continuation point, over all six runs. The
+study's level criterion is 0.5 mV.
+
+| corner | tail_tmax, ps | worst level move, mV | worst difference after the edge, mV | run of the worst | within |
+|---|---|---|---|---|---|
+| typ | 100 | 0.0002 | 0.0263 | [Ramp] falling | yes |
+| min | 100 | 0.0002 | 0.0146 | rising into fixture B | yes |
+| max | 100 | 0.0001 | 0.0240 | falling into fixture B | yes |
+
+The continuations at 50 ps took 471.0 worker-seconds over all corners, and
+those at 100 ps 267.2 in the cold main job of section 5.3, so
+options/default.toml keeps 100 ps.
 
 ### 5.5 Continuous integration
 
