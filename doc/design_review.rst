@@ -268,8 +268,15 @@ tree and the test or run that covers it.
      - A fine part's and a continuation's cache entry keep the voltages of
        the held nets at their last point. tests/model.rs,
        three_corner_file_reads_back_and_matches_the_transistors, extracts
-       every corner again in other folders and finds no analysis simulated,
-       continuations included, and every trace unchanged.
+       every corner again in other folders, through a netlist that only
+       includes the project's as signoff's does, and finds no analysis
+       simulated, continuations included, and every trace unchanged. The
+       first CI run of the restart showed why the include matters: the net
+       set was read without it, so signoff's benches held only the top-level
+       nets and simulated their continuations again. The netlist is now read
+       with its includes in place, and a netlist that does not define the
+       cell fails by name (tests/restart.rs,
+       session_nets_follow_an_included_netlist_and_refuse_a_missing_cell).
    * - T3
      - The budget did not close on the extracted netlist with every run at
        tmax.

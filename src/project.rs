@@ -15,6 +15,7 @@ use crate::extract::restart::{self, Nets};
 use crate::extract::vt::Trace;
 use crate::fail;
 use crate::ibis::{self, Column, Edge, Triple};
+use crate::netlist;
 use crate::ngspice::worker::Task;
 use crate::ngspice::{Analysis, Job};
 use crate::playback::Hold;
@@ -124,10 +125,19 @@ impl Project {
 
     /// Nets of a corner's session circuit: the deck, the cell netlist and
     /// the loads, by the names ngspice gives them.
+    /// The netlist is read with its .include files in place, since signoff's
+    /// netlist only includes the project's, and a cell left undefined would
+    /// quietly hold none of its own nets.
     pub fn session_nets(&self, run: &CornerRun) -> Result<Nets> {
-        let read = |path: &Path| fs::read_to_string(path).map_err(|e| fail!("{}: {e}", path.display()));
-        let text = [self.session_deck(&run.corner, &run.header, &run.netlist)?, read(&run.netlist)?, read(&self.loads_path())?].join("\n");
-        restart::circuit_nets(&text).map_err(|e| e.context(format!("nets of the session at {}", run.corner.name)))
+        let context = || format!("nets of the session at {}", run.corner.name);
+        let netlist = deck::flatten(&run.netlist).map_err(|e| fail!("{}: {e}", run.netlist.display()))?;
+        let cell = &self.spec.cell.name;
+        if !netlist::subcircuit_names(&netlist).iter().any(|name| name.eq_ignore_ascii_case(cell)) {
+            return Err(fail!("{}: the cell {cell} is not defined there", run.netlist.display()).context(context()));
+        }
+        let loads = fs::read_to_string(self.loads_path()).map_err(|e| fail!("{}: {e}", self.loads_path().display()))?;
+        let text = [self.session_deck(&run.corner, &run.header, &run.netlist)?, netlist, loads].join("\n");
+        restart::circuit_nets(&text).map_err(|e| e.context(context()))
     }
 
     /// The session deck of one corner, filled from the template.

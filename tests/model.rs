@@ -129,8 +129,12 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
         }
     }
 
-    // A bench after the main job simulates nothing, continuations included (design review T2)
-    let again_runs: Vec<CornerRun> = corner_runs(&project, &scratch("three_corners_again"));
+    // A bench after the main job simulates nothing, continuations included
+    // (design review T2). Its netlist includes the project's, as signoff's does.
+    let again_folder = scratch("three_corners_again");
+    let wrapper = again_folder.join("cells.spice");
+    fs::write(&wrapper, format!("* The cells of bench model\n.include \"{}\"\n", runs[0].netlist.display())).expect("wrapper netlist");
+    let again_runs: Vec<CornerRun> = corner_runs(&project, &again_folder).into_iter().map(|r| CornerRun { netlist: wrapper.clone(), ..r }).collect();
     let again = flow::extract(&project, &again_runs, &executable()).expect("extraction from the cache");
     for ((run, first), second) in again_runs.iter().zip(&data).zip(&again) {
         let simulated: Vec<&String> = second.timing.analyses.iter().filter(|(_, _, hit)| !hit).map(|(name, _, _)| name).collect();
@@ -214,9 +218,10 @@ fn restart_meets_a_single_run_typ_falling_into_fixture_b() {
         }
     }
     println!(
-        "typ vt_falling_vddio: fine part to {:.3} ns, stops {:?}, largest difference {:.2} uV at {:.2} ns",
+        "typ vt_falling_vddio: fine part to {:.3} ns, stops {:?}, single run of {} points, largest difference {:.2} uV at {:.2} ns",
         fine_end * 1e9,
         run.rounds,
+        whole.time.len(),
         worst * 1e6,
         at * 1e9
     );

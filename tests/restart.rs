@@ -271,3 +271,27 @@ fn tail_tmax_alone_keys_only_continuations() {
         assert_eq!(moved, 6, "{}: tmax moved {moved} keys, not the six fine parts", run.corner.name);
     }
 }
+
+// ---- Session nets under signoff --------------------------------------------
+
+// signoff hands the bench a netlist that only includes the project's. Read
+// without its include, the cell would hold none of its own nets.
+#[test]
+fn session_nets_follow_an_included_netlist_and_refuse_a_missing_cell() {
+    let project = project();
+    let folder = scratch("restart", "session_nets");
+    let runs = common::corner_runs(&project, &folder);
+    let typ = runs.iter().find(|r| r.corner.name == "typ").expect("typ").clone();
+    let direct = project.session_nets(&typ).expect("nets of the cell netlist");
+    assert!(direct.held().iter().filter(|n| n.starts_with("xpad.")).count() > 300, "{} nets held", direct.held().len());
+
+    let wrapper = folder.join("cells.spice");
+    fs::write(&wrapper, format!("* The cells of bench model\n.include \"{}\"\n", typ.netlist.display())).expect("wrapper");
+    let wrapped = project.session_nets(&runway_ibis::project::CornerRun { netlist: wrapper, ..typ.clone() }).expect("nets through the include");
+    assert_eq!(wrapped, direct);
+
+    let empty = folder.join("empty.spice");
+    fs::write(&empty, "* no cell here\n.subckt other a b\nR1 a b 1k\n.ends\n").expect("empty netlist");
+    let error = project.session_nets(&runway_ibis::project::CornerRun { netlist: empty, ..typ }).err().expect("a netlist without the cell fails");
+    assert!(error.message.contains(&project.spec.cell.name), "{}", error.message);
+}

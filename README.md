@@ -22,7 +22,7 @@ runs in a worker process of its own, with one thread and its own run folder.
 | netlist | src/netlist.rs | the kit's sky130_fd_io.spice, the cell name | build/netlist/CELL.spice |
 | session | src/project.rs, src/ngspice/ | corner, option set, netlist, decks/session.cir | vectors in build/cache, keyed by content |
 | I-V rounds | src/flow/iv.rs | vectors, spec file | I-V sweeps on adaptive grids, C_comp, transistor DC levels |
-| V-t runs and [Ramp] | src/flow/vt.rs | vectors, spec file | settled runs, four waveform tables, [Ramp] |
+| V-t runs and [Ramp] | src/flow/vt.rs, src/extract/restart.rs | vectors, spec file, the session's nets | fine parts, .ic restarts, settled runs, four waveform tables, [Ramp] |
 | write | src/flow/build.rs | tables of all corners | build/ibis/gpiov2.ibs |
 | read back | src/flow/build.rs, src/figures.rs | the .ibs file | the parsed model and its figures |
 | DC playback | src/flow/dc.rs | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load |
@@ -144,7 +144,9 @@ start within seam_share of settle_tolerance of the point it restarts from,
 or the run fails by name with both values.
 
 The held nets are the session circuit's own, read from the deck, the cell
-netlist and the loads and named as ngspice names them inside subcircuits.
+netlist with its .include files in place and the loads, and named as ngspice
+names them inside subcircuits. A netlist that does not define the cell fails
+by name.
 Magic names unlabelled nets like a_27_47#, so no name is left out for the
 characters it holds. Two kinds of net are left to the solver, because holding
 them would leave an element's own current in no equation. These are the net
@@ -281,7 +283,9 @@ The main job of commit 04864a2 ran cold into a folder of its own on eight
 cores of this machine, with nothing else running. It took 108.1 s of wall
 time and 604 CPU-seconds, with the I-V rounds and the transients side by
 side. The main job of commit 4f4f3a6, the last before the restart, ran the
-same way and took 339.6 s and 1,962 CPU-seconds. Its runs each began with a
+same way and took 339.6 s and 1,962 CPU-seconds, while a few short ngspice
+runs and cargo builds of this change held one or two more cores for part of
+that time. Its runs each began with a
 45 ns probe at tmax 10 ps and ran again from time zero to the stop that the
 probe's tail set. The table gives the worker-seconds of each corner's
 transients in both runs. The figures of 04864a2 are the fine parts and
@@ -431,6 +435,44 @@ load-line error of 0.0776 of vdd at min, 233 mV on the falling table into
 fixture B and 85 mV on the rising table into fixture A, against 0.0021 on
 the clean tree. Before the V-t runs, the same CI of commit c080dce took
 10 minutes 50 s.
+
+### 5.6 Budget
+
+CI must end within 60 minutes on two cores, 120 CPU-minutes. The budget
+counts the simulations of a CI run as time steps and DC points and prices
+them at a measured cost. The cold main job of commit 04864a2 (section 5.3)
+gives the plain netlist's costs. Its fine parts took 124.6 s for 16,052
+steps and its continuations 267.2 s for 28,960, and without the workers'
+deck loads (4.9 s and 58.6 s) a step costs 7.46 ms in a fine part and
+7.20 ms in a continuation. Its I-V grids took 273.8 s for 2,281 DC points.
+The extracted netlist is priced as the plan prices it, at 0.33 s a DC point
+and at 0.70 of 25 ms a step, 17.5 ms, in fine parts and continuations
+alike, since the two cost the same on the plain netlist. These are
+projections until that netlist is built, and deck loads are left out of
+them.
+
+The table lists every simulation of a CI run. The cargo tests simulate the
+first four rows, and the main job and signoff's benches take them from the
+cache. The kit bench, the correlation and two of the faults are not built
+yet, and their rows count 833 steps a run, the mean of the 54 runs of
+04864a2, and the DC points of that run.
+
+| simulation | steps | DC points | plain, s | extracted, s |
+|---|---|---|---|---|
+| V-t and [Ramp] fine parts, three corners | 16,052 | | 124.6 | 281 |
+| V-t and [Ramp] continuations, three corners | 28,960 | | 267.2 | 507 |
+| I-V grids, three corners | | 2,281 | 273.8 | 753 |
+| dense sweep at max, grid test | | 3,243 | 412.4 at 66dd9a2 | 1,070 |
+| restart's second simulation, typ falling into fixture B | 18,014 | | | 315 |
+| kit bench at typ, 12 runs, not built | 9,996 | | | 175 |
+| correlation, 30 transistor runs, not built | 24,990 | | | 437 |
+| device length doubled, every iv analysis, not built | | 2,281 | | 753 |
+| ff models for ss, iv analyses at min, not built | | 762 | | 251 |
+
+The extracted total is 4,542 CPU-seconds, 76 of the 120 CPU-minutes, before
+cargo's build, the deck loads and the lighter tests. The min_cut copy takes
+every fine part from the cache and simulates only the continuations of max
+to the stops of typ, which the cut min runs no longer set.
 
 ## 6. Sign-off
 
