@@ -108,8 +108,8 @@ pub fn settle_error(trace: &Trace, level: f64) -> f64 {
 }
 
 /// Judges one round of a run against the operating point of its final
-/// state. The probe, round 0, sizes the next stop from its tail; later
-/// rounds double the stop until the doubling limit is spent.
+/// state. Round 0, which ends at probe_stop, sizes the next stop from its
+/// tail; later rounds double the stop until the doubling limit is spent.
 pub fn judge(trace: &Trace, level: f64, rule: &SettleRule, round: usize) -> Result<Verdict> {
     if !(rule.tolerance > 0.0 && rule.stop_quantum > 0.0 && rule.stop_margin > 0.0) {
         return Err(fail!("the settle rule needs a positive tolerance, quantum and margin, got {rule:?}"));
@@ -136,7 +136,7 @@ pub fn judge(trace: &Trace, level: f64, rule: &SettleRule, round: usize) -> Resu
     ))
 }
 
-/// Next stop after the probe, from an exponential fitted to the errors at
+/// Next stop after round 0, from an exponential fitted to the errors at
 /// half the run and at its end.
 pub fn tail_stop(trace: &Trace, level: f64, rule: &SettleRule) -> f64 {
     let end = trace.end();

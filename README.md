@@ -425,16 +425,20 @@ options/default.toml keeps 100 ps.
 
 ### 5.5 Continuous integration
 
-The CI run of .ci/run on a fresh clone of commit 2f38eca, held to two cores
-with an empty HOME beside the cold run of section 5.3, took 30 minutes 43 s,
-cargo's first build included, and ended with SIGNOFF PASS. The model tests
-took 1,627 s of it. They extract every corner, transients included, and the
-main job, signoff's benches and both fault copies then take every analysis
-from the cache. signoff's faults took 79 s. The min_cut copy printed a
-load-line error of 0.0776 of vdd at min, 233 mV on the falling table into
-fixture B and 85 mV on the rising table into fixture A, against 0.0021 on
-the clean tree. Before the V-t runs, the same CI of commit c080dce took
-10 minutes 50 s.
+The CI run of .ci/run on a fresh clone of commit 50f754e, held to two cores
+(taskset -c 0,1) with an empty HOME, took 14 minutes 34 s, cargo's first
+build included, and ended with SIGNOFF PASS after 197 tests. The model tests
+took 665.1 s of it. They extract every corner, transients included, and run
+the dense sweep at max and the restart's second simulation. The main job
+and signoff's benches then took every analysis from the cache, 1,221 of
+them in the benches. signoff's faults took 76 s. The min_cut copy took its
+fine parts from the cache and simulated two continuations at max, to the
+stops that typ now sets alone. It printed a load-line error of 0.1240 of vdd
+at min, against 0.0021 on the clean tree.
+
+Before the restart, the same CI of commit 2f38eca took 30 minutes 43 s, the
+model tests 1,627 s of it, and before the V-t runs that of commit c080dce
+took 10 minutes 50 s.
 
 ### 5.6 Budget
 
@@ -503,9 +507,11 @@ own runs into R_load.
 
 The fault "min-corner V-t run cut before it settles" is
 tests/faults/min_cut.patch. In the copy's settling loop the min corner keeps
-every 45 ns probe as its final run, so its two slow tables end short of
-their levels and vt_load_line must fail by value. The typ and max runs and
-the min probes come from the cache, so the copy simulates no transient.
+each fine part as its whole run, with no continuation, and is left out of
+the continuation to the table's last row. Its two slow tables end short of
+their levels, and vt_load_line must fail by value. Every fine part and
+every continuation of typ comes from the cache, so the copy simulates only
+the two continuations of max that now end at typ's stops.
 
 The project's record of the design
 review, "runway-ibis design review findings", gives each finding with the
