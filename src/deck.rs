@@ -272,6 +272,19 @@ fn for_each_card<'a>(
     Ok(())
 }
 
+/// Every card of a text, continuations joined and comments cut as ngspice
+/// cuts them.
+pub(crate) fn cards(text: &str) -> Vec<String> {
+    let mut cards = Vec::new();
+    let collected: Result<(), DeckError> = for_each_card(text.lines(), |card| {
+        cards.push(card.to_string());
+        Ok(())
+    });
+    // The visitor never fails, so neither does the walk
+    debug_assert!(collected.is_ok());
+    cards
+}
+
 /// Lines of the section `.lib <section>` ... `.endl`, both excluded.
 fn section_lines<'a>(
     text: &'a str,

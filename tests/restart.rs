@@ -86,6 +86,14 @@ fn unreadable_netlists_fail() {
     }
 }
 
+#[test]
+fn comments_and_control_blocks_name_no_net() {
+    let text = "* divider\nV1 a 0 1 $ supply\nR1 a b 1k ; top\nR2 b 0 1k // bottom\n+ \n.control\nalter r1 = 2k\ntran 1n 10n\n.endc\n.end\n";
+    let nets = restart::circuit_nets(text).expect("nets");
+    assert_eq!(nets.nets.iter().cloned().collect::<Vec<_>>(), names(&["a", "b"]));
+    assert_eq!(nets.held(), names(&["b"]));
+}
+
 // ---- Seam, edge end and stitch ---------------------------------------------
 
 #[test]

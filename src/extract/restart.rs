@@ -5,6 +5,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
+use crate::deck;
 use crate::error::Result;
 use crate::fail;
 
@@ -16,39 +17,6 @@ const OPEN_OHMS: f64 = 1e15;
 const HISTORY_SWITCHES: &[(&str, &str)] = &[("rline", "the transmission line")];
 
 // ---- Cards -----------------------------------------------------------------
-
-/// Cards of a netlist: continuations joined, comments and case dropped.
-fn cards(text: &str) -> Vec<String> {
-    let mut cards: Vec<String> = Vec::new();
-    for raw in text.lines() {
-        let line = raw.trim();
-        if line.is_empty() || line.starts_with('*') {
-            continue;
-        }
-        let line = strip_comment(line).to_ascii_lowercase();
-        match line.strip_prefix('+') {
-            Some(rest) => match cards.last_mut() {
-                Some(card) => {
-                    card.push(' ');
-                    card.push_str(rest.trim());
-                }
-                None => cards.push(rest.trim().to_string()),
-            },
-            None => cards.push(line),
-        }
-    }
-    cards
-}
-
-fn strip_comment(line: &str) -> &str {
-    let mut end = line.len();
-    for mark in [" $", "\t$", ";"] {
-        if let Some(at) = line.find(mark) {
-            end = end.min(at);
-        }
-    }
-    line[..end].trim_end()
-}
 
 /// Tokens of a card, with "name = value" folded into one token.
 fn tokens(card: &str) -> Vec<String> {
@@ -98,9 +66,15 @@ struct Netlist {
 fn read_netlist(text: &str) -> Result<Netlist> {
     let mut netlist = Netlist { top: Vec::new(), definitions: BTreeMap::new(), globals: BTreeSet::new() };
     let mut open: Option<(String, Definition)> = None;
-    for card in cards(text) {
-        let words = tokens(&card);
+    let mut control = false;
+    for card in deck::cards(text) {
+        let words = tokens(&card.to_ascii_lowercase());
         let Some(first) = words.first() else { continue };
+        // A .control block holds commands, not elements
+        if control || first == ".control" {
+            control = first != ".endc";
+            continue;
+        }
         match first.as_str() {
             ".subckt" => {
                 if let Some((name, _)) = &open {

@@ -280,7 +280,7 @@ pub fn settle_transients(project: &Project, runs: &[CornerRun], executable: &Pat
 
     // Continuations
     while !open.is_empty() {
-        for run in continue_runs(project, runs, executable, &kinds, &nets, std::mem::take(&mut open))? {
+        for run in continue_runs(project, runs, executable, &kinds, &nets, &held, std::mem::take(&mut open))? {
             let context = format!("{} at {}", kinds[run.kind].name(spec), runs[run.corner].corner.name);
             judge_into(run, &rule, &kinds, &mut open, &mut done, &context)?;
         }
@@ -300,7 +300,7 @@ pub fn settle_transients(project: &Project, runs: &[CornerRun], executable: &Pat
             }
         }
     }
-    for mut run in continue_runs(project, runs, executable, &kinds, &nets, short)? {
+    for mut run in continue_runs(project, runs, executable, &kinds, &nets, &held, short)? {
         run.rounds.push((run.trace.end(), vt::settle_error(&run.trace, run.level)));
         let (c, k) = (run.corner, run.kind);
         done[c][k] = run.settled(kinds[k]);
@@ -328,7 +328,15 @@ fn judge_into(mut run: Open, rule: &SettleRule, kinds: &[Transient], open: &mut 
 
 /// Continues each run from its last point to its stop, each in a worker of
 /// its own, longest first.
-fn continue_runs(project: &Project, runs: &[CornerRun], executable: &Path, kinds: &[Transient], nets: &[Nets], mut list: Vec<Open>) -> Result<Vec<Open>> {
+fn continue_runs(
+    project: &Project,
+    runs: &[CornerRun],
+    executable: &Path,
+    kinds: &[Transient],
+    nets: &[Nets],
+    held: &[Vec<String>],
+    mut list: Vec<Open>,
+) -> Result<Vec<Open>> {
     let spec = &project.spec;
     list.sort_by(|a, b| (b.stop - b.trace.end()).total_cmp(&(a.stop - a.trace.end())));
     let mut tasks = Vec::new();
@@ -336,8 +344,7 @@ fn continue_runs(project: &Project, runs: &[CornerRun], executable: &Path, kinds
         let corner = &runs[run.corner];
         let transient = kinds[run.kind];
         let name = transient.name(spec);
-        let held = nets[run.corner].held();
-        let analysis = continuation_analysis(project, &corner.corner, transient, run.stop - run.trace.end(), &held)?;
+        let analysis = continuation_analysis(project, &corner.corner, transient, run.stop - run.trace.end(), &held[run.corner])?;
         let ic = restart::ic_lines(&nets[run.corner], &run.voltages).map_err(|e| e.context(format!("{name} at {}", corner.corner.name)))?;
         let folder = corner.folder.join(format!("transient/{name}_part{}", run.parts.len()));
         let task = project::restart_task(project, corner, &folder, &ic, analysis)?;
@@ -363,7 +370,7 @@ fn continue_runs(project: &Project, runs: &[CornerRun], executable: &Path, kinds
         part.end = trace.end();
         run.simulated += usize::from(part.simulated);
         run.parts.push(part);
-        run.voltages = read_voltages(&outcome, &name, &nets[run.corner].held()).map_err(|e| e.context(&context))?;
+        run.voltages = read_voltages(&outcome, &name, &held[run.corner]).map_err(|e| e.context(&context))?;
         run.trace = trace;
         continued.push(run);
     }
