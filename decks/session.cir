@@ -29,8 +29,8 @@ Voe_n     oe_n     0  {{oe_n}}
 Vout      out      0  dc {{out}} pwl(0 {{out}} 1 {{out}})
 
 * ---- Cell under test
-Xpad dm_h2 dm_h1 dm_h0 dm_h_n2 dm_h_n1 dm_h_n0 hld_i_h_n hld_i_ovr_h od_h
-+ oe_n out pad slow tie_hi_esd tie_lo_esd vddio 0 0 vccd vccd {{cell}}
+* Nets in the order of the cell's ports, joined by name from the spec file
+Xpad {{ports}} {{cell}}
 
 * ---- Switched loads
 .include {{loads}}

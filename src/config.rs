@@ -11,6 +11,7 @@ use serde::Deserialize;
 
 use crate::error::Result;
 use crate::fail;
+use crate::netlist::Source;
 
 // ---- Corner file -----------------------------------------------------------
 
@@ -86,18 +87,27 @@ pub fn parse_corners(text: &str) -> Result<Vec<Corner>> {
 pub struct Spec {
     pub cell: CellSpec,
     pub control: BTreeMap<String, String>,
+    /// Session net of each cell port, by port name.
+    pub ports: BTreeMap<String, String>,
     pub sweep: SweepSpec,
     pub ccomp: CcompSpec,
     pub fixture: FixtureSpec,
     pub transient: TransientSpec,
     pub dc_playback: DcPlaybackSpec,
     pub correlation: CorrelationSpec,
+    pub kit: KitSpec,
 }
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CellSpec {
+    /// The cell's name in the chosen source, set from `extracted` or `plain`.
+    #[serde(skip)]
     pub name: String,
+    #[serde(default = "extracted_source")]
+    pub source: Source,
+    pub extracted: String,
+    pub plain: String,
     pub kit: String,
     pub component: String,
     pub model: String,
@@ -171,9 +181,80 @@ pub struct CorrelationSpec {
     pub level_bound: f64,
 }
 
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct KitSpec {
+    pub corner: String,
+    /// Liberty file, relative to the kit's folder.
+    pub library: String,
+    pub cell: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub when: String,
+    /// Loads are the index_2 points up to this one, farads.
+    pub load_limit: f64,
+    /// Latest end of a run, seconds.
+    pub stop: f64,
+    /// A run ends this long after the pad passes its far slew threshold.
+    pub edge_margin: f64,
+    /// Median of the absolute errors that each source may reach.
+    pub extracted_bound: f64,
+    pub plain_bound: f64,
+}
+
+impl KitSpec {
+    pub fn bound(&self, source: Source) -> f64 {
+        match source {
+            Source::Extracted => self.extracted_bound,
+            Source::Plain => self.plain_bound,
+        }
+    }
+}
+
+fn extracted_source() -> Source {
+    Source::Extracted
+}
+
+impl Spec {
+    /// The spec with another netlist source, and the cell named by it.
+    pub fn with_source(mut self, source: Source) -> Spec {
+        self.cell.source = source;
+        self.cell.name = match source {
+            Source::Extracted => self.cell.extracted.clone(),
+            Source::Plain => self.cell.plain.clone(),
+        };
+        self
+    }
+
+    /// The session net of a cell port; SPICE names are case blind.
+    pub fn port_net(&self, port: &str) -> Option<&str> {
+        self.ports.iter().find(|(name, _)| name.eq_ignore_ascii_case(port)).map(|(_, net)| net.as_str())
+    }
+}
+
+/// Nets of the session deck that a cell port may join.
+pub const SESSION_NETS: &[&str] = &[
+    "dm_h2", "dm_h1", "dm_h0", "dm_h_n2", "dm_h_n1", "dm_h_n0", "hld_i_h_n", "hld_i_ovr_h", "od_h", "slow",
+    "oe_n", "out", "pad", "vddio", "vccd", "tie_hi_esd", "tie_lo_esd", "0",
+];
+
 pub fn read_spec(path: &Path) -> Result<Spec> {
     let text = fs::read_to_string(path).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
     let spec: Spec = toml::from_str(&text).map_err(|e| fail!("spec file {}: {e}", path.display()))?;
+    let source = spec.cell.source;
+    let spec = spec.with_source(source);
+    for (port, net) in &spec.ports {
+        if !SESSION_NETS.contains(&net.as_str()) {
+            return Err(fail!("spec file {}: port {port} joins {net}, which is no net of the session", path.display()));
+        }
+    }
+    if spec.port_net(&spec.cell.pin).is_none_or(|net| net != "pad") {
+        return Err(fail!("spec file {}: the pin {} must join the session net pad", path.display(), spec.cell.pin));
+    }
+    let kit = &spec.kit;
+    if !(kit.load_limit > 0.0 && kit.stop > 0.0 && kit.edge_margin > 0.0 && kit.extracted_bound > 0.0 && kit.plain_bound > 0.0) {
+        return Err(fail!("spec file {}: the kit bench needs a positive load limit, stop, edge margin and bounds", path.display()));
+    }
     for (port, expression) in &spec.control {
         if !control_names().any(|name| name == port) {
             return Err(fail!("spec file {}: unknown control port {port}", path.display()));

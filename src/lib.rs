@@ -6,12 +6,14 @@
 pub mod cache;
 pub mod deck;
 pub mod config;
+pub mod correlate;
 pub mod error;
 pub mod extract;
 pub mod figures;
 pub mod flow;
 pub mod ibis;
 pub mod kit;
+pub mod measure;
 pub mod netlist;
 pub mod ngspice;
 pub mod playback;

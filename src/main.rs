@@ -44,12 +44,22 @@ enum Command {
     /// Sign-off bench at one corner, run by the `signoff` command
     #[command(after_help = SIGNOFF_VARIABLES)]
     Model,
-    /// Write a cell's subcircuit hierarchy from the kit's I/O netlist
+    /// Sign-off bench against the kit's Liberty tables, run by `signoff`
+    #[command(after_help = SIGNOFF_VARIABLES)]
+    Kit,
+    /// Write a cell's netlist, cut from the kit's I/O netlist or extracted
+    /// from its layout
     Netlist {
         /// Kit to read the cell from
         #[arg(long, value_name = "KIT", default_value = kit::SKY130)]
         kit: String,
-        /// Cell name, as the kit's netlist spells it
+        /// Netlist source: plain (the kit's netlist) or extracted (magic)
+        #[arg(long, value_name = "SOURCE", default_value = "plain")]
+        source: String,
+        /// Folder that keeps extractions by key
+        #[arg(long, value_name = "DIR", default_value = "build/cache")]
+        cache: PathBuf,
+        /// Cell name, as the source spells it
         #[arg(value_name = "CELL")]
         cell: String,
         /// Netlist file to write
@@ -78,6 +88,9 @@ struct RunArgs {
     /// Folder of the model, reports, run folders and simulation cache
     #[arg(long, value_name = "DIR", default_value = "build")]
     out:     PathBuf,
+    /// Netlist source in place of the spec file's: extracted or plain
+    #[arg(long, value_name = "SOURCE")]
+    source:  Option<String>,
 }
 
 // ---- Dispatch --------------------------------------------------------------
@@ -87,17 +100,28 @@ fn dispatch(command: Command) -> Result<()> {
     let executable = std::env::current_exe()?;
     match command {
         Command::Run(args) => {
+            let source = match args.source {
+                Some(name) => Some(
+                    netlist::Source::from_name(&name)
+                        .ok_or_else(|| Error::new(format!("netlist source '{name}' is neither extracted nor plain")))?,
+                ),
+                None => None,
+            };
             let opts = MainOptions {
                 corners: args.corners,
                 spec:    args.spec,
                 options: args.options,
                 out:     args.out,
+                source,
             };
             flow::run_main(&root, &opts, &executable)
         }
         Command::Model => flow::run_bench(&root, &executable),
-        Command::Netlist { kit, cell, out } => {
-            netlist::write_cell_netlist(&kit, &cell, &out).map_err(|e| Error::new(e.to_string()))
+        Command::Kit => flow::run_kit_bench(&root, &executable),
+        Command::Netlist { kit, source, cache, cell, out } => {
+            let source = netlist::Source::from_name(&source)
+                .ok_or_else(|| Error::new(format!("netlist source '{source}' is neither extracted nor plain")))?;
+            netlist::build(source, &kit, &cell, &cache, &out).map_err(|e| Error::new(e.to_string()))
         }
         Command::Worker { folder } => runway_ibis::ngspice::session::worker_main(&folder),
     }

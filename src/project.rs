@@ -8,6 +8,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::config::{self, Corner, OptionSet, Spec};
+use crate::correlate::kit::{KitPoint, Summary};
 use crate::deck;
 use crate::error::Result;
 use crate::extract::iv::{self, CornerSweep, Levels, Microvolts, RowRule, State, Stretch, Sweep};
@@ -15,7 +16,7 @@ use crate::extract::restart::{self, Nets};
 use crate::extract::vt::Trace;
 use crate::fail;
 use crate::ibis::{self, Column, Edge, Triple};
-use crate::netlist;
+use crate::netlist::{self, Source};
 use crate::ngspice::worker::Task;
 use crate::ngspice::{Analysis, Job};
 use crate::playback::Hold;
@@ -49,7 +50,7 @@ impl Project {
         let template = read("session.cir")?;
         let playback_template = read("playback.cir")?;
         let mut controls = BTreeMap::new();
-        for name in ["iv_sweep", "ac", "op", "playback_op", "vt", "ramp"] {
+        for name in ["iv_sweep", "ac", "op", "playback_op", "vt", "ramp", "kit"] {
             controls.insert(name.to_string(), read(&format!("{name}.ctl"))?);
         }
         let mut names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
@@ -140,6 +141,26 @@ impl Project {
         restart::circuit_nets(&text).map_err(|e| e.context(context()))
     }
 
+    /// Session nets in the order of the cell's ports, read from the netlist
+    /// with its includes in place.
+    pub fn port_nets(&self, netlist: &Path) -> Result<String> {
+        let cell = &self.spec.cell.name;
+        let text = deck::flatten(netlist).map_err(|e| fail!("{}: {e}", netlist.display()))?;
+        let ports = netlist::subcircuit_ports(&text, cell).map_err(|e| fail!("{}: {e}", netlist.display()))?;
+        let mut nets = Vec::new();
+        for port in &ports {
+            let net = self
+                .spec
+                .port_net(port)
+                .ok_or_else(|| fail!("{}: port {port} of {cell} has no session net in the spec file's [ports] table", netlist.display()))?;
+            nets.push(net);
+        }
+        if !ports.iter().any(|port| port.eq_ignore_ascii_case(&self.spec.cell.pin)) {
+            return Err(fail!("{}: {cell} has no port {}", netlist.display(), self.spec.cell.pin));
+        }
+        Ok(nets.join(" "))
+    }
+
     /// The session deck of one corner, filled from the template.
     pub fn session_deck(&self, corner: &Corner, header: &Path, netlist: &Path) -> Result<String> {
         let vdd = corner.vdd()?;
@@ -155,6 +176,7 @@ impl Project {
         put("vdd", format!("{vdd}"));
         put("vccd", format!("{vccd}"));
         put("cell", self.spec.cell.name.clone());
+        put("ports", self.port_nets(netlist)?);
         for &port in config::STATIC_PORTS {
             let expression = self.spec.control.get(port).ok_or_else(|| fail!("spec file has no control level {port}"))?;
             put(port, format!("{}", config::level(expression, vdd, vccd)?));
@@ -409,6 +431,21 @@ pub struct Settled {
     /// Analyses of the run, its two levels and every part, that the cache
     /// did not serve.
     pub simulated: usize,
+}
+
+// ---- Kit tables ------------------------------------------------------------
+
+/// Every point of one netlist source against the kit.
+#[derive(Clone, Debug)]
+pub struct KitResult {
+    pub source:    Source,
+    pub points:    Vec<KitPoint>,
+    pub summary:   Summary,
+    /// Seconds of the runs that the cache did not serve, and their count.
+    pub seconds:   f64,
+    pub simulated: usize,
+    /// Time points of every run, simulated or served by the cache.
+    pub steps:     usize,
 }
 
 #[cfg(test)]

@@ -4,10 +4,60 @@
 // ---------------------------------------------------------------------------
 
 use crate::config::{OptionSet, Spec};
+use crate::correlate::liberty::Arc;
 use crate::error::Result;
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
-use crate::project::{CornerData, CornerRun, Part};
+use crate::project::{CornerData, CornerRun, KitResult, Part};
+
+// ---- Kit tables ------------------------------------------------------------
+
+/// Every kit point of one or more netlist sources, with each source's worst
+/// and median error against its bound.
+pub fn kit_report(arc: &Arc, results: &[(&KitResult, f64)]) -> String {
+    let mut report = format!(
+        "\n# Kit tables\n\nOUT to PAD of {} in {}, when {}, at the first input transition ({:.3} ns), \
+         each load the table's index_2 less the PAD pin capacitance ({:.6} pF).\n\n\
+         | source | figure | index_2 pF | kit ns | simulated ns | error % |\n|---|---|---|---|---|---|\n",
+        arc.cell,
+        arc.library,
+        arc.when,
+        arc.cell_rise.index_1[0] * 1e9,
+        arc.pin_capacitance * 1e12
+    );
+    for (result, _) in results {
+        for point in &result.points {
+            report.push_str(&format!(
+                "| {} | {} | {:.5} | {:.4} | {:.4} | {:+.2} |\n",
+                result.source.name(),
+                point.figure,
+                point.load * 1e12,
+                point.kit * 1e9,
+                point.simulated * 1e9,
+                point.error() * 1e2
+            ));
+        }
+    }
+    report.push_str("\nThe median and worst are of the absolute errors.\n\n| source | points | median % | worst % | worst point | bound % | time points | runs simulated | seconds |\n|---|---|---|---|---|---|---|---|---|\n");
+    for (result, bound) in results {
+        let (index, worst) = result.summary.worst;
+        let point = &result.points[index];
+        report.push_str(&format!(
+            "| {} | {} | {:.2} | {:.2} | {} at {:.4} pF | {:.0} | {} | {} | {:.1} |\n",
+            result.source.name(),
+            result.points.len(),
+            result.summary.median * 1e2,
+            worst * 1e2,
+            point.figure,
+            point.load * 1e12,
+            bound * 1e2,
+            result.steps,
+            result.simulated,
+            result.seconds
+        ));
+    }
+    report
+}
 
 // ---- Model report ----------------------------------------------------------
 

@@ -9,7 +9,7 @@ use std::fs;
 use std::path::PathBuf;
 use std::process::{Command, Output};
 
-use common::{CELL, executable, root, scratch};
+use common::{PLAIN_CELL as CELL, executable, root, scratch};
 use runway_ibis::netlist;
 
 const USAGE_ERROR: i32 = 2;

@@ -6,6 +6,7 @@
 use std::path::PathBuf;
 
 use runway_ibis::config::{self, read_corners, read_options, read_spec};
+use runway_ibis::netlist::Source;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -41,7 +42,13 @@ fn corner_file_reads() {
 #[test]
 fn spec_file_reads() {
     let spec = read_spec(&root().join("specs/sky130_gpiov2.toml")).expect("spec file reads");
-    assert_eq!(spec.cell.name, "sky130_fd_io__gpiov2_opath");
+    assert_eq!(spec.cell.source, Source::Extracted);
+    assert_eq!(spec.cell.name, "sky130_fd_io__gpio_opathv2");
+    assert_eq!(spec.clone().with_source(Source::Plain).cell.name, "sky130_fd_io__gpiov2_opath");
+    assert_eq!(spec.port_net("vssio_amx"), Some("0"));
+    assert_eq!(spec.port_net("PAD"), Some("pad"));
+    assert_eq!(spec.kit.corner, "typ");
+    assert_eq!((spec.kit.extracted_bound, spec.kit.plain_bound), (0.10, 0.25));
     assert_eq!(spec.cell.kit, "sky130");
     assert_eq!(spec.cell.file, "gpiov2.ibs");
     assert_eq!(spec.control.get("oe_n_off").map(String::as_str), Some("vccd"));

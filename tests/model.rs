@@ -14,15 +14,13 @@ use runway_ibis::figures;
 use runway_ibis::flow;
 use runway_ibis::project::{self, CornerRun};
 use runway_ibis::ibis::{self, Column, IvKind};
-use runway_ibis::netlist;
 use runway_ibis::ngspice::binding::Values;
 use runway_ibis::ngspice::worker::{run_tasks, Task};
-use runway_ibis::ngspice::{Analysis, Job};
 use runway_ibis::playback::Hold;
 
 mod common;
 
-use common::{cell_netlist, corner_runs, executable, project, root, CELL};
+use common::{cell_netlist, corner_runs, executable, project, root, PLAIN_CELL};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("model", name)
@@ -300,34 +298,9 @@ fn adaptive_table_reproduces_the_dense_sweep_at_max() {
 
 #[test]
 fn whole_pad_stops_on_the_esd_device_bin() {
-    let project = project();
     let folder = scratch("top_gpiov2");
     let netlist = cell_netlist(&folder, "sky130_fd_io__top_gpiov2");
-    let typ = project.corners.iter().find(|c| c.name == "typ").expect("typ corner");
-    let header = deck::kit_header(&project.spec.cell.kit, &typ.name, &typ.process, &typ.temp, &typ.header_params()).expect("header");
-    let netlist_text = fs::read_to_string(&netlist).expect("netlist");
-    let ports = netlist::subcircuit_ports(&netlist_text, "sky130_fd_io__top_gpiov2").expect("top cell ports");
-    let nodes: Vec<String> = ports.iter().map(|p| format!("n_{}", p.to_ascii_lowercase().replace(['[', ']'], "_"))).collect();
-    let deck_path = folder.join("top.cir");
-    fs::write(
-        &deck_path,
-        format!(
-            "* whole pad\n{header}.include {}\nXtop {} sky130_fd_io__top_gpiov2\nVsweep n_pad 0 dc 0\n.end\n",
-            netlist.display(),
-            nodes.join(" ")
-        ),
-    )
-    .expect("deck");
-    let job = Job {
-        deck: deck_path,
-        cache: folder.join("cache"),
-        init: project.options.init.clone(),
-        options: project.options.canonical(),
-        analyses: vec![Analysis::new("op", vec![], "op".into(), &["i(vsweep)"], Some(1))],
-        stepping: false,
-    };
-    let outcome = run_tasks(&executable(), &[Task { label: "whole pad".into(), folder: folder.join("run"), job }], 1).pop().expect("one result");
-    let message = outcome.err().expect("the whole pad must not simulate on this kit").message;
+    let message = common::whole_pad_error(&folder, &netlist, "sky130_fd_io__top_gpiov2");
     assert!(message.contains("could not find a valid modelname"), "{message}");
 }
 
@@ -362,7 +335,7 @@ fn bench_refuses_a_missing_netlist_and_a_foreign_corner() {
     assert!(said.contains("no_such_netlist.spice"), "{said}");
     assert!(String::from_utf8_lossy(&missing.stdout).trim().is_empty(), "figures printed without a netlist");
 
-    let netlist = cell_netlist(&folder, CELL);
+    let netlist = cell_netlist(&folder, PLAIN_CELL);
     let foreign = bench(&folder.join("foreign"), &header, &netlist, "3.3");
     assert!(!foreign.status.success(), "vdd 3.3 passed as corner min");
 

@@ -31,7 +31,8 @@ pub fn study(name: &str) -> Result<Study, Box<dyn Error>> {
     let folder = root.join("build").join(name);
     let netlist = folder.join(format!("{}.spice", project.spec.cell.name));
     std::fs::create_dir_all(&folder)?;
-    runway_ibis::netlist::write_cell_netlist(&project.spec.cell.kit, &project.spec.cell.name, &netlist)?;
+    let cell = &project.spec.cell;
+    runway_ibis::netlist::build(cell.source, &cell.kit, &cell.name, &root.join("build/cache"), &netlist)?;
     let netlist = std::fs::canonicalize(&netlist)?;
     let runs = project
         .corners

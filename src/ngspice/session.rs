@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 
 use std::fs;
+use std::io::Write;
 use std::path::Path;
 use std::time::Instant;
 
@@ -14,6 +15,9 @@ use crate::cache::{self, Cache, KeyParts, Vectors};
 use crate::deck;
 use crate::error::{Error, Result};
 use crate::fail;
+
+/// ngspice's output in the worker's run folder.
+pub const LOG: &str = "ngspice.log";
 
 /// Start-up lines every worker sets, whatever the option set says.
 pub const FIXED_INIT: &[&str] = &["set num_threads=1"];
@@ -50,8 +54,17 @@ fn check_output(ngspice: &Ngspice, what: &str) -> Result<Vec<String>> {
     check_analysis_output(ngspice, what, false)
 }
 
+/// Output lines go to the run folder's log as they are checked, so that
+/// every convergence fallback ngspice took stays readable.
 fn check_analysis_output(ngspice: &Ngspice, what: &str, stepping: bool) -> Result<Vec<String>> {
     let output = ngspice.take_output();
+    let mut log = fs::OpenOptions::new().create(true).append(true).open(LOG).map_err(|e| fail!("{LOG}: {e}"))?;
+    let mut text = format!("* ---- {what}\n");
+    for line in &output {
+        text.push_str(line);
+        text.push('\n');
+    }
+    log.write_all(text.as_bytes()).map_err(|e| fail!("{LOG}: {e}"))?;
     let errors = voiding_lines(&output, stepping);
     if errors.is_empty() {
         Ok(output)

@@ -7,10 +7,15 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use runway_ibis::project::{self, CornerRun, Project};
+use runway_ibis::deck;
 use runway_ibis::netlist;
+use runway_ibis::ngspice::worker::{Task, run_tasks};
+use runway_ibis::ngspice::{Analysis, Job};
+use runway_ibis::project::{self, CornerRun, Project};
 
-pub const CELL: &str = "sky130_fd_io__gpiov2_opath";
+/// The output path as the kit's netlist and its layout name it.
+pub const PLAIN_CELL:     &str = "sky130_fd_io__gpiov2_opath";
+pub const EXTRACTED_CELL: &str = "sky130_fd_io__gpio_opathv2";
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -39,18 +44,52 @@ pub fn project() -> Project {
     .expect("project inputs")
 }
 
+/// A cell cut from the kit's netlist.
 pub fn cell_netlist(folder: &Path, cell: &str) -> PathBuf {
     let path = folder.join(format!("{cell}.spice"));
     netlist::write_cell_netlist("sky130", cell, &path).expect("netlist step");
     path
 }
 
+/// The project's cell from its spec file's source. Extractions are kept in
+/// the project's cache, so the tests and the main job extract once.
+pub fn source_netlist(project: &Project, folder: &Path) -> PathBuf {
+    let cell = &project.spec.cell;
+    let path = folder.join(format!("{}.spice", cell.name));
+    netlist::build(cell.source, &cell.kit, &cell.name, &root().join("build/cache"), &path).expect("netlist step");
+    path
+}
+
 /// The cell's netlist and one run folder a corner, all under `folder`.
 pub fn corner_runs(project: &Project, folder: &Path) -> Vec<CornerRun> {
-    let netlist = cell_netlist(folder, CELL);
+    let netlist = source_netlist(project, folder);
     project
         .corners
         .iter()
         .map(|c| project::own_run(project, c, &folder.join(&c.name), &netlist).expect("corner run"))
         .collect()
+}
+
+/// The error of an operating point of a whole pad at typ, every port on a
+/// net of its own and the pad at 0 V. A pad that simulates fails the test.
+pub fn whole_pad_error(folder: &Path, netlist: &Path, cell: &str) -> String {
+    let project = project();
+    let typ = project.corners.iter().find(|c| c.name == "typ").expect("typ corner");
+    let header = deck::kit_header(&project.spec.cell.kit, &typ.name, &typ.process, &typ.temp, &typ.header_params()).expect("header");
+    let text = deck::flatten(netlist).expect("netlist");
+    let ports = netlist::subcircuit_ports(&text, cell).expect("top cell ports");
+    let nodes: Vec<String> = ports.iter().map(|p| format!("n_{}", p.to_ascii_lowercase().replace(['[', ']'], "_"))).collect();
+    let deck_path = folder.join("top.cir");
+    let deck = format!("* whole pad\n{header}.include {}\nXtop {} {cell}\nVsweep n_pad 0 dc 0\n.end\n", netlist.display(), nodes.join(" "));
+    fs::write(&deck_path, deck).expect("deck");
+    let job = Job {
+        deck: deck_path,
+        cache: folder.join("cache"),
+        init: project.options.init.clone(),
+        options: project.options.canonical(),
+        analyses: vec![Analysis::new("op", vec![], "op".into(), &["i(vsweep)"], Some(1))],
+        stepping: false,
+    };
+    let outcome = run_tasks(&executable(), &[Task { label: "whole pad".into(), folder: folder.join("run"), job }], 1).pop().expect("one result");
+    outcome.err().expect("the whole pad must not simulate on this kit").message
 }

@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 
 [cell]
-name      = "sky130_fd_io__gpiov2_opath"
+source    = "extracted"
+extracted = "sky130_fd_io__gpio_opathv2"
+plain     = "sky130_fd_io__gpiov2_opath"
 kit       = "sky130"
 component = "sky130_fd_io__gpiov2"
 model     = "gpiov2_strong"
@@ -32,6 +34,32 @@ oe_n_driving  = "0"
 oe_n_off      = "vccd"
 out_low       = "0"
 out_high      = "vccd"
+
+# Session net of each cell port. The sources order their ports differently,
+# so the session connects the cell by name; the extracted cell has one more
+# port, VSSIO_AMX.
+[ports]
+"DM_H[2]"    = "dm_h2"
+"DM_H[1]"    = "dm_h1"
+"DM_H[0]"    = "dm_h0"
+"DM_H_N[2]"  = "dm_h_n2"
+"DM_H_N[1]"  = "dm_h_n1"
+"DM_H_N[0]"  = "dm_h_n0"
+HLD_I_H_N    = "hld_i_h_n"
+HLD_I_OVR_H  = "hld_i_ovr_h"
+OD_H         = "od_h"
+OE_N         = "oe_n"
+OUT          = "out"
+PAD          = "pad"
+SLOW         = "slow"
+TIE_HI_ESD   = "tie_hi_esd"
+TIE_LO_ESD   = "tie_lo_esd"
+VCC_IO       = "vddio"
+VGND         = "0"
+VGND_IO      = "0"
+VPWR         = "vccd"
+VPWR_KA      = "vccd"
+VSSIO_AMX    = "0"
 
 # I-V sweep from -vdd(max) to 2 vdd(max). Currents in A, voltages in V.
 # A clamp step of 75 mA leaves the shared three-column clamp table under
@@ -77,3 +105,23 @@ terminations = ["0", "vdd"]
 
 [correlation]
 level_bound = 20e-3
+
+# OUT to PAD at typ against the kit's Liberty table of the wrapped pad, arc
+# of the drive mode above. Loads are the table's index_2 points up to
+# load_limit less the PAD pin capacitance, and the OUT edge is its first
+# index_1 point. A run ends edge_margin after the pad passes its far slew
+# threshold, and fails if it has not by stop. The median of the absolute
+# errors is bounded by the specification at 10% for an extracted netlist
+# and 25% for a plain one.
+[kit]
+corner          = "typ"
+library         = "libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib"
+cell            = "sky130_ef_io__gpiov2_pad_wrapped"
+pin             = "PAD"
+related_pin     = "OUT"
+when            = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
+load_limit      = 90.3044e-12
+stop            = 100e-9
+edge_margin     = 0.5e-9
+extracted_bound = 0.10
+plain_bound     = 0.25

@@ -1,0 +1,308 @@
+// ---------------------------------------------------------------------------
+// kit.rs
+// Liberty arcs, kit error statistics and edge measures
+// ---------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use runway_ibis::correlate::kit::{self, Figure, KitPoint};
+use runway_ibis::correlate::liberty::{self, Arc, ArcQuery, Table, Thresholds};
+use runway_ibis::extract::vt::Trace;
+use runway_ibis::measure;
+
+/// Drive mode 6, strong push-pull, of the gpiov2 output arcs
+const MODE_6: &str = "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )";
+
+/// The kit's Liberty view of the wrapped pad, under PDK_ROOT
+const KIT_LIBERTY: &str = "sky130A/libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib";
+
+const LIBRARY_THRESHOLDS: Thresholds = Thresholds {
+    input_rise:      0.5,
+    input_fall:      0.5,
+    output_rise:     0.5,
+    output_fall:     0.5,
+    slew_lower_rise: 0.2,
+    slew_upper_rise: 0.8,
+    slew_lower_fall: 0.2,
+    slew_upper_fall: 0.8,
+    slew_derate:     1.0,
+};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit").join(name)
+}
+
+fn query(cell: &str, pin: &str, related_pin: &str, when: &str) -> ArcQuery {
+    ArcQuery { cell: cell.into(), pin: pin.into(), related_pin: related_pin.into(), when: when.into() }
+}
+
+fn driver(when: &str) -> ArcQuery {
+    query("driver", "PAD", "OUT", when)
+}
+
+fn buffer(file: &str) -> Arc {
+    liberty::read_arc(&case(file), &query("buffer", "Y", "A", "")).expect("buffer arc")
+}
+
+fn refused(file: &str, query: &ArcQuery) -> String {
+    match liberty::read_arc(&case(file), query) {
+        Ok(arc) => panic!("{file} gave an arc when {}: {arc:?}", arc.when),
+        Err(error) => error.message,
+    }
+}
+
+fn close(found: f64, wanted: f64, share: f64) -> bool {
+    (found - wanted).abs() <= share * wanted.abs()
+}
+
+fn close_all(found: &[f64], wanted: &[f64]) -> bool {
+    found.len() == wanted.len() && found.iter().zip(wanted).all(|(a, b)| close(*a, *b, 1e-12))
+}
+
+fn same_table(found: &Table, wanted: &Table) {
+    assert!(close_all(&found.index_1, &wanted.index_1), "{:?} against {:?}", found.index_1, wanted.index_1);
+    assert!(close_all(&found.index_2, &wanted.index_2), "{:?} against {:?}", found.index_2, wanted.index_2);
+    assert_eq!(found.values.len(), wanted.values.len());
+    for (row, other) in found.values.iter().zip(&wanted.values) {
+        assert!(close_all(row, other), "{row:?} against {other:?}");
+    }
+}
+
+// ---- Arc finder ------------------------------------------------------------
+
+#[test]
+fn arc_picked_by_when() {
+    let arc = liberty::read_arc(&case("arcs.lib"), &driver("( !OE_N & DM_2 &  DM_1 & !DM_0 & !SLOW)")).expect("mode 6 arc");
+    assert!(close(arc.cell_rise.at(0, 0), 3.11e-9, 1e-12));
+    assert!(close(arc.rise_transition.at(1, 2), 3.26e-9, 1e-12));
+    assert!(close(arc.cell_fall.at(0, 1), 3.32e-9, 1e-12));
+    assert!(close(arc.fall_transition.at(1, 0), 3.44e-9, 1e-12));
+    assert!(close_all(&arc.cell_rise.index_1, &[0.1e-9, 0.5e-9]), "{:?}", arc.cell_rise.index_1);
+    assert!(close_all(&arc.cell_rise.index_2, &[1e-12, 10e-12, 100e-12]), "{:?}", arc.cell_rise.index_2);
+    assert_eq!((arc.pin.as_str(), arc.related_pin.as_str()), ("PAD", "OUT"));
+    let other = liberty::read_arc(&case("arcs.lib"), &driver("!OE_N&!DM_2&DM_1&!DM_0&!SLOW")).expect("mode 2 arc");
+    assert!(close(other.cell_rise.at(0, 0), 1.11e-9, 1e-12));
+}
+
+#[test]
+fn bus_bit_when_matched() {
+    let arc = liberty::read_arc(&case("arcs.lib"), &query("bus_driver", "PAD", "OUT", "(!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW)"))
+        .expect("mode 2 arc");
+    assert!(close(arc.cell_fall.at(1, 2), 5.36e-9, 1e-12));
+    assert_eq!(arc.when, "(  !OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW )");
+}
+
+/// The mode 6 delay arc of bus_driver shares its bus-bit when with a
+/// three-state arc just before it, and each timing group must stay apart.
+#[test]
+fn arc_after_same_when_kept() {
+    let arc = liberty::read_arc(&case("arcs.lib"), &query("bus_driver", "PAD", "OUT", MODE_6)).expect("mode 6 arc");
+    assert!(close(arc.cell_rise.at(0, 0), 7.11e-9, 1e-12), "{}", arc.cell_rise.at(0, 0));
+    assert!(close(arc.fall_transition.at(1, 2), 7.46e-9, 1e-12), "{}", arc.fall_transition.at(1, 2));
+    let message = refused("arcs.lib", &query("bus_driver", "PAD", "OUT", "!OE_N & DM[2] & !DM[1] & DM[0] & !SLOW"));
+    assert_eq!(message.matches("\n  ").count(), 3, "{message}");
+    assert!(message.contains("three_state_enable when \"(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )\""), "{message}");
+}
+
+/// internal_power groups carry a related pin and a when but no timing
+/// type, so a finder that walked them would take them as combinational.
+#[test]
+fn internal_power_not_taken() {
+    let arc = liberty::read_arc(&case("arcs.lib"), &driver("(  !OE_N & DM_2 & DM_1 & !DM_0 & !SLOW )")).expect("mode 6 arc");
+    assert!(close(arc.cell_rise.at(0, 0), 3.11e-9, 1e-12), "{}", arc.cell_rise.at(0, 0));
+    assert!(close(arc.cell_fall.at(1, 2), 3.36e-9, 1e-12), "{}", arc.cell_fall.at(1, 2));
+    let message = refused("arcs.lib", &driver("(  !OE_N & DM_2 & !DM_1 & DM_0 & !SLOW )"));
+    assert!(message.contains("no combinational arc from OUT"), "{message}");
+    assert_eq!(message.matches("\n  ").count(), 3, "{message}");
+}
+
+#[test]
+fn missing_arc_lists_whens() {
+    let message = refused("arcs.lib", &driver("(  !OE_N & DM_2 & !DM_1 & DM_0 & !SLOW )"));
+    assert!(message.contains("no combinational arc from OUT"), "{message}");
+    assert!(message.contains("three_state_enable"), "{message}");
+    assert_eq!(message.matches(" when \"").count(), 4, "{message}");
+    assert!(message.contains("arcs.lib"), "{message}");
+}
+
+#[test]
+fn missing_cell_and_pin_named() {
+    let message = refused("arcs.lib", &query("receiver", "PAD", "OUT", MODE_6));
+    assert!(message.contains("no cell receiver"), "{message}");
+    let message = refused("arcs.lib", &query("driver", "PAD", "INP_DIS", MODE_6));
+    assert!(message.contains("no pin INP_DIS"), "{message}");
+}
+
+#[test]
+fn two_matching_arcs_fail() {
+    let message = refused("arcs.lib", &query("twin", "Y", "A", "EN"));
+    assert!(message.contains("2 combinational arcs"), "{message}");
+}
+
+#[test]
+fn garbled_tables_fail() {
+    let cases = [
+        ("short_row", "cell_fall"),
+        ("extra_row", "rise_transition"),
+        ("falling_index", "cell_rise"),
+        ("no_fall_transition", "fall_transition"),
+        ("ragged_row", "fall_transition"),
+    ];
+    for (cell, table) in cases {
+        let message = refused("garbled.lib", &query(cell, "Y", "A", ""));
+        assert!(message.contains(&format!("{table} table garbled")), "{cell}: {message}");
+    }
+}
+
+#[test]
+fn missing_file_named() {
+    let message = refused("absent.lib", &driver(MODE_6));
+    assert!(message.contains("absent.lib"), "{message}");
+}
+
+#[test]
+fn rejected_file_fails() {
+    let message = refused("rejected.lib", &driver(MODE_6));
+    assert!(message.contains("rejected.lib") && message.contains("does not parse"), "{message}");
+    assert!(message.contains("line 8") && message.contains("expected '}'"), "{message}");
+}
+
+// ---- Kit and units ---------------------------------------------------------
+
+#[test]
+fn kit_arc_hand_read() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK for the kit's Liberty file");
+    let path = Path::new(&root).join(KIT_LIBERTY);
+    let arc = liberty::read_arc(&path, &query("sky130_ef_io__gpiov2_pad_wrapped", "PAD", "OUT", MODE_6)).expect("kit arc");
+    assert!(close(arc.pin_capacitance, 1.117215e-12, 1e-12), "{}", arc.pin_capacitance);
+    assert_eq!(arc.thresholds, LIBRARY_THRESHOLDS);
+    assert!(close(arc.cell_rise.index_1[0], 0.01e-9, 1e-12), "{}", arc.cell_rise.index_1[0]);
+    assert!(close(arc.cell_rise.index_2[3], 3.46242e-12, 1e-12), "{}", arc.cell_rise.index_2[3]);
+    assert!(close(arc.cell_rise.at(0, 3), 3.7187524e-9, 1e-12), "{}", arc.cell_rise.at(0, 3));
+    assert!(close(arc.cell_fall.index_2[3], 3.46242e-12, 1e-12), "{}", arc.cell_fall.index_2[3]);
+    assert!(close(arc.cell_fall.at(0, 3), 3.7651851e-9, 1e-12), "{}", arc.cell_fall.at(0, 3));
+    assert!(close(arc.fall_transition.index_1[0], 0.01e-9, 1e-12), "{}", arc.fall_transition.index_1[0]);
+    assert!(close(arc.fall_transition.index_2[4], 15.5797e-12, 1e-12), "{}", arc.fall_transition.index_2[4]);
+    assert!(close(arc.fall_transition.at(0, 4), 2.5249645e-9, 1e-12), "{}", arc.fall_transition.at(0, 4));
+    assert_eq!((arc.cell_rise.values.len(), arc.fall_transition.values[6].len()), (7, 7));
+}
+
+#[test]
+fn units_converted() {
+    let nanoseconds = buffer("units_ns.lib");
+    let picoseconds = buffer("units_ps.lib");
+    assert!(close(nanoseconds.pin_capacitance, 1.25e-12, 1e-12));
+    assert!(close(picoseconds.pin_capacitance, 1.25e-12, 1e-12));
+    assert!(close(nanoseconds.cell_rise.at(1, 2), 2.5e-9, 1e-12));
+    assert!(close(nanoseconds.cell_rise.index_2[0], 1.5e-12, 1e-12));
+    for (own, other) in [
+        (&nanoseconds.cell_rise, &picoseconds.cell_rise),
+        (&nanoseconds.cell_fall, &picoseconds.cell_fall),
+        (&nanoseconds.rise_transition, &picoseconds.rise_transition),
+        (&nanoseconds.fall_transition, &picoseconds.fall_transition),
+    ] {
+        same_table(own, other);
+    }
+}
+
+#[test]
+fn load_first_table_turned() {
+    let transition_first = buffer("units_ns.lib");
+    let load_first = buffer("load_first.lib");
+    same_table(&load_first.cell_rise, &transition_first.cell_rise);
+    same_table(&load_first.fall_transition, &transition_first.fall_transition);
+}
+
+// ---- Error statistics ------------------------------------------------------
+
+fn points(errors: &[f64]) -> Vec<KitPoint> {
+    errors.iter().map(|e| KitPoint { figure: Figure::CellRise, load: 1e-12, kit: 2e-9, simulated: 2e-9 * (1.0 + e) }).collect()
+}
+
+#[test]
+fn median_of_values() {
+    assert_eq!(kit::median(&[0.3, 0.1, 0.2]).expect("median"), 0.2);
+    assert_eq!(kit::median(&[0.1, 0.2, 0.3]).expect("median"), 0.2);
+    assert_eq!(kit::median(&[0.4, 0.1, 0.3, 0.2]).expect("median"), 0.25);
+    assert_eq!(kit::median(&[0.7]).expect("median"), 0.7);
+    assert!(kit::median(&[]).is_err());
+    assert!(kit::median(&[0.1, f64::NAN, 0.3]).is_err());
+}
+
+#[test]
+fn worst_by_magnitude() {
+    assert_eq!(kit::summary(&points(&[0.01, 0.05, 0.02])).expect("summary").worst.0, 1);
+    assert_eq!(kit::summary(&points(&[0.02, 0.05, 0.01])).expect("summary").worst.0, 1);
+    let summary = kit::summary(&points(&[0.02, -0.08, 0.05])).expect("summary");
+    assert_eq!(summary.worst.0, 1);
+    assert!(close(summary.worst.1, 0.08, 1e-9), "{}", summary.worst.1);
+    assert!(close(summary.median, 0.05, 1e-9), "{}", summary.median);
+    let nan = KitPoint { figure: Figure::FallTransition, load: 1e-12, kit: 1e-9, simulated: f64::NAN };
+    assert!(kit::summary(&[nan]).is_err());
+}
+
+#[test]
+fn bound_on_median() {
+    let past = kit::summary(&points(&[0.02, 0.1001, -0.1001, 0.2, 0.3])).expect("summary");
+    assert!(!kit::within(&past, 0.10), "{}", past.median);
+    let inside = kit::summary(&points(&[0.02, 0.0999, -0.0999, 0.2, 0.3])).expect("summary");
+    assert!(kit::within(&inside, 0.10), "{}", inside.median);
+}
+
+// ---- Edge measures ---------------------------------------------------------
+
+const SUPPLY: f64 = 1.8;
+const RC: f64 = 1e-9;
+const STEP: f64 = 5e-12;
+
+fn exponential(rising: bool) -> Trace {
+    let time: Vec<f64> = (0..=2000).map(|k| k as f64 * STEP).collect();
+    let voltage = time
+        .iter()
+        .map(|t| {
+            let decay = (-t / RC).exp();
+            SUPPLY * if rising { 1.0 - decay } else { decay }
+        })
+        .collect();
+    Trace::new(time, voltage).expect("trace")
+}
+
+#[test]
+fn rc_step_delay() {
+    let half = RC * 2f64.ln();
+    let rising = measure::delay(&exponential(true), 0.0, 0.5 * SUPPLY, true).expect("rising crossing");
+    assert!((rising - half).abs() < 0.01 * STEP, "{rising:e}");
+    let falling = measure::delay(&exponential(false), 0.0, 0.5 * SUPPLY, false).expect("falling crossing");
+    assert!((falling - half).abs() < 0.01 * STEP, "{falling:e}");
+    let late = measure::delay(&exponential(true), 0.2e-9, 0.5 * SUPPLY, true).expect("rising crossing");
+    assert!((late - (half - 0.2e-9)).abs() < 0.01 * STEP, "{late:e}");
+}
+
+#[test]
+fn rc_step_wrong_sense_fails() {
+    let error = measure::crossing_at(&exponential(true), 0.5 * SUPPLY, false).unwrap_err();
+    assert!(error.message.contains("falling") && error.message.contains("0.900000"), "{error}");
+    assert!(measure::crossing_at(&exponential(false), 0.5 * SUPPLY, true).is_err());
+    assert!(measure::transition(&exponential(true), 0.2 * SUPPLY, 0.8 * SUPPLY, false, 1.0).is_err());
+}
+
+#[test]
+fn rc_step_transition() {
+    let wanted = RC * 4f64.ln();
+    for rising in [true, false] {
+        let found = measure::transition(&exponential(rising), 0.2 * SUPPLY, 0.8 * SUPPLY, rising, 1.0).expect("transition");
+        assert!((found - wanted).abs() < 0.01 * STEP, "{found:e}");
+    }
+    let derated = measure::transition(&exponential(true), 0.2 * SUPPLY, 0.8 * SUPPLY, true, 0.5).expect("transition");
+    assert!((derated - 2.0 * wanted).abs() < 0.02 * STEP, "{derated:e}");
+}
+
+#[test]
+fn input_ramp_from_transition() {
+    let ramp = measure::input_ramp(0.01e-9, &LIBRARY_THRESHOLDS, true);
+    assert!(close(ramp, 0.01e-9 / 0.6, 1e-12), "{ramp:e}");
+    let threshold = measure::input_threshold_time(0.01e-9, &LIBRARY_THRESHOLDS, true);
+    assert!(close(threshold, 0.5 * ramp, 1e-12), "{threshold:e}");
+    assert!(close(measure::input_threshold_time(0.01e-9, &LIBRARY_THRESHOLDS, false), 0.5 * ramp, 1e-12));
+}
+
