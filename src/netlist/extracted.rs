@@ -358,21 +358,31 @@ pub fn write_extracted_netlist(extraction: &Extraction, cell: &str, cache: &Path
     let key = extraction.key(cell)?;
     let entry = cache.join("extraction").join(&key);
     let raw_path = entry.join(format!("{cell}.spice"));
+    // One extraction a key at a time, across threads and processes, since
+    // parallel tests and benches ask for the same cell
+    fs::create_dir_all(cache.join("extraction")).map_err(io_error(cache))?;
+    let lock_path = entry.with_extension("lock");
+    let lock = File::create(&lock_path).map_err(io_error(&lock_path))?;
+    lock.lock().map_err(io_error(&lock_path))?;
     let raw = match fs::read_to_string(&raw_path) {
         Ok(text) => text,
         Err(_) => {
-            let work = entry.with_extension(format!("{}.work", std::process::id()));
+            let work = entry.with_extension("work");
             let _ = fs::remove_dir_all(&work);
+            eprintln!("netlist: extracting {cell} from the kit's layout with magic, in {}", work.display());
+            let start = std::time::Instant::now();
             let text = extraction.run(cell, &work)?;
+            eprintln!("netlist: {cell} extracted in {:.1} s", start.elapsed().as_secs_f64());
             fs::create_dir_all(&entry).map_err(io_error(&entry))?;
-            write_text(&raw_path, &text)?;
             // The log goes along with the raw netlist, for the fallbacks
             // that a reader may want to trace
-            let _ = fs::copy(work.join("magic.log"), entry.join("magic.log"));
+            fs::copy(work.join("magic.log"), entry.join("magic.log")).map_err(io_error(&work))?;
+            write_text(&raw_path, &text)?;
             let _ = fs::remove_dir_all(&work);
             text
         }
     };
+    lock.unlock().map_err(io_error(&lock_path))?;
     let note = format!("* cell {cell}, extraction key {key}");
     write_text(out, &canonical(&raw, cell, &note)?)
 }
