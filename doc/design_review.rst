@@ -180,10 +180,9 @@ in this tree.
 ========================================
 
 "Design review of the architecture", section 3, reviewed the change to a
-magic-extracted netlist and raised five cases. The extracted netlist is not
-built yet, so the plain kit netlist is still the cell under test, and the
-pending row runway-ibis:extracted_netlist stands for it. The table gives
-each case's state in this tree.
+magic-extracted netlist and raised five cases. The extracted output path,
+sky130_fd_io__gpio_opathv2, is now the cell under test. The table gives each
+case's state in this tree and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +195,28 @@ each case's state in this tree.
    * - E1
      - Metal nets that touch only capacitors leave the extracted matrix
        singular.
-     - not built yet
-     - Waits for the extracted netlist.
+     - fixed
+     - The netlist step gives every net that touches only capacitors a
+       1e12 ohm resistor to ground (src/netlist/extracted.rs), and every
+       worker appends ngspice's output to ngspice.log in its run folder.
+       tests/extraction.rs,
+       extracted_operating_point_at_minus_vdd_takes_no_fallback, solves
+       the operating point of the built netlist at typ, driver low, pad at
+       -3.6 V, and finds no gmin, source-stepping or transient-op line in
+       that log.
+       canonical_netlist_sorts_drops_zero_capacitors_and_shunts_capacitor_only_nets
+       checks which nets get the path on a small case. The failing run
+       without the path was not repeated here.
    * - E2
      - signoff's [[cell]] named the plain cut while the main job would
        write the extracted model.
-     - not built yet
-     - Waits for the extracted netlist.
+     - fixed in part
+     - signoff/gpio.toml's [[cell]] and both benches name
+       sky130_fd_io__gpio_opathv2 with netlist
+       build/netlist/{cell}.spice, the file that the main job writes, so
+       the benches simulate that netlist and take the main job's runs from
+       the cache. The length fault on the extracted pull-down is not built
+       yet (pending row runway-ibis:fault_length).
    * - E3
      - A quasi-static ramp costs more than the DC sweep it was to replace.
      - fixed
@@ -217,13 +231,22 @@ each case's state in this tree.
    * - E4
      - The budget did not close with 1,081-point sweeps.
      - in part
-     - The adaptive grid of E3. The benches split by fault and the
-       recomputed budget wait for the V-t tables, the kit comparison and
-       the correlation. The README, section 5, gives CI's time on 2 cores.
+     - The adaptive grid of E3, and the budget of the README, section 5.6,
+       counted from unit costs measured on the extracted netlist with every
+       simulation of a CI run listed. The README, section 5.5, gives CI's
+       time on 2 cores with the extracted netlist. The split of the benches
+       into `iv` and `model` waits for the baseline (pending row
+       runway-ibis:baseline_drift).
    * - E5
      - The extraction key did not cover the technology file and script.
-     - not built yet
-     - Waits for the extracted netlist.
+     - fixed
+     - The key covers the cell, magic's version, decks/extract.tcl, and the
+       contents of the magicrc, the technology file and Tcl script that the
+       magicrc loads, and every layout file of the cell's hierarchy.
+       tests/extraction.rs,
+       one_changed_byte_in_a_copied_technology_file_changes_the_key, keys
+       a byte-equal copy alike and a copy with one byte changed apart. A
+       run fails when magic's log names a layout file outside the key.
 
 4. Cases of the restart review
 ==============================
@@ -258,8 +281,14 @@ tree and the test or run that covers it.
        lossless line's far end as well left the line's current in no
        equation, and every continuation stopped on a singular matrix at
        oline#i2, so the far end of a line is left to the solver like a
-       driven net. The second simulation on the extracted netlist waits for
-       that netlist (pending row runway-ibis:extracted_netlist).
+       driven net. tests/model.rs,
+       restart_meets_a_single_run_typ_falling_into_fixture_b, runs on the
+       extracted netlist since it became the default, so every magic net
+       of the cell is held at each restart. It simulates typ falling into
+       fixture B once whole at tmax 10 ps to its 200 ns stop (20,014
+       points) and finds the fine part and continuations within 26.42 uV
+       of it, at 17.72 ns, against its bound of 0.1 mV (README, section
+       5.7).
    * - T2
      - A probe served from the cache held only its saved vectors, so a
        bench after the main job would simulate every probe again to

@@ -54,7 +54,7 @@ fn spec_file_reads() {
     assert_eq!(spec.control.get("oe_n_off").map(String::as_str), Some("vccd"));
     assert_eq!(spec.control.get("dm_h0").map(String::as_str), Some("0"));
     assert_eq!((spec.sweep.base_step, spec.sweep.finest_step, spec.sweep.clamp_step), (0.32, 0.01, 0.075));
-    assert_eq!((spec.sweep.split_jump_share, spec.sweep.row_fit_share), (0.5, 0.9));
+    assert_eq!((spec.sweep.split_jump_share, spec.sweep.row_fit_share), (0.5, 0.8));
     assert_eq!((spec.sweep.refine_factor, spec.sweep.refine_limit), (10, 3));
     assert_eq!((spec.sweep.interpolation_floor, spec.sweep.interpolation_share), (2e-4, 0.01));
     assert_eq!((spec.ccomp.bias_share, spec.ccomp.frequency), (0.5, 10e6));

@@ -160,7 +160,11 @@ impl Extraction {
         })?;
         let log_text = fs::read_to_string(&log_path).map_err(io_error(&log_path))?;
         let keyed: BTreeSet<PathBuf> = self.layout_files(cell)?.into_iter().collect();
-        for read in read_cells(&log_text) {
+        let read = read_cells(&log_text);
+        if read.is_empty() && keyed.len() > 1 {
+            return Err(NetlistError::Extraction { log: log_path, reason: format!("the log names none of the {} layout files of {cell}", keyed.len()) });
+        }
+        for read in read {
             if !keyed.contains(&read) {
                 return Err(NetlistError::Extraction { log: log_path, reason: format!("magic read {} outside the extraction key", read.display()) });
             }

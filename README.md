@@ -19,39 +19,51 @@ runs in a worker process of its own, with one thread and its own run folder.
 
 | stage | code | reads | writes |
 |---|---|---|---|
-| netlist | src/netlist.rs | the kit's sky130_fd_io.spice, the cell name | build/netlist/CELL.spice |
+| netlist | src/netlist/ | the kit's layout views through magic and decks/extract.tcl (extracted), or the kit's sky130_fd_io.spice (plain), the cell name | build/netlist/CELL.spice |
 | session | src/project.rs, src/ngspice/ | corner, option set, netlist, decks/session.cir | vectors in build/cache, keyed by content |
 | I-V rounds | src/flow/iv.rs | vectors, spec file | I-V sweeps on adaptive grids, C_comp, transistor DC levels |
 | V-t runs and [Ramp] | src/flow/vt.rs, src/extract/restart.rs | vectors, spec file, the session's nets | fine parts, .ic restarts, settled runs, four waveform tables, [Ramp] |
 | write | src/flow/build.rs | tables of all corners | build/ibis/gpiov2.ibs |
 | read back | src/flow/build.rs, src/figures.rs | the .ibs file | the parsed model and its figures |
 | DC playback | src/flow/dc.rs | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load |
+| kit tables | src/flow/kit.rs, src/correlate/, src/measure.rs | the session at typ, decks/kit.ctl, the kit's Liberty file | delays and transitions against the kit's table |
 | report | src/report.rs | figures, levels, step times | build/reports/model.md |
 
 The stage files call src/project.rs, which holds the project, its corner
 runs and session decks, and the modules that hold no stage (src/extract/,
-src/ibis/, src/ngspice/, src/playback/, src/figures.rs and src/report.rs).
-No stage calls another stage or the commands. The V-t part of playback, [Test Load] and [Test Data], the
-correlation into cap and line loads, the extracted netlist, the baseline
-and drift, and the bench runner are not built yet. signoff/pending lists
-each of them.
+src/ibis/, src/ngspice/, src/playback/, src/correlate/, src/measure.rs,
+src/figures.rs and src/report.rs). No stage calls another stage or the
+commands. The V-t part of playback, [Test Load] and [Test Data], the
+correlation into cap and line loads, the baseline and drift, and the bench
+runner are not built yet. signoff/pending lists each of them.
 
 ## 2. Cell under test
 
-The cell under test is sky130_fd_io__gpiov2_opath, the output path of the
-GPIO pad, in strong push-pull mode (drive mode 110). The whole pad
+The cell under test is the output path of the GPIO pad in strong push-pull
+mode (drive mode 110), extracted from the kit's layout. The layout names it
+sky130_fd_io__gpio_opathv2, and the kit's netlist holds the same path as
+sky130_fd_io__gpiov2_opath. The spec file's `source` chooses between the two,
+and the extracted netlist is the default. The whole pad
 sky130_fd_io__top_gpiov2 stops in ngspice with "could not find a valid
-modelname" on sky130_fd_pr__esd_nfet_g5v0d10v5 with W = 5.4 um, narrower than
-the smallest bin of that model. A test keeps loading the whole pad and expects
-that failure, so a kit that fixes the bin makes it fail. The input buffer, its
-ESD devices and the analog mux are left out, so C_comp and the clamp currents
-lack their share of the pad's loading. The kit's netlist gives no drain areas
-for the driver devices, so C_comp holds no drain junction capacitance.
+modelname" on sky130_fd_pr__esd_nfet_g5v0d10v5, which the kit's netlist
+gives W = 5.4 um and the layout W = 5.57 um, both narrower than the smallest
+bin of that model. Two tests keep loading the whole pad, one from each
+source, and expect that failure, so a kit that fixes the bin makes them
+fail. The input buffer, its ESD devices and the analog mux are left out, so
+C_comp and the clamp currents lack their share of the pad's loading.
+
+The two sources do not agree with the kit's own timing tables equally. The
+plain netlist has no drain or source areas and no wiring, and against the
+kit's table of the wrapped pad it is 11 to 85% fast (section 5.7). The
+extracted netlist carries both, and its median error lies within the
+specification's 10%. A model whose median misses its source's bound is not
+written, so the plain source stands on signoff/pending with its measured
+median.
 
 ## 3. Setting up and running
 
-The bench needs Rust with cargo, libngspice 45, the sky130A kit under
-$PDK_ROOT, and `signoff`, the sign-off command of this machine. Only a last
+The bench needs Rust with cargo, libngspice 45, magic 8.3, the sky130A kit
+under $PDK_ROOT, and `signoff`, the sign-off command of this machine. Only a last
 line of `SIGNOFF PASS` from `signoff run signoff/gpio.toml` is signed off.
 
 The kit's files are read from $PDK_ROOT/$PDK. PDK may be left unset, and the
@@ -74,13 +86,22 @@ run. It prints signoff/pending and fails when an accuracy gate stands on it.
 
 `runway-ibis run` takes `--corners`, `--spec`, `--options` and `--out` to run
 another corner file, spec file or option set into another folder, which then
-holds its own simulation cache. While a run works, stderr gets a line as each
+holds its own simulation cache, and `--source plain` to run the kit's
+netlist in place of the extracted one. While a run works, stderr gets a line as each
 analysis of each corner starts and ends, with its seconds and whether the
 cache served it; on a terminal each running session shows a spinner
 instead. The report goes to stdout.
 `runway-ibis --help` lists the commands, and `runway-ibis run --help` lists
-the flags of a run with their defaults. The `model` command is the sign-off
-bench and runs only under `signoff`, which sets its SIGNOFF_* variables.
+the flags of a run with their defaults. The `model` and `kit` commands are
+the sign-off benches and run only under `signoff`, which sets their
+SIGNOFF_* variables. `runway-ibis netlist --source extracted CELL OUT`
+writes one cell's netlist by either source.
+
+The kit's Liberty file is read with the crate liberty-parse 0.1.0.
+liberty-db 0.17.5 was tried first. It cannot read a when condition that
+names a bus bit such as DM[2], and it then merges the timing groups that
+differ only in their when, so of the eight OUT to PAD arcs of pin PAD only
+the first came through.
 
 The command ends with one of three exit statuses.
 
@@ -91,6 +112,30 @@ The command ends with one of three exit statuses.
 | 2 | a usage error, such as an unknown flag or a missing argument |
 
 ## 4. Method
+
+The netlist step extracts the cell from the kit's layout views
+(libs.ref/sky130_fd_io/mag) with magic in batch mode, the kit's magicrc and
+decks/extract.tcl. The extraction is flat, with device areas and
+perimeters, wiring capacitance and parallel devices of equal width and
+length merged into one card with a multiplier. Magic writes its elements in
+another order on every run, and its capacitance sums differ in the seventh
+digit, so the written netlist is canonical. Elements are sorted and
+renumbered, each capacitor's nets are put in name order and its value is
+written to four digits, and capacitors of 0 F are dropped. A value within
+that jitter of a rounding edge can still flip, which the test of two
+extractions would show. Every net that touches only capacitors gets a
+1e12 ohm resistor to ground, because without that path the operating point
+at the pad's extremes fails gmin and source stepping. Magic's own netlist
+is kept in the cache under a key over the cell, magic's version, the script
+and the contents of the magicrc, of the technology file and Tcl script that
+it loads, and of every layout file of the cell's hierarchy, so a kit
+extracts once per folder. A run fails when magic's log names a layout file
+outside the key.
+
+The session deck joins the cell by port name through the spec file's
+[ports] table, because the two sources order their ports differently and
+the extracted cell has one more, VSSIO_AMX, tied to ground. A port without
+a session net fails by name.
 
 Each I-V table has an adaptive grid of its own on its own axis, from
 -vdd(max) to 2 vdd(max) at the widest, and every corner simulates the same
@@ -192,6 +237,25 @@ bench intersects the parsed tables with the load line itself. The error of
 a load is the playback level less the transistor level, and the spec file's
 level_bound bounds it.
 
+The kit bench compares OUT to PAD at typ with the kit's Liberty table of
+the wrapped pad, sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30,
+whose corner is typ's own. It takes the combinational arc of pin PAD from
+OUT whose when condition is the bench's drive mode
+(!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW). Each run, from decks/kit.ctl,
+ramps OUT over the table's first input transition into a capacitor at the
+pad equal to an index_2 point less the PAD pin capacitance, for every point
+up to the spec file's load_limit and both edges. The library states its
+transitions from 20% to 80%, so an input transition of 0.01 ns is a straight
+ramp of 0.01/0.6 ns. A run stops edge_margin after the pad passes its far
+slew threshold. The delay runs from OUT's 50% crossing to the pad's 50% of
+VDDIO, and the transition from 20% to 80% of VDDIO, as the library's
+threshold attributes state. Every load sits on the table's grid, so no
+table value is interpolated. The median of the absolute errors of
+cell_rise, cell_fall, rise_transition and fall_transition may reach 10% for
+an extracted netlist and 25% for a plain one. The main job runs the
+comparison beside its extraction and writes no model when the median misses
+its source's bound.
+
 The cache key is a SHA-256 over the flattened session deck, the option
 set's start-up lines and .options card, the run folder's .spiceinit,
 ngspice's spinit, the version string, the alter state, the analysis line,
@@ -205,6 +269,10 @@ do the signoff benches, whose headers flatten to the same text as the
 project's own.
 
 ## 5. Measured figures
+
+Sections 5.1 to 5.4 were measured on the plain netlist, before the
+extracted netlist became the default, and each names its commit. Section
+5.7 gives the extracted netlist's own figures.
 
 ### 5.1 I-V grid
 
@@ -402,8 +470,10 @@ transients. options/default.toml therefore keeps 10 ps, and the unmet
 crossings stand on signoff/pending as runway-ibis:tmax_convergence. Since
 commit 04864a2 tmax governs only the fine parts, which took 124.6 of the
 391.8 transient worker-seconds of its cold main job (section 5.3), so
-halving tmax now doubles only that share. The choice is left to the budget
-of the extracted netlist.
+halving tmax now doubles only that share. On the extracted netlist the fine
+parts and the kit runs, the two that run at tmax, cost about 550
+worker-seconds a pass (section 5.7), which 5 ps would double while its 80%
+crossings still missed, so options/default.toml keeps 10 ps.
 
 The tail step was studied the same way. `cargo run --release --example
 tmax_study -- tail` on commit 04864a2 settled every run of every corner at
@@ -478,6 +548,101 @@ cargo's build, the deck loads and the lighter tests. The min_cut copy takes
 every fine part from the cache and simulates only the continuations of max
 to the stops of typ, which the cut min runs no longer set.
 
+### 5.7 Extracted netlist and the kit's tables
+
+The cold main job of commit b3dcfba ran into a folder of its own on six
+cores (taskset -c 2-7) while the CI run of the same commit held the other
+two. It took 426.7 s of wall time and 1,659 CPU-seconds. Magic extracted
+the output path in 104.5 s on one core, ahead of every simulation. The
+netlist holds 362 device cards standing for 731 devices, since parallel
+fingers merge, 154 extracted resistors, 2,977 capacitors and 120 resistors
+of 1e12 ohm on capacitor-only nets, one of them the substrate node that
+magic marks as floating.
+
+C_comp rose with the drain junctions and wiring that the extraction adds.
+The table sets it beside the kit's capacitance of the whole PAD pin, which
+also carries the input buffer, its ESD devices and the pad's own metal, so
+it is reported and gated by no row.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| C_comp at vdd/2, extracted, pF | 0.797 | 0.836 | 0.758 |
+| C_comp at vdd/2, plain (commit c080dce), pF | 0.221 | 0.220 | 0.224 |
+| PAD pin capacitance of the kit's Liberty file at tt, pF | 1.117 | | |
+
+The kit report of the same run gives every point of the extracted netlist,
+and the `kit` bench of the CI run of b3dcfba gives those of the plain cut
+(section 6). Times are in ns and errors in percent of the kit's value. The
+load column is the table's index_2 in pF, and the pad saw that less
+1.117215 pF.
+
+| figure | load | kit | extracted | error | plain | error |
+|---|---|---|---|---|---|---|
+| cell_rise | 1.1272 | 3.0909 | 2.6608 | -13.92 | 1.6547 | -46.47 |
+| cell_rise | 1.1789 | 3.1201 | 2.6834 | -14.00 | 1.6804 | -46.14 |
+| cell_rise | 1.4975 | 3.2670 | 2.8197 | -13.69 | 1.8208 | -44.27 |
+| cell_rise | 3.4624 | 3.7188 | 3.6250 | -2.52 | 2.4615 | -33.81 |
+| cell_rise | 15.58 | 4.8932 | 4.9501 | +1.16 | 3.4965 | -28.54 |
+| cell_rise | 90.304 | 10.3418 | 9.9174 | -4.10 | 8.2696 | -20.04 |
+| rise_transition | 1.1272 | 1.2040 | 0.5499 | -54.33 | 0.1752 | -85.45 |
+| rise_transition | 1.1789 | 1.2099 | 0.5939 | -50.91 | 0.2124 | -82.44 |
+| rise_transition | 1.4975 | 1.2463 | 0.8740 | -29.87 | 0.4676 | -62.48 |
+| rise_transition | 3.4624 | 1.3196 | 1.3537 | +2.58 | 0.8326 | -36.90 |
+| rise_transition | 15.58 | 2.0318 | 1.8426 | -9.31 | 1.5706 | -22.70 |
+| rise_transition | 90.304 | 9.8511 | 8.9254 | -9.40 | 8.4670 | -14.05 |
+| cell_fall | 1.1272 | 3.3069 | 2.9768 | -9.98 | 1.6796 | -49.21 |
+| cell_fall | 1.1789 | 3.3200 | 3.0032 | -9.54 | 1.7091 | -48.52 |
+| cell_fall | 1.4975 | 3.4003 | 3.1607 | -7.05 | 1.8688 | -45.04 |
+| cell_fall | 3.4624 | 3.7652 | 3.8313 | +1.76 | 2.5113 | -33.30 |
+| cell_fall | 15.58 | 5.2618 | 5.3421 | +1.53 | 3.8958 | -25.96 |
+| cell_fall | 90.304 | 9.6999 | 9.9214 | +2.28 | 7.7744 | -19.85 |
+| fall_transition | 1.1272 | 0.8413 | 0.6063 | -27.94 | 0.1847 | -78.05 |
+| fall_transition | 1.1789 | 0.8497 | 0.6484 | -23.69 | 0.2233 | -73.72 |
+| fall_transition | 1.4975 | 0.8718 | 0.8315 | -4.62 | 0.4756 | -45.44 |
+| fall_transition | 3.4624 | 1.0227 | 1.0852 | +6.12 | 0.7841 | -23.33 |
+| fall_transition | 15.58 | 2.5250 | 2.3929 | -5.23 | 2.1685 | -14.12 |
+| fall_transition | 90.304 | 5.2638 | 5.3994 | +2.58 | 4.6606 | -11.46 |
+
+The median of the 24 absolute errors is 8.18% for the extracted netlist,
+within the specification's 10%, and 40.59% for the plain one, beyond its
+25%. Both are worst at rise_transition into the lightest load, 54.33% and
+85.45% fast. The light loads show what the cell lacks: the kit's transition
+barely moves between 0.01 and 0.38 pF of load, which suggests a
+capacitance on the whole pad of the order of a picofarad that the output
+path does not hold. From 3.46 pF up
+the extracted netlist lies within 9.40%, and its delays within 4.10%. The
+plain netlist is fast everywhere, most at light loads, where the
+predrivers' junction and wiring capacitance that it lacks set the delay.
+
+The dense sweep of tests/model.rs,
+adaptive_table_reproduces_the_dense_sweep_at_max, found one point off the
+written table in the CI run of b3dcfba. At max, [POWER Clamp] at an axis
+voltage of -1.21 V lay 1.029 row tolerances from the straight line between
+its rows, while the grid's own lines stayed within 0.423. The rows then used
+0.9 of the tolerance at grid points, and the extracted netlist's clamp bends
+more between grid points than the plain one's. row_fit_share is now 0.8,
+and the same sweep, taken from the cache, puts the worst dense point at
+0.796 of the tolerance with 89 rows in the largest table.
+
+The restart's second simulation, tests/model.rs,
+restart_meets_a_single_run_typ_falling_into_fixture_b, now runs on the
+extracted netlist and holds its magic-named nets at every restart. Run
+alone with --nocapture on the tree of commit COMMIT_T1, it simulated typ
+falling into fixture B whole at tmax 10 ps to its 200 ns stop in 20,014
+points, and the fine part and its three continuations lay within 26.42 uV
+of it, the largest difference at 17.72 ns.
+
+The extracted netlist's steps cost more than the plain one's. The costs
+below come from the same cold run, each worker's deck load of 5.4 to 6.1 s
+taken out where the report separates it.
+
+| simulation | count | seconds | unit cost |
+|---|---|---|---|
+| I-V grids, three corners | 2,257 DC points | 704.3 | 0.312 s a point |
+| V-t and [Ramp] fine parts | 17,093 steps | 331.2 | 18.4 ms a step |
+| V-t and [Ramp] continuations, 40 of them | 38,953 steps | 798.3 | 14.5 ms a step |
+| kit runs at typ, 12 of them | 7,596 steps | 301.7 | 30.6 ms a step |
+
 ## 6. Sign-off
 
 signoff/gpio.toml runs the `model` bench at every corner of the corner file.
@@ -512,6 +677,18 @@ the continuation to the table's last row. Its two slow tables end short of
 their levels, and vt_load_line must fail by value. Every fine part and
 every continuation of typ comes from the cache, so the copy simulates only
 the two continuations of max that now end at typ's stops.
+
+The `kit` bench runs at every corner but compares only at typ, the corner of
+the kit's table, and prints nothing at min and max. It runs signoff's
+netlist, the extracted cell that the main job wrote, and a plain cut of the
+kit's netlist beside it in its own folder. It prints the kit report of
+section 4 with every point of both sources, then median_error_pct,
+worst_error_pct and points of the extracted netlist and
+plain_median_error_pct and plain_worst_error_pct of the plain one. The
+kit_median row bounds median_error_pct at 10% at typ alone. It is an
+accuracy gate like dc_level. The plain figures are reported beside it under
+no row, and the plain source stands on signoff/pending as
+runway-ibis:plain_source with its measured median.
 
 The project's record of the design
 review, "runway-ibis design review findings", gives each finding with the
