@@ -215,8 +215,11 @@ case's state in this tree and the test or run that covers it.
        sky130_fd_io__gpio_opathv2 with netlist
        build/netlist/{cell}.spice, the file that the main job writes, so
        the benches simulate that netlist and take the main job's runs from
-       the cache. The length fault on the extracted pull-down is not built
-       yet (pending row runway-ibis:fault_length).
+       the cache. In the CI run of commit 23022d7 signoff's spec check
+       noted "run with the configured netlist: sky130_fd_io__gpio_opathv2",
+       and its kit_median row read 8.18% at typ. The length fault on the
+       extracted pull-down is not built yet (pending row
+       runway-ibis:fault_length).
    * - E3
      - A quasi-static ramp costs more than the DC sweep it was to replace.
      - fixed

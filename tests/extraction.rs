@@ -86,18 +86,20 @@ fn canonical_netlist_refuses_a_second_subcircuit_a_missing_end_and_another_cell(
 
 // ---- Extraction ------------------------------------------------------------
 
+// One extraction is the project's own, through the cache that the model
+// tests and the main job share, and the other runs afresh in this test's
+// folder, so CI runs magic on the output path twice and not three times.
 #[test]
 fn two_extractions_of_the_output_path_are_byte_identical() {
-    let extraction = kit_extraction();
-    let folders = [scratch("first"), scratch("second")];
-    let raws: Vec<String> = std::thread::scope(|scope| {
-        let runs: Vec<_> = folders.iter().map(|folder| scope.spawn(|| extraction.run(EXTRACTED_CELL, folder))).collect();
-        runs.into_iter().map(|run| run.join().expect("extraction thread").expect("magic extracts the output path")).collect()
-    });
-    let texts: Vec<String> = raws.iter().map(|raw| extracted::canonical(raw, EXTRACTED_CELL, "* note").expect("canonical")).collect();
-    assert!(texts[0] == texts[1], "two extractions differ after the canonical form");
-    assert!(texts[0].lines().filter(|l| l.starts_with('X')).count() > 300, "too few devices extracted");
-    assert!(texts[0].contains("Rshunt0 "), "no capacitor-only net found");
+    let project = project();
+    let folder = scratch("second");
+    let shared = fs::read_to_string(source_netlist(&project, &folder)).expect("the project's extraction");
+    let raw = kit_extraction().run(EXTRACTED_CELL, &folder.join("magic")).expect("magic extracts the output path");
+    let note = shared.lines().nth(1).expect("the netlist's note line");
+    let again = extracted::canonical(&raw, EXTRACTED_CELL, note).expect("canonical");
+    assert!(shared == again, "two extractions differ after the canonical form");
+    assert!(again.lines().filter(|l| l.starts_with('X')).count() > 300, "too few devices extracted");
+    assert!(again.contains("Rshunt0 "), "no capacitor-only net found");
 }
 
 #[test]

@@ -495,58 +495,69 @@ options/default.toml keeps 100 ps.
 
 ### 5.5 Continuous integration
 
-The CI run of .ci/run on a fresh clone of commit 50f754e, held to two cores
-(taskset -c 0,1) with an empty HOME, took 14 minutes 34 s, cargo's first
-build included, and ended with SIGNOFF PASS after 197 tests. The model tests
-took 665.1 s of it. They extract every corner, transients included, and run
-the dense sweep at max and the restart's second simulation. The main job
-and signoff's benches then took every analysis from the cache, 1,221 of
-them in the benches. signoff's faults took 76 s. The min_cut copy took its
-fine parts from the cache and simulated two continuations at max, to the
-stops that typ now sets alone. It printed a load-line error of 0.1240 of vdd
-at min, against 0.0021 on the clean tree.
+The CI run of .ci/run on a fresh clone of commit 23022d7, held to two cores
+(taskset -c 0,1) with an empty HOME, took 32 minutes 15 s, cargo's first
+build included, and ended with SIGNOFF PASS after 237 tests. It is the first
+CI run with the extracted netlist. The table gives its longest steps.
 
-Before the restart, the same CI of commit 2f38eca took 30 minutes 43 s, the
-model tests 1,627 s of it, and before the V-t runs that of commit c080dce
-took 10 minutes 50 s.
+| step | seconds |
+|---|---|
+| cargo build of the crate, its tests and the examples | about 130 |
+| model tests, with every corner extracted, the dense sweep at max and the restart's single run | 1,247.9 |
+| extraction tests, with magic on the output path three times and on the whole pad once, and the operating point at -3.6 V | 320.0 |
+| main job, with the 12 kit runs and everything else from the cache | 55.9 |
+| signoff's benches, the `model` bench from the cache and the `kit` bench's 12 plain runs | 44 |
+| signoff's two faults, each with its copy's build | 105.7 |
+
+The model tests cost the most, and within them the dense sweep at max, the
+largest single simulation of section 5.6's count. The test of two
+extractions has since taken one of its two from the project's cache, so
+the extraction tests now run magic on the output path twice. signoff's
+faults caught pulldown_scaled by dc_level at 89.91 against at most 1 at min,
+and min_cut by vt_load_line at 0.0934 of vdd against at most 0.01 at min.
+
+On the plain netlist the same CI of commit 50f754e took 14 minutes 34 s,
+before the restart that of commit 2f38eca 30 minutes 43 s, and before the
+V-t runs that of commit c080dce 10 minutes 50 s.
 
 ### 5.6 Budget
 
 CI must end within 60 minutes on two cores, 120 CPU-minutes. The budget
-counts the simulations of a CI run as time steps and DC points and prices
-them at a measured cost. The cold main job of commit 04864a2 (section 5.3)
-gives the plain netlist's costs. Its fine parts took 124.6 s for 16,052
-steps and its continuations 267.2 s for 28,960, and without the workers'
-deck loads (4.9 s and 58.6 s) a step costs 7.46 ms in a fine part and
-7.20 ms in a continuation. Its I-V grids took 273.8 s for 2,281 DC points.
-The extracted netlist is priced as the plan prices it, at 0.33 s a DC point
-and at 0.70 of 25 ms a step, 17.5 ms, in fine parts and continuations
-alike, since the two cost the same on the plain netlist. These are
-projections until that netlist is built, and deck loads are left out of
-them.
+counts the simulations of a CI run as DC points, time steps, deck loads and
+magic runs, and prices them at the extracted netlist's costs from the cold
+main job of commit b3dcfba (section 5.7): 0.312 s a DC point, 18.4 ms a step
+of a fine part, 14.5 ms a step of a continuation, 30.6 ms a step of a kit
+run, 5.8 s a deck load and 104.5 s an extraction of the output path. These
+costs overstate CPU by about a quarter (section 5.7), so the count is an
+upper bound. The
+whole pad's extraction took 221 s here. The plain kit runs are priced at
+the 65.8 s that the `kit` bench of the CI run of 23022d7 spent on them. The cargo tests simulate the first seven rows,
+and the main job and signoff's `model` bench take them from the cache. The
+last three rows are parts not built yet, counted from the runs they will
+make.
 
-The table lists every simulation of a CI run. The cargo tests simulate the
-first four rows, and the main job and signoff's benches take them from the
-cache. The kit bench, the correlation and two of the faults are not built
-yet, and their rows count 833 steps a run, the mean of the 54 runs of
-04864a2, and the DC points of that run.
+| simulation | run by | count | CPU-seconds |
+|---|---|---|---|
+| I-V grids, three corners | model tests | 2,257 DC points | 704 |
+| V-t and [Ramp] fine parts, three corners | model tests | 17,093 steps, 3 loads | 332 |
+| V-t and [Ramp] continuations, three corners | model tests | 38,953 steps, 40 loads | 797 |
+| dense sweep at max | grid test | 3,243 DC points | 1,012 |
+| restart's single run, typ falling into fixture B | restart test | 20,014 steps | 368 |
+| magic, output path twice and whole pad once | extraction tests | 3 runs | 430 |
+| operating point at -3.6 V and the whole pads | extraction and model tests | 3 points | 20 |
+| kit runs, extracted netlist | main job | 7,596 steps, 12 loads | 302 |
+| kit runs, plain netlist | `kit` bench | 12 runs, 5,735 steps | 66 |
+| both faults, the builds of their copies included | signoff | continuations of max | 211 |
+| correlation, 30 transistor runs, not built | `correlation` bench | about 25,000 steps, 30 loads | 634 |
+| device length doubled, not built | `iv` bench | 2,257 DC points | 704 |
+| ff models for ss, not built | `iv` bench at min | 755 DC points | 236 |
 
-| simulation | steps | DC points | plain, s | extracted, s |
-|---|---|---|---|---|
-| V-t and [Ramp] fine parts, three corners | 16,052 | | 124.6 | 281 |
-| V-t and [Ramp] continuations, three corners | 28,960 | | 267.2 | 507 |
-| I-V grids, three corners | | 2,281 | 273.8 | 753 |
-| dense sweep at max, grid test | | 3,243 | 412.4 at 66dd9a2 | 1,070 |
-| restart's second simulation, typ falling into fixture B | 18,014 | | | 315 |
-| kit bench at typ, 12 runs, not built | 9,996 | | | 175 |
-| correlation, 30 transistor runs, not built | 24,990 | | | 437 |
-| device length doubled, every iv analysis, not built | | 2,281 | | 753 |
-| ff models for ss, iv analyses at min, not built | | 762 | | 251 |
-
-The extracted total is 4,542 CPU-seconds, 76 of the 120 CPU-minutes, before
-cargo's build, the deck loads and the lighter tests. The min_cut copy takes
-every fine part from the cache and simulates only the continuations of max
-to the stops of typ, which the cut min runs no longer set.
+The rows built so far come to 4,242 CPU-seconds, 71 of the 120 minutes,
+before cargo's build and the lighter tests, and with the parts not built
+yet to 5,816, 97 minutes. The CI run of section 5.5 took 32 minutes
+15 s on two cores, at most 64.5 CPU-minutes with cargo's build, so the count
+overstates the built rows, as its unit costs do. The correlation bench and the two faults still
+have to take from the cache what they can.
 
 ### 5.7 Extracted netlist and the kit's tables
 
@@ -571,7 +582,7 @@ it is reported and gated by no row.
 | PAD pin capacitance of the kit's Liberty file at tt, pF | 1.117 | | |
 
 The kit report of the same run gives every point of the extracted netlist,
-and the `kit` bench of the CI run of b3dcfba gives those of the plain cut
+and the `kit` bench of the CI run of 23022d7 gives those of the plain cut
 (section 6). Times are in ns and errors in percent of the kit's value. The
 load column is the table's index_2 in pF, and the pad saw that less
 1.117215 pF.
@@ -606,7 +617,7 @@ load column is the table's index_2 in pF, and the pad saw that less
 The median of the 24 absolute errors is 8.18% for the extracted netlist,
 within the specification's 10%, and 40.59% for the plain one, beyond its
 25%. Both are worst at rise_transition into the lightest load, 54.33% and
-85.45% fast. The light loads show what the cell lacks: the kit's transition
+85.45% fast. The light loads show what the cell lacks. The kit's transition
 barely moves between 0.01 and 0.38 pF of load, which suggests a
 capacitance on the whole pad of the order of a picofarad that the output
 path does not hold. From 3.46 pF up
@@ -621,16 +632,17 @@ voltage of -1.21 V lay 1.029 row tolerances from the straight line between
 its rows, while the grid's own lines stayed within 0.423. The rows then used
 0.9 of the tolerance at grid points, and the extracted netlist's clamp bends
 more between grid points than the plain one's. row_fit_share is now 0.8,
-and the same sweep, taken from the cache, puts the worst dense point at
-0.796 of the tolerance with 89 rows in the largest table.
+and the same sweep, taken from the cache by the test on the tree of commit
+23022d7, puts the worst dense point at 0.796 of the tolerance. The main job
+of that tree writes 89 rows in the largest table.
 
 The restart's second simulation, tests/model.rs,
 restart_meets_a_single_run_typ_falling_into_fixture_b, now runs on the
 extracted netlist and holds its magic-named nets at every restart. Run
-alone with --nocapture on the tree of commit COMMIT_T1, it simulated typ
-falling into fixture B whole at tmax 10 ps to its 200 ns stop in 20,014
-points, and the fine part and its three continuations lay within 26.42 uV
-of it, the largest difference at 17.72 ns.
+alone with --nocapture after commit b3dcfba, and again from the cache on
+commit 23022d7, it simulated typ falling into fixture B whole at tmax 10 ps
+to its 200 ns stop in 20,014 points, and the fine part and its three
+continuations lay within 26.42 uV of it, the largest difference at 17.72 ns.
 
 The extracted netlist's steps cost more than the plain one's. The costs
 below come from the same cold run, each worker's deck load of 5.4 to 6.1 s
@@ -642,6 +654,15 @@ taken out where the report separates it.
 | V-t and [Ramp] fine parts | 17,093 steps | 331.2 | 18.4 ms a step |
 | V-t and [Ramp] continuations, 40 of them | 38,953 steps | 798.3 | 14.5 ms a step |
 | kit runs at typ, 12 of them | 7,596 steps | 301.7 | 30.6 ms a step |
+
+These are worker-seconds. The main job runs the I-V rounds, the transients
+and the kit runs side by side, each with as many workers as there are
+cores, so in this run three pools shared six cores and every analysis took
+longer than it would alone. Its analyses add up to about 2,150
+worker-seconds against 1,680 CPU-seconds, so the unit costs above overstate
+CPU by about a quarter. In the CI run of 23022d7 the main job ran the same
+12 kit runs alone on two cores in 99.4 s, 13.1 ms a step with the deck
+loads, against 39.7 ms here.
 
 ## 6. Sign-off
 
