@@ -6,6 +6,7 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex};
 
 use crate::config::{self, Corner, OptionSet, Spec};
 use crate::correlate::kit::{KitPoint, Summary};
@@ -36,6 +37,10 @@ pub struct Project {
     pub playback_template: String,
     /// Control templates of decks/, by name.
     pub controls: BTreeMap<String, String>,
+    /// Port nets by cell and netlist path. Every task writes its session
+    /// deck, and the extracted netlist takes about 9 ms to read and parse,
+    /// so each netlist is read for its ports once.
+    ports: Arc<Mutex<BTreeMap<(String, PathBuf), String>>>,
 }
 
 impl Project {
@@ -67,6 +72,7 @@ impl Project {
             template,
             playback_template,
             controls,
+            ports: Arc::default(),
         })
     }
 
@@ -145,6 +151,10 @@ impl Project {
     /// with its includes in place.
     pub fn port_nets(&self, netlist: &Path) -> Result<String> {
         let cell = &self.spec.cell.name;
+        let key = (cell.clone(), netlist.to_path_buf());
+        if let Some(nets) = self.ports.lock().map_err(|_| fail!("the port table's lock is poisoned"))?.get(&key) {
+            return Ok(nets.clone());
+        }
         let text = deck::flatten(netlist).map_err(|e| fail!("{}: {e}", netlist.display()))?;
         let ports = netlist::subcircuit_ports(&text, cell).map_err(|e| fail!("{}: {e}", netlist.display()))?;
         let mut nets = Vec::new();
@@ -158,7 +168,9 @@ impl Project {
         if !ports.iter().any(|port| port.eq_ignore_ascii_case(&self.spec.cell.pin)) {
             return Err(fail!("{}: {cell} has no port {}", netlist.display(), self.spec.cell.pin));
         }
-        Ok(nets.join(" "))
+        let nets = nets.join(" ");
+        self.ports.lock().map_err(|_| fail!("the port table's lock is poisoned"))?.insert(key, nets.clone());
+        Ok(nets)
     }
 
     /// The session deck of one corner, filled from the template.

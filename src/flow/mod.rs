@@ -216,7 +216,8 @@ pub fn run_kit_bench(root: &Path, executable: &Path) -> Result<()> {
     let own = kit::compare(&project, run, &arc, executable)?;
 
     // Plain cut beside it
-    let plain_project = Project { spec: project.spec.clone().with_source(netlist::Source::Plain), ..project.clone() };
+    let mut plain_project = project.clone();
+    plain_project.spec = project.spec.clone().with_source(netlist::Source::Plain);
     let cell = &plain_project.spec.cell;
     let plain_netlist = folder.join("plain").join(format!("{}.spice", cell.name));
     netlist::build(cell.source, &cell.kit, &cell.name, &project.cache, &plain_netlist).map_err(|e| fail!("netlist step: {e}"))?;
