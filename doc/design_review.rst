@@ -278,7 +278,7 @@ tree and the test or run that covers it.
        tests/restart.rs, magic_nets_are_held_and_the_driven_net_is_not and
        a_missing_or_non_finite_voltage_fails_by_name, give the writer a
        netlist with magic-style nets and a driven net.
-       ladder_restart_follows_the_single_run_and_needs_its_magic_net
+       ladder_restart_follows_the_single_run_and_its_seam_needs_the_magic_net
        restarts an RC ladder whose middle net is a_27_47# in ngspice, with
        that net held and without it, against a single run. Holding the
        lossless line's far end as well left the line's current in no
@@ -298,7 +298,7 @@ tree and the test or run that covers it.
        continue it.
      - fixed
      - A fine part's and a continuation's cache entry keep the voltages of
-       the held nets at their last point. tests/model.rs,
+       the held nets at their restart point (section 5, A2). tests/model.rs,
        three_corner_file_reads_back_and_matches_the_transistors, extracts
        every corner again in other folders, through a netlist that only
        includes the project's as signoff's does, and finds no analysis
@@ -340,3 +340,90 @@ tree and the test or run that covers it.
        every I-V, AC, DC-level, transient-level and fine-part key
        unchanged and every continuation key changed, and halves tmax and
        finds the six fine parts' keys alone changed.
+
+5. Cases of the read of the landed code
+=======================================
+
+"Design review of the architecture", section 6, read the product code at
+commit 82f65f8 and found six checks that passed what they exist to refuse.
+The table gives each case, its severity, the repair and the test that covers
+it. Each covering test was also run against the code of 82f65f8, where it
+failed, or an adapted copy of it failed where the old code lacked the
+function it calls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covering test
+   * - A1
+     - I-V row selection widened the clamp step and the fit tolerance by
+       1.05 at a time until a table fitted 100 rows, and returned Ok.
+     - high
+     - A table that needs more rows than the limit fails by name with the
+       count it needs. The rule is never widened.
+     - tests/extract_iv.rs,
+       table_needing_101_rows_fails_and_one_needing_100_passes and
+       sine_table_beyond_the_row_limit_fails_by_name. build_table names the
+       table, such as [Pulldown], in the failure.
+   * - A2
+     - The restart seam compared a continuation's first sample with the
+       value that .ic holds it at, so it read 0 for any restart, and a
+       300 mV jump at the second sample passed.
+     - high
+     - A continuation restarts from its predecessor's accepted point
+       nearest seam_overlap before that one's end, and its samples over
+       the overlap must stay within seam_share of settle_tolerance of the
+       predecessor's trace. The cache keeps the node voltages of that
+       point.
+     - tests/restart.rs, a_jump_at_the_second_sample_fails_the_seam,
+       seam_passes_just_inside_its_limit_and_fails_just_past_it and
+       ladder_restart_follows_the_single_run_and_its_seam_needs_the_magic_net.
+       In ngspice, the RC ladder restarted without its a_27_47# net is
+       4.58 mV off its fine part over the overlap and fails the seam, and
+       with it 2.13 uV. tests/model.rs bounds every seam of the model.
+   * - A3
+     - The restart's history check skipped alter lines it could not read,
+       so `alter rline=1e-06`, `alter rline = 1k` and
+       `alter lfixture = 2n` passed.
+     - medium
+     - Alter lines are read with SPICE scale suffixes and '=' attached to
+       either side, and a line that still cannot be read is refused by its
+       text.
+     - tests/restart.rs, alter_values_in_every_spelling_are_read and
+       alter_lines_that_cannot_be_read_are_refused_by_their_text.
+   * - A4
+     - The accuracy-gate guard of scripts/check matched only the key form
+       `gpio:spec:NAME`, so `gpio:spec`, `gpio:spec:*`,
+       `gpio*:spec:dc_level` and `gpio:spec:dc_*` left a gate pending.
+     - high
+     - scripts/gate_guard reads every key form that signoff accepts and
+       fails on a row it cannot read.
+     - tests/gate_guard.rs, one case for each key form, keys of other
+       checks and owners, and garbled rows.
+   * - A5
+     - Spec values were read without ranges. `interpolation_share = nan`
+       turned the row tolerance into its floor, since f64::max drops NaN,
+       and `frequency = -10e6` was accepted.
+     - medium
+     - Every number of the spec file, corner file and option set is
+       finite and in its range, or the file is refused with the key's
+       name. The folds that pick a worst figure fail on NaN.
+     - tests/config.rs, from nan_interpolation_share_is_refused_by_name to
+       option_set_with_negative_or_nan_reltol_is_refused, and
+       tests/figures.rs, greatest_fails_on_nan_first_or_last and
+       clamp_sum_with_a_nan_row_fails.
+   * - A6
+     - The DC playback's source-stepping fallback was said to be checked
+       against the load-line solve, but that figure had no row, and a
+       playback level of 1.070 V against a solve of 0.570 V passed.
+     - medium
+     - The dc_solver row bounds the worst playback level against the
+       solve at ngspice's vntol of 1 uV, an accuracy gate. The
+       pulldown_scaled fault is still caught by dc_level.
+     - tests/playback.rs,
+       a_playback_level_off_its_load_line_fails_the_solver_row.

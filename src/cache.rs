@@ -36,6 +36,7 @@ pub struct KeyParts<'a> {
     /// The breakpoint and margin that end a transient early, if any.
     pub until: Option<&'a str>,
     pub last: &'a [String],
+    pub restart: Option<f64>,
 }
 
 pub fn sha256_hex(bytes: &[u8]) -> String {
@@ -66,6 +67,9 @@ pub fn key(parts: &KeyParts) -> String {
     }
     for name in parts.last {
         text.push_str(&format!("last {name}\n"));
+    }
+    if let Some(before) = parts.restart {
+        text.push_str(&format!("restart {before:e}\n"));
     }
     sha256_hex(text.as_bytes())
 }
@@ -234,6 +238,7 @@ mod tests {
             save,
             until: None,
             last: &[],
+            restart: None,
         }
     }
 

@@ -13,6 +13,55 @@ use crate::error::Result;
 use crate::fail;
 use crate::netlist::Source;
 
+// ---- Value ranges ----------------------------------------------------------
+
+/// Values a number of the corner file, spec file or option set may take.
+/// Each also has to be finite, so NaN and infinity never pass.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Range {
+    Finite,
+    Positive,
+    Share,
+    AtLeast(f64),
+}
+
+impl Range {
+    fn holds(self, value: f64) -> bool {
+        value.is_finite()
+            && match self {
+                Range::Finite => true,
+                Range::Positive => value > 0.0,
+                Range::Share => value > 0.0 && value <= 1.0,
+                Range::AtLeast(low) => value >= low,
+            }
+    }
+
+    fn describe(self) -> String {
+        match self {
+            Range::Finite => "be finite".to_string(),
+            Range::Positive => "be positive".to_string(),
+            Range::Share => "lie above 0 and at most 1".to_string(),
+            Range::AtLeast(low) => format!("be at least {low}"),
+        }
+    }
+}
+
+/// Fails on the first value outside its range, naming its key.
+fn check_ranges<K: std::fmt::Display>(values: &[(K, f64, Range)]) -> Result<()> {
+    match values.iter().find(|(_, value, range)| !range.holds(*value)) {
+        Some((key, value, range)) => Err(fail!("{key} must {}, not {value}", range.describe())),
+        None => Ok(()),
+    }
+}
+
+/// Fails on the first relation between values that does not hold.
+fn check_relations(relations: &[(bool, String)]) -> Result<()> {
+    match relations.iter().find(|(holds, _)| !holds) {
+        Some((_, message)) => Err(fail!("{message}")),
+        None => Ok(()),
+    }
+}
+
 // ---- Corner file -----------------------------------------------------------
 
 /// One [[corner]] table, shared with signoff.
@@ -72,10 +121,16 @@ pub fn parse_corners(text: &str) -> Result<Vec<Corner>> {
         return Err(fail!("no [[corner]] table"));
     }
     for corner in &file.corner {
-        corner.temp()?;
-        if !(corner.vdd()? > 0.0) {
-            return Err(fail!("corner {}: vdd must be positive", corner.name));
+        let mut values = vec![
+            ("vdd".to_string(),  corner.vdd()?,  Range::Positive),
+            ("temp".to_string(), corner.temp()?, Range::Finite),
+        ];
+        for (name, value) in &corner.params {
+            if let Some(value) = number(value) {
+                values.push((format!("params.{name}"), value, Range::Finite));
+            }
         }
+        check_ranges(&values).map_err(|e| e.context(format!("corner {}", corner.name)))?;
     }
     Ok(file.corner)
 }
@@ -160,9 +215,12 @@ pub struct TransientSpec {
     pub row_error_share: f64,
     /// The fine part runs this long past the 80% crossing, seconds.
     pub edge_margin: f64,
-    /// A continuation's first point may differ from the fine part's last by
-    /// this share of settle_tolerance.
+    /// A continuation's samples over the overlap may differ from its
+    /// predecessor's trace by this share of settle_tolerance.
     pub seam_share: f64,
+    /// A continuation restarts this long before its predecessor's end,
+    /// seconds, and the two are compared over that overlap.
+    pub seam_overlap: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -251,10 +309,6 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     if spec.port_net(&spec.cell.pin).is_none_or(|net| net != "pad") {
         return Err(fail!("spec file {}: the pin {} must join the session net pad", path.display(), spec.cell.pin));
     }
-    let kit = &spec.kit;
-    if !(kit.load_limit > 0.0 && kit.stop > 0.0 && kit.edge_margin > 0.0 && kit.extracted_bound > 0.0 && kit.plain_bound > 0.0) {
-        return Err(fail!("spec file {}: the kit bench needs a positive load limit, stop, edge margin and bounds", path.display()));
-    }
     for (port, expression) in &spec.control {
         if !control_names().any(|name| name == port) {
             return Err(fail!("spec file {}: unknown control port {port}", path.display()));
@@ -264,21 +318,12 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     if let Some(missing) = control_names().find(|name| !spec.control.contains_key(*name)) {
         return Err(fail!("spec file {}: no control level for {missing}", path.display()));
     }
-    let sweep = &spec.sweep;
-    let share = |x: f64| x > 0.0 && x <= 1.0;
-    if !(sweep.finest_step > 0.0 && sweep.base_step >= sweep.finest_step && sweep.clamp_step > 0.0)
-        || !share(sweep.split_jump_share)
-        || !share(sweep.row_fit_share)
-    {
-        return Err(fail!(
-            "spec file {}: the sweep needs a positive finest step, a base step no finer, a positive clamp step \
-             and shares above 0 and at most 1",
-            path.display()
-        ));
-    }
+    let context = format!("spec file {}", path.display());
+    check_ranges(&spec_ranges(&spec)).map_err(|e| e.context(&context))?;
+    check_relations(&spec_relations(&spec)).map_err(|e| e.context(&context))?;
     let loads = &spec.dc_playback;
-    if loads.resistances.is_empty() || loads.resistances.iter().any(|r| !(*r > 0.0)) {
-        return Err(fail!("spec file {}: dc_playback needs positive resistances", path.display()));
+    if loads.resistances.is_empty() {
+        return Err(fail!("spec file {}: dc_playback needs resistances", path.display()));
     }
     if loads.terminations.is_empty() {
         return Err(fail!("spec file {}: dc_playback needs terminations", path.display()));
@@ -289,9 +334,6 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
         }
     }
     let fixture = &spec.fixture;
-    if !(fixture.r_fixture > 0.0 && fixture.c_fixture >= 0.0 && fixture.r_load > 0.0) {
-        return Err(fail!("spec file {}: the fixture needs positive R_fixture and R_load and a C_fixture of 0 or more", path.display()));
-    }
     if fixture.l_fixture != 0.0 {
         return Err(fail!(
             "spec file {}: L_fixture {} is refused; the session has no fixture inductor until package parasitics arrive",
@@ -304,30 +346,64 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     if ends != ["0", "vdd"] {
         return Err(fail!("spec file {}: v_fixture must hold \"0\" and \"vdd\" once each, not {:?}", path.display(), fixture.v_fixture));
     }
-    let transient = &spec.transient;
-    if !(transient.edge_time > 0.0
-        && transient.settle_tolerance > 0.0
-        && transient.probe_stop > transient.edge_time
-        && transient.stop_quantum > 0.0
-        && transient.stop_margin >= 1.0
-        && transient.row_error_share > 0.0
-        && transient.row_error_share < 1.0
-        && transient.edge_margin > 0.0
-        && transient.edge_margin < transient.probe_stop
-        && transient.seam_share > 0.0
-        && transient.seam_share <= 1.0)
-    {
-        return Err(fail!(
-            "spec file {}: the transient needs a positive edge, tolerance and quantum, a probe longer than the edge, \
-             a margin of at least 1, a row error share between 0 and 1, an edge margin shorter than the probe \
-             and a seam share above 0 and at most 1",
-            path.display()
-        ));
-    }
-    if !(spec.correlation.level_bound > 0.0) {
-        return Err(fail!("spec file {}: correlation level_bound must be positive", path.display()));
-    }
     Ok(spec)
+}
+
+/// Every number of the spec file with its key and range. The refine factor
+/// divides an interval into its finer sweep, so a factor of 1 would add no
+/// point.
+fn spec_ranges(spec: &Spec) -> Vec<(&'static str, f64, Range)> {
+    let (sweep, ccomp, fixture, transient, kit) = (&spec.sweep, &spec.ccomp, &spec.fixture, &spec.transient, &spec.kit);
+    let mut ranges = vec![
+        ("sweep.base_step",            sweep.base_step,                 Range::Positive),
+        ("sweep.finest_step",          sweep.finest_step,               Range::Positive),
+        ("sweep.clamp_step",           sweep.clamp_step,                Range::Positive),
+        ("sweep.refine_factor",        f64::from(sweep.refine_factor),  Range::AtLeast(2.0)),
+        ("sweep.refine_limit",         f64::from(sweep.refine_limit),   Range::AtLeast(1.0)),
+        ("sweep.interpolation_floor",  sweep.interpolation_floor,       Range::Positive),
+        ("sweep.interpolation_share",  sweep.interpolation_share,       Range::Share),
+        ("sweep.split_jump_share",     sweep.split_jump_share,          Range::Share),
+        ("sweep.row_fit_share",        sweep.row_fit_share,             Range::Share),
+        ("ccomp.bias_share",           ccomp.bias_share,                Range::Share),
+        ("ccomp.frequency",            ccomp.frequency,                 Range::Positive),
+        ("fixture.r_fixture",          fixture.r_fixture,               Range::Positive),
+        ("fixture.l_fixture",          fixture.l_fixture,               Range::AtLeast(0.0)),
+        ("fixture.c_fixture",          fixture.c_fixture,               Range::AtLeast(0.0)),
+        ("fixture.r_load",             fixture.r_load,                  Range::Positive),
+        ("transient.edge_time",        transient.edge_time,             Range::Positive),
+        ("transient.settle_tolerance", transient.settle_tolerance,      Range::Positive),
+        ("transient.probe_stop",       transient.probe_stop,            Range::Positive),
+        ("transient.stop_quantum",     transient.stop_quantum,          Range::Positive),
+        ("transient.stop_margin",      transient.stop_margin,           Range::AtLeast(1.0)),
+        ("transient.doubling_limit",   transient.doubling_limit as f64, Range::AtLeast(1.0)),
+        ("transient.row_error_share",  transient.row_error_share,       Range::Share),
+        ("transient.edge_margin",      transient.edge_margin,           Range::Positive),
+        ("transient.seam_share",       transient.seam_share,            Range::Share),
+        ("transient.seam_overlap",     transient.seam_overlap,          Range::Positive),
+        ("correlation.level_bound",    spec.correlation.level_bound,    Range::Positive),
+        ("kit.load_limit",             kit.load_limit,                  Range::Positive),
+        ("kit.stop",                   kit.stop,                        Range::Positive),
+        ("kit.edge_margin",            kit.edge_margin,                 Range::Positive),
+        ("kit.extracted_bound",        kit.extracted_bound,             Range::Positive),
+        ("kit.plain_bound",            kit.plain_bound,                 Range::Positive),
+    ];
+    ranges.extend(spec.dc_playback.resistances.iter().map(|&ohms| ("dc_playback.resistances", ohms, Range::Positive)));
+    ranges
+}
+
+/// Relations between numbers of the spec file, each with its message.
+fn spec_relations(spec: &Spec) -> Vec<(bool, String)> {
+    let (base, finest) = (spec.sweep.base_step, spec.sweep.finest_step);
+    let transient = &spec.transient;
+    let (edge, probe, margin, share) = (transient.edge_time, transient.probe_stop, transient.edge_margin, transient.row_error_share);
+    let overlap = transient.seam_overlap;
+    vec![
+        (base >= finest,   format!("sweep.base_step {base} is finer than sweep.finest_step {finest}")),
+        (probe > edge,     format!("transient.probe_stop {probe} is not longer than transient.edge_time {edge}")),
+        (margin < probe,   format!("transient.edge_margin {margin} is not shorter than transient.probe_stop {probe}")),
+        (share < 1.0,      format!("transient.row_error_share {share} is not below 1")),
+        (overlap < margin, format!("transient.seam_overlap {overlap} is not shorter than transient.edge_margin {margin}")),
+    ]
 }
 
 /// Ports held at one level through every analysis.
@@ -392,8 +468,29 @@ fn plain(value: &toml::Value) -> String {
 pub fn read_options(path: &Path) -> Result<OptionSet> {
     let text = fs::read_to_string(path).map_err(|e| fail!("option set {}: {e}", path.display()))?;
     let set: OptionSet = toml::from_str(&text).map_err(|e| fail!("option set {}: {e}", path.display()))?;
-    if set.options.is_empty() || !(set.tmax > 0.0) || !(set.tail_tmax >= set.tmax) {
-        return Err(fail!("option set {}: needs an [options] table, a positive tmax and a tail_tmax no smaller", path.display()));
+    let context = format!("option set {}", path.display());
+    if set.options.is_empty() {
+        return Err(fail!("{context}: needs an [options] table"));
     }
+    let mut values = vec![("tmax".to_string(), set.tmax, Range::Positive), ("tail_tmax".to_string(), set.tail_tmax, Range::Positive)];
+    for (name, value) in &set.options {
+        if let Some(value) = number(value) {
+            values.push((format!("options.{name}"), value, option_range(name)));
+        }
+    }
+    check_ranges(&values).map_err(|e| e.context(&context))?;
+    check_relations(&[(set.tail_tmax >= set.tmax, format!("tail_tmax {} is smaller than tmax {}", set.tail_tmax, set.tmax))])
+        .map_err(|e| e.context(&context))?;
     Ok(set)
+}
+
+/// Range of a number on the .options card. Temperatures may lie below 0,
+/// and tolerances and conductances must lie above it. Others, such as step
+/// counts, may be 0 to turn their step off.
+fn option_range(name: &str) -> Range {
+    match name.to_ascii_lowercase().as_str() {
+        "temp" | "tnom" => Range::Finite,
+        "reltol" | "abstol" | "vntol" | "chgtol" | "trtol" | "pivtol" | "pivrel" | "gmin" | "rshunt" => Range::Positive,
+        _ => Range::AtLeast(0.0),
+    }
 }

@@ -9,6 +9,7 @@ use crate::extract::iv::{self, Microvolts, State, Sweep};
 use crate::extract::vt::{self, Trace};
 use crate::fail;
 use crate::ibis::{self, Column, IbisFile, IvKind, WaveformTable};
+use crate::pick::Greatest;
 use crate::playback::Buffer;
 use crate::playback::dc::{self, DcPoint, DcSummary};
 use crate::project::{self, CornerData, CornerRun, Transient};
@@ -75,16 +76,16 @@ pub fn tables_not_ascending(text: &str) -> Result<usize> {
 }
 
 /// Worst current step between neighbouring rows of a parsed table, any column.
-pub fn worst_jump(table: &ibis::IvTable) -> f64 {
-    let mut worst: f64 = 0.0;
+pub fn worst_jump(table: &ibis::IvTable) -> Result<f64> {
+    let mut jumps = Vec::new();
     for pair in table.rows.windows(2) {
         for column in Column::ALL {
             if let (Some(a), Some(b)) = (pair[0].current.get(column), pair[1].current.get(column)) {
-                worst = worst.max((b - a).abs());
+                jumps.push((b - a).abs());
             }
         }
     }
-    worst
+    jumps.greatest(&format!("current step of [{}]", table.kind.keyword()))
 }
 
 /// The figures of one column, all taken from the parsed file; the sweep is
@@ -95,15 +96,15 @@ pub fn column_figures(spec: &Spec, text: &str, parsed: &IbisFile, run: &CornerRu
     let mut figures = vec![figure("iv_tables_not_ascending", tables_not_ascending(text)? as f64)];
     let mut rows_max = 0;
     let mut step_misses = 0;
-    let mut jump_max: f64 = 0.0;
-    let mut readback: f64 = 0.0;
+    let mut table_jumps = Vec::new();
+    let mut readbacks = Vec::new();
     let mut jumps = Vec::new();
     for kind in IvKind::ALL {
         let table = parsed.model.table(kind).ok_or_else(|| fail!("the parsed file lacks [{}]", kind.keyword()))?;
         rows_max = rows_max.max(table.rows.len());
-        let jump = worst_jump(table);
+        let jump = worst_jump(table)?;
         jumps.push(figure(&format!("jump_{}_ma", kind.keyword().to_ascii_lowercase().replace(' ', "_")), jump * 1e3));
-        jump_max = jump_max.max(jump);
+        table_jumps.push(jump);
         if jump > spec.sweep.clamp_step {
             step_misses += 1;
         }
@@ -112,14 +113,14 @@ pub fn column_figures(spec: &Spec, text: &str, parsed: &IbisFile, run: &CornerRu
             let pad = iv::pad_voltage(kind, vdd, iv::to_microvolts(row.voltage));
             let simulated = iv::table_current(kind, &data.sweep, pad)
                 .ok_or_else(|| fail!("[{}] row {} V was not simulated at {}", kind.keyword(), row.voltage, column.name()))?;
-            readback = readback.max((written - simulated).abs() / simulated.abs().max(1e-15));
+            readbacks.push((written - simulated).abs() / simulated.abs().max(1e-15));
         }
     }
     figures.push(figure("iv_rows_max", rows_max as f64));
     figures.push(figure("iv_step_misses", step_misses as f64));
-    figures.push(figure("iv_worst_jump_ma", jump_max * 1e3));
+    figures.push(figure("iv_worst_jump_ma", table_jumps.greatest("worst jump of an I-V table")? * 1e3));
     figures.extend(jumps);
-    figures.push(figure("iv_readback_error_ppm", readback * 1e6));
+    figures.push(figure("iv_readback_error_ppm", readbacks.greatest("readback error of an I-V row")? * 1e6));
     figures.push(figure("clamp_sum_error_ratio", clamp_sum_error(spec, parsed, column, vdd, &data.sweep)?));
     let c_comp = parsed.model.c_comp.get(column).ok_or_else(|| fail!("C_comp has NA in the {} column", column.name()))?;
     figures.push(figure("ccomp_pf", c_comp * 1e12));
@@ -134,8 +135,7 @@ pub fn clamp_sum_error(spec: &Spec, parsed: &IbisFile, column: Column, vdd: Micr
     let ground = parsed.model.table(IvKind::GndClamp).ok_or_else(|| fail!("no [GND Clamp]"))?;
     let power = parsed.model.table(IvKind::PowerClamp).ok_or_else(|| fail!("no [POWER Clamp]"))?;
     let rule = project::row_rule(spec);
-    let mut worst: f64 = 0.0;
-    let mut checked = 0;
+    let mut errors = Vec::new();
     for (&pad, _) in sweep.points.iter() {
         // Beyond the rails and inside IBIS's range of -vdd to 2 vdd
         if (pad >= 0 && pad <= vdd) || pad < -vdd || pad > 2 * vdd {
@@ -145,13 +145,12 @@ pub fn clamp_sum_error(spec: &Spec, parsed: &IbisFile, column: Column, vdd: Micr
         let v = iv::to_volts(pad);
         let sum = ground.current(column, v).ok_or_else(|| fail!("[GND Clamp] NA at {v} V"))?
             + power.current(column, iv::to_volts(vdd) - v).ok_or_else(|| fail!("[POWER Clamp] NA at {v} V"))?;
-        worst = worst.max((sum - off).abs() / rule.tolerance(off));
-        checked += 1;
+        errors.push((sum - off).abs() / rule.tolerance(off));
     }
-    if checked == 0 {
+    if errors.is_empty() {
         return Err(fail!("no sweep point lies beyond the rails"));
     }
-    Ok(worst)
+    errors.greatest("clamp sum error beyond the rails")
 }
 
 // ---- V-t tables and [Ramp] -------------------------------------------------
@@ -189,7 +188,7 @@ pub fn transient_figures(spec: &Spec, parsed: &IbisFile, run: &CornerRun, data: 
     let buffer = Buffer::new(parsed, column)?;
     let mut load_line = Vec::new();
     let mut rows_max = 0;
-    let mut row_error: f64 = 0.0;
+    let mut row_errors = Vec::new();
     let mut each = Vec::new();
     for settled in &data.transients {
         let transient = settled.transient;
@@ -220,10 +219,12 @@ pub fn transient_figures(spec: &Spec, parsed: &IbisFile, run: &CornerRun, data: 
         load_line.push((name.clone(), (written - solved) / vdd));
         // Interpolation of the parsed table at every simulated sample
         let bound = spec.transient.row_error_share * vt::swing(&settled.trace).abs();
+        let mut errors = Vec::new();
         for (&t, &v) in settled.trace.time.iter().zip(&settled.trace.voltage) {
             let read = table.voltage(column, t).ok_or_else(|| fail!("{name}: NA at {t} s"))?;
-            row_error = row_error.max((read - v).abs() / bound);
+            errors.push((read - v).abs() / bound);
         }
+        row_errors.push(errors.greatest(&format!("row error of {name}"))?);
         let trace = table_trace(table, column)?;
         each.push(figure(&format!("{name}_t50_ns"), vt::share_crossing(&trace, 0.5)? * 1e9));
     }
@@ -231,7 +232,7 @@ pub fn transient_figures(spec: &Spec, parsed: &IbisFile, run: &CornerRun, data: 
     let mut figures = vec![
         figure("vt_load_line_error_share", worst.abs()),
         figure("vt_rows_max", rows_max as f64),
-        figure("vt_row_error_ratio", row_error),
+        figure("vt_row_error_ratio", row_errors.greatest("row error of a V-t table")?),
     ];
     figures.extend(each);
     Ok(figures)

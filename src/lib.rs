@@ -16,6 +16,7 @@ pub mod kit;
 pub mod measure;
 pub mod netlist;
 pub mod ngspice;
+pub mod pick;
 pub mod playback;
 pub mod project;
 pub mod report;

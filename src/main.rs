@@ -66,6 +66,8 @@ enum Command {
         #[arg(value_name = "OUT")]
         out: PathBuf,
     },
+    /// The libngspice that each ngspice session loads, and its version
+    Simulator,
     /// One ngspice session in FOLDER (internal)
     #[command(hide = true)]
     Worker {
@@ -122,6 +124,12 @@ fn dispatch(command: Command) -> Result<()> {
             let source = netlist::Source::from_name(&source)
                 .ok_or_else(|| Error::new(format!("netlist source '{source}' is neither extracted nor plain")))?;
             netlist::build(source, &kit, &cell, &cache, &out).map_err(|e| Error::new(e.to_string()))
+        }
+        Command::Simulator => {
+            let (library, version) = runway_ibis::ngspice::session::simulator()?;
+            println!("libngspice {library}");
+            println!("version    {version}");
+            Ok(())
         }
         Command::Worker { folder } => runway_ibis::ngspice::session::worker_main(&folder),
     }

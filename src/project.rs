@@ -58,6 +58,14 @@ impl Project {
         for name in ["iv_sweep", "ac", "op", "playback_op", "vt", "ramp", "kit"] {
             controls.insert(name.to_string(), read(&format!("{name}.ctl"))?);
         }
+        // The overlap holds a sample past the one that .ic holds
+        if spec.transient.seam_overlap < 2.0 * options.tail_tmax {
+            return Err(fail!(
+                "seam_overlap {:e} s is shorter than two tail steps of {:e} s",
+                spec.transient.seam_overlap,
+                options.tail_tmax
+            ));
+        }
         let mut names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         names.sort();
         if names != ["max", "min", "typ"] {
@@ -418,8 +426,8 @@ pub struct Part {
     /// Largest step.
     pub step: f64,
     pub points: usize,
-    /// A continuation's first point against its restart point; none for
-    /// the fine part.
+    /// A continuation's worst difference from its predecessor over the
+    /// overlap; none for the fine part.
     pub seam: Option<f64>,
     pub seconds: f64,
     /// False where the cache served it.
@@ -437,8 +445,10 @@ pub struct Settled {
     pub level: f64,
     pub rounds: Vec<(f64, f64)>,
     pub parts: Vec<Part>,
-    /// Held nets' voltages at the last point, where a later restart starts.
+    /// Held nets' voltages at the restart point, seam_overlap before the
+    /// end, where a later continuation starts, and that point's run time.
     pub voltages: BTreeMap<String, f64>,
+    pub restart: f64,
     pub seconds: f64,
     /// Analyses of the run, its two levels and every part, that the cache
     /// did not serve.

@@ -72,8 +72,15 @@ pub fn model_report(
     dc_points: &[Vec<DcPoint>],
     seconds: f64,
     cache_bytes: u64,
+    simulator: &str,
 ) -> Result<String> {
-    let mut report = String::from("# Model figures\n\nEach figure is taken from the parsed file.\n\n| figure |");
+    let mut report = format!(
+        "# Model figures\n\nThe runs used {simulator} with option set {}. The tables' rows, jumps and steps, \
+         C_comp at vdd/2, dV/dt and the 50% crossing times are read from the parsed file. The readback, row error, \
+         clamp sum and load line figures set the parsed file against the runs. C_comp at 0 V and at vdd, each \
+         run's stop and settling error and the DC levels come from the runs alone.\n\n| figure |",
+        options.name
+    );
     let mut table: Vec<(String, Vec<f64>)> = Vec::new();
     for (run, figures) in runs.iter().zip(columns) {
         report.push_str(&format!(" {} |", run.corner.name));
@@ -162,16 +169,19 @@ pub fn transient_report(spec: &Spec, options: &OptionSet, runs: &[CornerRun], da
     let t = &spec.transient;
     let mut text = format!(
         "\n# V-t and ramp runs\n\nEach run's fine part runs at tmax {} ps until {} ns past the pad's 80% crossing. \
-         Continuations restart from its node voltages at tail_tmax {} ps, first to the {} ns probe stop, and each \
-         run is judged against the operating point of its final state into the same load, within {} mV. A seam is \
-         a continuation's first point against the point it restarts from.\n\n\
+         Continuations run at tail_tmax {} ps, first to the {} ns probe stop, and each run is judged against the \
+         operating point of its final state into the same load, within {} mV. A continuation restarts from the node \
+         voltages of its predecessor's accepted point nearest {} ns before that one's end, and its seam is its worst \
+         difference from the predecessor's trace over that overlap, bounded at {:.0} uV.\n\n\
          | corner | run | fine part ends ns | continuations, stop ns at step ps | seams uV | points of each part | seconds of each part | last error mV |\n\
          |---|---|---|---|---|---|---|---|\n",
         options.tmax * 1e12,
         t.edge_margin * 1e9,
         options.tail_tmax * 1e12,
         t.probe_stop * 1e9,
-        t.settle_tolerance * 1e3
+        t.settle_tolerance * 1e3,
+        t.seam_overlap * 1e9,
+        t.seam_share * t.settle_tolerance * 1e6
     );
     for (run, d) in runs.iter().zip(data) {
         for settled in &d.transients {

@@ -6,11 +6,12 @@
 mod common;
 
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use common::{PLAIN_CELL as CELL, executable, root, scratch};
 use runway_ibis::netlist;
+use runway_ibis::ngspice::worker;
 
 const USAGE_ERROR: i32 = 2;
 const FAILED_RUN:  i32 = 1;
@@ -53,12 +54,26 @@ fn assert_flag(text: &str, flag: &str, default: &str) {
     assert!(line.contains(&format!("[default: {default}]")), "{flag} shows no default {default}: {line}");
 }
 
+// ---- Simulator -------------------------------------------------------------
+
+#[test]
+fn simulator_names_the_loaded_library_and_its_version() {
+    let output = Command::new(executable()).arg("simulator").output().expect("runway-ibis runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = String::from_utf8_lossy(&output.stdout);
+    let library = text.lines().find_map(|l| l.strip_prefix("libngspice")).map(str::trim).unwrap_or_else(|| panic!("no library in\n{text}"));
+    assert!(Path::new(library).is_file(), "{library} is no file");
+    let version = text.lines().find_map(|l| l.strip_prefix("version")).unwrap_or_else(|| panic!("no version in\n{text}"));
+    assert!(version.contains("ngspice-"), "{version}");
+    assert_eq!(worker::simulator_version(&executable()).expect("version"), version.trim().trim_start_matches('*').trim());
+}
+
 // ---- Help ------------------------------------------------------------------
 
 #[test]
 fn top_help_lists_the_commands_and_the_kit_variables() {
     let text = help(&["--help"]);
-    for command in ["run", "model", "netlist", "help"] {
+    for command in ["run", "model", "netlist", "simulator", "help"] {
         assert!(text.lines().any(|line| line.trim_start().starts_with(command)), "no {command} in\n{text}");
     }
     assert!(!text.contains("worker"), "the internal worker command is listed\n{text}");

@@ -3,10 +3,14 @@
 // Corner file, spec file, option set and control levels
 // ---------------------------------------------------------------------------
 
-use std::path::PathBuf;
+use std::collections::hash_map::DefaultHasher;
+use std::fs;
+use std::hash::{Hash, Hasher};
+use std::path::{Path, PathBuf};
 
-use runway_ibis::config::{self, read_corners, read_options, read_spec};
+use runway_ibis::config::{self, parse_corners, read_corners, read_options, read_spec};
 use runway_ibis::netlist::Source;
+use runway_ibis::project::Project;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -150,6 +154,156 @@ fn spec_with_a_fixture_inductor_fails() {
 fn spec_with_both_fixtures_to_ground_fails() {
     let error = read_spec(&case("spec_two_fixtures_to_ground.toml")).expect_err("fixture B missing");
     assert!(error.message.contains("v_fixture must hold"), "{error}");
+}
+
+// ---- Value ranges ----------------------------------------------------------
+
+const SPEC:    &str = "specs/sky130_gpiov2.toml";
+const OPTIONS: &str = "options/default.toml";
+
+/// A project file with one key of one table set to `value`, written to a
+/// scratch file. Keys above the first heading belong to table "".
+fn with_value(file: &str, table: &str, key: &str, value: &str) -> PathBuf {
+    let text = fs::read_to_string(root().join(file)).expect(file);
+    let mut heading = "";
+    let mut found = false;
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        if line.starts_with('[') {
+            heading = line.trim_matches(['[', ']']);
+        }
+        if heading == table && line.split('=').next().map(str::trim) == Some(key) {
+            lines.push(format!("{key} = {value}"));
+            found = true;
+        } else {
+            lines.push(line.to_string());
+        }
+    }
+    assert!(found, "{file} has no {table}.{key}");
+    // The name leaves the key out, so only the message can name it.
+    let mut hasher = DefaultHasher::new();
+    (file, table, key, value).hash(&mut hasher);
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("config");
+    fs::create_dir_all(&folder).expect("scratch folder");
+    let path = folder.join(format!("case_{:016x}.toml", hasher.finish()));
+    fs::write(&path, lines.join("\n") + "\n").expect("case written");
+    path
+}
+
+/// The message refusing one spec value, which must name its key
+fn spec_refuses(table: &str, key: &str, value: &str) -> String {
+    let case = format!("{table}.{key} = {value}");
+    let message = read_spec(&with_value(SPEC, table, key, value)).expect_err(&case).message;
+    assert!(message.contains(&format!("{table}.{key} must")), "{case}: {message}");
+    message
+}
+
+fn spec_accepts(table: &str, key: &str, value: &str) {
+    read_spec(&with_value(SPEC, table, key, value)).unwrap_or_else(|e| panic!("{table}.{key} = {value}: {e}"));
+}
+
+#[test]
+fn nan_interpolation_share_is_refused_by_name() {
+    // f64::max drops NaN, so the row tolerance would fall to the floor.
+    let message = spec_refuses("sweep", "interpolation_share", "nan");
+    assert!(message.contains("not NaN"), "{message}");
+}
+
+#[test]
+fn negative_frequency_is_refused_by_name() {
+    let message = spec_refuses("ccomp", "frequency", "-10e6");
+    assert!(message.contains("must be positive, not -10000000"), "{message}");
+}
+
+#[test]
+fn share_just_above_1_is_refused_and_1_accepted() {
+    let shares = [
+        ("sweep",     "interpolation_share"),
+        ("sweep",     "split_jump_share"),
+        ("sweep",     "row_fit_share"),
+        ("ccomp",     "bias_share"),
+        ("transient", "seam_share"),
+    ];
+    for (table, key) in shares {
+        spec_refuses(table, key, "1.0000001");
+        spec_refuses(table, key, "0");
+        spec_accepts(table, key, "1.0");
+    }
+}
+
+#[test]
+fn count_below_its_least_is_refused() {
+    spec_refuses("sweep", "refine_limit", "0");
+    spec_refuses("transient", "doubling_limit", "0");
+    // A factor of 1 would sweep an interval at its own width, adding no point.
+    spec_refuses("sweep", "refine_factor", "1");
+    spec_accepts("sweep", "refine_factor", "2");
+    spec_accepts("transient", "doubling_limit", "1");
+}
+
+#[test]
+fn zero_time_is_refused_by_name() {
+    for (table, key) in [("transient", "edge_time"), ("transient", "stop_quantum"), ("kit", "stop"), ("kit", "edge_margin")] {
+        spec_refuses(table, key, "0");
+    }
+}
+
+#[test]
+fn infinite_value_is_refused_by_name() {
+    for (table, key) in [("sweep", "interpolation_floor"), ("fixture", "r_load"), ("correlation", "level_bound"), ("kit", "load_limit")] {
+        let message = spec_refuses(table, key, "inf");
+        assert!(message.contains("not inf"), "{message}");
+    }
+}
+
+#[test]
+fn seam_overlap_is_positive_and_shorter_than_the_edge_margin() {
+    spec_refuses("transient", "seam_overlap", "0");
+    spec_accepts("transient", "seam_overlap", "1.99e-9");
+    let message = read_spec(&with_value(SPEC, "transient", "seam_overlap", "2.01e-9")).expect_err("past the edge margin").message;
+    assert!(message.contains("transient.seam_overlap") && message.contains("edge_margin"), "{message}");
+}
+
+#[test]
+fn seam_overlap_of_fewer_than_two_tail_steps_is_refused() {
+    // 100 ps tail steps: 0.2 ns holds two, 0.19 ns does not
+    let load = |overlap: &str| {
+        let spec = with_value(SPEC, "transient", "seam_overlap", overlap);
+        Project::load(&root(), Path::new("corners/sky130.toml"), &spec, Path::new(OPTIONS))
+    };
+    assert!(load("0.2e-9").is_ok(), "two tail steps refused");
+    let message = load("0.19e-9").err().expect("fewer than two tail steps accepted").message;
+    assert!(message.contains("seam_overlap") && message.contains("two tail steps"), "{message}");
+}
+
+#[test]
+fn fixture_capacitance_may_be_0_but_not_less() {
+    spec_accepts("fixture", "c_fixture", "0");
+    spec_refuses("fixture", "c_fixture", "-1e-12");
+    spec_refuses("fixture", "c_fixture", "nan");
+}
+
+#[test]
+fn corner_with_nan_temp_is_refused() {
+    let text = fs::read_to_string(root().join("corners/sky130.toml")).expect("corner file");
+    let message = parse_corners(&text.replacen("temp    = 25", "temp    = nan", 1)).expect_err("NaN temp").message;
+    assert!(message.contains("corner typ: temp must be finite"), "{message}");
+    let message = parse_corners(&text.replacen("vccd = 1.8", "vccd = inf", 1)).expect_err("infinite vccd").message;
+    assert!(message.contains("corner typ: params.vccd must be finite"), "{message}");
+}
+
+#[test]
+fn option_set_with_nan_tmax_is_refused() {
+    let error = read_options(&with_value(OPTIONS, "", "tmax", "nan")).expect_err("NaN tmax");
+    assert!(error.message.contains("tmax must be positive, not NaN"), "{error}");
+}
+
+#[test]
+fn option_set_with_negative_or_nan_reltol_is_refused() {
+    for value in ["-1", "nan"] {
+        let error = read_options(&with_value(OPTIONS, "options", "reltol", value)).expect_err(value);
+        assert!(error.message.contains("options.reltol must be positive"), "{value}: {error}");
+    }
 }
 
 // ---- Control levels --------------------------------------------------------

@@ -67,7 +67,6 @@ fn jump_just_over_step_keeps_both_neighbours() {
             let selection = select_rows(&table, &rule).expect("four points select");
             let what = format!("{} mA jump in column {column}", sign * jump * 1e3);
             assert_eq!(selection.indices, rows, "{what}");
-            assert_eq!(selection.widened, 1.0, "{what}");
             assert!((selection.worst_jump - jump).abs() < 1e-12, "{what}: worst jump {}", selection.worst_jump);
         }
     }
@@ -98,7 +97,6 @@ fn straight_segments_keep_only_their_ends() {
     });
     let selection = select_rows(&kinked, &RULE).expect("kinked table selects");
     assert_eq!(selection.indices, [0, 10, 20]);
-    assert_eq!(selection.widened, 1.0);
 
     let straight = points(-1.0, 0.1, 21, |_, v| columns.map(|(below, _, offset)| 1e-3 * (below * v + offset)));
     let selection = select_rows(&straight, &RULE).expect("straight table selects");
@@ -133,23 +131,35 @@ fn curvature_adds_rows_where_the_line_error_passes_tolerance() {
 }
 
 #[test]
-fn table_needing_101_rows_is_widened_to_fit_100() {
-    // Every neighbouring pair steps 76 mA in typ, so the rule as stated needs
-    // every point. Two steps (152 mA) fit only once the rule is widened by
-    // more than 2, which leaves every second point: 51 rows.
+fn table_needing_101_rows_fails_and_one_needing_100_passes() {
+    // Every neighbouring pair steps 76 mA in typ, past the 75 mA step, so
+    // the rule needs every point as a row
     let ramp = |count| points(0.0, 0.01, count, |k, _| [0.076 * k as f64, 0.040 * k as f64, 0.5 - 0.060 * k as f64]);
 
     let fits = select_rows(&ramp(100), &RULE).expect("100 points select");
     assert_eq!(fits.indices.len(), 100);
-    assert_eq!(fits.widened, 1.0);
     assert!((fits.worst_jump - 0.076).abs() < 1e-9, "worst jump {}", fits.worst_jump);
 
-    let over = select_rows(&ramp(101), &RULE).expect("101 points select");
-    assert!(over.indices.len() <= RULE.max_rows, "{} rows", over.indices.len());
-    assert_eq!(over.indices, (0..=100).step_by(2).collect::<Vec<_>>());
-    assert!(over.widened > 2.0, "widened by {}", over.widened);
-    assert!(over.worst_jump > RULE.step);
-    assert!((over.worst_jump - 0.152).abs() < 1e-9, "worst jump {}", over.worst_jump);
+    let error = select_rows(&ramp(101), &RULE).expect_err("101 rows refused");
+    assert!(error.message.contains("needs 101 rows") && error.message.contains("limit of 100"), "{error}");
+}
+
+#[test]
+fn sine_table_beyond_the_row_limit_fails_by_name() {
+    // Three columns of 1,001 points, sines of 0.25 A to 0.35 A over 10 V,
+    // need far more than 100 rows at a 75 mA step
+    let sine = points(0.0, 0.01, 1001, |_, v| {
+        [0.3 * (v * 4.0).sin(), 0.25 * (v * 4.4 + 0.4).sin(), 0.35 * (v * 3.6 - 0.3).sin()]
+    });
+    let error = select_rows(&sine, &RULE).expect_err("a sine table beyond the limit is refused");
+    let needed: usize = error
+        .message
+        .split("needs ")
+        .nth(1)
+        .and_then(|rest| rest.split(' ').next())
+        .and_then(|count| count.parse().ok())
+        .unwrap_or_else(|| panic!("no row count in {error}"));
+    assert!(needed > IV_TABLE_ROWS, "{error}");
 }
 
 #[test]
@@ -378,6 +388,11 @@ fn tables_hold_each_corner_in_its_own_column() {
             }
         }
     }
+
+    // Two rows can hold no table of these pads
+    let tight = RowRule { max_rows: 2, ..RULE };
+    let error = build_table(IvKind::Pulldown, &corners, &tight).expect_err("two rows refused");
+    assert!(error.message.starts_with("[Pulldown]") && error.message.contains("limit of 2"), "{error}");
 
     // First rows at -3.6 V, pads 6.9, 6.6 and 7.2 V for typ, min and max
     let first = |kind| build_table(kind, &corners, &RULE).expect("table builds").0.rows[0].current.clone();

@@ -13,6 +13,7 @@ use runway_ibis::project::{self, CornerData, CornerRun, Timing};
 use runway_ibis::report;
 use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
 use runway_ibis::ngspice::binding::Values;
+use runway_ibis::pick::Greatest;
 
 const TABLES:         &str = include_str!("cases/figures/tables.ibs");
 const ONE_DESCENDING: &str = include_str!("cases/figures/one_descending.ibs");
@@ -139,13 +140,43 @@ fn worst_jump_is_found_first_or_last() {
             row(2.0,  0.050, 0.071, -0.052),
         ],
     };
-    assert!((figures::worst_jump(&first) - 0.090).abs() < 1e-12, "{}", figures::worst_jump(&first));
-    assert!((figures::worst_jump(&last) - 0.090).abs() < 1e-12, "{}", figures::worst_jump(&last));
+    let jump = |table: &IvTable| figures::worst_jump(table).expect("worst jump");
+    assert!((jump(&first) - 0.090).abs() < 1e-12, "{}", jump(&first));
+    assert!((jump(&last) - 0.090).abs() < 1e-12, "{}", jump(&last));
 
     // NA in typ at 0 V leaves the 40 mA steps of max as the worst.
     let mut hidden = first.clone();
     hidden.rows[1].current.typ = None;
-    assert!((figures::worst_jump(&hidden) - 0.040).abs() < 1e-12, "{}", figures::worst_jump(&hidden));
+    assert!((jump(&hidden) - 0.040).abs() < 1e-12, "{}", jump(&hidden));
+}
+
+#[test]
+fn worst_jump_with_a_nan_current_fails() {
+    let table = typ_table(IvKind::Pulldown, &[(-1.0, 0.0), (0.0, f64::NAN), (1.0, 0.11), (2.0, 0.12)]);
+    let error = figures::worst_jump(&table).expect_err("NaN current");
+    assert!(error.message.contains("current step of [Pulldown] is not a number"), "{error}");
+}
+
+// ---- Greatest value --------------------------------------------------------
+
+#[test]
+fn greatest_fails_on_nan_first_or_last() {
+    for values in [[1.0, f64::NAN], [f64::NAN, 1.0]] {
+        let error = values.greatest("jump").expect_err("NaN refused");
+        assert_eq!(error.message, "jump is not a number", "{values:?}");
+    }
+}
+
+#[test]
+fn greatest_of_unequal_values_is_the_larger_in_either_order() {
+    assert_eq!([1.0, 2.0].greatest("jump").expect("1 then 2"), 2.0);
+    assert_eq!([2.0, 1.0].greatest("jump").expect("2 then 1"), 2.0);
+}
+
+#[test]
+fn greatest_of_no_value_fails() {
+    let error = Vec::<f64>::new().greatest("jump").expect_err("nothing to pick");
+    assert!(error.message.contains("no jump"), "{error}");
 }
 
 // ---- Clamp sum -------------------------------------------------------------
@@ -219,6 +250,14 @@ fn clamp_sum_without_points_beyond_the_rails_fails() {
 
     let file = file_with(vec![typ_table(IvKind::GndClamp, &GROUND_ROWS)]);
     assert!(figures::clamp_sum_error(&spec(), &file, Column::Typ, VDD, &off_sweep(&CLAMPED)).is_err(), "no [POWER Clamp]");
+}
+
+#[test]
+fn clamp_sum_with_a_nan_row_fails() {
+    let mut ground = GROUND_ROWS;
+    ground[1].1 = f64::NAN;
+    let error = clamp_error(&ground, &POWER_ROWS, &off_sweep(&CLAMPED)).expect_err("NaN row");
+    assert!(error.message.contains("clamp sum error beyond the rails is not a number"), "{error}");
 }
 
 // ---- Column figures --------------------------------------------------------

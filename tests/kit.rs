@@ -297,6 +297,33 @@ fn rc_step_transition() {
     assert!((derated - 2.0 * wanted).abs() < 0.02 * STEP, "{derated:e}");
 }
 
+// Thresholds whose rise and fall fields all differ, so that a ramp or input
+// time read from the other edge's fields fails. By hand, with T the table's
+// transition: the rising ramp lasts T 0.5 / 0.8 = 0.625 T and passes 40% at
+// 0.25 T; the falling ramp lasts T 0.5 / 0.4 = 1.25 T and passes 30%, down
+// from 100%, at 0.7 of it, 0.875 T.
+#[test]
+fn input_ramp_reads_each_edge_from_its_own_thresholds() {
+    let thresholds = Thresholds {
+        input_rise:      0.4,
+        input_fall:      0.3,
+        output_rise:     0.6,
+        output_fall:     0.45,
+        slew_lower_rise: 0.1,
+        slew_upper_rise: 0.9,
+        slew_lower_fall: 0.3,
+        slew_upper_fall: 0.7,
+        slew_derate:     0.5,
+    };
+    let transition = 0.2e-9;
+    for (rising, ramp, threshold) in [(true, 0.625, 0.25), (false, 1.25, 0.875)] {
+        let found = measure::input_ramp(transition, &thresholds, rising);
+        assert!(close(found, ramp * transition, 1e-12), "rising {rising}: ramp {found:e}");
+        let found = measure::input_threshold_time(transition, &thresholds, rising);
+        assert!(close(found, threshold * transition, 1e-12), "rising {rising}: threshold time {found:e}");
+    }
+}
+
 #[test]
 fn input_ramp_from_transition() {
     let ramp = measure::input_ramp(0.01e-9, &LIBRARY_THRESHOLDS, true);

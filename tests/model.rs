@@ -121,8 +121,15 @@ fn three_corner_file_reads_back_and_matches_the_transistors() {
             assert!(last <= settled.trace.end() * (1.0 + 1e-12), "{} {name}: row at {last} s past its run's end {} s", run.corner.name, settled.trace.end());
             let parts = &settled.parts;
             assert!(parts.len() >= 2, "{} {name} has no continuation", run.corner.name);
+            // Each continuation overlaps its predecessor by seam_overlap, to
+            // the nearest accepted point, and its seam was judged there
+            let overlap = project.spec.transient.seam_overlap;
+            let limit = project.spec.transient.seam_share * project.spec.transient.settle_tolerance;
             for pair in parts.windows(2) {
-                assert_eq!(pair[1].start, pair[0].end, "{} {name}: parts leave a gap", run.corner.name);
+                let shared = pair[0].end - pair[1].start;
+                assert!((shared - overlap).abs() <= project.options.tail_tmax, "{} {name}: parts overlap by {shared:e} s", run.corner.name);
+                let seam = pair[1].seam.expect("a continuation's seam");
+                assert!(seam <= limit, "{} {name}: seam {seam:e} V", run.corner.name);
             }
         }
     }

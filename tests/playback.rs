@@ -169,6 +169,43 @@ fn a_level_just_past_the_bound_fails_its_row() {
     assert!(ratio < 1.0, "19.9 mV gave ratio {ratio}");
 }
 
+/// The bound of the [[spec]] row on a model figure, and whether the row is an
+/// accuracy gate.
+fn spec_row(figure: &str) -> (f64, bool) {
+    let text = fs::read_to_string(common::root().join("signoff/gpio.toml")).expect("signoff/gpio.toml");
+    let table: toml::Table = text.parse().expect("signoff/gpio.toml parses");
+    let rows = table.get("spec").and_then(|v| v.as_array()).expect("[[spec]] rows");
+    let row = rows.iter().find(|r| r.get("figure").and_then(|f| f.as_str()) == Some(figure)).unwrap_or_else(|| panic!("no [[spec]] row on {figure}"));
+    let max = row.get("max").and_then(|m| m.as_float().or_else(|| m.as_integer().map(|n| n as f64))).expect("a max");
+    let gate = row.get("about").and_then(|a| a.as_str()).is_some_and(|a| a.starts_with("accuracy gate"));
+    (max, gate)
+}
+
+// A playback level that source stepping moved off the load line, as a probe
+// of the landed code found it, must fail a gate of its own: its level
+// error alone passes dc_level.
+#[test]
+fn a_playback_level_off_its_load_line_fails_the_solver_row() {
+    let spec = project().spec;
+    let load = DcLoad { state: State::Low, ohms: 100.0, to_vdd: true };
+    let (bound, gate) = spec_row("model.dc_solver_error_mv");
+    assert!(gate, "the solver row is no accuracy gate");
+    let probe = DcPoint { load: load.clone(), transistor: 1.074, playback: 1.070, solved: 0.570 };
+    let (figures, _) = figures::dc_figures(&spec, &[probe]).expect("figures");
+    let value = |name: &str| figures.iter().find(|f| f.name == name).unwrap_or_else(|| panic!("no {name}")).value;
+    assert!((value("dc_level_error_ratio") - 0.2).abs() < 1e-9, "level ratio {}", value("dc_level_error_ratio"));
+    assert!((value("dc_solver_error_mv") - 500.0).abs() < 1e-9, "solver error {}", value("dc_solver_error_mv"));
+    assert!(value("dc_solver_error_mv") > bound, "500 mV passed the solver row's {bound} mV");
+
+    // Just inside and just past the bound, either side of the solve
+    for (offset, within) in [(0.99, true), (-0.99, true), (1.01, false), (-1.01, false)] {
+        let point = DcPoint { load: load.clone(), transistor: 1.0, playback: 1.0, solved: 1.0 + offset * bound * 1e-3 };
+        let (figures, _) = figures::dc_figures(&spec, &[point]).expect("figures");
+        let error = figures.iter().find(|f| f.name == "dc_solver_error_mv").expect("solver figure").value;
+        assert_eq!(error <= bound, within, "{offset} bounds gave {error} mV");
+    }
+}
+
 // ---- The pad's own model ---------------------------------------------------
 
 fn three_corner_model(project: &Project, folder: &Path) -> (Vec<CornerRun>, Vec<CornerData>, String) {

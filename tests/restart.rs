@@ -96,15 +96,54 @@ fn comments_and_control_blocks_name_no_net() {
 
 // ---- Seam, edge end and stitch ---------------------------------------------
 
+/// A run that settles toward 1 V on 10 ps samples, and a continuation from
+/// 4 ns on 100 ps samples that follows it, with `offset` added at its sample
+/// number `at`.
+fn seam_pair(offset: f64, at: usize) -> (Trace, f64, Trace) {
+    let level = |t: f64| 1.0 - (-t / 2e-9).exp();
+    let run = Trace::new((0..=500).map(|k| k as f64 * 10e-12).collect(), (0..=500).map(|k| level(k as f64 * 10e-12)).collect()).expect("run");
+    let restart = 4e-9;
+    let time: Vec<f64> = (0..=60).map(|k| k as f64 * 100e-12).collect();
+    let voltage = time.iter().enumerate().map(|(k, &t)| level(restart + t) + if k == at { offset } else { 0.0 }).collect();
+    (run, restart, Trace::new(time, voltage).expect("continuation"))
+}
+
 #[test]
 fn seam_passes_just_inside_its_limit_and_fails_just_past_it() {
     let limit = 0.1e-3;
     for sense in [1.0, -1.0] {
-        assert!(vt::seam(1.2, 1.2 + sense * 0.99 * limit, limit).is_ok());
-        let error = vt::seam(1.2, 1.2 + sense * 1.01 * limit, limit).err().expect("past the limit");
-        assert!(error.message.contains("1.200000") && error.message.contains(&format!("{:.6}", 1.2 + sense * 1.01 * limit)), "{}", error.message);
+        for at in [1, 10] {
+            let (run, restart, piece) = seam_pair(sense * 0.99 * limit, at);
+            let seam = vt::seam(&run, restart, &piece, limit).expect("just inside");
+            assert!((seam - 0.99 * limit).abs() < 1e-6 * limit, "seam {seam:e}");
+            let (run, restart, piece) = seam_pair(sense * 1.01 * limit, at);
+            let error = vt::seam(&run, restart, &piece, limit).err().expect("just past the limit");
+            assert!(error.message.contains("0.1010 mV") && error.message.contains(&format!("{:.4} ns", 4.0 + at as f64 * 0.1)), "{}", error.message);
+        }
     }
-    assert!(vt::seam(1.2, f64::NAN, limit).is_err(), "a NaN seam passed");
+    // Past the overlap the run has no samples, so a difference there is no seam
+    let (run, restart, piece) = seam_pair(1.0, 11);
+    assert!(vt::seam(&run, restart, &piece, limit).is_ok(), "a sample past the overlap was judged");
+}
+
+// The seam of the landed code compared only the first sample, which .ic
+// holds, so a jump at the second passed.
+#[test]
+fn a_jump_at_the_second_sample_fails_the_seam() {
+    let (run, restart, piece) = seam_pair(0.3, 1);
+    let error = vt::seam(&run, restart, &piece, 1e-4).err().expect("a 300 mV jump passed");
+    assert!(error.message.contains("300.0000 mV"), "{}", error.message);
+}
+
+#[test]
+fn a_seam_without_a_judged_sample_fails() {
+    let (run, _, piece) = seam_pair(0.0, 0);
+    let late = vt::seam(&run, run.end() - 50e-12, &piece, 1e-4).err().expect("an overlap of one sample passed");
+    assert!(late.message.contains("no sample"), "{}", late.message);
+    assert!(vt::seam(&run, run.end(), &piece, 1e-4).is_err(), "a restart at the end passed");
+    let (run, restart, mut piece) = seam_pair(0.0, 0);
+    piece.voltage[2] = f64::NAN;
+    assert!(vt::seam(&run, restart, &piece, 1e-4).is_err(), "a NaN sample passed");
 }
 
 #[test]
@@ -128,12 +167,12 @@ fn edge_end_holds_at_a_crossing_just_before_and_fails_just_after() {
 }
 
 #[test]
-fn stitch_shifts_the_continuation_and_drops_its_repeated_point() {
-    let fine = Trace::new(vec![0.0, 1e-9, 2e-9], vec![0.0, 0.5, 0.8]).expect("fine");
-    let tail = Trace::new(vec![0.0, 5e-9, 10e-9], vec![0.80001, 0.9, 0.95]).expect("tail");
-    let run = vt::stitch(&fine, &tail).expect("stitch");
-    assert_eq!(run.time, vec![0.0, 1e-9, 2e-9, 7e-9, 12e-9]);
-    assert_eq!(run.voltage, vec![0.0, 0.5, 0.8, 0.9, 0.95]);
+fn stitch_shifts_the_continuation_and_keeps_the_run_over_the_overlap() {
+    let fine = Trace::new(vec![0.0, 1e-9, 2e-9, 3e-9], vec![0.0, 0.5, 0.8, 0.85]).expect("fine");
+    let tail = Trace::new(vec![0.0, 0.5e-9, 1e-9, 5e-9, 10e-9], vec![0.8, 0.826, 0.851, 0.9, 0.95]).expect("tail");
+    let run = vt::stitch(&fine, 2e-9, &tail).expect("stitch");
+    assert_eq!(run.time, vec![0.0, 1e-9, 2e-9, 3e-9, 7e-9, 12e-9]);
+    assert_eq!(run.voltage, vec![0.0, 0.5, 0.8, 0.85, 0.9, 0.95]);
 }
 
 // ---- Refusal ---------------------------------------------------------------
@@ -151,6 +190,39 @@ fn restart_with_the_line_closed_is_refused() {
     assert!(error.message.contains("rline") && error.message.contains("line"), "{}", error.message);
     let inductor = vec!["alter lpackage = 2e-09".to_string()];
     assert!(restart::refuse_history(&inductor).is_err(), "an inductor was restarted");
+}
+
+#[test]
+fn alter_values_in_every_spelling_are_read() {
+    for (line, closes) in [
+        ("alter rline=1e-06", true),
+        ("alter rline = 1k", true),
+        ("alter rline =1k", true),
+        ("alter rline= 2meg", true),
+        ("alter rline r = 10", true),
+        ("alter rline = 1e15", false),
+        ("alter rline = 1000t", false),
+        ("alter lfixture = 2n", true),
+        ("alter lfixture=2nH", true),
+        ("alter lfixture = 0", false),
+    ] {
+        let result = restart::refuse_history(&[line.to_string()]);
+        assert_eq!(result.is_err(), closes, "{line}: {result:?}");
+    }
+    let vector = restart::read_alter("alter @vout[pwl] = [ 0 0 10p 1.8 ]").expect("a vector alter reads");
+    assert_eq!(vector, ("vout".to_string(), vec![0.0, 0.0, 10e-12, 1.8]));
+    for (token, value) in [("1k", 1e3), ("2n", 2e-9), ("1meg", 1e6), ("10pF", 10e-12), ("1e-06", 1e-6), ("-3.3", -3.3), ("2mil", 50.8e-6)] {
+        let read = restart::spice_number(token).unwrap_or_else(|| panic!("{token} unread"));
+        assert!((read - value).abs() <= 1e-12 * value.abs(), "{token}: {read:e}");
+    }
+}
+
+#[test]
+fn alter_lines_that_cannot_be_read_are_refused_by_their_text() {
+    for line in ["alter rline = one", "alter rline", "alter = 5", "alter rline = ", "alter rline = 1k 2k", "alter rline = nan", "altered rline = 1"] {
+        let error = restart::refuse_history(&[line.to_string()]).err().unwrap_or_else(|| panic!("{line} passed"));
+        assert!(error.message.contains(line), "{line}: {}", error.message);
+    }
 }
 
 // ---- RC ladder in ngspice --------------------------------------------------
@@ -177,15 +249,20 @@ fn continuation(folder: &Path, nets: &Nets, voltages: &BTreeMap<String, f64>, sp
     fs::write(&deck, format!("{body}{ic}.end\n")).expect("restart deck");
     let mut analysis = Analysis::new("step", vec![], format!("tran 100p {span:e} 0 100p"), &["time", "v(out)"], None);
     analysis.last = held.to_vec();
+    analysis.restart = Some(project().spec.transient.seam_overlap);
     run(folder, deck, analysis)
 }
 
 // The second simulation of the restart on a circuit whose middle net has a
 // magic-style name: a single run at 1 ps against a fine part at 1 ps and a
-// continuation at 100 ps, and the same continuation without the middle net.
+// continuation at 100 ps from the fine part's restart point, and the same
+// continuation without the middle net, which the seam must refuse.
 #[test]
-fn ladder_restart_follows_the_single_run_and_needs_its_magic_net() {
+fn ladder_restart_follows_the_single_run_and_its_seam_needs_the_magic_net() {
     let folder = scratch("restart", "ladder");
+    let spec = project().spec;
+    let overlap = spec.transient.seam_overlap;
+    let limit = spec.transient.seam_share * spec.transient.settle_tolerance;
     let nets = restart::circuit_nets(&read(&case("rc_ladder.cir"))).expect("nets");
     let held = nets.held();
     assert_eq!(held, names(&["out", "xrc.a_27_47#"]));
@@ -194,28 +271,33 @@ fn ladder_restart_follows_the_single_run_and_needs_its_magic_net() {
     let mut fine = Analysis::new("step", vec![], format!("tran 1p {STOP:e} 0 1p"), &["time", "v(out)"], None);
     fine.until = Some(Until { vector: "v(out)".into(), rising: true, level: 0.8, margin: MARGIN });
     fine.last = held.clone();
+    fine.restart = Some(overlap);
     let outcome = run(&folder.join("fine"), case("rc_ladder.cir"), fine);
     let fine_trace = out_trace(&outcome);
     let t80 = vt::crossing(&single, 0.8).expect("single run crosses 0.8 V");
     println!("t80 {:.4} ns, fine part ends {:.4} ns", t80 * 1e9, fine_trace.end() * 1e9);
     assert!(fine_trace.end() >= t80 + MARGIN && fine_trace.end() <= t80 + MARGIN + 3e-12, "fine part ends at {} s", fine_trace.end());
+    let restart_time = flow::vt::restart_time(&fine_trace, overlap).expect("restart point");
+    assert!((fine_trace.end() - restart_time - overlap).abs() <= 1e-12, "restart at {restart_time:e} s");
     let voltages = flow::vt::read_voltages(&outcome, "step", &held).expect("node set");
+    assert!((voltages["out"] - fine_trace.at(restart_time)).abs() < 1e-12, "the node set is not the restart point's");
     assert!(voltages["xrc.a_27_47#"] > voltages["out"], "the middle net leads the output");
 
-    let span = STOP - fine_trace.end();
+    let span = STOP - restart_time;
     let whole = out_trace(&continuation(&folder.join("whole"), &nets, &voltages, span, &held));
-    let seam = vt::seam(fine_trace.last(), whole.first(), 1e-4).expect("seam");
-    let stitched = vt::stitch(&fine_trace, &whole).expect("stitch");
-    let worst = whole.time.iter().map(|&t| (stitched.at(fine_trace.end() + t) - single.at(fine_trace.end() + t)).abs()).fold(0.0, f64::max);
+    let seam = vt::seam(&fine_trace, restart_time, &whole, limit).expect("seam of the whole net set");
+    let stitched = vt::stitch(&fine_trace, restart_time, &whole).expect("stitch");
+    let worst = whole.time.iter().map(|&t| (stitched.at(restart_time + t) - single.at(restart_time + t)).abs()).fold(0.0, f64::max);
     println!("whole net set: seam {:.3} uV, worst {:.3} uV", seam * 1e6, worst * 1e6);
     assert!(worst < 0.1e-3, "the restart is {worst} V off the single run");
 
     // Without the magic net the middle node is solved anew at the restart
     let naive = Nets { nets: nets.nets.iter().filter(|n| !n.contains('#')).cloned().collect(), driven: nets.driven.clone() };
     let short = out_trace(&continuation(&folder.join("naive"), &naive, &voltages, span, &names(&["out"])));
-    let naive_worst = short.time.iter().map(|&t| (short.at(t) - single.at(fine_trace.end() + t)).abs()).fold(0.0, f64::max);
-    println!("without a_27_47#: worst {:.3} mV", naive_worst * 1e3);
-    assert!(naive_worst > 1e-3, "leaving out the magic net cost only {naive_worst} V");
+    let naive_worst = short.time.iter().map(|&t| (short.at(t) - single.at(restart_time + t)).abs()).fold(0.0, f64::max);
+    println!("without a_27_47#: worst {:.3} mV off the single run", naive_worst * 1e3);
+    let error = vt::seam(&fine_trace, restart_time, &short, limit).err().expect("the seam passed a restart without the magic net");
+    println!("without a_27_47#: {}", error.message);
 }
 
 // ---- Cache keys (design review T5) -----------------------------------------

@@ -65,6 +65,7 @@ fn rc_traces() -> (Trace, Trace) {
         points: None,
         until: None,
         last: Vec::new(),
+        restart: None,
     };
     let job = Job {
         deck: case("rc_step.cir"),
@@ -406,7 +407,7 @@ fn rows_of_an_exponential_step_hold_every_sample() {
         let read = read_rows(&rows, 0, t);
         assert!((read - v).abs() <= error * (1.0 + 1e-9), "{:.6} V off at {t:e} s", read - v);
     }
-    assert!(vt::row_error(&[&run], &[error], &rows) <= 1.0 + 1e-9);
+    assert!(vt::row_error(&[&run], &[error], &rows).expect("row error") <= 1.0 + 1e-9);
 }
 
 #[test]
@@ -432,5 +433,5 @@ fn traces_of_different_ends_share_one_time_column() {
             assert!((read - v).abs() <= errors[column] * (1.0 + 1e-9), "trace {column} {:.6} V off at {t:e} s", read - v);
         }
     }
-    assert!(vt::row_error(&traces, &errors, &rows) <= 1.0 + 1e-9);
+    assert!(vt::row_error(&traces, &errors, &rows).expect("row error") <= 1.0 + 1e-9);
 }

@@ -36,6 +36,7 @@ fn dc_sweep() -> Analysis {
         points: Some(5),
         until: None,
         last: Vec::new(),
+        restart: None,
     }
 }
 
@@ -108,6 +109,7 @@ fn ccomp_of_a_known_capacitor() {
         points: Some(1),
         until: None,
         last: Vec::new(),
+        restart: None,
     };
     let tasks = [Task { label: "run".into(), folder: root.join("run"), job: job(case("one_picofarad.cir"), root.join("cache"), "", vec![analysis]) }];
     let outcome = run_tasks(&executable(), &tasks, 1).pop().expect("one result").expect("the AC run");

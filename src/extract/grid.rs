@@ -9,6 +9,7 @@ use super::iv::{self, CornerSweep, Microvolts, RowRule, State, Stretch, Sweep};
 use crate::error::Result;
 use crate::fail;
 use crate::ibis::{Column, IvKind, IvTable};
+use crate::pick::Greatest;
 
 // ---- Table states ----------------------------------------------------------
 
@@ -285,7 +286,9 @@ pub fn dense_check(
     kinds: &[IvKind],
 ) -> Result<DenseCheck> {
     let (vdd_low, vdd_high) = range;
-    let mut check = DenseCheck { points: 0, worst_grid: 0.0, worst_table: 0.0, misses: Vec::new() };
+    let mut grid_errors = Vec::new();
+    let mut table_errors = Vec::new();
+    let mut misses = Vec::new();
     for &kind in kinds {
         let table = tables.iter().find(|t| t.kind == kind).ok_or_else(|| fail!("the parsed file lacks [{}]", kind.keyword()))?;
         let (from, to) = iv::axis_range(kind, vdd_low, vdd_high);
@@ -310,16 +313,20 @@ pub fn dense_check(
                 .current(column, iv::to_volts(axis))
                 .ok_or_else(|| fail!("[{}] has NA at {} V in the {} column", kind.keyword(), iv::to_volts(axis), column.name()))?;
             let table_error = (written - truth).abs() / tolerance;
-            check.worst_grid = check.worst_grid.max((grid - truth).abs() / tolerance);
-            check.worst_table = check.worst_table.max(table_error);
+            grid_errors.push((grid - truth).abs() / tolerance);
+            table_errors.push(table_error);
             if table_error > 1.0 {
-                check.misses.push((kind, axis, table_error));
+                misses.push((kind, axis, table_error));
             }
-            check.points += 1;
         }
     }
-    if check.points == 0 {
+    if table_errors.is_empty() {
         return Err(fail!("the dense sweep holds no point of any table"));
     }
-    Ok(check)
+    Ok(DenseCheck {
+        points: table_errors.len(),
+        worst_grid: grid_errors.greatest("grid error at a dense point")?,
+        worst_table: table_errors.greatest("table error at a dense point")?,
+        misses,
+    })
 }

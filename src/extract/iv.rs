@@ -12,6 +12,7 @@ use crate::fail;
 use crate::ibis::{Column, IvKind, IvRow, IvTable, Triple};
 use crate::ngspice::binding::Values;
 use crate::ngspice::Analysis;
+use crate::pick::Greatest;
 
 /// Grid voltages are held as whole microvolts so that rows of different
 /// corners meet exactly.
@@ -103,6 +104,7 @@ pub fn sweep_analysis(stretch: Stretch, state: State, levels: &Levels, template:
         points: Some(stretch.points()),
         until: None,
         last: Vec::new(),
+        restart: None,
     })
 }
 
@@ -256,15 +258,13 @@ impl RowRule {
 pub struct Selection {
     pub indices: Vec<usize>,
     pub worst_jump: f64,
-    /// Scale the rule had to be widened by to fit the row limit; 1 when met.
-    pub widened: f64,
 }
 
-fn fits(points: &[(Microvolts, Vec<f64>)], from: usize, to: usize, rule: &RowRule, scale: f64) -> bool {
+fn fits(points: &[(Microvolts, Vec<f64>)], from: usize, to: usize, rule: &RowRule) -> bool {
     let (xa, ya) = (&points[from].0, &points[from].1);
     let (xb, yb) = (&points[to].0, &points[to].1);
     for column in 0..ya.len() {
-        if (yb[column] - ya[column]).abs() > rule.step * scale {
+        if (yb[column] - ya[column]).abs() > rule.step {
             return false;
         }
     }
@@ -272,7 +272,7 @@ fn fits(points: &[(Microvolts, Vec<f64>)], from: usize, to: usize, rule: &RowRul
         let t = (point.0 - xa) as f64 / (xb - xa) as f64;
         for column in 0..ya.len() {
             let line = ya[column] + t * (yb[column] - ya[column]);
-            if (line - point.1[column]).abs() > rule.tolerance(point.1[column]) * rule.fit_share * scale {
+            if (line - point.1[column]).abs() > rule.tolerance(point.1[column]) * rule.fit_share {
                 return false;
             }
         }
@@ -280,12 +280,12 @@ fn fits(points: &[(Microvolts, Vec<f64>)], from: usize, to: usize, rule: &RowRul
     true
 }
 
-fn greedy(points: &[(Microvolts, Vec<f64>)], rule: &RowRule, scale: f64) -> Vec<usize> {
+fn greedy(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Vec<usize> {
     let mut chosen = vec![0];
     let mut at = 0;
     while at + 1 < points.len() {
         let mut next = at + 1;
-        while next + 1 < points.len() && fits(points, at, next + 1, rule, scale) {
+        while next + 1 < points.len() && fits(points, at, next + 1, rule) {
             next += 1;
         }
         chosen.push(next);
@@ -295,23 +295,25 @@ fn greedy(points: &[(Microvolts, Vec<f64>)], rule: &RowRule, scale: f64) -> Vec<
 }
 
 /// Picks rows from simulated points so that neighbours differ by at most the
-/// step and straight lines between rows stay within the tolerance. Where the
-/// limit cannot be met within the row count, the rule is widened until it fits
-/// and the table is reported with its worst jump.
+/// step and straight lines between rows stay within the tolerance. A table
+/// that needs more rows than the limit fails with the count it needs; the
+/// rule is never widened to fit.
 pub fn select_rows(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Result<Selection> {
     if points.len() < 2 {
         return Err(fail!("a table needs two points, got {}", points.len()));
     }
-    let mut scale = 1.0;
-    let mut chosen = greedy(points, rule, scale);
-    let mut guard = 0;
-    while chosen.len() > rule.max_rows {
-        guard += 1;
-        if guard > 200 {
-            return Err(fail!("rows cannot be brought within {}", rule.max_rows));
-        }
-        scale *= 1.05;
-        chosen = greedy(points, rule, scale);
+    let chosen = greedy(points, rule);
+    if chosen.len() > rule.max_rows {
+        return Err(fail!(
+            "the row rule (clamp step {} mA, tolerance {} mA or {} of the current, {} of it at grid points) needs {} rows, \
+             beyond the specification's limit of {}",
+            rule.step * 1e3,
+            rule.floor * 1e3,
+            rule.share,
+            rule.fit_share,
+            chosen.len(),
+            rule.max_rows
+        ));
     }
     let worst_jump = chosen
         .windows(2)
@@ -319,14 +321,14 @@ pub fn select_rows(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Result<
             let (a, b) = (&points[w[0]].1, &points[w[1]].1);
             a.iter().zip(b).map(|(x, y)| (y - x).abs()).collect::<Vec<_>>()
         })
-        .fold(0.0, f64::max);
-    Ok(Selection { indices: chosen, worst_jump, widened: scale })
+        .greatest("jump between chosen rows")?;
+    Ok(Selection { indices: chosen, worst_jump })
 }
 
 /// Builds one table with its columns in typ, min, max order.
 pub fn build_table(kind: IvKind, corners: &[CornerSweep], rule: &RowRule) -> Result<(IvTable, Selection)> {
     let points = candidates(kind, corners)?;
-    let selection = select_rows(&points, rule)?;
+    let selection = select_rows(&points, rule).map_err(|e| e.context(format!("[{}]", kind.keyword())))?;
     let mut rows = Vec::new();
     for &index in &selection.indices {
         let (axis, currents) = &points[index];

@@ -248,20 +248,95 @@ pub fn ic_lines(nets: &Nets, voltages: &BTreeMap<String, f64>) -> Result<String>
 }
 
 /// Refuses a restart where a closed load keeps history, a line's or an
-/// inductor's, that node voltages alone do not give.
+/// inductor's, that node voltages alone do not give. Every alter line must
+/// be read in full, so a value the reader cannot parse is refused by its
+/// text rather than passed over.
 pub fn refuse_history(alters: &[String]) -> Result<()> {
     for alter in alters {
-        let words: Vec<&str> = alter.split_whitespace().collect();
-        let (Some(&element), Some(value)) = (words.get(1), words.last()) else { continue };
-        let Ok(value) = value.parse::<f64>() else { continue };
-        if let Some((_, what)) = HISTORY_SWITCHES.iter().find(|(switch, _)| *switch == element) {
+        let (device, values) = read_alter(alter)?;
+        let [value] = values.as_slice() else { continue };
+        let value = *value;
+        if let Some((_, what)) = HISTORY_SWITCHES.iter().find(|(switch, _)| *switch == device) {
             if value < OPEN_OHMS {
-                return Err(fail!("restart refused: {element} = {value:e} closes {what}, whose history .ic cannot carry"));
+                return Err(fail!("restart refused: {device} = {value:e} closes {what}, whose history .ic cannot carry"));
             }
         }
-        if element.starts_with('l') && value != 0.0 {
-            return Err(fail!("restart refused: {element} = {value:e} is an inductor, whose current .ic cannot carry"));
+        if device.starts_with('l') && value != 0.0 {
+            return Err(fail!("restart refused: {device} = {value:e} is an inductor, whose current .ic cannot carry"));
         }
     }
     Ok(())
+}
+
+// ---- Alter lines -----------------------------------------------------------
+
+/// SPICE scale suffixes, longest first where one begins another.
+const SCALES: &[(&str, f64)] = &[
+    ("meg", 1e6),
+    ("mil", 25.4e-6),
+    ("t",   1e12),
+    ("g",   1e9),
+    ("k",   1e3),
+    ("m",   1e-3),
+    ("u",   1e-6),
+    ("n",   1e-9),
+    ("p",   1e-12),
+    ("f",   1e-15),
+    ("a",   1e-18),
+];
+
+/// A SPICE number: a mantissa with its exponent, then an optional scale
+/// suffix and unit letters, as in "1k", "2n", "1e-06" or "10pF".
+pub fn spice_number(token: &str) -> Option<f64> {
+    let lower = token.to_ascii_lowercase();
+    let bytes = lower.as_bytes();
+    let mut end = usize::from(matches!(bytes.first(), Some(b'+' | b'-')));
+    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
+        end += 1;
+    }
+    // An exponent only where digits follow the e
+    if bytes.get(end) == Some(&b'e') {
+        let mut probe = end + 1 + usize::from(matches!(bytes.get(end + 1), Some(b'+' | b'-')));
+        let digits = probe;
+        while probe < bytes.len() && bytes[probe].is_ascii_digit() {
+            probe += 1;
+        }
+        if probe > digits {
+            end = probe;
+        }
+    }
+    let (mantissa, suffix) = lower.split_at(end);
+    let value: f64 = mantissa.parse().ok().filter(|v: &f64| v.is_finite())?;
+    let (scale, units) = match SCALES.iter().find(|(letters, _)| suffix.starts_with(letters)) {
+        Some((letters, scale)) => (*scale, &suffix[letters.len()..]),
+        None => (1.0, suffix),
+    };
+    units.chars().all(|c| c.is_ascii_alphabetic()).then_some(value * scale)
+}
+
+/// The device of an alter line and the values it sets, with '=' attached to
+/// either side or standing alone: "alter rline = 1k", "alter rline=1k",
+/// "alter vout dc = 0" or "alter @vout[pwl] = [ 0 0 1e-11 1.8 ]".
+pub fn read_alter(line: &str) -> Result<(String, Vec<f64>)> {
+    let refused = || fail!("restart refused: the alter line {line:?} cannot be read");
+    let lower = line.trim().to_ascii_lowercase();
+    let rest = lower.strip_prefix("alter").filter(|r| r.starts_with(char::is_whitespace)).ok_or_else(refused)?;
+    let (target, value) = rest.split_once('=').ok_or_else(refused)?;
+    let device = match target.split_whitespace().collect::<Vec<_>>().as_slice() {
+        [device] | [device, _] => device.strip_prefix('@').map_or(*device, |d| d.split('[').next().unwrap_or(d)).to_string(),
+        _ => return Err(refused()),
+    };
+    if device.is_empty() {
+        return Err(refused());
+    }
+    let value = value.trim();
+    let tokens: Vec<&str> = match value.strip_prefix('[').and_then(|v| v.strip_suffix(']')) {
+        Some(vector) => vector.split_whitespace().collect(),
+        None => vec![value],
+    };
+    let values: Vec<f64> = tokens.iter().map(|t| spice_number(t)).collect::<Option<_>>().ok_or_else(refused)?;
+    if values.is_empty() {
+        return Err(refused());
+    }
+    Ok((device, values))
 }

@@ -6,9 +6,13 @@
 use crate::error::Result;
 use crate::fail;
 use crate::ibis::Slope;
+use crate::pick::Greatest;
 
 /// Slack on the first sample time, which every run puts at zero.
 const START_SLACK: f64 = 1e-18;
+/// Times of a run and a shifted continuation that agree to this are one
+/// point; the shift adds a rounding of about 1e-24 s.
+const SEAM_SLACK: f64 = 1e-15;
 
 // ---- Trace -----------------------------------------------------------------
 
@@ -203,28 +207,61 @@ pub fn check_edge(trace: &Trace, start: f64, level: f64, margin: f64) -> Result<
     Ok(end)
 }
 
-/// Distance of a continuation's first point from the point it restarts
-/// from, refused past the limit.
-pub fn seam(restart: f64, first: f64, limit: f64) -> Result<f64> {
-    let error = (first - restart).abs();
-    if !(error <= limit) {
+/// Worst difference of a continuation from the run it restarts: each of its
+/// samples up to the run's end, its times shifted by the restart time,
+/// against the run's trace there. Its first sample, which .ic holds, proves
+/// nothing, so an overlap without a later sample fails, as does a difference
+/// past the limit.
+pub fn seam(run: &Trace, restart: f64, piece: &Trace, limit: f64) -> Result<f64> {
+    let overlap = run.end() - restart;
+    if !(overlap > 0.0) {
+        return Err(fail!("the restart at {:.4} ns lies at or past the run's end at {:.4} ns", restart * 1e9, run.end() * 1e9));
+    }
+    let mut worst: Option<(f64, f64, f64, f64)> = None;
+    for (&t, &v) in piece.time.iter().zip(&piece.voltage).skip(1) {
+        if t > overlap + SEAM_SLACK {
+            break;
+        }
+        let before = run.at(restart + t);
+        let difference = (v - before).abs();
+        if difference.is_nan() {
+            return Err(fail!("the continuation's sample at {:.4} ns is not a number", (restart + t) * 1e9));
+        }
+        if worst.is_none_or(|(largest, _, _, _)| difference > largest) {
+            worst = Some((difference, restart + t, before, v));
+        }
+    }
+    let Some((difference, time, before, after)) = worst else {
         return Err(fail!(
-            "the continuation starts at {first:.6} V where its restart point was {restart:.6} V, {:.4} mV apart, more than {:.4} mV",
-            error * 1e3,
+            "the continuation has no sample inside its {:.4} ns overlap after its first, so its seam cannot be judged",
+            overlap * 1e9
+        ));
+    };
+    if difference > limit {
+        return Err(fail!(
+            "the continuation is {after:.6} V at {:.4} ns where the run it restarts from was {before:.6} V, {:.4} mV apart, \
+             more than {:.4} mV",
+            time * 1e9,
+            difference * 1e3,
             limit * 1e3
         ));
     }
-    Ok(error)
+    Ok(difference)
 }
 
-/// A continuation appended to a run, its times shifted by the run's end.
-/// Its first point, which repeats the restart point, is left out.
-pub fn stitch(run: &Trace, continuation: &Trace) -> Result<Trace> {
-    let shift = run.end();
+/// A continuation appended to the run it restarts, its times shifted by the
+/// restart time. Its samples inside the overlap are left out, so the run's
+/// own samples stand up to its end.
+pub fn stitch(run: &Trace, restart: f64, piece: &Trace) -> Result<Trace> {
+    let end = run.end();
     let mut time = run.time.clone();
     let mut voltage = run.voltage.clone();
-    time.extend(continuation.time.iter().skip(1).map(|t| t + shift));
-    voltage.extend(continuation.voltage.iter().skip(1));
+    for (&t, &v) in piece.time.iter().zip(&piece.voltage) {
+        if restart + t > end + SEAM_SLACK {
+            time.push(restart + t);
+            voltage.push(v);
+        }
+    }
     Trace::new(time, voltage)
 }
 
@@ -379,20 +416,24 @@ pub fn select_rows(traces: &[&Trace], errors: &[f64], max_rows: usize) -> Result
 }
 
 /// Worst interpolation error of the rows at any sample time, over the
-/// trace's own row error. Infinite where the rows cannot be read.
-pub fn row_error(traces: &[&Trace], errors: &[f64], rows: &[(f64, Vec<f64>)]) -> f64 {
-    if check_traces(traces, errors).is_err() || rows.is_empty() || rows.iter().any(|r| r.1.len() != traces.len()) {
-        return f64::INFINITY;
+/// trace's own row error.
+pub fn row_error(traces: &[&Trace], errors: &[f64], rows: &[(f64, Vec<f64>)]) -> Result<f64> {
+    check_traces(traces, errors)?;
+    if rows.is_empty() {
+        return Err(fail!("no row to read"));
+    }
+    if let Some(row) = rows.iter().find(|r| r.1.len() != traces.len()) {
+        return Err(fail!("the row at {} s holds {} values for {} traces", row.0, row.1.len(), traces.len()));
     }
     let samples = candidate_times(traces);
-    let mut worst: f64 = 0.0;
+    let mut ratios = Vec::new();
     for (i, trace) in traces.iter().enumerate() {
         let column = Trace { time: rows.iter().map(|r| r.0).collect(), voltage: rows.iter().map(|r| r.1[i]).collect() };
         for &time in &samples {
-            worst = worst.max((column.at(time) - trace.at(time)).abs() / errors[i]);
+            ratios.push((column.at(time) - trace.at(time)).abs() / errors[i]);
         }
     }
-    worst
+    ratios.greatest("row error at a sample time")
 }
 
 // ---- Pickers ---------------------------------------------------------------

@@ -86,12 +86,14 @@ pub fn single_analysis(project: &Project, corner: &Corner, transient: Transient,
 }
 
 /// The fine part: the option set's tmax, halted edge_margin after the pad
-/// passes the edge level, keeping the held nets' last voltages.
+/// passes the edge level, keeping the held nets' voltages at its restart
+/// point.
 pub fn fine_analysis(project: &Project, corner: &Corner, transient: Transient, start: f64, level: f64, held: &[String]) -> Result<Analysis> {
     let t = &project.spec.transient;
     let mut analysis = single_analysis(project, corner, transient, t.probe_stop, project.options.tmax)?;
     analysis.until = Some(Until { vector: "v(pad)".into(), rising: level > start, level: vt::edge_level(start, level), margin: t.edge_margin });
     analysis.last = held.to_vec();
+    analysis.restart = Some(t.seam_overlap);
     Ok(analysis)
 }
 
@@ -101,6 +103,7 @@ pub fn continuation_analysis(project: &Project, corner: &Corner, transient: Tran
     let mut analysis = transient_analysis(project, corner, transient, transient.states().0, span, project.options.tail_tmax)?;
     restart::refuse_history(&analysis.alters).map_err(|e| e.context(format!("{} at {}", analysis.name, corner.name)))?;
     analysis.last = held.to_vec();
+    analysis.restart = Some(project.spec.transient.seam_overlap);
     Ok(analysis)
 }
 
@@ -123,10 +126,17 @@ pub fn read_trace_of(outcome: &Outcome, name: &str, vector: &str) -> Result<Trac
     Trace::new(iv::real(vectors, "time")?.to_vec(), iv::real(vectors, vector)?.to_vec())
 }
 
-/// The held nets' voltages at a part's last point.
+/// The held nets' voltages at a part's restart point.
 pub fn read_voltages(outcome: &Outcome, name: &str, held: &[String]) -> Result<BTreeMap<String, f64>> {
     let vectors = outcome.vectors(name)?;
     held.iter().map(|net| Ok((net.clone(), iv::single(vectors, net)?))).collect()
+}
+
+/// Time of a part's restart point, the accepted point nearest seam_overlap
+/// before its end, as the session picked it.
+pub fn restart_time(trace: &Trace, overlap: f64) -> Result<f64> {
+    let index = crate::ngspice::restart_index(&trace.time, overlap).ok_or_else(|| fail!("a part has no restart point"))?;
+    Ok(trace.time[index])
 }
 
 // ---- Settling loop ---------------------------------------------------------
@@ -139,6 +149,8 @@ struct Open {
     level: f64,
     trace: Trace,
     voltages: BTreeMap<String, f64>,
+    /// Run time of the point the voltages are from.
+    restart: f64,
     rounds: Vec<(f64, f64)>,
     parts: Vec<Part>,
     /// Analyses that the cache did not serve.
@@ -159,6 +171,7 @@ impl Open {
             rounds: self.rounds,
             parts: self.parts,
             voltages: self.voltages,
+            restart: self.restart,
             seconds,
             simulated: self.simulated,
         }
@@ -173,6 +186,7 @@ impl Open {
             level: settled.level,
             trace: settled.trace.clone(),
             voltages: settled.voltages.clone(),
+            restart: settled.restart,
             rounds: settled.rounds.clone(),
             parts: settled.parts.clone(),
             simulated: settled.simulated,
@@ -254,6 +268,7 @@ pub fn settle_transients(project: &Project, runs: &[CornerRun], executable: &Pat
             let trace = read_trace(&outcome, &name).map_err(|e| e.context(&context))?;
             vt::check_edge(&trace, start, level, spec.transient.edge_margin).map_err(|e| e.context(&context))?;
             let voltages = read_voltages(&outcome, &name, &held[c]).map_err(|e| e.context(&context))?;
+            let restart = restart_time(&trace, spec.transient.seam_overlap).map_err(|e| e.context(&context))?;
             let part = part_of(&outcome, &name, 0.0, &trace, project.options.tmax, None);
             let simulated = level_misses[c][k] + usize::from(part.simulated);
             let run = Open {
@@ -263,6 +278,7 @@ pub fn settle_transients(project: &Project, runs: &[CornerRun], executable: &Pat
                 level,
                 trace,
                 voltages,
+                restart,
                 rounds: Vec::new(),
                 parts: vec![part],
                 simulated,
@@ -301,7 +317,23 @@ pub fn settle_transients(project: &Project, runs: &[CornerRun], executable: &Pat
         }
     }
     for mut run in continue_runs(project, runs, executable, &kinds, &nets, &held, short)? {
+        let context = format!("{} at {}", kinds[run.kind].name(spec), runs[run.corner].corner.name);
+        if run.trace.end() != run.stop {
+            return Err(fail!(
+                "{context}: continued to its table's last row at {:.4} ns, it ends at {:.4} ns",
+                run.stop * 1e9,
+                run.trace.end() * 1e9
+            ));
+        }
         run.rounds.push((run.trace.end(), vt::settle_error(&run.trace, run.level)));
+        if let Verdict::Rerun(_) = vt::judge(&run.trace, run.level, &rule, run.round).map_err(|e| e.context(&context))? {
+            return Err(fail!(
+                "{context}: continued to its table's last row at {:.4} ns, it ends {:.4} mV from its level, more than {:.4} mV",
+                run.stop * 1e9,
+                vt::settle_error(&run.trace, run.level) * 1e3,
+                rule.tolerance * 1e3
+            ));
+        }
         let (c, k) = (run.corner, run.kind);
         done[c][k] = run.settled(kinds[k]);
     }
@@ -326,8 +358,8 @@ fn judge_into(mut run: Open, rule: &SettleRule, kinds: &[Transient], open: &mut 
     Ok(())
 }
 
-/// Continues each run from its last point to its stop, each in a worker of
-/// its own, longest first.
+/// Continues each run from its restart point to its stop, each in a worker
+/// of its own, longest first, and judges the seam over the overlap.
 fn continue_runs(
     project: &Project,
     runs: &[CornerRun],
@@ -338,13 +370,14 @@ fn continue_runs(
     mut list: Vec<Open>,
 ) -> Result<Vec<Open>> {
     let spec = &project.spec;
-    list.sort_by(|a, b| (b.stop - b.trace.end()).total_cmp(&(a.stop - a.trace.end())));
+    let overlap = spec.transient.seam_overlap;
+    list.sort_by(|a, b| (b.stop - b.restart).total_cmp(&(a.stop - a.restart)));
     let mut tasks = Vec::new();
     for run in &list {
         let corner = &runs[run.corner];
         let transient = kinds[run.kind];
         let name = transient.name(spec);
-        let analysis = continuation_analysis(project, &corner.corner, transient, run.stop - run.trace.end(), &held[run.corner])?;
+        let analysis = continuation_analysis(project, &corner.corner, transient, run.stop - run.restart, &held[run.corner])?;
         let ic = restart::ic_lines(&nets[run.corner], &run.voltages).map_err(|e| e.context(format!("{name} at {}", corner.corner.name)))?;
         let folder = corner.folder.join(format!("transient/{name}_part{}", run.parts.len()));
         let task = project::restart_task(project, corner, &folder, &ic, analysis)?;
@@ -354,12 +387,12 @@ fn continue_runs(
     let mut continued = Vec::new();
     for (mut run, outcome) in list.into_iter().zip(worker::run_tasks(executable, &tasks, worker::cores())) {
         let name = kinds[run.kind].name(spec);
-        let context = format!("{name} at {} from {:.3} ns", runs[run.corner].corner.name, run.trace.end() * 1e9);
+        let context = format!("{name} at {} from {:.3} ns", runs[run.corner].corner.name, run.restart * 1e9);
         let outcome = outcome.map_err(|e| e.context(&context))?;
         let piece = read_trace(&outcome, &name).map_err(|e| e.context(&context))?;
-        let seam = vt::seam(run.trace.last(), piece.first(), limit).map_err(|e| e.context(&context))?;
-        let mut part = part_of(&outcome, &name, run.trace.end(), &piece, project.options.tail_tmax, Some(seam));
-        let mut trace = vt::stitch(&run.trace, &piece).map_err(|e| e.context(&context))?;
+        let seam = vt::seam(&run.trace, run.restart, &piece, limit).map_err(|e| e.context(format!("seam of {context}")))?;
+        let mut part = part_of(&outcome, &name, run.restart, &piece, project.options.tail_tmax, Some(seam));
+        let mut trace = vt::stitch(&run.trace, run.restart, &piece).map_err(|e| e.context(&context))?;
         // Put the end on the stop itself, which the shift by the restart time
         // misses by a rounding, so that equal stops compare equal
         if let Some(last) = trace.time.last_mut() {
@@ -371,6 +404,7 @@ fn continue_runs(
         run.simulated += usize::from(part.simulated);
         run.parts.push(part);
         run.voltages = read_voltages(&outcome, &name, &held[run.corner]).map_err(|e| e.context(&context))?;
+        run.restart += restart_time(&piece, overlap).map_err(|e| e.context(&context))?;
         run.trace = trace;
         continued.push(run);
     }

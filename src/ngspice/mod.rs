@@ -28,6 +28,11 @@ pub struct Analysis {
     /// would misread node names that hold '<' or '#'.
     #[serde(default)]
     pub last: Vec<String>,
+    /// Takes the `last` nodes at the accepted point nearest this many seconds
+    /// before the end in place of the last point, where a continuation
+    /// restarts and overlaps its predecessor.
+    #[serde(default)]
+    pub restart: Option<f64>,
 }
 
 impl Analysis {
@@ -40,8 +45,26 @@ impl Analysis {
             points,
             until: None,
             last: Vec::new(),
+            restart: None,
         }
     }
+}
+
+/// The accepted point nearest `before` seconds ahead of a transient's end,
+/// the earlier of two equally near.
+pub fn restart_index(time: &[f64], before: f64) -> Option<usize> {
+    let target = time.last()? - before;
+    let mut best: Option<(usize, f64)> = None;
+    for (index, &t) in time.iter().enumerate() {
+        let distance = (t - target).abs();
+        if distance.is_nan() {
+            return None;
+        }
+        if best.is_none_or(|(_, nearest)| distance < nearest) {
+            best = Some((index, distance));
+        }
+    }
+    best.map(|(index, _)| index)
 }
 
 /// A transient halted where `vector` first passes `level` in the given

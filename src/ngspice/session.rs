@@ -121,9 +121,16 @@ impl Session {
             self.resume_past(until, &output, &what)?;
         }
         let mut vectors = Vectors::new();
+        let index = match analysis.restart {
+            Some(before) => match self.ngspice.vector("time").map_err(|e| e.context(&what))? {
+                Values::Real(time) => Some(super::restart_index(&time, before).ok_or_else(|| fail!("{what}: no restart point {before:e} s before the end"))?),
+                Values::Complex(_) => return Err(fail!("{what}: time is complex")),
+            },
+            None => None,
+        };
         for name in &analysis.last {
             let value = match self.ngspice.vector(name).map_err(|e| e.context(&what))? {
-                Values::Real(v) => v.last().copied(),
+                Values::Real(v) => index.map_or(v.last(), |i| v.get(i)).copied(),
                 Values::Complex(_) => None,
             };
             match value {
@@ -191,6 +198,7 @@ pub fn analysis_key(version: &str, spinit: &str, spiceinit: &str, job: &Job, dec
         save: &analysis.save,
         until: until.as_deref(),
         last: &analysis.last,
+        restart: analysis.restart,
     })
 }
 
@@ -268,6 +276,21 @@ pub fn run_job(job: &Job) -> Result<JobResult> {
         done.push(Done { name: analysis.name.clone(), key, hit, seconds });
     }
     Ok(JobResult { version, load_seconds: session.load_seconds, analyses: done })
+}
+
+/// The library the loader gave and the version it reports, as every worker
+/// reads them.
+pub fn simulator() -> Result<(String, String)> {
+    let ngspice = Ngspice::open()?;
+    check_output(&ngspice, "starting ngspice")?;
+    let version = version_text(&ngspice)?;
+    let maps = fs::read_to_string("/proc/self/maps")?;
+    let library = maps
+        .lines()
+        .filter_map(|line| line.split_whitespace().nth(5))
+        .find(|path| path.contains("libngspice"))
+        .ok_or_else(|| fail!("libngspice is not among the mapped libraries"))?;
+    Ok((library.to_string(), version))
 }
 
 /// Entry point of `runway-ibis worker FOLDER`.

@@ -97,6 +97,7 @@ doubling_limit   = 3
 row_error_share  = 2e-3
 edge_margin      = 2e-9
 seam_share       = 0.05
+seam_overlap     = 0.5e-9
 
 [dc_playback]
 resistances  = [25, 100, 1000]

@@ -116,6 +116,7 @@ doubling_limit   = 3
 row_error_share  = 2e-3
 edge_margin      = 2e-9
 seam_share       = 0.05
+seam_overlap     = 0.5e-9
 
 # DC playback of the parsed I-V tables into resistors that extraction never
 # used, driver high and low, each resistor to ground and to VDDIO.

@@ -92,7 +92,9 @@ analysis of each corner starts and ends, with its seconds and whether the
 cache served it; on a terminal each running session shows a spinner
 instead. The report goes to stdout.
 `runway-ibis --help` lists the commands, and `runway-ibis run --help` lists
-the flags of a run with their defaults. The `model` and `kit` commands are
+the flags of a run with their defaults. `runway-ibis simulator` prints the
+libngspice that the loader gives a worker and the version it reports, which
+scripts/check prints first and the model report names. The `model` and `kit` commands are
 the sign-off benches and run only under `signoff`, which sets their
 SIGNOFF_* variables. `runway-ibis netlist --source extracted CELL OUT`
 writes one cell's netlist by either source.
@@ -161,7 +163,9 @@ equal spacing.
 Rows are simulated grid points. They are chosen so that neighbouring rows
 differ by at most clamp_step and straight lines between rows stay within
 row_fit_share of the row tolerance at every grid point, which leaves the
-rest of the tolerance for the curve between grid points. C_comp is the imaginary part of
+rest of the tolerance for the curve between grid points. A table that needs
+more rows than the specification's 100 for that rule fails by name with the
+count it needs; the rule is never widened to fit. C_comp is the imaginary part of
 the pad admittance over 2 pi f with the driver three-stated, at vdd/2, and
 the file's [Notes] give its values at 0 and vdd.
 
@@ -180,13 +184,19 @@ the final level, and then for edge_margin more, so every 20%, 50% and 80%
 crossing lies in it. The pad's last few percent settle with a time constant
 of 20 to 50 ns, and that tail is carried by continuations at the option
 set's tail_tmax. A continuation restarts the run as SPICE restarts a
-transient. The voltage of every net at the fine part's last point is written
-as an .ic line, the session deck with those lines is loaded in a worker of
-its own, and a transient with OUT at its final level runs on, its times
-shifted by the fine part's end. ngspice solves the first point with those
-nets held and the devices' internal body nodes free. Each continuation must
-start within seam_share of settle_tolerance of the point it restarts from,
-or the run fails by name with both values.
+transient. Its restart point is the fine part's accepted point nearest
+seam_overlap (0.5 ns) before the fine part's end, which lies past the 80%
+crossing since seam_overlap is shorter than edge_margin. The voltage of
+every net at that point is written as an .ic line, the session deck with
+those lines is loaded in a worker of its own, and a transient with OUT at
+its final level runs on, its times shifted by the restart point's time.
+ngspice solves the first point with those nets held and the devices'
+internal body nodes free, so that point matches by construction and proves
+nothing. The continuation's samples inside the overlap are compared with the
+fine part's trace there instead, and the worst difference, the seam, must
+stay within seam_share of settle_tolerance, or the run fails by name with
+both values. A fine part's or continuation's cache entry keeps the node
+voltages of its restart point, read from its saved vectors at that index.
 
 The held nets are the session circuit's own, read from the deck, the cell
 netlist with its .include files in place and the loads, and named as ngspice
@@ -205,13 +215,16 @@ operating point of its final state. The first continuation runs to
 probe_stop. One that falls short sets the next stop from its own tail: the
 time constant from its errors at the half and the end, the time to reach the
 tolerance, stop_margin on top and rounded up to stop_quantum. The run is
-continued from its own last point, and after that the stop doubles, at most
-doubling_limit times. A run still short fails by name with its error.
+continued from its own restart point with the same overlap, and after that
+the stop doubles, at most doubling_limit times. A run still short fails by
+name with its error.
 
 A waveform table holds the three corners on one time column, which runs to
 the latest corner's stop. A corner that settled earlier is continued by one
 more restart to that stop, so every column holds simulated values up to the
-last row. Rows are chosen from the union of the corners' simulated times so
+last row. That continuation is judged like any other, and must reach the
+stop and still lie within settle_tolerance of its level there, or the run
+fails by name. Rows are chosen from the union of the corners' simulated times so
 that straight lines between rows stay within row_error_share of each
 corner's own swing at every simulated time. dV/dt_r and dV/dt_f are 0.6 of
 the own swing over the time from its 20% to its 80% crossing. Every
@@ -369,8 +382,8 @@ the level operating points.
 The next table gives each run of 04864a2, from build/reports/model.md: where
 its fine part ends, the stop of each continuation (all at 100 ps), the
 points of each part and the last sample against the operating point of its
-final state. Every seam was below 0.01 uV, since ngspice holds the pad at its
-.ic value for the first point. Rising into fixture A and falling into
+final state. Every seam was below 0.01 uV, because the seam then compared
+only a continuation's first point, which .ic holds. Rising into fixture A and falling into
 fixture B end at 250 ns and 300 ns at every corner, the latest stop of
 their tables.
 
@@ -401,6 +414,20 @@ simulates typ falling into fixture B once whole at tmax 10 ps to its
 180 ns stop and compares it with the fine part and continuations at every
 continuation point. In the test run of 04864a2 the largest difference was
 61.93 uV, at 24.40 ns, against the test's bound of 0.1 mV.
+
+Since commit COMMITX a continuation overlaps its predecessor by
+seam_overlap, and its seam is its worst difference from the predecessor's
+trace over that overlap (section 4). The main job of that commit, on the
+extracted netlist and eight cores, gave the worst seams below against their
+bound of 100 uV. The first seam joins the fine part, which ends 2 ns after
+the 80% crossing, so the pad is still moving there. Later seams join two
+continuations on the slow tail.
+
+| corner | worst first seam, uV | its run | worst later seam, uV | its run |
+|---|---|---|---|---|
+| typ | 46.32 | falling into fixture A | 0.38 | [Ramp] rising |
+| min | 31.95 | rising into fixture B | 0.31 | [Ramp] rising |
+| max | 29.40 | rising into fixture B | 0.54 | [Ramp] rising |
 
 The same run of 04864a2 gave these figures from the parsed file. The
 load-line error is the last row of each waveform table less the intersection
@@ -457,8 +484,10 @@ all six runs.
 Levels meet the criterion at every candidate, and the 20% and 50% crossings
 meet it from 5 ps down. The 80% crossings do not meet it at any candidate.
 They lie on the slow tail, where the waveform moves so little that half a
-picosecond there is a few microvolts of the waveform. The worst is the
-falling run into fixture B at min.
+picosecond there is a few microvolts of the waveform. The worst at 10 ps,
+7.30 ps, is the falling [Ramp] run at min. A rerun of the study's min
+corner at 10 and 5 ps on the same commit gave the same four figures and
+named that run.
 
 The cost decided between 10 and 5 ps. The transients of the 5 ps study runs
 took 1,113.7 s over all corners and those at 2.5 ps 2,135.2 s, so each
@@ -673,6 +702,10 @@ column back into the DC loads and prints the worst level error in mV, that
 error over the spec file's level_bound, and each load's error by name. Its
 [[spec]] rows are the limits of this part of the bench. The dc_level row is
 an accuracy gate, so scripts/check fails when it stands on signoff/pending.
+scripts/gate_guard makes that check. It reads each pending row's key as
+signoff does, NAME:CHECK or NAME:CHECK:ITEM with * in NAME and ITEM, and
+fails on any key that covers a gate, such as `gpio:spec`, `gpio:spec:*` or
+`gpio:spec:dc_*`, and on any row it cannot read.
 
 The fault "pulldown current scaled by 1000" is tests/faults/pulldown_scaled.patch.
 It scales the current as the table's rows are written, after the grid and
@@ -680,8 +713,11 @@ the row selection, so the copy simulates no I-V point again. signoff applies
 it to a copy of the project, rebuilds the binary there and expects the
 dc_level row to fail by value. The playback circuit reaches the
 faulty model's levels only by ngspice's source stepping, so its operating
-points accept that fallback where the transistor session's do not, and
-every such level is checked against the bench's own load-line solve.
+points accept that fallback where the transistor session's do not. Every
+playback level is held to the bench's own load-line solve on the same
+parsed tables by the dc_solver row, also an accuracy gate. The playback
+circuit is straight between table rows, so Newton's method lands on the
+solve to rounding, and the row's bound is ngspice's vntol of 1 uV.
 
 The bench also prints the V-t figures of its column from the parsed file.
 The vt_load_line row, an accuracy gate like dc_level, bounds the worst
