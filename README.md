@@ -415,7 +415,7 @@ simulates typ falling into fixture B once whole at tmax 10 ps to its
 continuation point. In the test run of 04864a2 the largest difference was
 61.93 uV, at 24.40 ns, against the test's bound of 0.1 mV.
 
-Since commit COMMITX a continuation overlaps its predecessor by
+Since commit ea5e01f a continuation overlaps its predecessor by
 seam_overlap, and its seam is its worst difference from the predecessor's
 trace over that overlap (section 4). The main job of that commit, on the
 extracted netlist and eight cores, gave the worst seams below against their
