@@ -242,6 +242,22 @@ fn settle_tolerance_passes_at_1_9_mv_and_fails_at_2_1_mv() {
 }
 
 #[test]
+fn last_row_extension_must_reach_its_row_and_stay_settled() {
+    let level = 1.2;
+    let run = |end: f64, offset: f64| trace(&[(0.0, 0.0), (end, level + offset)]);
+    for offset in [1.9e-3, -1.9e-3] {
+        vt::judge_last_row(&run(300e-9, offset), level, 300e-9, &RULE).expect("settled at the last row");
+    }
+    for offset in [2.1e-3, -2.1e-3] {
+        let error = vt::judge_last_row(&run(300e-9, offset), level, 300e-9, &RULE).expect_err("off its level at the last row");
+        assert!(error.message.contains("2.1000 mV") && error.message.contains("300.0000 ns"), "{error}");
+    }
+    let error = vt::judge_last_row(&run(299.9e-9, 0.0), level, 300e-9, &RULE).expect_err("short of the last row");
+    assert!(error.message.contains("ends at 299.9000 ns"), "{error}");
+    assert!(vt::judge_last_row(&run(300e-9, 0.0), f64::NAN, 300e-9, &RULE).is_err(), "a NaN level passed");
+}
+
+#[test]
 fn doubling_stops_after_the_limit() {
     let level = 0.0;
     let short = trace(&[(0.0, 1.0), (90e-9, 0.010)]);

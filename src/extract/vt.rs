@@ -140,6 +140,28 @@ pub fn judge(trace: &Trace, level: f64, rule: &SettleRule, round: usize) -> Resu
     ))
 }
 
+/// Judges a settled run continued to its table's last row: it must end on
+/// that row's time and still lie within the tolerance of its level there.
+pub fn judge_last_row(trace: &Trace, level: f64, stop: f64, rule: &SettleRule) -> Result<()> {
+    if trace.end() != stop {
+        return Err(fail!(
+            "continued to its table's last row at {:.4} ns, it ends at {:.4} ns",
+            stop * 1e9,
+            trace.end() * 1e9
+        ));
+    }
+    let error = settle_error(trace, level);
+    if !(error <= rule.tolerance) {
+        return Err(fail!(
+            "continued to its table's last row at {:.4} ns, it ends {:.4} mV from its level, more than {:.4} mV",
+            stop * 1e9,
+            error * 1e3,
+            rule.tolerance * 1e3
+        ));
+    }
+    Ok(())
+}
+
 /// Next stop after round 0, from an exponential fitted to the errors at
 /// half the run and at its end.
 pub fn tail_stop(trace: &Trace, level: f64, rule: &SettleRule) -> f64 {

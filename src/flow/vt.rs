@@ -318,22 +318,8 @@ pub fn settle_transients(project: &Project, runs: &[CornerRun], executable: &Pat
     }
     for mut run in continue_runs(project, runs, executable, &kinds, &nets, &held, short)? {
         let context = format!("{} at {}", kinds[run.kind].name(spec), runs[run.corner].corner.name);
-        if run.trace.end() != run.stop {
-            return Err(fail!(
-                "{context}: continued to its table's last row at {:.4} ns, it ends at {:.4} ns",
-                run.stop * 1e9,
-                run.trace.end() * 1e9
-            ));
-        }
+        vt::judge_last_row(&run.trace, run.level, run.stop, &rule).map_err(|e| e.context(&context))?;
         run.rounds.push((run.trace.end(), vt::settle_error(&run.trace, run.level)));
-        if let Verdict::Rerun(_) = vt::judge(&run.trace, run.level, &rule, run.round).map_err(|e| e.context(&context))? {
-            return Err(fail!(
-                "{context}: continued to its table's last row at {:.4} ns, it ends {:.4} mV from its level, more than {:.4} mV",
-                run.stop * 1e9,
-                vt::settle_error(&run.trace, run.level) * 1e3,
-                rule.tolerance * 1e3
-            ));
-        }
         let (c, k) = (run.corner, run.kind);
         done[c][k] = run.settled(kinds[k]);
     }
