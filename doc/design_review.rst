@@ -327,10 +327,15 @@ tree and the test or run that covers it.
        value.
      - fixed
      - Every waveform run is continued by one more restart to the latest
-       stop of its table. tests/model.rs,
+       stop of its table, and that continuation must end on the stop and
+       still lie within settle_tolerance of its level, or the run fails by
+       name (tests/vt_measure.rs,
+       last_row_extension_must_reach_its_row_and_stay_settled).
+       tests/model.rs,
        three_corner_file_reads_back_and_matches_the_transistors, checks
        that the last row of every parsed waveform table lies within each
-       column's own run and that each run's parts join without a gap.
+       column's own run and that each continuation overlaps its
+       predecessor by seam_overlap with its seam within bound.
    * - T5
      - With tail_tmax in the keyed option set, changing the tail step alone
        would miss the cache for every I-V point, AC run and probe.
