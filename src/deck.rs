@@ -143,6 +143,54 @@ pub fn fill(template: &str, values: &BTreeMap<String, String>) -> Result<String,
     Ok(text)
 }
 
+// ---- Numbers ---------------------------------------------------------------
+
+/// SPICE scale suffixes, longest first where one begins another.
+const SCALES: &[(&str, f64)] = &[
+    ("meg", 1e6),
+    ("mil", 25.4e-6),
+    ("t",   1e12),
+    ("g",   1e9),
+    ("k",   1e3),
+    ("m",   1e-3),
+    ("u",   1e-6),
+    ("n",   1e-9),
+    ("p",   1e-12),
+    ("f",   1e-15),
+    ("a",   1e-18),
+];
+
+/// A SPICE number: a mantissa with its exponent and an optional scale
+/// suffix, as in "1k", "2n", "1e-06" or "1.2f". Unit letters after the
+/// suffix are refused, so a garbled value never reads as a number.
+pub fn spice_number(token: &str) -> Option<f64> {
+    let lower = token.to_ascii_lowercase();
+    let bytes = lower.as_bytes();
+    let mut end = usize::from(matches!(bytes.first(), Some(b'+' | b'-')));
+    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
+        end += 1;
+    }
+    // An exponent only where digits follow the e
+    if bytes.get(end) == Some(&b'e') {
+        let mut probe = end + 1 + usize::from(matches!(bytes.get(end + 1), Some(b'+' | b'-')));
+        let digits = probe;
+        while probe < bytes.len() && bytes[probe].is_ascii_digit() {
+            probe += 1;
+        }
+        if probe > digits {
+            end = probe;
+        }
+    }
+    let (mantissa, suffix) = lower.split_at(end);
+    let value: f64 = mantissa.parse().ok().filter(|v: &f64| v.is_finite())?;
+    let scale = match SCALES.iter().find(|(letters, _)| *letters == suffix) {
+        Some((_, scale)) => *scale,
+        None if suffix.is_empty() => 1.0,
+        None => return None,
+    };
+    Some(value * scale)
+}
+
 // ---- Card reading ----------------------------------------------------------
 
 fn read_text(path: &Path, from: Option<&Path>) -> Result<String, DeckError> {

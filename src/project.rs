@@ -233,6 +233,8 @@ pub struct CornerRun {
 
 #[derive(Clone, Debug, Default)]
 pub struct Timing {
+    /// The version line that the corner's workers read from libngspice.
+    pub version: String,
     pub load: Option<f64>,
     pub analyses: Vec<(String, f64, bool)>,
 }

@@ -6,6 +6,7 @@
 use crate::config::{OptionSet, Spec};
 use crate::correlate::liberty::Arc;
 use crate::error::Result;
+use crate::fail;
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
 use crate::project::{CornerData, CornerRun, KitResult, Part};
@@ -72,8 +73,15 @@ pub fn model_report(
     dc_points: &[Vec<DcPoint>],
     seconds: f64,
     cache_bytes: u64,
-    simulator: &str,
 ) -> Result<String> {
+    // Every worker reads the version; ngspice prints it after two asterisks
+    let mut versions: Vec<&str> = data.iter().map(|d| d.timing.version.trim_start_matches('*').trim()).collect();
+    versions.sort();
+    versions.dedup();
+    let simulator = match versions.as_slice() {
+        [one] if !one.is_empty() => one.to_string(),
+        _ => return Err(fail!("the corners' workers read the versions {versions:?} of libngspice, not one")),
+    };
     let mut report = format!(
         "# Model figures\n\nThe runs used {simulator} with option set {}. The tables' rows, jumps and steps, \
          C_comp at vdd/2, dV/dt and the 50% crossing times are read from the parsed file. The readback, row error, \

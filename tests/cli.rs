@@ -11,7 +11,6 @@ use std::process::{Command, Output};
 
 use common::{PLAIN_CELL as CELL, executable, root, scratch};
 use runway_ibis::netlist;
-use runway_ibis::ngspice::worker;
 
 const USAGE_ERROR: i32 = 2;
 const FAILED_RUN:  i32 = 1;
@@ -65,7 +64,6 @@ fn simulator_names_the_loaded_library_and_its_version() {
     assert!(Path::new(library).is_file(), "{library} is no file");
     let version = text.lines().find_map(|l| l.strip_prefix("version")).unwrap_or_else(|| panic!("no version in\n{text}"));
     assert!(version.contains("ngspice-"), "{version}");
-    assert_eq!(worker::simulator_version(&executable()).expect("version"), version.trim().trim_start_matches('*').trim());
 }
 
 // ---- Help ------------------------------------------------------------------

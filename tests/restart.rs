@@ -7,6 +7,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use runway_ibis::deck;
 use runway_ibis::extract::restart::{self, Nets};
 use runway_ibis::extract::vt::{self, Trace};
 use runway_ibis::flow;
@@ -203,7 +204,7 @@ fn alter_values_in_every_spelling_are_read() {
         ("alter rline = 1e15", false),
         ("alter rline = 1000t", false),
         ("alter lfixture = 2n", true),
-        ("alter lfixture=2nH", true),
+        ("alter lfixture=2e-9", true),
         ("alter lfixture = 0", false),
     ] {
         let result = restart::refuse_history(&[line.to_string()]);
@@ -211,15 +212,19 @@ fn alter_values_in_every_spelling_are_read() {
     }
     let vector = restart::read_alter("alter @vout[pwl] = [ 0 0 10p 1.8 ]").expect("a vector alter reads");
     assert_eq!(vector, ("vout".to_string(), vec![0.0, 0.0, 10e-12, 1.8]));
-    for (token, value) in [("1k", 1e3), ("2n", 2e-9), ("1meg", 1e6), ("10pF", 10e-12), ("1e-06", 1e-6), ("-3.3", -3.3), ("2mil", 50.8e-6)] {
-        let read = restart::spice_number(token).unwrap_or_else(|| panic!("{token} unread"));
+    for (token, value) in [("1k", 1e3), ("2n", 2e-9), ("1meg", 1e6), ("10P", 10e-12), ("1e-06", 1e-6), ("-3.3", -3.3), ("2mil", 50.8e-6), ("1.2f", 1.2e-15)] {
+        let read = deck::spice_number(token).unwrap_or_else(|| panic!("{token} unread"));
         assert!((read - value).abs() <= 1e-12 * value.abs(), "{token}: {read:e}");
+    }
+    // Unit letters and unknown suffixes are refused, not read as a number
+    for token in ["10pF", "1x", "one", "1.2.3", "nan", ""] {
+        assert_eq!(deck::spice_number(token), None, "{token} was read");
     }
 }
 
 #[test]
 fn alter_lines_that_cannot_be_read_are_refused_by_their_text() {
-    for line in ["alter rline = one", "alter rline", "alter = 5", "alter rline = ", "alter rline = 1k 2k", "alter rline = nan", "altered rline = 1"] {
+    for line in ["alter rline = one", "alter rline", "alter = 5", "alter rline = ", "alter rline = 1k 2k", "alter rline = nan", "altered rline = 1", "alter lfixture = 2nH"] {
         let error = restart::refuse_history(&[line.to_string()]).err().unwrap_or_else(|| panic!("{line} passed"));
         assert!(error.message.contains(line), "{line}: {}", error.message);
     }

@@ -270,50 +270,6 @@ pub fn refuse_history(alters: &[String]) -> Result<()> {
 
 // ---- Alter lines -----------------------------------------------------------
 
-/// SPICE scale suffixes, longest first where one begins another.
-const SCALES: &[(&str, f64)] = &[
-    ("meg", 1e6),
-    ("mil", 25.4e-6),
-    ("t",   1e12),
-    ("g",   1e9),
-    ("k",   1e3),
-    ("m",   1e-3),
-    ("u",   1e-6),
-    ("n",   1e-9),
-    ("p",   1e-12),
-    ("f",   1e-15),
-    ("a",   1e-18),
-];
-
-/// A SPICE number: a mantissa with its exponent, then an optional scale
-/// suffix and unit letters, as in "1k", "2n", "1e-06" or "10pF".
-pub fn spice_number(token: &str) -> Option<f64> {
-    let lower = token.to_ascii_lowercase();
-    let bytes = lower.as_bytes();
-    let mut end = usize::from(matches!(bytes.first(), Some(b'+' | b'-')));
-    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
-        end += 1;
-    }
-    // An exponent only where digits follow the e
-    if bytes.get(end) == Some(&b'e') {
-        let mut probe = end + 1 + usize::from(matches!(bytes.get(end + 1), Some(b'+' | b'-')));
-        let digits = probe;
-        while probe < bytes.len() && bytes[probe].is_ascii_digit() {
-            probe += 1;
-        }
-        if probe > digits {
-            end = probe;
-        }
-    }
-    let (mantissa, suffix) = lower.split_at(end);
-    let value: f64 = mantissa.parse().ok().filter(|v: &f64| v.is_finite())?;
-    let (scale, units) = match SCALES.iter().find(|(letters, _)| suffix.starts_with(letters)) {
-        Some((letters, scale)) => (*scale, &suffix[letters.len()..]),
-        None => (1.0, suffix),
-    };
-    units.chars().all(|c| c.is_ascii_alphabetic()).then_some(value * scale)
-}
-
 /// The device of an alter line and the values it sets, with '=' attached to
 /// either side or standing alone: "alter rline = 1k", "alter rline=1k",
 /// "alter vout dc = 0" or "alter @vout[pwl] = [ 0 0 1e-11 1.8 ]".
@@ -334,7 +290,7 @@ pub fn read_alter(line: &str) -> Result<(String, Vec<f64>)> {
         Some(vector) => vector.split_whitespace().collect(),
         None => vec![value],
     };
-    let values: Vec<f64> = tokens.iter().map(|t| spice_number(t)).collect::<Option<_>>().ok_or_else(refused)?;
+    let values: Vec<f64> = tokens.iter().map(|t| deck::spice_number(t)).collect::<Option<_>>().ok_or_else(refused)?;
     if values.is_empty() {
         return Err(refused());
     }

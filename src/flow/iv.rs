@@ -117,6 +117,7 @@ pub fn extract_iv(project: &Project, runs: &[CornerRun], executable: &Path) -> R
             if slot.timing.load.is_none() {
                 slot.timing.load = outcome.result.load_seconds;
             }
+            slot.timing.version = outcome.result.version.clone();
             for done in &outcome.result.analyses {
                 slot.timing.analyses.push((done.name.clone(), done.seconds, done.hit));
             }

@@ -124,9 +124,8 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
         columns.push(column);
     }
     let cache_bytes = Cache::new(project.cache.clone()).size_bytes()?;
-    let simulator = crate::ngspice::worker::simulator_version(executable)?;
     let seconds = start.elapsed().as_secs_f64();
-    let mut report = report::model_report(&project.spec, &project.options, &runs, &data, columns, &dc_points, seconds, cache_bytes, &simulator)?;
+    let mut report = report::model_report(&project.spec, &project.options, &runs, &data, columns, &dc_points, seconds, cache_bytes)?;
     report.push_str(kit_text.as_deref().unwrap_or("\n# Kit tables\n\nThe corner set holds no corner of the kit's table.\n"));
     let report_path = out.join("reports/model.md");
     fs::create_dir_all(out.join("reports"))?;

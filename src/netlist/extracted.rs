@@ -278,7 +278,7 @@ pub fn canonical(raw: &str, cell: &str, note: &str) -> Result<String, NetlistErr
             if words.len() != 3 {
                 return Err(malformed(format!("capacitor with {} fields: {}", words.len(), words.join(" "))));
             }
-            let farads = spice_number(&words[2]).ok_or_else(|| malformed(format!("capacitor value {} is no number", words[2])))?;
+            let farads = crate::deck::spice_number(&words[2]).ok_or_else(|| malformed(format!("capacitor value {} is no number", words[2])))?;
             if farads == 0.0 {
                 continue;
             }
@@ -319,27 +319,6 @@ pub fn canonical(raw: &str, cell: &str, note: &str) -> Result<String, NetlistErr
     }
     text.push_str(&format!(".ends {cell}\n"));
     Ok(text)
-}
-
-/// A SPICE number with its scale suffix.
-fn spice_number(text: &str) -> Option<f64> {
-    let lower = text.to_ascii_lowercase();
-    let (digits, scale) = match lower.char_indices().find(|(_, c)| c.is_ascii_alphabetic() && *c != 'e') {
-        Some((at, _)) => {
-            let scale = match &lower[at..] {
-                "f" => 1e-15,
-                "p" => 1e-12,
-                "n" => 1e-9,
-                "u" => 1e-6,
-                "m" => 1e-3,
-                "a" => 1e-18,
-                _ => return None,
-            };
-            (&lower[..at], scale)
-        }
-        None => (lower.as_str(), 1.0),
-    };
-    digits.parse::<f64>().ok().filter(|v| v.is_finite()).map(|v| v * scale)
 }
 
 /// Nets of a device or resistor card, from the fields after its name.

@@ -40,20 +40,6 @@ impl Outcome {
     }
 }
 
-/// The version line of `runway-ibis simulator`, run as a process of its own
-/// so that the parent never loads libngspice.
-pub fn simulator_version(executable: &Path) -> Result<String> {
-    let output = Command::new(executable).arg("simulator").output().map_err(|e| fail!("{}: {e}", executable.display()))?;
-    let text = String::from_utf8_lossy(&output.stdout);
-    if !output.status.success() {
-        return Err(fail!("runway-ibis simulator failed: {}", String::from_utf8_lossy(&output.stderr).trim()));
-    }
-    text.lines()
-        .find_map(|line| line.strip_prefix("version"))
-        .map(|v| v.trim().trim_start_matches('*').trim().to_string())
-        .ok_or_else(|| fail!("runway-ibis simulator printed no version: {text}"))
-}
-
 // ---- Worker output ---------------------------------------------------------
 
 /// Copies every line of worker output to the log and shows the progress

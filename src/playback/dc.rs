@@ -7,6 +7,7 @@ use crate::config::DcPlaybackSpec;
 use crate::error::Result;
 use crate::extract::iv::State;
 use crate::fail;
+use crate::pick::worst;
 
 use super::{Buffer, Hold};
 
@@ -129,21 +130,6 @@ pub struct DcSummary {
     pub worst_solver_error: f64,
     /// Loads past the bound, by name, with their errors.
     pub misses: Vec<(String, f64)>,
-}
-
-/// The largest value and its index; the first of equal values wins.
-pub fn worst<T>(items: &[T], value: impl Fn(&T) -> f64) -> Option<(usize, f64)> {
-    let mut found: Option<(usize, f64)> = None;
-    for (index, item) in items.iter().enumerate() {
-        let v = value(item);
-        if v.is_nan() {
-            return None;
-        }
-        if found.is_none_or(|(_, best)| v > best) {
-            found = Some((index, v));
-        }
-    }
-    found
 }
 
 pub fn summarise(points: &[DcPoint], bound: f64) -> Result<DcSummary> {
