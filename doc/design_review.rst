@@ -432,3 +432,63 @@ function it calls.
        pulldown_scaled fault is still caught by dc_level.
      - tests/playback.rs,
        a_playback_level_off_its_load_line_fails_the_solver_row.
+
+6. Cases of the fixture, kit corner and seam review
+===================================================
+
+"Design review of the architecture", section 5, reviewed the fixture
+choice, the kit corners and the seam overlap, and raised five cases. The
+table gives each case's state in this tree and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - No.
+     - Case
+     - State
+     - What was done
+   * - F1
+     - The seam overlap restarted before the fine part's end while the
+       cache kept only the last point's voltages, so every bench would
+       simulate its fine parts again.
+     - fixed
+     - The cache keeps the held nets at the restart point, seam_overlap
+       before the end, and seam_overlap must be shorter than edge_margin.
+       tests/restart.rs,
+       ladder_restart_follows_the_single_run_and_its_seam_needs_the_magic_net,
+       and tests/config.rs, seam_overlap_is_positive_and_shorter_than_the_edge_margin.
+       signoff's `model` bench after the main job of commit COMMIT_A took
+       its spec check in 1 s, every part from the cache.
+   * - F2
+     - A corner written NA by the own run would still be judged by
+       signoff's bench, or its gate would stand on the pending list.
+     - fixed
+     - The spec file's [model] left_out decides. The writer writes the
+       column NA, the kit_median row lists the kit corners of the written
+       columns, the column stands on signoff/pending, and the main job
+       fails once a left-out column meets its gates.
+       tests/ibis_roundtrip.rs, left_out_column_written_na_and_read_back,
+       tests/left_out.rs for the pending row and the gate rows, and
+       src/left_out.rs, left_out_corner_meeting_its_gate_fails.
+   * - F3
+     - The ss kit median would stand on the pending list while the min
+       column built from the same models was written unjudged.
+     - fixed
+     - signoff/gpio_kit.toml runs the `kit` bench at tt, ss and ff, each
+       against its own table. The medians of the main job of commit
+       COMMIT_A are 8.18%, 15.72% and 6.23%, so min is written NA and
+       listed with 15.72% (README, section 5.8).
+   * - F4
+     - The fixture candidates came from runs into the correlation loads.
+     - open
+     - The tuning loads and the study wait for the load runs (pending row
+       runway-ibis:fixture_choice).
+   * - F5
+     - A full model at the kit's ff corner needs about 98 clamp rows at
+       75 mA steps.
+     - fixed
+     - No model is built at a kit corner. A table that needs more rows
+       than the limit fails with the count it needs (tests/extract_iv.rs,
+       table_needing_101_rows_fails_and_one_needing_100_passes).

@@ -11,6 +11,7 @@ use serde::Deserialize;
 
 use crate::error::Result;
 use crate::fail;
+use crate::left_out::Gate;
 use crate::netlist::Source;
 
 // ---- Value ranges ----------------------------------------------------------
@@ -151,6 +152,7 @@ pub struct Spec {
     pub dc_playback: DcPlaybackSpec,
     pub correlation: CorrelationSpec,
     pub kit: KitSpec,
+    pub model: ModelSpec,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -242,9 +244,12 @@ pub struct CorrelationSpec {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct KitSpec {
-    pub corner: String,
-    /// Liberty file, relative to the kit's folder.
-    pub library: String,
+    /// Corner file of the kit's shipped corners, relative to the root.
+    pub corners: String,
+    /// Liberty file of each kit corner, relative to the kit's folder.
+    pub libraries: BTreeMap<String, String>,
+    /// Level each supply of the library's voltage_map takes: vdd or vccd.
+    pub voltage_map: BTreeMap<String, String>,
     pub cell: String,
     pub pin: String,
     pub related_pin: String,
@@ -267,6 +272,25 @@ impl KitSpec {
             Source::Plain => self.plain_bound,
         }
     }
+}
+
+/// A corner left out of the written model, with the gate it missed.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LeftOut {
+    pub corner: String,
+    pub gate:   String,
+    /// The measured figure, in the gate's own unit.
+    pub figure: f64,
+    /// The run that measured it.
+    pub run:    String,
+}
+
+#[derive(Clone, Debug, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ModelSpec {
+    #[serde(default)]
+    pub left_out: Vec<LeftOut>,
 }
 
 fn extracted_source() -> Source {
@@ -321,6 +345,12 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     let context = format!("spec file {}", path.display());
     check_ranges(&spec_ranges(&spec)).map_err(|e| e.context(&context))?;
     check_relations(&spec_relations(&spec)).map_err(|e| e.context(&context))?;
+    check_left_out(&spec.model.left_out).map_err(|e| e.context(&context))?;
+    for (supply, level_name) in &spec.kit.voltage_map {
+        if !matches!(level_name.trim(), "vdd" | "vccd") {
+            return Err(fail!("{context}: kit.voltage_map {supply} = {level_name:?} is neither vdd nor vccd"));
+        }
+    }
     let loads = &spec.dc_playback;
     if loads.resistances.is_empty() {
         return Err(fail!("spec file {}: dc_playback needs resistances", path.display()));
@@ -389,6 +419,31 @@ fn spec_ranges(spec: &Spec) -> Vec<(&'static str, f64, Range)> {
     ];
     ranges.extend(spec.dc_playback.resistances.iter().map(|&ohms| ("dc_playback.resistances", ohms, Range::Positive)));
     ranges
+}
+
+/// Each [model] left_out entry names min or max, a gate of the model, a
+/// finite figure and its run, once for each corner and gate. The typ column
+/// is the one IBIS never lets stand NA.
+fn check_left_out(entries: &[LeftOut]) -> Result<()> {
+    for (index, entry) in entries.iter().enumerate() {
+        let what = format!("model.left_out entry {}", index + 1);
+        match entry.corner.as_str() {
+            "min" | "max" => {}
+            "typ" => return Err(fail!("{what}: typ cannot be left out; its column must hold data")),
+            other => return Err(fail!("{what}: corner '{other}' is none of min and max")),
+        }
+        if Gate::from_name(&entry.gate).is_none() {
+            return Err(fail!("{what}: gate '{}' is no gate of the model; the gates are {}", entry.gate, Gate::names()));
+        }
+        check_ranges(&[(format!("{what} figure"), entry.figure, Range::Finite)])?;
+        if entry.run.trim().is_empty() {
+            return Err(fail!("{what}: names no run"));
+        }
+        if entries[..index].iter().any(|e| e.corner == entry.corner && e.gate == entry.gate) {
+            return Err(fail!("{what}: {} is left out for {} twice", entry.corner, entry.gate));
+        }
+    }
+    Ok(())
 }
 
 /// Relations between numbers of the spec file, each with its message.

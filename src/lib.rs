@@ -13,6 +13,7 @@ pub mod figures;
 pub mod flow;
 pub mod ibis;
 pub mod kit;
+pub mod left_out;
 pub mod measure;
 pub mod netlist;
 pub mod ngspice;

@@ -22,8 +22,9 @@ Exit status is 0 on success, 1 on a failed run and 2 on a usage error.";
 
 const SIGNOFF_VARIABLES: &str = "\
 signoff sets SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR. The bench reads corners/sky130.toml,
-specs/sky130_gpiov2.toml and options/default.toml.";
+SIGNOFF_NETLIST and SIGNOFF_DIR. The benches read corners/sky130.toml,
+specs/sky130_gpiov2.toml, the kit's corner file that it names and
+options/default.toml.";
 
 #[derive(Parser)]
 #[command(
@@ -44,7 +45,8 @@ enum Command {
     /// Sign-off bench at one corner, run by the `signoff` command
     #[command(after_help = SIGNOFF_VARIABLES)]
     Model,
-    /// Sign-off bench against the kit's Liberty tables, run by `signoff`
+    /// Sign-off bench against the kit's Liberty tables at a kit corner, run
+    /// by `signoff`
     #[command(after_help = SIGNOFF_VARIABLES)]
     Kit,
     /// Write a cell's netlist, cut from the kit's I/O netlist or extracted

@@ -29,6 +29,8 @@ use crate::playback::dc::DcLoad;
 pub struct Project {
     pub root: PathBuf,
     pub corners: Vec<Corner>,
+    /// The kit's shipped corners, where the kit bench runs.
+    pub kit_corners: Vec<KitCorner>,
     pub spec: Spec,
     pub options: OptionSet,
     /// Simulation cache, build/cache under the root unless a test moves it.
@@ -71,9 +73,11 @@ impl Project {
         if names != ["max", "min", "typ"] {
             return Err(fail!("the corner set must hold typ, min and max once each, not {names:?}"));
         }
+        let kit_corners = kit_corners(&config::read_corners(&root.join(&spec.kit.corners))?, &corners, &spec)?;
         Ok(Project {
             root: root.to_path_buf(),
             corners,
+            kit_corners,
             spec,
             options,
             cache: root.join("build/cache"),
@@ -208,6 +212,36 @@ impl Project {
     }
 }
 
+// ---- Kit corners -----------------------------------------------------------
+
+/// A corner of the kit's shipped Liberty tables, with the model column of
+/// its process and its Liberty file.
+#[derive(Clone, Debug)]
+pub struct KitCorner {
+    pub corner:  Corner,
+    pub column:  Column,
+    /// Relative to the kit's folder.
+    pub library: String,
+}
+
+/// Pairs each kit corner with the one model corner of its process and with
+/// its Liberty file, and refuses a library that names no kit corner.
+pub fn kit_corners(kit: &[Corner], model: &[Corner], spec: &Spec) -> Result<Vec<KitCorner>> {
+    let mut found = Vec::new();
+    for corner in kit {
+        let same: Vec<&Corner> = model.iter().filter(|c| c.process == corner.process).collect();
+        let [own] = same.as_slice() else {
+            return Err(fail!("kit corner {} ({}) matches {} corners of the model's set; it needs one", corner.name, corner.process, same.len()));
+        };
+        let library = spec.kit.libraries.get(&corner.name).ok_or_else(|| fail!("kit corner {} has no Liberty file in the spec file's kit.libraries", corner.name))?;
+        found.push(KitCorner { corner: corner.clone(), column: column_of(own)?, library: library.clone() });
+    }
+    if let Some(name) = spec.kit.libraries.keys().find(|name| !kit.iter().any(|c| &c.name == *name)) {
+        return Err(fail!("kit.libraries names {name}, which is no corner of {}", spec.kit.corners));
+    }
+    Ok(found)
+}
+
 /// The row rule of the I-V tables, from the spec file's [sweep] table.
 pub fn row_rule(spec: &Spec) -> RowRule {
     RowRule {
@@ -272,12 +306,22 @@ pub fn column_of(corner: &Corner) -> Result<Column> {
 /// Writes the project's own header of a corner, from the spec file's kit,
 /// into its run folder.
 pub fn own_run(project: &Project, corner: &Corner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
+    run_in_column(project, corner, column_of(corner)?, folder, netlist)
+}
+
+/// A kit corner's run with the project's own header, in the column of its
+/// process.
+pub fn kit_run(project: &Project, kit: &KitCorner, folder: &Path, netlist: &Path) -> Result<CornerRun> {
+    run_in_column(project, &kit.corner, kit.column, folder, netlist)
+}
+
+fn run_in_column(project: &Project, corner: &Corner, column: Column, folder: &Path, netlist: &Path) -> Result<CornerRun> {
     fs::create_dir_all(folder)?;
     let header_text = deck::kit_header(&project.spec.cell.kit, &corner.name, &corner.process, &corner.temp, &corner.header_params())
         .map_err(|e| fail!("header of corner {}: {e}", corner.name))?;
     let header = folder.join("header.spice");
     fs::write(&header, header_text)?;
-    Ok(CornerRun { corner: corner.clone(), column: column_of(corner)?, header, netlist: netlist.to_path_buf(), folder: folder.to_path_buf() })
+    Ok(CornerRun { corner: corner.clone(), column, header, netlist: netlist.to_path_buf(), folder: folder.to_path_buf() })
 }
 
 /// Each corner's sweep, with its column and vdd.
@@ -459,10 +503,11 @@ pub struct Settled {
 
 // ---- Kit tables ------------------------------------------------------------
 
-/// Every point of one netlist source against the kit.
+/// Every point of one netlist source against the kit at one kit corner.
 #[derive(Clone, Debug)]
 pub struct KitResult {
     pub source:    Source,
+    pub corner:    String,
     pub points:    Vec<KitPoint>,
     pub summary:   Summary,
     /// Seconds of the runs that the cache did not serve, and their count.
@@ -470,6 +515,21 @@ pub struct KitResult {
     pub simulated: usize,
     /// Time points of every run, simulated or served by the cache.
     pub steps:     usize,
+}
+
+impl KitResult {
+    /// A result with no point yet, its summary not a number.
+    pub fn empty(source: Source, corner: &str) -> KitResult {
+        KitResult {
+            source,
+            corner:    corner.to_string(),
+            points:    Vec::new(),
+            summary:   Summary { median: f64::NAN, worst: (0, f64::NAN) },
+            seconds:   0.0,
+            simulated: 0,
+            steps:     0,
+        }
+    }
 }
 
 #[cfg(test)]

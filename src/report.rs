@@ -3,33 +3,48 @@
 // Model report sections and text wrapping
 // ---------------------------------------------------------------------------
 
-use crate::config::{OptionSet, Spec};
+use crate::config::{LeftOut, OptionSet, Spec};
 use crate::correlate::liberty::Arc;
 use crate::error::Result;
 use crate::fail;
+use crate::left_out::{Gate, Outcome};
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
 use crate::project::{CornerData, CornerRun, KitResult, Part};
 
 // ---- Kit tables ------------------------------------------------------------
 
-/// Every kit point of one or more netlist sources, with each source's worst
-/// and median error against its bound.
-pub fn kit_report(arc: &Arc, results: &[(&KitResult, f64)]) -> String {
+/// Every kit point of each corner and netlist source, with the worst and the
+/// median error of each against its bound.
+pub fn kit_report(cases: &[(&Arc, &KitResult, f64)]) -> String {
+    let Some((first, _, _)) = cases.first() else {
+        return "\n# Kit tables\n\nNo kit corner was run.\n".to_string();
+    };
     let mut report = format!(
-        "\n# Kit tables\n\nOUT to PAD of {} in {}, when {}, at the first input transition ({:.3} ns), \
-         each load the table's index_2 less the PAD pin capacitance ({:.6} pF).\n\n\
-         | source | figure | index_2 pF | kit ns | simulated ns | error % |\n|---|---|---|---|---|---|\n",
-        arc.cell,
-        arc.library,
-        arc.when,
-        arc.cell_rise.index_1[0] * 1e9,
-        arc.pin_capacitance * 1e12
+        "\n# Kit tables\n\nOUT to PAD of {} when {}, at each corner's first input transition, each load the \
+         table's index_2 less the PAD pin capacitance. Each corner is compared with its own library.\n\n\
+         | corner | library | input transition ns | PAD pin pF |\n|---|---|---|---|\n",
+        first.cell, first.when
     );
-    for (result, _) in results {
+    let mut seen = Vec::new();
+    for (arc, result, _) in cases {
+        if !seen.contains(&&result.corner) {
+            seen.push(&result.corner);
+            report.push_str(&format!(
+                "| {} | {} | {:.3} | {:.6} |\n",
+                result.corner,
+                arc.library,
+                arc.cell_rise.index_1[0] * 1e9,
+                arc.pin_capacitance * 1e12
+            ));
+        }
+    }
+    report.push_str("\n| corner | source | figure | index_2 pF | kit ns | simulated ns | error % |\n|---|---|---|---|---|---|---|\n");
+    for (_, result, _) in cases {
         for point in &result.points {
             report.push_str(&format!(
-                "| {} | {} | {:.5} | {:.4} | {:.4} | {:+.2} |\n",
+                "| {} | {} | {} | {:.5} | {:.4} | {:.4} | {:+.2} |\n",
+                result.corner,
                 result.source.name(),
                 point.figure,
                 point.load * 1e12,
@@ -39,12 +54,17 @@ pub fn kit_report(arc: &Arc, results: &[(&KitResult, f64)]) -> String {
             ));
         }
     }
-    report.push_str("\nThe median and worst are of the absolute errors.\n\n| source | points | median % | worst % | worst point | bound % | time points | runs simulated | seconds |\n|---|---|---|---|---|---|---|---|---|\n");
-    for (result, bound) in results {
+    report.push_str(
+        "\nThe median and worst are of the absolute errors.\n\n\
+         | corner | source | points | median % | worst % | worst point | bound % | time points | runs simulated | seconds |\n\
+         |---|---|---|---|---|---|---|---|---|---|\n",
+    );
+    for (_, result, bound) in cases {
         let (index, worst) = result.summary.worst;
         let point = &result.points[index];
         report.push_str(&format!(
-            "| {} | {} | {:.2} | {:.2} | {} at {:.4} pF | {:.0} | {} | {} | {:.1} |\n",
+            "| {} | {} | {} | {:.2} | {:.2} | {} at {:.4} pF | {:.0} | {} | {} | {:.1} |\n",
+            result.corner,
             result.source.name(),
             result.points.len(),
             result.summary.median * 1e2,
@@ -56,6 +76,43 @@ pub fn kit_report(arc: &Arc, results: &[(&KitResult, f64)]) -> String {
             result.simulated,
             result.seconds
         ));
+    }
+    report
+}
+
+// ---- Written corners -------------------------------------------------------
+
+/// Each gate of the model by column, and the columns left out of the
+/// released file with the figure and run that the spec file lists.
+pub fn written_report(entries: &[LeftOut], outcomes: &[Outcome]) -> String {
+    let mut report = String::from(
+        "\n# Written corners\n\nEach gate of the model judges the column built from its corner's process.\n\n\
+         | column | gate | at | figure | bound | column written |\n|---|---|---|---|---|---|\n",
+    );
+    for outcome in outcomes {
+        let unit = outcome.gate.unit();
+        let left = entries.iter().any(|e| e.corner == outcome.column.name() && e.gate == outcome.gate.name());
+        report.push_str(&format!(
+            "| {} | {} | {} | {:.2}{unit} | {}{unit} | {} |\n",
+            outcome.column.name(),
+            outcome.gate.name(),
+            outcome.at,
+            outcome.figure,
+            outcome.bound,
+            if left { "NA" } else { "yes" }
+        ));
+    }
+    if entries.is_empty() {
+        report.push_str("\nEvery column is written.\n");
+        return report;
+    }
+    report.push_str(
+        "\nThe spec file leaves these columns out. Each is still built, simulated and judged by its own invariants, \
+         from the complete file beside the released one.\n\n| column | gate | listed figure | run |\n|---|---|---|---|\n",
+    );
+    for entry in entries {
+        let unit = Gate::from_name(&entry.gate).map_or("", Gate::unit);
+        report.push_str(&format!("| {} | {} | {}{unit} | {} |\n", entry.corner, entry.gate, entry.figure, entry.run));
     }
     report
 }

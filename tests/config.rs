@@ -51,7 +51,9 @@ fn spec_file_reads() {
     assert_eq!(spec.clone().with_source(Source::Plain).cell.name, "sky130_fd_io__gpiov2_opath");
     assert_eq!(spec.port_net("vssio_amx"), Some("0"));
     assert_eq!(spec.port_net("PAD"), Some("pad"));
-    assert_eq!(spec.kit.corner, "typ");
+    assert_eq!(spec.kit.corners, "corners/sky130_kit.toml");
+    assert_eq!(spec.kit.libraries.keys().map(String::as_str).collect::<Vec<_>>(), ["ff", "ss", "tt"]);
+    assert_eq!(spec.model.left_out.iter().map(|e| (e.corner.as_str(), e.gate.as_str())).collect::<Vec<_>>(), [("min", "kit_median")]);
     assert_eq!((spec.kit.extracted_bound, spec.kit.plain_bound), (0.10, 0.25));
     assert_eq!(spec.cell.kit, "sky130");
     assert_eq!(spec.cell.file, "gpiov2.ibs");
@@ -154,6 +156,68 @@ fn spec_with_a_fixture_inductor_fails() {
 fn spec_with_both_fixtures_to_ground_fails() {
     let error = read_spec(&case("spec_two_fixtures_to_ground.toml")).expect_err("fixture B missing");
     assert!(error.message.contains("v_fixture must hold"), "{error}");
+}
+
+// ---- Left-out corners ------------------------------------------------------
+
+/// The spec file with its [model] table replaced by `model`, which is its
+/// last table.
+fn with_model(model: &str) -> PathBuf {
+    let text = fs::read_to_string(root().join(SPEC)).expect(SPEC);
+    let start = text.find("[model]").expect("a [model] table");
+    let mut hasher = DefaultHasher::new();
+    model.hash(&mut hasher);
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("config");
+    fs::create_dir_all(&folder).expect("scratch folder");
+    let path = folder.join(format!("model_{:016x}.toml", hasher.finish()));
+    fs::write(&path, format!("{}{model}\n", &text[..start])).expect("case written");
+    path
+}
+
+fn left_out(corner: &str, gate: &str) -> String {
+    format!("[model]\n[[model.left_out]]\ncorner = \"{corner}\"\ngate = \"{gate}\"\nfigure = 15.72\nrun = \"a test\"\n")
+}
+
+#[test]
+fn left_out_typ_is_refused_by_name() {
+    let error = read_spec(&with_model(&left_out("typ", "kit_median"))).expect_err("typ left out").message;
+    assert!(error.contains("typ cannot be left out"), "{error}");
+}
+
+#[test]
+fn left_out_unknown_corner_is_refused_by_name() {
+    let error = read_spec(&with_model(&left_out("nokit", "kit_median"))).expect_err("unknown corner").message;
+    assert!(error.contains("corner 'nokit' is none of min and max"), "{error}");
+    // A kit corner is no column of the written model
+    let error = read_spec(&with_model(&left_out("ss", "kit_median"))).expect_err("kit corner as column").message;
+    assert!(error.contains("corner 'ss'"), "{error}");
+}
+
+#[test]
+fn left_out_unknown_gate_is_refused_by_name() {
+    let error = read_spec(&with_model(&left_out("min", "vt_rows"))).expect_err("no such gate").message;
+    assert!(error.contains("gate 'vt_rows' is no gate of the model") && error.contains("kit_median"), "{error}");
+}
+
+#[test]
+fn left_out_twice_or_without_its_figure_is_refused() {
+    let twice = format!("{}{}", left_out("max", "kit_median"), left_out("max", "kit_median").replace("[model]\n", ""));
+    let error = read_spec(&with_model(&twice)).expect_err("entry twice").message;
+    assert!(error.contains("max is left out for kit_median twice"), "{error}");
+    let nan = left_out("max", "kit_median").replace("15.72", "nan");
+    let error = read_spec(&with_model(&nan)).expect_err("NaN figure").message;
+    assert!(error.contains("figure must be finite"), "{error}");
+    let missing = left_out("max", "kit_median").replace("figure = 15.72\n", "");
+    assert!(read_spec(&with_model(&missing)).is_err(), "an entry without its figure passed");
+    // No entry at all writes every column
+    let spec = read_spec(&with_model("[model]")).expect("an empty [model] table");
+    assert!(spec.model.left_out.is_empty());
+}
+
+#[test]
+fn voltage_map_level_is_vdd_or_vccd() {
+    let error = read_spec(&with_value(SPEC, "kit.voltage_map", "VCCD", "\"vdda\"")).expect_err("vdda level").message;
+    assert!(error.contains("kit.voltage_map VCCD") && error.contains("neither vdd nor vccd"), "{error}");
 }
 
 // ---- Value ranges ----------------------------------------------------------

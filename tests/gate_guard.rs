@@ -12,16 +12,20 @@ use common::{root, scratch};
 
 const REASON: &str = "   a reason";
 
-/// The guard's exit status and its message on the project's configuration
+/// The guard's exit status and its message on the model's configuration
 /// with one pending row below the project's own rows.
 fn guard(row: &str) -> (bool, String) {
+    guard_on("signoff/gpio.toml", row)
+}
+
+fn guard_on(config: &str, row: &str) -> (bool, String) {
     let folder = scratch("gate_guard", &format!("{:x}", row.bytes().fold(0u64, |h, b| h.wrapping_mul(31).wrapping_add(b as u64))));
     let pending = folder.join("pending");
     let own = fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
     fs::write(&pending, format!("{own}{row}\n")).expect("pending copy");
     let output = Command::new("bash")
         .arg(root().join("scripts/gate_guard"))
-        .arg(root().join("signoff/gpio.toml"))
+        .arg(root().join(config))
         .arg(&pending)
         .output()
         .expect("bash runs");
@@ -30,11 +34,24 @@ fn guard(row: &str) -> (bool, String) {
 
 #[test]
 fn every_key_form_covering_a_gate_fails() {
-    for key in ["gpio:spec:dc_level", "gpio:spec", "gpio:spec:*", "gpio*:spec:dc_level", "gpio:spec:dc_*", "*:spec:kit_median", "gpio-dense:spec:vt_load_line"] {
+    for key in ["gpio:spec:dc_level", "gpio:spec", "gpio:spec:*", "gpio*:spec:dc_level", "gpio:spec:dc_*", "*:spec:vt_load_line", "gpio-dense:spec:vt_load_line"] {
         let (passed, message) = guard(&format!("{key}{REASON}"));
         assert!(!passed, "{key} passed");
         assert!(message.contains("accuracy gate") && message.contains(key), "{key}: {message}");
     }
+}
+
+#[test]
+fn kit_median_gate_never_stands_pending() {
+    for key in ["gpio_kit:spec:kit_median", "gpio_kit:spec", "*:spec:kit_*", "gpio_kit:spec:kit_*"] {
+        let (passed, message) = guard_on("signoff/gpio_kit.toml", &format!("{key}{REASON}"));
+        assert!(!passed, "{key} passed");
+        assert!(message.contains("accuracy gate") && message.contains(key), "{key}: {message}");
+    }
+    // The printed median of a left-out column gates nothing
+    let (passed, message) = guard_on("signoff/gpio_kit.toml", &format!("gpio_kit:spec:kit_median_left_out{REASON}"));
+    assert!(passed, "{message}");
+    assert!(guard_on("signoff/gpio_kit.toml", "").0, "the project's own list failed on the kit's configuration");
 }
 
 #[test]

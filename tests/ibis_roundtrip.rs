@@ -3,6 +3,7 @@
 // IBIS writer and parser against each other and the limits
 // ---------------------------------------------------------------------------
 
+use runway_ibis::flow::build::{Built, write_ibis};
 use runway_ibis::ibis::writer::{
     IbisVersion, Keyword, WAVEFORM_TABLE_ROWS, version_for, version_for_waveform_rows,
 };
@@ -721,4 +722,76 @@ fn waveform_lookup_holds_ends_and_refuses_na() {
     table.rows[3].voltage.max = None;
     assert_eq!(table.settled(Column::Max), None);
     assert_eq!(table.voltage(Column::Max, 9e-9), None);
+}
+
+// ---- Left-out column -------------------------------------------------------
+
+/// Every value of two files' models, table by table.
+fn assert_same_values(expected: &IbisFile, actual: &IbisFile) {
+    for (name, (e, a)) in ["R_pkg", "L_pkg", "C_pkg"].iter().zip(expected.package.iter().zip(&actual.package)) {
+        assert_triple(e, a, name);
+    }
+    let (expected, actual) = (&expected.model, &actual.model);
+    assert_triple(&expected.c_comp, &actual.c_comp, "C_comp");
+    assert_triple(&expected.voltage_range, &actual.voltage_range, "[Voltage Range]");
+    assert_triple(&expected.temperature_range, &actual.temperature_range, "[Temperature Range]");
+    for kind in IvKind::ALL {
+        let mut rows = expected.table(kind).expect("table").rows.clone();
+        rows.sort_by(|a, b| a.voltage.total_cmp(&b.voltage));
+        let read = &actual.table(kind).expect("table read back").rows;
+        assert_eq!(read.len(), rows.len(), "[{}] rows", kind.keyword());
+        for (row, read_row) in rows.iter().zip(read) {
+            assert_triple(&row.current, &read_row.current, &format!("[{}] at {} V", kind.keyword(), row.voltage));
+        }
+    }
+    let (ramp, read_ramp) = (expected.ramp.as_ref().expect("[Ramp]"), actual.ramp.as_ref().expect("[Ramp] read back"));
+    for edge in Edge::ALL {
+        for column in Column::ALL {
+            assert_slope(ramp.slope(edge, column), read_ramp.slope(edge, column), &format!("[Ramp] {} {}", edge.name(), column.name()));
+        }
+    }
+    for (table, read) in expected.waveforms.iter().zip(&actual.waveforms) {
+        assert_triple(&table.v_fixture, &read.v_fixture, "V_fixture");
+        let mut rows = table.rows.clone();
+        rows.sort_by(|a, b| a.time.total_cmp(&b.time));
+        for (row, read_row) in rows.iter().zip(&read.rows) {
+            assert_triple(&row.voltage, &read_row.voltage, &format!("[{}] at {} s", table.edge.keyword(), row.time));
+        }
+    }
+}
+
+#[test]
+fn left_out_column_written_na_and_read_back() {
+    let mut original = sample_vt(60);
+    original.package[1].min = Some(1e-9);
+    let built = Built { file: original.clone(), selections: Vec::new() };
+    let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("left_out");
+    let _ = std::fs::remove_dir_all(&folder);
+    let written = write_ibis(&built, &folder.join("sample.ibs"), &[Column::Min]).expect("min left out");
+
+    // The released file holds no number in min and every other value
+    let mut expected = original.clone();
+    expected.leave_out(Column::Min);
+    assert!(original.values_in(Column::Min) > 200, "{}", original.values_in(Column::Min));
+    assert_eq!(expected.values_in(Column::Min), 0);
+    assert_eq!(written.released.1.values_in(Column::Min), 0);
+    assert_same_values(&expected, &written.released.1);
+    assert!(written.released.0.lines().any(|line| line.starts_with("dV/dt_r") && line.split_whitespace().nth(2) == Some("NA")));
+    assert!(!written.released.0.contains("V_fixture_min"), "a left-out fixture voltage was written");
+
+    // The complete file beside it keeps min, and min's figures read it
+    assert_eq!(written.complete.1.values_in(Column::Min), original.values_in(Column::Min));
+    assert_same_values(&original, &written.complete.1);
+    assert!(folder.join("complete/sample.ibs").is_file());
+    assert_eq!(written.of(Column::Min).0, written.complete.0);
+    assert_eq!(written.of(Column::Max).0, written.released.0);
+
+    // Nothing left out writes one file
+    let all = write_ibis(&built, &folder.join("all.ibs"), &[]).expect("every column");
+    assert_eq!(all.released.0, all.complete.0);
+    assert!(!folder.join("complete/all.ibs").exists());
+
+    // typ cannot stand NA
+    let error = write_ibis(&built, &folder.join("typ.ibs"), &[Column::Typ]).expect_err("typ left out").message;
+    assert!(error.contains("NA in the typ column"), "{error}");
 }

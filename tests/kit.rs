@@ -8,10 +8,15 @@ use std::path::{Path, PathBuf};
 use runway_ibis::correlate::kit::{self, Figure, KitPoint};
 use runway_ibis::correlate::liberty::{self, Arc, ArcQuery, Table, Thresholds};
 use runway_ibis::extract::vt::Trace;
+use runway_ibis::ibis::Column;
+use runway_ibis::left_out::{self, Gate, Outcome};
 use runway_ibis::measure;
 
 /// Drive mode 6, strong push-pull, of the gpiov2 output arcs
 const MODE_6: &str = "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )";
+
+/// The same mode as the case libraries write it, bit by bit
+const MODE_6_BITS: &str = "( !OE_N & DM_2 & DM_1 & !DM_0 & !SLOW)";
 
 /// The kit's Liberty view of the wrapped pad, under PDK_ROOT
 const KIT_LIBERTY: &str = "sky130A/libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib";
@@ -247,6 +252,69 @@ fn bound_on_median() {
     assert!(!kit::within(&past, 0.10), "{}", past.median);
     let inside = kit::summary(&points(&[0.02, 0.0999, -0.0999, 0.2, 0.3])).expect("summary");
     assert!(kit::within(&inside, 0.10), "{}", inside.median);
+}
+
+#[test]
+fn kit_median_judged_at_each_kit_corner_in_its_own_column() {
+    // Unequal errors in both orders give one median and one worst value
+    let forward = [0.03, -0.12, 0.07, 0.5, -0.01];
+    let backward: Vec<f64> = forward.iter().rev().copied().collect();
+    let ahead = kit::summary(&points(&forward)).expect("summary");
+    let behind = kit::summary(&points(&backward)).expect("summary");
+    assert!(close(ahead.median, 0.07, 1e-9) && close(behind.median, 0.07, 1e-9), "{ahead:?} {behind:?}");
+    assert_eq!((ahead.worst.0, behind.worst.0), (3, 1));
+    assert!(close(ahead.worst.1, 0.5, 1e-9) && close(behind.worst.1, 0.5, 1e-9));
+
+    let corners = [("tt", Column::Typ), ("ss", Column::Min), ("ff", Column::Max)];
+    let outcome = |at: &str, column: Column, errors: &[f64]| Outcome {
+        gate:   Gate::KitMedian,
+        column,
+        at:     at.to_string(),
+        figure: kit::summary(&points(errors)).expect("summary").median * 1e2,
+        bound:  10.0,
+    };
+    let inside = [0.02, 0.0999, -0.0999, 0.2, 0.3];
+    let past = [0.02, 0.1001, -0.1001, 0.2, 0.3];
+    let all_inside: Vec<Outcome> = corners.iter().map(|(at, column)| outcome(at, *column, &inside)).collect();
+    left_out::judge(&[], &all_inside).expect("every corner within 10%");
+    for (index, (at, column)) in corners.iter().enumerate() {
+        let mut outcomes = all_inside.clone();
+        outcomes[index] = outcome(at, *column, &past);
+        let error = left_out::judge(&[], &outcomes).expect_err("a median just past 10% passed").message;
+        assert!(error.contains(&format!("kit_median at {at} is 10.01%")), "{error}");
+        assert!(error.contains(&format!("the {} column", column.name())), "{error}");
+    }
+}
+
+// ---- Library conditions ----------------------------------------------------
+
+/// A copy of a case library with one line replaced, under the target's
+/// scratch space.
+fn edited(file: &str, line: &str, replacement: &str) -> PathBuf {
+    let text = std::fs::read_to_string(case(file)).expect("case library");
+    assert!(text.contains(line), "{file} has no line {line}");
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("kit");
+    std::fs::create_dir_all(&folder).expect("scratch folder");
+    let path = folder.join(format!("{}_{}.lib", file.trim_end_matches(".lib"), replacement.len()));
+    std::fs::write(&path, text.replace(line, replacement)).expect("edited library");
+    path
+}
+
+#[test]
+fn library_conditions_read() {
+    let arc = liberty::read_arc(&case("arcs.lib"), &driver(MODE_6_BITS)).expect("mode 6 arc");
+    assert_eq!(arc.temperature, 25.0);
+    assert_eq!(arc.voltages, [("VDDIO".to_string(), 3.3), ("VCCD".to_string(), 1.8)]);
+}
+
+#[test]
+fn library_without_nom_temperature_or_with_a_garbled_voltage_map_fails() {
+    let path = edited("arcs.lib", "nom_temperature : 25;", "");
+    let error = liberty::read_arc(&path, &driver(MODE_6_BITS)).expect_err("no nom_temperature passed").message;
+    assert!(error.contains("no nom_temperature"), "{error}");
+    let path = edited("arcs.lib", "voltage_map (VCCD, 1.8);", "voltage_map (VCCD);");
+    let error = liberty::read_arc(&path, &driver(MODE_6_BITS)).expect_err("a voltage_map without volts passed").message;
+    assert!(error.contains("voltage_map"), "{error}");
 }
 
 // ---- Edge measures ---------------------------------------------------------

@@ -9,15 +9,23 @@ use runway_ibis::correlate::kit::Figure;
 use runway_ibis::correlate::liberty::Arc;
 use runway_ibis::extract::vt::Trace;
 use runway_ibis::flow::kit::{self, KitRun};
-use runway_ibis::ibis::Edge;
-use runway_ibis::project::Project;
+use runway_ibis::ibis::{Column, Edge};
+use runway_ibis::project::{KitCorner, Project};
 
 use common::project;
 
 const PIN_PICOFARADS: f64 = 1.117215;
 
+fn kit_corner<'a>(project: &'a Project, name: &str) -> &'a KitCorner {
+    project.kit_corners.iter().find(|k| k.corner.name == name).expect("a kit corner")
+}
+
+fn kit_arc_at(project: &Project, name: &str) -> Arc {
+    kit::kit_arc(project, kit_corner(project, name)).expect("the kit's arc from $PDK_ROOT")
+}
+
 fn kit_arc(project: &Project) -> Arc {
-    kit::kit_arc(project).expect("the kit's arc from $PDK_ROOT")
+    kit_arc_at(project, "tt")
 }
 
 /// A straight edge from one level to the other between 1 ns and 2 ns.
@@ -43,9 +51,11 @@ fn loads_are_the_index_2_points_up_to_the_limit_less_the_pin() {
     }
     assert!((runs[0].capacitor(&arc) * 1e12 - (1.12721 - PIN_PICOFARADS)).abs() < 1e-9);
 
-    // A limit just under the 90.3 pF point drops it
-    project.spec.kit.load_limit = 90.3e-12;
+    // A limit just under the 90.3 pF point's capacitor drops it
+    project.spec.kit.load_limit = (90.3044 - PIN_PICOFARADS - 1e-4) * 1e-12;
     assert_eq!(kit::kit_runs(&project, &arc).expect("runs").len(), 10);
+    project.spec.kit.load_limit = (90.3044 - PIN_PICOFARADS + 1e-4) * 1e-12;
+    assert_eq!(kit::kit_runs(&project, &arc).expect("runs").len(), 12);
 
     // A pin as large as the first load leaves it no capacitor
     let heavy = Arc { pin_capacitance: 1.12721e-12, ..arc.clone() };
@@ -70,6 +80,51 @@ fn analysis_ramps_out_over_the_first_transition_and_stops_past_the_far_threshold
     let falling = KitRun { edge: Edge::Falling, ..rising };
     let until = kit::kit_analysis(&project, typ, &arc, falling).expect("analysis").until.expect("a breakpoint");
     assert!(!until.rising && (until.level - 0.2 * 3.3).abs() < 1e-12, "{until:?}");
+}
+
+// ---- Kit corners -----------------------------------------------------------
+
+#[test]
+fn each_kit_corner_reads_its_own_library_in_the_column_of_its_process() {
+    let project = project();
+    let names: Vec<(&str, Column)> = project.kit_corners.iter().map(|k| (k.corner.name.as_str(), k.column)).collect();
+    assert_eq!(names, [("tt", Column::Typ), ("ss", Column::Min), ("ff", Column::Max)]);
+    for (name, library, pin) in [
+        ("tt", "sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30", 1.117215),
+        ("ss", "sky130_ef_io__gpiov2_pad_wrapped_ss_ss_100C_1v60_3v00", 1.163007),
+        ("ff", "sky130_ef_io__gpiov2_pad_wrapped_ff_ff_n40C_1v95_5v50", 1.047768),
+    ] {
+        let arc = kit_arc_at(&project, name);
+        assert_eq!(arc.library, library);
+        assert!((arc.pin_capacitance * 1e12 - pin).abs() < 1e-6, "{name}: {}", arc.pin_capacitance);
+        // The same six loads at the pad at every corner, though index_2 moves
+        // with the pin
+        let runs = kit::kit_runs(&project, &arc).expect("runs");
+        assert_eq!(runs.len(), 12, "{name}");
+        let last = runs.iter().map(|r| r.capacitor(&arc)).fold(0.0, f64::max);
+        assert!((last * 1e12 - 89.187).abs() < 0.02, "{name}: {last}");
+    }
+}
+
+#[test]
+fn library_of_another_corner_is_refused_by_its_conditions() {
+    let project = project();
+    let ss = kit_arc_at(&project, "ss");
+    let tt = &kit_corner(&project, "tt").corner;
+    let error = kit::check_conditions(&project, &ss, tt).expect_err("the ss library passed at tt").message;
+    assert!(error.contains("nom_temperature 100") && error.contains("corner tt at 25"), "{error}");
+
+    // The right temperature with another VDDIO
+    let mut shifted = kit_corner(&project, "ss").corner.clone();
+    kit::check_conditions(&project, &ss, &shifted).expect("ss library at ss");
+    shifted.vdd = toml::Value::Float(3.3);
+    let error = kit::check_conditions(&project, &ss, &shifted).expect_err("3.3 V passed against 3.00 V").message;
+    assert!(error.contains("maps VDDIO to 3 V") && error.contains("3.3 V"), "{error}");
+
+    // A library without the supply the spec file maps
+    let bare = Arc { voltages: ss.voltages.iter().filter(|(name, _)| name != "VCCD").cloned().collect(), ..ss.clone() };
+    let error = kit::check_conditions(&project, &bare, &kit_corner(&project, "ss").corner).expect_err("no VCCD passed").message;
+    assert!(error.contains("no voltage_map for VCCD"), "{error}");
 }
 
 // ---- Measures --------------------------------------------------------------

@@ -97,6 +97,9 @@ pub struct Arc {
     /// The arc's own when condition, as the file writes it.
     pub when:            String,
     pub thresholds:      Thresholds,
+    /// The library's nom_temperature, degrees C, and its voltage_map in volts.
+    pub temperature:     f64,
+    pub voltages:        Vec<(String, f64)>,
     /// Farads.
     pub pin_capacitance: f64,
     pub cell_rise:       Table,
@@ -152,6 +155,8 @@ fn arc_of(top: &[GroupItem], query: &ArcQuery) -> Result<Arc> {
         related_pin:     query.related_pin.clone(),
         when:            when_of(timing)?,
         thresholds:      thresholds(library)?,
+        temperature:     library.number("nom_temperature")?.ok_or_else(|| fail!("library {} has no nom_temperature", library.name))?,
+        voltages:        voltage_map(library)?,
         pin_capacitance: capacitance * units.load,
         cell_rise:       table("cell_rise")?,
         cell_fall:       table("cell_fall")?,
@@ -397,13 +402,9 @@ struct Units {
 fn units(library: Group<'_>) -> Result<Units> {
     let time_text = library.text("time_unit")?.ok_or_else(|| fail!("the library sets no time_unit"))?;
     let number = time_text.trim().trim_end_matches(|c: char| c.is_ascii_alphabetic());
-    let time = number
-        .trim()
-        .parse::<f64>()
-        .ok()
-        .zip(si_scale(&time_text.trim()[number.len()..], 's'))
-        .map(|(count, scale)| count * scale)
-        .ok_or_else(|| fail!("time_unit \"{time_text}\" is not a time"))?;
+    let scale = si_scale(&time_text.trim()[number.len()..], 's');
+    let time = number.trim().parse::<f64>().ok().zip(scale).map(|(count, scale)| count * scale);
+    let time = time.ok_or_else(|| fail!("time_unit \"{time_text}\" is not a time"))?;
 
     let load = match library.complex("capacitive_load_unit")? {
         None => return Err(fail!("the library sets no capacitive_load_unit")),
@@ -459,6 +460,19 @@ fn thresholds(library: Group<'_>) -> Result<Thresholds> {
         return Err(fail!("a lower slew threshold is not below its upper one: {found:?}"));
     }
     Ok(found)
+}
+
+/// Every voltage_map entry as its supply and volts.
+fn voltage_map(library: Group<'_>) -> Result<Vec<(String, f64)>> {
+    let entries = library.items.iter().filter_map(|item| match item {
+        GroupItem::ComplexAttr(own, values) if own == "voltage_map" => Some(values.as_slice()),
+        _ => None,
+    });
+    let pair = |values: &[Value]| match values {
+        [name, volts] => text_of(name).zip(number_of(volts)),
+        _ => None,
+    };
+    entries.map(|values| pair(values).ok_or_else(|| fail!("a voltage_map of library {} is not a supply and a number", library.name))).collect()
 }
 
 // ---- Tables ----------------------------------------------------------------

@@ -4,12 +4,13 @@
 // ---------------------------------------------------------------------------
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::error::Result;
 use crate::extract::iv::{self, Selection};
 use crate::fail;
-use crate::ibis::{self, IbisFile, IvKind, Model, Pin, Ramp, Triple, WaveformTable};
+use crate::left_out::Gate;
+use crate::ibis::{self, Column, IbisFile, IvKind, Model, Pin, Ramp, Triple, WaveformTable};
 use crate::project::{self, CornerData, CornerRun, Project};
 use crate::report;
 
@@ -68,6 +69,13 @@ pub fn build(
         project.spec.transient.edge_margin * 1e9,
         project.options.tail_tmax * 1e12
     ));
+    for entry in &project.spec.model.left_out {
+        let unit = Gate::from_name(&entry.gate).map_or("", Gate::unit);
+        notes.push_str(&format!(
+            "\nThe {} column is left out and written NA. It misses the gate {} with {}{unit} ({}).",
+            entry.corner, entry.gate, entry.figure, entry.run
+        ));
+    }
     let notes = report::wrap(&notes, 72);
     let c_comp = project::triple(runs, |i| Ok(data[i].ccomp[1]))?;
     let voltage_range = project::triple(runs, |i| runs[i].corner.vdd())?;
@@ -101,8 +109,56 @@ pub fn build(
 
 // ---- Write and read back ---------------------------------------------------
 
-pub fn write_ibis(built: &Built, path: &Path) -> Result<(String, IbisFile)> {
-    let text = ibis::write(&built.file).map_err(|e| fail!("writing {}: {e}", path.display()))?;
+/// The released file and the complete one that a left-out column's
+/// figures are read from.
+#[derive(Debug)]
+pub struct Written {
+    pub path:          PathBuf,
+    /// Where the complete file went; the released one when none is left out.
+    pub complete_path: PathBuf,
+    pub released:      (String, IbisFile),
+    /// Every column as built; the released file itself when none is left out.
+    pub complete:      (String, IbisFile),
+    pub left_out:      Vec<Column>,
+}
+
+impl Written {
+    /// The text and parsed file of one column's figures.
+    pub fn of(&self, column: Column) -> (&str, &IbisFile) {
+        let (text, parsed) = if self.left_out.contains(&column) { &self.complete } else { &self.released };
+        (text, parsed)
+    }
+}
+
+/// Writes the released file with NA in every left-out column and, when a
+/// column is left out, the complete file in complete/ beside it. Both are
+/// read back, and the released file must hold no number in a left-out column.
+pub fn write_ibis(built: &Built, path: &Path, left_out: &[Column]) -> Result<Written> {
+    let mut released = built.file.clone();
+    for &column in left_out {
+        released.leave_out(column);
+    }
+    let released = write_file(&released, path)?;
+    for &column in left_out {
+        let count = released.1.values_in(column);
+        if count > 0 {
+            return Err(fail!("{} holds {count} values in the left-out {} column", path.display(), column.name()));
+        }
+    }
+    let (complete_path, complete) = if left_out.is_empty() {
+        (path.to_path_buf(), released.clone())
+    } else {
+        let folder = path.parent().ok_or_else(|| fail!("{} has no folder", path.display()))?;
+        let name = path.file_name().ok_or_else(|| fail!("{} has no file name", path.display()))?;
+        let complete_path = folder.join("complete").join(name);
+        let complete = write_file(&built.file, &complete_path)?;
+        (complete_path, complete)
+    };
+    Ok(Written { path: path.to_path_buf(), complete_path, released, complete, left_out: left_out.to_vec() })
+}
+
+fn write_file(file: &IbisFile, path: &Path) -> Result<(String, IbisFile)> {
+    let text = ibis::write(file).map_err(|e| fail!("writing {}: {e}", path.display()))?;
     if let Some(folder) = path.parent() {
         fs::create_dir_all(folder)?;
     }

@@ -5,7 +5,7 @@
 
 use std::path::Path;
 
-use crate::config::Corner;
+use crate::config::{self, Corner};
 use crate::correlate::kit::{self, Figure, KitPoint};
 use crate::correlate::liberty::{self, Arc, ArcQuery};
 use crate::deck;
@@ -17,21 +17,44 @@ use crate::ibis::Edge;
 use crate::measure;
 use crate::ngspice::worker::{self, Task};
 use crate::ngspice::{Analysis, Until};
-use crate::project::{self, CornerRun, KitResult, Project};
+use crate::project::{self, CornerRun, KitCorner, KitResult, Project};
 
 // ---- Arc and loads ---------------------------------------------------------
 
-/// The kit's arc that the spec file names.
-pub fn kit_arc(project: &Project) -> Result<Arc> {
+/// The arc that the spec file names, from a kit corner's own Liberty file.
+pub fn kit_arc(project: &Project, kit: &KitCorner) -> Result<Arc> {
     let spec = &project.spec.kit;
-    let path = crate::kit::environment_kit_file(&project.spec.cell.kit, Path::new(&spec.library)).map_err(|e| fail!("kit bench: {e}"))?;
+    let path = crate::kit::environment_kit_file(&project.spec.cell.kit, Path::new(&kit.library)).map_err(|e| fail!("kit bench: {e}"))?;
     let query = ArcQuery {
         cell:        spec.cell.clone(),
         pin:         spec.pin.clone(),
         related_pin: spec.related_pin.clone(),
         when:        spec.when.clone(),
     };
-    liberty::read_arc(&path, &query)
+    let arc = liberty::read_arc(&path, &query)?;
+    check_conditions(project, &arc, &kit.corner).map_err(|e| e.context(path.display()))?;
+    Ok(arc)
+}
+
+/// Refuses a library whose nom_temperature or voltage_map differs from the
+/// corner it is compared at.
+pub fn check_conditions(project: &Project, arc: &Arc, corner: &Corner) -> Result<()> {
+    let temp = corner.temp()?;
+    if (arc.temperature - temp).abs() > 1e-6 {
+        return Err(fail!("library {} is at nom_temperature {} C, corner {} at {temp} C", arc.library, arc.temperature, corner.name));
+    }
+    for (supply, level) in &project.spec.kit.voltage_map {
+        let (_, volts) = arc
+            .voltages
+            .iter()
+            .find(|(name, _)| name == supply)
+            .ok_or_else(|| fail!("library {} has no voltage_map for {supply}", arc.library))?;
+        let expected = config::level(level, corner.vdd()?, corner.param("vccd")?)?;
+        if (volts - expected).abs() > 1e-6 {
+            return Err(fail!("library {} maps {supply} to {volts} V, corner {} has {level} at {expected} V", arc.library, corner.name));
+        }
+    }
+    Ok(())
 }
 
 /// One run: an edge into the load of one index_2 column.
@@ -54,8 +77,11 @@ impl KitRun {
     }
 }
 
-/// Both edges at every index_2 point up to the load limit. The four tables
-/// must share their grid, since one run serves a delay and a transition.
+/// Both edges at every index_2 point whose capacitor at the pad lies within
+/// the load limit. The limit is on the capacitor, not on index_2, since each
+/// corner's table adds its own PAD pin capacitance to the same loads. The
+/// four tables must share their grid, since one run serves a delay and a
+/// transition.
 pub fn kit_runs(project: &Project, arc: &Arc) -> Result<Vec<KitRun>> {
     let grid = (&arc.cell_rise.index_1, &arc.cell_rise.index_2);
     for (name, table) in [("cell_fall", &arc.cell_fall), ("rise_transition", &arc.rise_transition), ("fall_transition", &arc.fall_transition)] {
@@ -66,7 +92,7 @@ pub fn kit_runs(project: &Project, arc: &Arc) -> Result<Vec<KitRun>> {
     let limit = project.spec.kit.load_limit * (1.0 + 1e-9);
     let mut runs = Vec::new();
     for edge in Edge::ALL {
-        for (column, &load) in grid.1.iter().enumerate().filter(|(_, load)| **load <= limit) {
+        for (column, &load) in grid.1.iter().enumerate().filter(|(_, load)| **load - arc.pin_capacitance <= limit) {
             let run = KitRun { edge, column, load };
             if run.capacitor(arc) <= 0.0 {
                 return Err(fail!("kit bench: load {:.6} pF is not above the PAD pin capacitance {:.6} pF", load * 1e12, arc.pin_capacitance * 1e12));
@@ -137,34 +163,48 @@ pub fn measure_run(arc: &Arc, run: KitRun, trace: &Trace, vdd: f64) -> Result<[K
 
 // ---- Comparison ------------------------------------------------------------
 
-/// Runs every kit load at the run's corner, one worker a run.
-pub fn compare(project: &Project, run: &CornerRun, arc: &Arc, executable: &Path) -> Result<KitResult> {
-    let corner = &run.corner;
-    if corner.name != project.spec.kit.corner {
-        return Err(fail!("kit bench: the kit's table is at corner {}, not {}", project.spec.kit.corner, corner.name));
-    }
-    let runs = kit_runs(project, arc)?;
+/// One netlist at one kit corner, against that corner's arc.
+pub struct KitCase<'a> {
+    pub project: &'a Project,
+    pub run:     &'a CornerRun,
+    pub arc:     &'a Arc,
+}
+
+/// Runs every kit load of every case, one worker a run, all cases sharing
+/// the cores.
+pub fn compare(cases: &[KitCase<'_>], executable: &Path) -> Result<Vec<KitResult>> {
     let mut tasks = Vec::new();
-    for &kit_run in &runs {
-        let task = project::corner_task(project, run, 0, vec![kit_analysis(project, corner, arc, kit_run)?])?;
-        tasks.push(Task { label: format!("{} {}", corner.name, kit_run.name()), folder: run.folder.join("kit").join(kit_run.name()), ..task });
+    let mut owners = Vec::new();
+    for (index, case) in cases.iter().enumerate() {
+        for kit_run in kit_runs(case.project, case.arc)? {
+            let analysis = kit_analysis(case.project, &case.run.corner, case.arc, kit_run)?;
+            let task = project::corner_task(case.project, case.run, 0, vec![analysis])?;
+            let label = format!("{} {}", case.run.corner.name, kit_run.name());
+            tasks.push(Task { label, folder: case.run.folder.join("kit").join(kit_run.name()), ..task });
+            owners.push((index, kit_run));
+        }
     }
-    let vdd = corner.vdd()?;
-    let mut points = Vec::new();
-    let (mut seconds, mut simulated, mut steps) = (0.0, 0, 0);
-    for (kit_run, outcome) in runs.iter().zip(worker::run_tasks(executable, &tasks, worker::cores())) {
+    let mut results: Vec<KitResult> = cases
+        .iter()
+        .map(|case| KitResult::empty(case.project.spec.cell.source, &case.run.corner.name))
+        .collect();
+    for ((index, kit_run), outcome) in owners.into_iter().zip(worker::run_tasks(executable, &tasks, worker::cores())) {
+        let case = &cases[index];
+        let result = &mut results[index];
         let name = kit_run.name();
-        let context = format!("{name} ({} source, {:.4} pF)", project.spec.cell.source.name(), kit_run.load * 1e12);
+        let context = format!("{name} at {} ({} source, {:.4} pF)", result.corner, result.source.name(), kit_run.load * 1e12);
         let outcome = outcome.map_err(|e| e.context(&context))?;
         let vectors = outcome.vectors(&name)?;
         let trace = Trace::new(iv::real(vectors, "time")?.to_vec(), iv::real(vectors, "v(pad)")?.to_vec()).map_err(|e| e.context(&context))?;
-        points.extend(measure_run(arc, *kit_run, &trace, vdd).map_err(|e| e.context(&context))?);
-        steps += trace.time.len();
+        result.points.extend(measure_run(case.arc, kit_run, &trace, case.run.corner.vdd()?).map_err(|e| e.context(&context))?);
+        result.steps += trace.time.len();
         for done in outcome.result.analyses.iter().filter(|d| !d.hit) {
-            seconds += done.seconds;
-            simulated += 1;
+            result.seconds += done.seconds;
+            result.simulated += 1;
         }
     }
-    let summary = kit::summary(&points)?;
-    Ok(KitResult { source: project.spec.cell.source, points, summary, seconds, simulated, steps })
+    for result in &mut results {
+        result.summary = kit::summary(&result.points).map_err(|e| e.context(format!("kit corner {}", result.corner)))?;
+    }
+    Ok(results)
 }

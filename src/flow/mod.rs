@@ -14,15 +14,19 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use crate::cache::Cache;
+use crate::config::Corner;
 use crate::error::Result;
 use crate::fail;
 use crate::figures;
 use crate::netlist;
-use crate::correlate::{self, liberty::Arc};
+use crate::correlate::liberty::Arc;
+use crate::ibis::Column;
+use crate::left_out::{self, Gate, Outcome};
 use crate::project::{self, CornerData, CornerRun, KitResult, Project};
 use crate::report;
 
 use build::Built;
+use kit::KitCase;
 
 // ---- Stages ----------------------------------------------------------------
 
@@ -59,14 +63,31 @@ pub struct MainOptions {
     pub source: Option<netlist::Source>,
 }
 
-/// The kit comparison at the kit's corner, where the corner set has it.
-fn kit_comparison(project: &Project, runs: &[CornerRun], executable: &Path) -> Result<Option<(Arc, KitResult)>> {
-    let Some(run) = runs.iter().find(|r| r.corner.name == project.spec.kit.corner) else {
-        return Ok(None);
-    };
-    let arc = kit::kit_arc(project)?;
-    let result = kit::compare(project, run, &arc, executable)?;
-    Ok(Some((arc, result)))
+/// The extracted or plain netlist at every kit corner, each against its
+/// own library, with the gate outcome of each corner's median.
+fn kit_comparison(project: &Project, out: &Path, netlist: &Path, executable: &Path) -> Result<(Vec<(Arc, KitResult)>, Vec<Outcome>)> {
+    let mut runs = Vec::new();
+    let mut arcs = Vec::new();
+    for kit in &project.kit_corners {
+        runs.push(project::kit_run(project, kit, &out.join("run").join(&kit.corner.name), netlist)?);
+        arcs.push(kit::kit_arc(project, kit)?);
+    }
+    let cases: Vec<KitCase> = runs.iter().zip(&arcs).map(|(run, arc)| KitCase { project, run, arc }).collect();
+    let results = kit::compare(&cases, executable)?;
+    let bound = project.spec.kit.bound(project.spec.cell.source);
+    let outcomes = project
+        .kit_corners
+        .iter()
+        .zip(&results)
+        .map(|(kit, result)| Outcome {
+            gate:   Gate::KitMedian,
+            column: kit.column,
+            at:     kit.corner.name.clone(),
+            figure: result.summary.median * 1e2,
+            bound:  bound * 1e2,
+        })
+        .collect();
+    Ok((arcs.into_iter().zip(results).collect(), outcomes))
 }
 
 /// `runway-ibis run`: every corner, the three-corner file, its figures.
@@ -89,49 +110,47 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
         .collect::<Result<_>>()?;
     // The kit runs share the cores with the extraction
     let (data, comparison) = std::thread::scope(|scope| {
-        let comparison = scope.spawn(|| kit_comparison(&project, &runs, executable));
+        let comparison = scope.spawn(|| kit_comparison(&project, &out, &netlist, executable));
         let data = extract(&project, &runs, executable);
         (data, comparison.join())
     });
     let data = data?;
-    let comparison = comparison.map_err(|_| fail!("the kit runs' thread panicked"))??;
-    let source = project.spec.cell.source;
-    let bound = project.spec.kit.bound(source);
-    let kit_text = comparison.as_ref().map(|(arc, result)| report::kit_report(arc, &[(result, bound)]));
-    if let Some((_, result)) = &comparison
-        && !correlate::kit::within(&result.summary, bound)
-    {
-        if let Some(text) = &kit_text {
-            println!("{text}");
-        }
-        return Err(fail!(
-            "the {} netlist's kit median error is {:.2}%, over its bound of {:.0}%; no model is written from it",
-            source.name(),
-            result.summary.median * 1e2,
-            bound * 1e2
-        ));
+    let (kit_results, outcomes) = comparison.map_err(|_| fail!("the kit runs' thread panicked"))??;
+    let bound = project.spec.kit.bound(project.spec.cell.source);
+    let cases: Vec<(&Arc, &KitResult, f64)> = kit_results.iter().map(|(arc, result)| (arc, result, bound)).collect();
+    let kit_text = report::kit_report(&cases);
+    let left_out = &project.spec.model.left_out;
+    let written_text = report::written_report(left_out, &outcomes);
+    if let Err(error) = left_out::judge(left_out, &outcomes) {
+        println!("{kit_text}{written_text}");
+        return Err(error.context("no model is written"));
     }
     let built = build_model(&project, &runs, &data)?;
     let path = out.join("ibis").join(&project.spec.cell.file);
-    let (text, parsed) = build::write_ibis(&built, &path)?;
+    let written = build::write_ibis(&built, &path, &left_out::columns(left_out)?)?;
     let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
-    let dc_points = dc::play_dc(&project, &parsed, &corners, executable)?;
+    let dc_points = dc::play_dc(&project, &written.complete.1, &corners, executable)?;
     let mut columns = Vec::new();
     for ((run, d), points) in runs.iter().zip(&data).zip(&dc_points) {
-        let mut column = figures::column_figures(&project.spec, &text, &parsed, run, d)?;
-        column.extend(figures::transient_figures(&project.spec, &parsed, run, d)?);
+        let (text, parsed) = written.of(run.column);
+        let mut column = figures::column_figures(&project.spec, text, parsed, run, d)?;
+        column.extend(figures::transient_figures(&project.spec, parsed, run, d)?);
         column.extend(figures::dc_figures(&project.spec, points)?.0);
         columns.push(column);
     }
     let cache_bytes = Cache::new(project.cache.clone()).size_bytes()?;
     let seconds = start.elapsed().as_secs_f64();
     let mut report = report::model_report(&project.spec, &project.options, &runs, &data, columns, &dc_points, seconds, cache_bytes)?;
-    report.push_str(kit_text.as_deref().unwrap_or("\n# Kit tables\n\nThe corner set holds no corner of the kit's table.\n"));
+    report.push_str(&written_text);
+    report.push_str(&kit_text);
     let report_path = out.join("reports/model.md");
     fs::create_dir_all(out.join("reports"))?;
     fs::write(&report_path, &report)?;
     println!("{report}");
-    println!("wrote {}", path.display());
+    println!("wrote {}", written.path.display());
+    if !written.left_out.is_empty() {
+        println!("wrote {} with every column, for the left-out columns' figures; it is not released", written.complete_path.display());
+    }
     Ok(())
 }
 
@@ -147,37 +166,64 @@ struct BenchRuns {
     runs:    Vec<CornerRun>,
 }
 
+/// What signoff hands a bench: its corner, header, netlist and folder.
+struct SignoffVariables {
+    corner:  String,
+    header:  PathBuf,
+    netlist: PathBuf,
+    folder:  PathBuf,
+    vdd:     String,
+    temp:    String,
+}
+
+fn signoff_variables(bench: &str) -> Result<SignoffVariables> {
+    let env = |name: &str| std::env::var(name).map_err(|_| fail!("{name} is not set; the {bench} bench runs under signoff"));
+    Ok(SignoffVariables {
+        corner:  env("SIGNOFF_CORNER")?,
+        header:  PathBuf::from(env("SIGNOFF_HEADER")?),
+        netlist: PathBuf::from(env("SIGNOFF_NETLIST")?),
+        folder:  PathBuf::from(env("SIGNOFF_DIR")?),
+        vdd:     env("SIGNOFF_VDD")?,
+        temp:    env("SIGNOFF_TEMP")?,
+    })
+}
+
+impl SignoffVariables {
+    /// signoff's supply and temperature must be the corner file's.
+    fn check(&self, own: &Corner) -> Result<()> {
+        for (variable, text, value) in [("SIGNOFF_VDD", &self.vdd, own.vdd()?), ("SIGNOFF_TEMP", &self.temp, own.temp()?)] {
+            let given: f64 = text.parse().map_err(|_| fail!("{variable} is not a number"))?;
+            if (given - value).abs() > 1e-9 {
+                return Err(fail!("{variable} = {given} differs from corner {}'s {value}", own.name));
+            }
+        }
+        Ok(())
+    }
+}
+
 fn bench_runs(root: &Path, bench: &str) -> Result<BenchRuns> {
     let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
     crate::kit::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
-    let env = |name: &str| std::env::var(name).map_err(|_| fail!("{name} is not set; the {bench} bench runs under signoff"));
-    let corner_name = env("SIGNOFF_CORNER")?;
-    let header = PathBuf::from(env("SIGNOFF_HEADER")?);
-    let netlist = PathBuf::from(env("SIGNOFF_NETLIST")?);
-    let folder = PathBuf::from(env("SIGNOFF_DIR")?);
+    let signoff = signoff_variables(bench)?;
+    let corner_name = signoff.corner.clone();
     let own = project
         .corners
         .iter()
         .find(|c| c.name == corner_name)
         .ok_or_else(|| fail!("corner {corner_name} is not in the corner file"))?;
-    for (variable, value) in [("SIGNOFF_VDD", own.vdd()?), ("SIGNOFF_TEMP", own.temp()?)] {
-        let given: f64 = env(variable)?.parse().map_err(|_| fail!("{variable} is not a number"))?;
-        if (given - value).abs() > 1e-9 {
-            return Err(fail!("{variable} = {given} differs from corner {corner_name}'s {value}"));
-        }
-    }
+    signoff.check(own)?;
     let mut runs = Vec::new();
     for corner in &project.corners {
-        let run_folder = folder.join(&corner.name);
+        let run_folder = signoff.folder.join(&corner.name);
         if corner.name == corner_name {
             fs::create_dir_all(&run_folder)?;
             let column = project::column_of(corner)?;
-            runs.push(CornerRun { corner: corner.clone(), column, header: header.clone(), netlist: netlist.clone(), folder: run_folder });
+            runs.push(CornerRun { corner: corner.clone(), column, header: signoff.header.clone(), netlist: signoff.netlist.clone(), folder: run_folder });
         } else {
-            runs.push(project::own_run(&project, corner, &run_folder, &netlist)?);
+            runs.push(project::own_run(&project, corner, &run_folder, &signoff.netlist)?);
         }
     }
-    Ok(BenchRuns { project, corner: corner_name, folder, runs })
+    Ok(BenchRuns { project, corner: corner_name, folder: signoff.folder, runs })
 }
 
 /// `runway-ibis model`: the sign-off bench at $SIGNOFF_CORNER. It assembles
@@ -186,11 +232,15 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     let BenchRuns { project, corner: corner_name, folder, runs } = bench_runs(root, "model")?;
     let data = extract(&project, &runs, executable)?;
     let built = build_model(&project, &runs, &data)?;
-    let (text, parsed) = build::write_ibis(&built, &folder.join(&project.spec.cell.file))?;
+    let written = build::write_ibis(&built, &folder.join(&project.spec.cell.file), &left_out::columns(&project.spec.model.left_out)?)?;
     let index = runs.iter().position(|r| r.corner.name == corner_name).ok_or_else(|| fail!("own corner lost"))?;
-    let mut column = figures::column_figures(&project.spec, &text, &parsed, &runs[index], &data[index])?;
-    column.extend(figures::transient_figures(&project.spec, &parsed, &runs[index], &data[index])?);
-    let points = dc::play_dc(&project, &parsed, &[(&runs[index], &data[index])], executable)?
+    let (text, parsed) = written.of(runs[index].column);
+    if written.left_out.contains(&runs[index].column) {
+        println!("The {corner_name} column is left out of the released file; its figures come from the complete file.");
+    }
+    let mut column = figures::column_figures(&project.spec, text, parsed, &runs[index], &data[index])?;
+    column.extend(figures::transient_figures(&project.spec, parsed, &runs[index], &data[index])?);
+    let points = dc::play_dc(&project, &written.complete.1, &[(&runs[index], &data[index])], executable)?
         .pop()
         .ok_or_else(|| fail!("DC playback gave no result at {corner_name}"))?;
     let (dc, summary) = figures::dc_figures(&project.spec, &points)?;
@@ -202,38 +252,54 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     Ok(())
 }
 
-/// `runway-ibis kit`: the sign-off bench against the kit's tables. At the
-/// kit's corner it runs signoff's netlist and the plain cut beside it, and
-/// prints each point, the worst and the median error of both.
+/// `runway-ibis kit`: the sign-off bench against the kit's tables, at a
+/// corner of the kit's corner file. It runs signoff's netlist and, at the
+/// kit corner of typ's process, the plain cut beside it, and prints each
+/// point, the worst and the median error.
 pub fn run_kit_bench(root: &Path, executable: &Path) -> Result<()> {
-    let BenchRuns { project, corner, folder, runs } = bench_runs(root, "kit")?;
-    if corner != project.spec.kit.corner {
-        println!("The kit's table is at corner {}; the kit bench compares nothing at {corner}.", project.spec.kit.corner);
-        return Ok(());
-    }
-    let arc = kit::kit_arc(&project)?;
-    let run = runs.iter().find(|r| r.corner.name == corner).ok_or_else(|| fail!("own corner lost"))?;
-    let own = kit::compare(&project, run, &arc, executable)?;
+    let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
+    crate::kit::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
+    let signoff = signoff_variables("kit")?;
+    let kit = project
+        .kit_corners
+        .iter()
+        .find(|k| k.corner.name == signoff.corner)
+        .ok_or_else(|| fail!("corner {} is not in the kit's corner file {}", signoff.corner, project.spec.kit.corners))?;
+    signoff.check(&kit.corner)?;
+    let folder = signoff.folder.join(&signoff.corner);
+    fs::create_dir_all(&folder)?;
+    let run = CornerRun { corner: kit.corner.clone(), column: kit.column, header: signoff.header.clone(), netlist: signoff.netlist.clone(), folder: folder.clone() };
+    let arc = kit::kit_arc(&project, kit)?;
+    let mut cases = vec![KitCase { project: &project, run: &run, arc: &arc }];
 
-    // Plain cut beside it
+    // Plain cut beside it at typ's process
     let mut plain_project = project.clone();
     plain_project.spec = project.spec.clone().with_source(netlist::Source::Plain);
-    let cell = &plain_project.spec.cell;
-    let plain_netlist = folder.join("plain").join(format!("{}.spice", cell.name));
-    netlist::build(cell.source, &cell.kit, &cell.name, &project.cache, &plain_netlist).map_err(|e| fail!("netlist step: {e}"))?;
-    let plain_run = CornerRun { netlist: fs::canonicalize(&plain_netlist)?, folder: folder.join("plain").join(&corner), ..run.clone() };
-    let plain = kit::compare(&plain_project, &plain_run, &arc, executable)?;
-
-    let own_bound = project.spec.kit.bound(own.source);
-    let plain_bound = project.spec.kit.bound(plain.source);
-    println!("{}", report::kit_report(&arc, &[(&own, own_bound), (&plain, plain_bound)]));
+    let plain_run = if kit.column == Column::Typ {
+        let cell = &plain_project.spec.cell;
+        let plain_netlist = signoff.folder.join("plain").join(format!("{}.spice", cell.name));
+        netlist::build(cell.source, &cell.kit, &cell.name, &project.cache, &plain_netlist).map_err(|e| fail!("netlist step: {e}"))?;
+        Some(CornerRun { netlist: fs::canonicalize(&plain_netlist)?, folder: signoff.folder.join("plain").join(&signoff.corner), ..run.clone() })
+    } else {
+        None
+    };
+    if let Some(plain_run) = &plain_run {
+        cases.push(KitCase { project: &plain_project, run: plain_run, arc: &arc });
+    }
+    let results = kit::compare(&cases, executable)?;
+    let rows: Vec<(&Arc, &KitResult, f64)> = results.iter().map(|r| (&arc, r, project.spec.kit.bound(r.source))).collect();
+    println!("{}", report::kit_report(&rows));
     let figure = |name: &str, value: f64| figures::Figure { name: name.to_string(), value };
-    figures::print_figures(&[
+    let own = &results[0];
+    let mut printed = vec![
         figure("median_error_pct", own.summary.median * 1e2),
         figure("worst_error_pct", own.summary.worst.1 * 1e2),
         figure("points", own.points.len() as f64),
-        figure("plain_median_error_pct", plain.summary.median * 1e2),
-        figure("plain_worst_error_pct", plain.summary.worst.1 * 1e2),
-    ]);
+    ];
+    if let Some(plain) = results.get(1) {
+        printed.push(figure("plain_median_error_pct", plain.summary.median * 1e2));
+        printed.push(figure("plain_worst_error_pct", plain.summary.worst.1 * 1e2));
+    }
+    figures::print_figures(&printed);
     Ok(())
 }

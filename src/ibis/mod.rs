@@ -29,6 +29,14 @@ impl Triple {
             Column::Max => self.max,
         }
     }
+
+    fn slot(&mut self, column: Column) -> &mut Option<f64> {
+        match column {
+            Column::Typ => &mut self.typ,
+            Column::Min => &mut self.min,
+            Column::Max => &mut self.max,
+        }
+    }
 }
 
 /// The three columns of an IBIS table, in the order they are written.
@@ -221,6 +229,50 @@ pub struct IbisFile {
     pub package: [Triple; 3],
     pub pins: Vec<Pin>,
     pub model: Model,
+}
+
+// ---- Left-out columns ------------------------------------------------------
+
+impl IbisFile {
+    /// Every entry of one column as a mutable slot: the package, C_comp, the
+    /// ranges, each I-V and waveform row, [Ramp] and the fixtures' own
+    /// V_fixture_min or V_fixture_max.
+    fn column_slots(&mut self, column: Column) -> Vec<&mut Option<f64>> {
+        let model = &mut self.model;
+        let mut slots: Vec<&mut Option<f64>> = self.package.iter_mut().map(|t| t.slot(column)).collect();
+        slots.push(model.c_comp.slot(column));
+        slots.push(model.voltage_range.slot(column));
+        slots.push(model.temperature_range.slot(column));
+        for table in &mut model.iv {
+            slots.extend(table.rows.iter_mut().map(|row| row.current.slot(column)));
+        }
+        for table in &mut model.waveforms {
+            if column != Column::Typ {
+                slots.push(table.v_fixture.slot(column));
+            }
+            slots.extend(table.rows.iter_mut().map(|row| row.voltage.slot(column)));
+        }
+        slots
+    }
+
+    /// Writes NA throughout one column, wherever the IBIS specification
+    /// allows it. The writer refuses a typ column left so.
+    pub fn leave_out(&mut self, column: Column) {
+        for slot in self.column_slots(column) {
+            *slot = None;
+        }
+        if let Some(ramp) = &mut self.model.ramp {
+            ramp.rising[column.index()] = None;
+            ramp.falling[column.index()] = None;
+        }
+    }
+
+    /// Entries of one column that hold a number.
+    pub fn values_in(&self, column: Column) -> usize {
+        let mut copy = self.clone();
+        let ramp = self.model.ramp.as_ref().map_or(0, |r| usize::from(r.rising[column.index()].is_some()) + usize::from(r.falling[column.index()].is_some()));
+        ramp + copy.column_slots(column).iter().filter(|slot| slot.is_some()).count()
+    }
 }
 
 // ---- Table lookup ----------------------------------------------------------

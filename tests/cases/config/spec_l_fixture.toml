@@ -128,22 +128,47 @@ terminations = ["0", "vdd"]
 [correlation]
 level_bound = 20e-3
 
-# OUT to PAD at typ against the kit's Liberty table of the wrapped pad, arc
-# of the drive mode above. Loads are the table's index_2 points up to
-# load_limit less the PAD pin capacitance, and the OUT edge is its first
-# index_1 point. A run ends edge_margin after the pad passes its far slew
-# threshold, and fails if it has not by stop. The median of the absolute
-# errors is bounded by the specification at 10% for an extracted netlist
-# and 25% for a plain one.
+# OUT to PAD against the kit's Liberty tables of the wrapped pad, arc of the
+# drive mode above, at each corner of the kit's corner file. signoff reads
+# that file too, so each corner's Liberty file is named here, and the bench
+# refuses one whose nom_temperature or voltage_map differs from its corner.
+# Loads are the table's index_2 points less the PAD pin capacitance, up to
+# load_limit at the pad, and the OUT edge is its first index_1 point. A run
+# ends edge_margin after the pad passes its far slew threshold, and fails if
+# it has not by stop. The median of the absolute errors is bounded by the
+# specification at 10% for an extracted netlist and 25% for a plain one.
 [kit]
-corner          = "typ"
-library         = "libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib"
+corners         = "corners/sky130_kit.toml"
 cell            = "sky130_ef_io__gpiov2_pad_wrapped"
 pin             = "PAD"
 related_pin     = "OUT"
 when            = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
-load_limit      = 90.3044e-12
+load_limit      = 100e-12
 stop            = 100e-9
 edge_margin     = 0.5e-9
 extracted_bound = 0.10
 plain_bound     = 0.25
+
+[kit.libraries]
+tt = "libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib"
+ss = "libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_ss_ss_100C_1v60_3v00.lib"
+ff = "libs.ref/sky130_fd_io/lib/sky130_ef_io__gpiov2_pad_wrapped_ff_ff_n40C_1v95_5v50.lib"
+
+# Supplies of the library's voltage_map and the corner levels they equal
+[kit.voltage_map]
+VDDIO = "vdd"
+VCCD  = "vccd"
+
+# A corner that misses a gate of the model is written NA in the released
+# file. Each entry names the column, the gate's [[spec]] row, the measured
+# figure in the gate's unit and the run that measured it. A kit corner that
+# misses leaves out the column of its process. The main job fails when a
+# written column misses a gate, and when a left-out one meets every gate it
+# was left out for.
+[model]
+
+[[model.left_out]]
+corner = "min"
+gate   = "kit_median"
+figure = 15.72
+run    = "main job of the commit that lists it, kit corner ss (README section 5.8)"

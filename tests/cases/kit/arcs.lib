@@ -1,6 +1,9 @@
 /* Output drivers with one delay arc a drive mode, for the arc finder */
 library (arcs) {
   delay_model : "table_lookup";
+  nom_temperature : 25;
+  voltage_map (VDDIO, 3.3);
+  voltage_map (VCCD, 1.8);
   time_unit : "1ns";
   voltage_unit : "1V";
   capacitive_load_unit (1, pf);

@@ -1,6 +1,9 @@
 /* Buffers whose delay tables are each broken in one way */
 library (garbled) {
   delay_model : "table_lookup";
+  nom_temperature : 25;
+  voltage_map (VDDIO, 3.3);
+  voltage_map (VCCD, 1.8);
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
   lu_table_template (delay_2_3) {

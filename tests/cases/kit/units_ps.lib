@@ -1,6 +1,9 @@
 /* The same buffer timed in picoseconds and femtofarads */
 library (units_ps) {
   delay_model : "table_lookup";
+  nom_temperature : 25;
+  voltage_map (VDDIO, 3.3);
+  voltage_map (VCCD, 1.8);
   time_unit : "1ps";
   capacitive_load_unit (1, ff);
   lu_table_template (delay_table) {

@@ -1,0 +1,192 @@
+// ---------------------------------------------------------------------------
+// left_out.rs
+// Corners left out of the written model
+// ---------------------------------------------------------------------------
+
+use crate::config::LeftOut;
+use crate::error::Result;
+use crate::fail;
+use crate::ibis::Column;
+
+// ---- Gates -----------------------------------------------------------------
+
+/// A gate of the model that a column can miss, by its [[spec]] row's name.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Gate {
+    /// Median error of the transistor netlist against the kit's table, at
+    /// the kit corner of the column's process.
+    KitMedian,
+}
+
+impl Gate {
+    pub const ALL: [Gate; 1] = [Gate::KitMedian];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Gate::KitMedian => "kit_median",
+        }
+    }
+
+    pub fn unit(self) -> &'static str {
+        match self {
+            Gate::KitMedian => "%",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<Gate> {
+        Gate::ALL.into_iter().find(|gate| gate.name() == name)
+    }
+
+    pub fn names() -> String {
+        Gate::ALL.map(Gate::name).join(", ")
+    }
+}
+
+// ---- Outcomes --------------------------------------------------------------
+
+/// One gate judged for one column, at the corner where it was measured.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Outcome {
+    pub gate:   Gate,
+    pub column: Column,
+    /// Corner of the run, such as the kit's ss for the min column.
+    pub at:     String,
+    /// Figure and bound in the gate's unit; the figure may be at most the bound.
+    pub figure: f64,
+    pub bound:  f64,
+}
+
+impl Outcome {
+    pub fn met(&self) -> bool {
+        self.figure <= self.bound
+    }
+
+    fn describe(&self) -> String {
+        let unit = self.gate.unit();
+        format!("{} at {} is {:.2}{unit} against its bound of {}{unit}", self.gate.name(), self.at, self.figure, self.bound)
+    }
+}
+
+/// The columns that the spec file leaves out, in typ, min, max order.
+pub fn columns(entries: &[LeftOut]) -> Result<Vec<Column>> {
+    let mut columns = Vec::new();
+    for entry in entries {
+        let column = Column::from_name(&entry.corner).ok_or_else(|| fail!("left_out names corner '{}', which is no column", entry.corner))?;
+        if column == Column::Typ {
+            return Err(fail!("typ cannot be left out; its column must hold data"));
+        }
+        if !columns.contains(&column) {
+            columns.push(column);
+        }
+    }
+    columns.sort_by_key(|column| column.index());
+    Ok(columns)
+}
+
+fn left_out_for(entries: &[LeftOut], column: Column, gate: Gate) -> bool {
+    entries.iter().any(|entry| entry.corner == column.name() && entry.gate == gate.name())
+}
+
+// ---- Verdict ---------------------------------------------------------------
+
+/// Judges the gates' outcomes against the spec file's left_out list. A
+/// written column fails on any gate it misses. A left-out column fails once
+/// it meets every gate it was left out for, so that it is written again, and
+/// so does one whose gate no run judged.
+pub fn judge(entries: &[LeftOut], outcomes: &[Outcome]) -> Result<()> {
+    if let Some(outcome) = outcomes.iter().find(|o| !o.figure.is_finite() || !o.bound.is_finite()) {
+        return Err(fail!("{} holds no number", outcome.describe()));
+    }
+    let left = columns(entries)?;
+    for outcome in outcomes.iter().filter(|o| !o.met()) {
+        if outcome.column == Column::Typ {
+            return Err(fail!("{}; the typ column is built from the same process models and cannot be left out", outcome.describe()));
+        }
+        if !left_out_for(entries, outcome.column, outcome.gate) {
+            return Err(fail!(
+                "{}; the {} column is built from the same process models, so the spec file's [model] left_out lists it or the bench is mended",
+                outcome.describe(),
+                outcome.column.name()
+            ));
+        }
+    }
+    for column in left {
+        let mut judged = Vec::new();
+        for entry in entries.iter().filter(|e| e.corner == column.name()) {
+            let gate = Gate::from_name(&entry.gate).ok_or_else(|| fail!("left_out names gate '{}', which is no gate of the model", entry.gate))?;
+            let found: Vec<&Outcome> = outcomes.iter().filter(|o| o.gate == gate && o.column == column).collect();
+            if found.is_empty() {
+                return Err(fail!("{} is left out for {}, but no run judged that gate for it", column.name(), gate.name()));
+            }
+            judged.extend(found);
+        }
+        if judged.iter().all(|o| o.met()) {
+            let met: Vec<String> = judged.iter().map(|o| o.describe()).collect();
+            return Err(fail!(
+                "{} is left out of the written model, but it meets every gate it was left out for ({}); write it again by removing its [model] left_out entries and the pending row runway-ibis:left_out_{}",
+                column.name(),
+                met.join("; "),
+                column.name()
+            ));
+        }
+    }
+    Ok(())
+}
+
+// ---- Tests -----------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn entry(corner: &str) -> LeftOut {
+        LeftOut { corner: corner.into(), gate: "kit_median".into(), figure: 15.89, run: "a test".into() }
+    }
+
+    fn outcome(column: Column, at: &str, figure: f64) -> Outcome {
+        Outcome { gate: Gate::KitMedian, column, at: at.into(), figure, bound: 10.0 }
+    }
+
+    fn kit(tt: f64, ss: f64, ff: f64) -> Vec<Outcome> {
+        vec![outcome(Column::Typ, "tt", tt), outcome(Column::Min, "ss", ss), outcome(Column::Max, "ff", ff)]
+    }
+
+    #[test]
+    fn left_out_corner_that_still_misses_passes() {
+        judge(&[entry("min")], &kit(8.18, 15.89, 6.18)).expect("min left out for its miss");
+    }
+
+    #[test]
+    fn written_corner_just_past_its_bound_fails_by_name() {
+        let error = judge(&[], &kit(8.18, 10.01, 6.18)).unwrap_err().message;
+        assert!(error.contains("kit_median at ss is 10.01%") && error.contains("min column"), "{error}");
+        judge(&[], &kit(8.18, 10.0, 6.18)).expect("a median at its bound meets it");
+        let error = judge(&[entry("min")], &kit(10.01, 15.89, 6.18)).unwrap_err().message;
+        assert!(error.contains("at tt") && error.contains("typ column") && error.contains("cannot be left out"), "{error}");
+    }
+
+    #[test]
+    fn left_out_corner_meeting_its_gate_fails() {
+        let error = judge(&[entry("min")], &kit(8.18, 9.99, 6.18)).unwrap_err().message;
+        assert!(error.contains("min is left out") && error.contains("runway-ibis:left_out_min"), "{error}");
+        judge(&[entry("min")], &kit(8.18, 10.01, 6.18)).expect("just past its bound it stays out");
+    }
+
+    #[test]
+    fn left_out_gate_with_no_outcome_fails() {
+        let error = judge(&[entry("max")], &kit(8.18, 9.0, 6.18)[..2]).unwrap_err().message;
+        assert!(error.contains("no run judged"), "{error}");
+    }
+
+    #[test]
+    fn figure_that_is_no_number_fails() {
+        let error = judge(&[entry("min")], &kit(8.18, f64::NAN, 6.18)).unwrap_err().message;
+        assert!(error.contains("no number"), "{error}");
+    }
+
+    #[test]
+    fn columns_come_in_column_order_and_refuse_typ() {
+        assert_eq!(columns(&[entry("max"), entry("min")]).expect("columns"), [Column::Min, Column::Max]);
+        assert!(columns(&[entry("typ")]).unwrap_err().message.contains("typ cannot be left out"));
+    }
+}

@@ -63,8 +63,10 @@ median.
 ## 3. Setting up and running
 
 The bench needs Rust with cargo, libngspice 45, magic 8.3, the sky130A kit
-under $PDK_ROOT, and `signoff`, the sign-off command of this machine. Only a last
-line of `SIGNOFF PASS` from `signoff run signoff/gpio.toml` is signed off.
+under $PDK_ROOT, and `signoff`, the sign-off command of this machine. The
+project has two sign-off configurations, signoff/gpio.toml for the model and
+signoff/gpio_kit.toml for the kit's tables, and only a last line of
+`SIGNOFF PASS` from `signoff run` on each is signed off.
 
 The kit's files are read from $PDK_ROOT/$PDK. PDK may be left unset, and the
 spec file's kit sky130 then means $PDK_ROOT/sky130A. A set PDK is used as
@@ -250,24 +252,52 @@ bench intersects the parsed tables with the load line itself. The error of
 a load is the playback level less the transistor level, and the spec file's
 level_bound bounds it.
 
-The kit bench compares OUT to PAD at typ with the kit's Liberty table of
-the wrapped pad, sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30,
-whose corner is typ's own. It takes the combinational arc of pin PAD from
-OUT whose when condition is the bench's drive mode
-(!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW). Each run, from decks/kit.ctl,
-ramps OUT over the table's first input transition into a capacitor at the
-pad equal to an index_2 point less the PAD pin capacitance, for every point
-up to the spec file's load_limit and both edges. The library states its
-transitions from 20% to 80%, so an input transition of 0.01 ns is a straight
-ramp of 0.01/0.6 ns. A run stops edge_margin after the pad passes its far
-slew threshold. The delay runs from OUT's 50% crossing to the pad's 50% of
+The kit bench compares OUT to PAD with the kit's Liberty tables of the
+wrapped pad at the kit's own corners, which corners/sky130_kit.toml holds.
+The table below gives each corner with its library, named in the spec
+file's [kit] table, and the model column that the same process models build.
+
+| kit corner | process | VDDIO V | vccd V | temp C | library | column |
+|---|---|---|---|---|---|---|
+| tt | tt | 3.30 | 1.80 | 25 | sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30 | typ |
+| ss | ss | 3.00 | 1.60 | 100 | sky130_ef_io__gpiov2_pad_wrapped_ss_ss_100C_1v60_3v00 | min |
+| ff | ff | 5.50 | 1.95 | -40 | sky130_ef_io__gpiov2_pad_wrapped_ff_ff_n40C_1v95_5v50 | max |
+
+The tt corner is typ's own, while ss and ff differ from min and max in
+temperature and supplies. The bench refuses a library whose nom_temperature
+or whose VDDIO and VCCD in its voltage_map differ from the corner it is
+compared at. No IBIS model is built at a kit corner. The bench takes the
+combinational arc of pin PAD from OUT whose when condition is the bench's
+drive mode (!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW). Each run, from
+decks/kit.ctl, ramps OUT over the table's first input transition into a
+capacitor at the pad equal to an index_2 point less the PAD pin
+capacitance, for every point whose capacitor lies within the spec file's
+load_limit of 100 pF, and both edges. Each corner's table adds its own pin
+capacitance to the same capacitors, from 0.01 pF to 89.19 pF, and its last
+point of 550 pF lies past the limit. The library states its transitions
+from 20% to 80%, so an input transition of 0.01 ns is a straight ramp of
+0.01/0.6 ns. A run stops edge_margin after the pad passes its far slew
+threshold. The delay runs from OUT's 50% crossing to the pad's 50% of
 VDDIO, and the transition from 20% to 80% of VDDIO, as the library's
 threshold attributes state. Every load sits on the table's grid, so no
 table value is interpolated. The median of the absolute errors of
 cell_rise, cell_fall, rise_transition and fall_transition may reach 10% for
-an extracted netlist and 25% for a plain one. The main job runs the
-comparison beside its extraction and writes no model when the median misses
-its source's bound.
+an extracted netlist and 25% for a plain one, at every kit corner. The main
+job runs the 36 comparisons beside its extraction.
+
+A column whose corner misses a gate of the model is left out of the
+released file. The kit median is such a gate, judged for the column of its
+kit corner's process. The spec file's [model] left_out names each left-out
+column with its gate, the measured figure and the run, and it is the one
+place that decides. The writer then writes that column NA wherever the IBIS
+specification allows it, in C_comp, both ranges, every I-V and waveform
+row, [Ramp] and the package, and leaves out the table's V_fixture_min or
+V_fixture_max. The typ column cannot be left out. The column is still
+built and simulated, and the complete file with every column, in
+build/ibis/complete/, is read back for its figures, so its invariants stay
+gated. The main job fails when a written column misses a gate, and when a
+left-out column meets every gate it was left out for, so that it is written
+again. The released file's [Notes] name each left-out column and its gate.
 
 The cache key is a SHA-256 over the flattened session deck, the option
 set's start-up lines and .options card, the run folder's .spiceinit,
@@ -693,6 +723,47 @@ CPU by about a quarter. In the CI run of 23022d7 the main job ran the same
 12 kit runs alone on two cores in 99.4 s, 13.1 ms a step with the deck
 loads, against 39.7 ms here.
 
+### 5.8 Kit corners and the left-out column
+
+The main job of commit COMMIT_A ran the extracted netlist at the three kit
+corners, 24 points at each, and its report gives every point. The table
+below gives each corner's median and the spread of its signed errors, in
+percent of the kit's value.
+
+| kit corner | column | points | median % | fastest % | slowest % | gate |
+|---|---|---|---|---|---|---|
+| tt | typ | 24 | 8.18 | -54.33 | +6.12 | met |
+| ss | min | 24 | 15.72 | -63.50 | -2.69 | missed |
+| ff | max | 24 | 6.23 | -46.26 | +31.94 | met |
+
+Each corner is worst at the lightest loads, as at typ (section 5.7). The
+table gives the three worst points of each corner, loads being the table's
+index_2 in pF and times in ns.
+
+| kit corner | figure | load | kit | extracted | error % |
+|---|---|---|---|---|---|
+| tt | rise_transition | 1.1272 | 1.2040 | 0.5499 | -54.33 |
+| tt | rise_transition | 1.1789 | 1.2099 | 0.5939 | -50.91 |
+| tt | rise_transition | 1.4975 | 1.2463 | 0.8740 | -29.87 |
+| ss | rise_transition | 1.1730 | 1.8722 | 0.6834 | -63.50 |
+| ss | rise_transition | 1.2247 | 1.8886 | 0.7313 | -61.28 |
+| ss | rise_transition | 1.5433 | 1.9731 | 1.0410 | -47.24 |
+| ff | rise_transition | 1.0578 | 0.7593 | 0.4080 | -46.26 |
+| ff | rise_transition | 1.1094 | 0.7619 | 0.4442 | -41.70 |
+| ff | rise_transition | 3.3930 | 0.7585 | 1.0008 | +31.94 |
+
+Every ss figure is fast, so the ss median misses the 10% bound, and the
+spec file leaves out the min column, which the same ss models build. It
+stands on signoff/pending as runway-ibis:left_out_min with that median. The
+written corners are typ and max.
+
+The first run of the kit bench at ss measured 17.64% over 20 points. The
+load limit then applied to index_2 at 90.3044 pF, the tt table's sixth
+point, and the ss table's sixth point of 90.3502 pF lay past it by the
+46 fF that the ss pin capacitance adds, though the capacitor at the pad was
+the same 89.19 pF. The limit now applies to that capacitor, so every corner
+runs the same six loads, and the median came to 15.72%.
+
 ## 6. Sign-off
 
 signoff/gpio.toml runs the `model` bench at every corner of the corner file.
@@ -735,17 +806,22 @@ their levels, and vt_load_line must fail by value. Every fine part and
 every continuation of typ comes from the cache, so the copy simulates only
 the two continuations of max that now end at typ's stops.
 
-The `kit` bench runs at every corner but compares only at typ, the corner of
-the kit's table, and prints nothing at min and max. It runs signoff's
-netlist, the extracted cell that the main job wrote, and a plain cut of the
-kit's netlist beside it in its own folder. It prints the kit report of
-section 4 with every point of both sources, then median_error_pct,
-worst_error_pct and points of the extracted netlist and
-plain_median_error_pct and plain_worst_error_pct of the plain one. The
-kit_median row bounds median_error_pct at 10% at typ alone. It is an
-accuracy gate like dc_level. The plain figures are reported beside it under
-no row, and the plain source stands on signoff/pending as
-runway-ibis:plain_source with its measured median.
+signoff/gpio_kit.toml runs the `kit` bench at each corner of
+corners/sky130_kit.toml, against that corner's own table. It runs signoff's
+netlist, the extracted cell that the main job wrote, and at tt a plain cut
+of the kit's netlist beside it in its own folder. It prints the kit report
+of section 4 with every point, then median_error_pct, worst_error_pct and
+points of the extracted netlist, and at tt plain_median_error_pct and
+plain_worst_error_pct of the plain one. The kit_median row bounds
+median_error_pct at 10% at the kit corners of the written columns, tt and
+ff. It is an accuracy gate like dc_level. At ss, whose column the spec file
+leaves out, the stretch row kit_median_left_out prints the same median and
+gates nothing, beside the pending row runway-ibis:left_out_min. The main job
+fails once ss meets the bound, and the entry, the pending row and the two
+rows' corner lists change together. tests/left_out.rs holds them to the
+spec file's [model] left_out. The plain figures are reported under no row,
+and the plain source stands on signoff/pending as runway-ibis:plain_source
+with its measured median.
 
 The project's record of the design
 review, "runway-ibis design review findings", gives each finding with the
