@@ -459,7 +459,7 @@ it.
        tests/restart.rs,
        ladder_restart_follows_the_single_run_and_its_seam_needs_the_magic_net,
        and tests/config.rs, seam_overlap_is_positive_and_shorter_than_the_edge_margin.
-       signoff's `model` bench after the main job of commit COMMIT_A took
+       signoff's `model` bench after the main job of commit fcd3fd8 took
        its spec check in 1 s, every part from the cache.
    * - F2
      - A corner written NA by the own run would still be judged by
@@ -478,7 +478,7 @@ it.
      - fixed
      - signoff/gpio_kit.toml runs the `kit` bench at tt, ss and ff, each
        against its own table. The medians of the main job of commit
-       COMMIT_A are 8.18%, 15.72% and 6.23%, so min is written NA and
+       fcd3fd8 are 8.18%, 15.72% and 6.23%, so min is written NA and
        listed with 15.72% (README, section 5.8).
    * - F4
      - The fixture candidates came from runs into the correlation loads.

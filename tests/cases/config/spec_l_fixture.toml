@@ -171,4 +171,4 @@ VCCD  = "vccd"
 corner = "min"
 gate   = "kit_median"
 figure = 15.72
-run    = "main job of the commit that lists it, kit corner ss (README section 5.8)"
+run    = "main job of commit fcd3fd8, kit corner ss (README section 5.8)"

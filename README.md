@@ -725,7 +725,7 @@ loads, against 39.7 ms here.
 
 ### 5.8 Kit corners and the left-out column
 
-The main job of commit COMMIT_A ran the extracted netlist at the three kit
+The main job of commit fcd3fd8 ran the extracted netlist at the three kit
 corners, 24 points at each, and its report gives every point. The table
 below gives each corner's median and the spread of its signed errors, in
 percent of the kit's value.
@@ -757,11 +757,11 @@ spec file leaves out the min column, which the same ss models build. It
 stands on signoff/pending as runway-ibis:left_out_min with that median. The
 written corners are typ and max.
 
-The first run of the kit bench at ss measured 17.64% over 20 points. The
-load limit then applied to index_2 at 90.3044 pF, the tt table's sixth
-point, and the ss table's sixth point of 90.3502 pF lay past it by the
-46 fF that the ss pin capacitance adds, though the capacitor at the pad was
-the same 89.19 pF. The limit now applies to that capacitor, so every corner
+A first main job on the tree of this change, not committed, measured 17.64%
+at ss over 20 points. Its load limit applied to index_2 at 90.3044 pF, the
+tt table's sixth point, and the ss table's sixth point of 90.3502 pF lay
+past it by the 46 fF that the ss pin capacitance adds, though the capacitor
+at the pad was the same 89.19 pF. The limit now applies to that capacitor, so every corner
 runs the same six loads, and the median came to 15.72%.
 
 ## 6. Sign-off
