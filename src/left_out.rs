@@ -89,13 +89,19 @@ fn left_out_for(entries: &[LeftOut], column: Column, gate: Gate) -> bool {
 
 // ---- Verdict ---------------------------------------------------------------
 
-/// Judges the gates' outcomes against the spec file's left_out list. A
-/// written column fails on any gate it misses. A left-out column fails once
-/// it meets every gate it was left out for, so that it is written again, and
-/// so does one whose gate no run judged.
+/// Judges the gates' outcomes against the spec file's left_out list. A gate
+/// judged at all must be judged for every column. A written column fails on
+/// any gate it misses. A left-out column fails once it meets every gate it
+/// was left out for, so that it is written again, and so does one whose gate
+/// no run judged.
 pub fn judge(entries: &[LeftOut], outcomes: &[Outcome]) -> Result<()> {
     if let Some(outcome) = outcomes.iter().find(|o| !o.figure.is_finite() || !o.bound.is_finite()) {
         return Err(fail!("{} holds no number", outcome.describe()));
+    }
+    for gate in Gate::ALL.into_iter().filter(|gate| outcomes.iter().any(|o| o.gate == *gate)) {
+        if let Some(column) = Column::ALL.into_iter().find(|column| !outcomes.iter().any(|o| o.gate == gate && o.column == *column)) {
+            return Err(fail!("no run judged {} for the {} column; each column is judged at a corner of its process", gate.name(), column.name()));
+        }
     }
     let left = columns(entries)?;
     for outcome in outcomes.iter().filter(|o| !o.met()) {
@@ -174,8 +180,16 @@ mod tests {
 
     #[test]
     fn left_out_gate_with_no_outcome_fails() {
-        let error = judge(&[entry("max")], &kit(8.18, 9.0, 6.18)[..2]).unwrap_err().message;
+        let error = judge(&[entry("max")], &[]).unwrap_err().message;
         assert!(error.contains("no run judged"), "{error}");
+    }
+
+    #[test]
+    fn column_that_no_run_judged_fails() {
+        let error = judge(&[], &kit(8.18, 9.0, 6.18)[..2]).unwrap_err().message;
+        assert!(error.contains("no run judged kit_median for the max column"), "{error}");
+        let error = judge(&[entry("min")], &kit(8.18, 15.89, 6.18)[1..]).unwrap_err().message;
+        assert!(error.contains("for the typ column"), "{error}");
     }
 
     #[test]

@@ -216,30 +216,7 @@ fn round_trip_keeps_every_value() {
     assert_eq!(read.component, original.component);
     assert_eq!(read.manufacturer, original.manufacturer);
     assert_eq!(read.pins, original.pins);
-    for (name, (expected, actual)) in
-        ["R_pkg", "L_pkg", "C_pkg"].iter().zip(original.package.iter().zip(read.package.iter()))
-    {
-        assert_triple(expected, actual, name);
-    }
-
-    let (expected, actual) = (&original.model, &read.model);
-    assert_eq!(actual.name, expected.name);
-    assert_eq!(actual.model_type, expected.model_type);
-    assert_triple(&expected.c_comp, &actual.c_comp, "C_comp");
-    assert_triple(&expected.voltage_range, &actual.voltage_range, "[Voltage Range]");
-    assert_triple(&expected.temperature_range, &actual.temperature_range, "[Temperature Range]");
-
-    for kind in IvKind::ALL {
-        let mut rows = expected.table(kind).expect("sample table").rows.clone();
-        rows.sort_by(|a, b| a.voltage.total_cmp(&b.voltage));
-        let read_rows = &actual.table(kind).expect("table read back").rows;
-        assert_eq!(read_rows.len(), rows.len(), "[{}] rows", kind.keyword());
-        for (row, read_row) in rows.iter().zip(read_rows) {
-            let what = format!("[{}] at {} V", kind.keyword(), row.voltage);
-            assert_close(row.voltage, read_row.voltage, &what);
-            assert_triple(&row.current, &read_row.current, &what);
-        }
-    }
+    assert_same_values(&original, &read);
 }
 
 #[test]
@@ -732,6 +709,8 @@ fn assert_same_values(expected: &IbisFile, actual: &IbisFile) {
         assert_triple(e, a, name);
     }
     let (expected, actual) = (&expected.model, &actual.model);
+    assert_eq!(actual.name, expected.name);
+    assert_eq!(actual.model_type, expected.model_type);
     assert_triple(&expected.c_comp, &actual.c_comp, "C_comp");
     assert_triple(&expected.voltage_range, &actual.voltage_range, "[Voltage Range]");
     assert_triple(&expected.temperature_range, &actual.temperature_range, "[Temperature Range]");
@@ -744,16 +723,20 @@ fn assert_same_values(expected: &IbisFile, actual: &IbisFile) {
             assert_triple(&row.current, &read_row.current, &format!("[{}] at {} V", kind.keyword(), row.voltage));
         }
     }
-    let (ramp, read_ramp) = (expected.ramp.as_ref().expect("[Ramp]"), actual.ramp.as_ref().expect("[Ramp] read back"));
-    for edge in Edge::ALL {
-        for column in Column::ALL {
-            assert_slope(ramp.slope(edge, column), read_ramp.slope(edge, column), &format!("[Ramp] {} {}", edge.name(), column.name()));
+    assert_eq!(expected.ramp.is_some(), actual.ramp.is_some(), "[Ramp] read back");
+    if let (Some(ramp), Some(read_ramp)) = (&expected.ramp, &actual.ramp) {
+        for edge in Edge::ALL {
+            for column in Column::ALL {
+                assert_slope(ramp.slope(edge, column), read_ramp.slope(edge, column), &format!("[Ramp] {} {}", edge.name(), column.name()));
+            }
         }
     }
+    assert_eq!(expected.waveforms.len(), actual.waveforms.len(), "waveform tables");
     for (table, read) in expected.waveforms.iter().zip(&actual.waveforms) {
         assert_triple(&table.v_fixture, &read.v_fixture, "V_fixture");
         let mut rows = table.rows.clone();
         rows.sort_by(|a, b| a.time.total_cmp(&b.time));
+        assert_eq!(read.rows.len(), rows.len(), "[{}] rows", table.edge.keyword());
         for (row, read_row) in rows.iter().zip(&read.rows) {
             assert_triple(&row.voltage, &read_row.voltage, &format!("[{}] at {} s", table.edge.keyword(), row.time));
         }
