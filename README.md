@@ -23,16 +23,16 @@ runs in a worker process of its own, with one thread and its own run folder.
 | session | src/project.rs, src/ngspice/ | corner, option set, netlist, decks/session.cir | vectors in build/cache, keyed by content |
 | I-V rounds | src/flow/iv.rs | vectors, spec file | I-V sweeps on adaptive grids, C_comp, transistor DC levels |
 | V-t runs and [Ramp] | src/flow/vt.rs, src/extract/restart.rs | vectors, spec file, the session's nets | fine parts, .ic restarts, settled runs, four waveform tables, [Ramp] |
-| write | src/flow/build.rs | tables of all corners | build/ibis/gpiov2.ibs |
+| write | src/flow/build.rs, src/left_out.rs | tables of all corners, the spec file's [model] left_out | build/ibis/gpiov2.ibs, and build/ibis/complete/gpiov2.ibs when a column is left out |
 | read back | src/flow/build.rs, src/figures.rs | the .ibs file | the parsed model and its figures |
 | DC playback | src/flow/dc.rs | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load |
-| kit tables | src/flow/kit.rs, src/correlate/, src/measure.rs | the session at typ, decks/kit.ctl, the kit's Liberty file | delays and transitions against the kit's table |
+| kit tables | src/flow/kit.rs, src/correlate/, src/measure.rs | the session at each kit corner of corners/sky130_kit.toml, decks/kit.ctl, each corner's Liberty file | delays and transitions against each corner's table, the kit gate of each column |
 | report | src/report.rs | figures, levels, step times | build/reports/model.md |
 
 The stage files call src/project.rs, which holds the project, its corner
 runs and session decks, and the modules that hold no stage (src/extract/,
 src/ibis/, src/ngspice/, src/playback/, src/correlate/, src/measure.rs,
-src/figures.rs and src/report.rs). No stage calls another stage or the
+src/left_out.rs, src/figures.rs and src/report.rs). No stage calls another stage or the
 commands. The V-t part of playback, [Test Load] and [Test Data], the
 correlation into cap and line loads, the baseline and drift, and the bench
 runner are not built yet. signoff/pending lists each of them.
@@ -554,28 +554,32 @@ options/default.toml keeps 100 ps.
 
 ### 5.5 Continuous integration
 
-The CI run of .ci/run on a fresh clone of commit 23022d7, held to two cores
-(taskset -c 0,1) with an empty HOME, took 32 minutes 15 s, cargo's first
-build included, and ended with SIGNOFF PASS after 237 tests. It is the first
-CI run with the extracted netlist. The table gives its longest steps.
+The CI run of .ci/run on a fresh clone of commit 6ae0133, held to two cores
+(taskset -c 0,1) with an empty HOME, took 883 s, cargo's first build
+included, and ended with SIGNOFF PASS on signoff/gpio.toml and on
+signoff/gpio_kit.toml after 287 tests. It is the first CI run with the kit's
+three corners. The table gives its longest steps.
 
 | step | seconds |
 |---|---|
-| cargo build of the crate, its tests and the examples | about 130 |
-| model tests, with every corner extracted, the dense sweep at max and the restart's single run | 1,247.9 |
-| extraction tests, with magic on the output path three times and on the whole pad once, and the operating point at -3.6 V | 320.0 |
-| main job, with the 12 kit runs and everything else from the cache | 55.9 |
-| signoff's benches, the `model` bench from the cache and the `kit` bench's 12 plain runs | 44 |
-| signoff's two faults, each with its copy's build | 105.7 |
+| cargo build of the crate | 45.0 |
+| cargo build of the tests and the examples | 20.9 |
+| model tests, with every corner extracted, the dense sweep at max and the restart's single run | 518.3 |
+| extraction tests, with magic on the output path twice and on the whole pad once, and the operating point at -3.6 V | 140.8 |
+| main job, with the 36 kit runs of the extracted netlist and everything else from the cache | 80.7 |
+| signoff/gpio.toml, the `model` bench from the cache and the two faults with their copies' builds | 51 |
+| signoff/gpio_kit.toml, the `kit` bench with the 12 plain runs at tt | 16 |
 
 The model tests cost the most, and within them the dense sweep at max, the
-largest single simulation of section 5.6's count. The test of two
-extractions has since taken one of its two from the project's cache, so
-the extraction tests now run magic on the output path twice. signoff's
-faults caught pulldown_scaled by dc_level at 89.91 against at most 1 at min,
-and min_cut by vt_load_line at 0.0934 of vdd against at most 0.01 at min.
+largest single simulation of section 5.6's count. The main job's kit runs
+took 50.5, 61.1 and 44.0 worker-seconds at tt, ss and ff. signoff's faults
+caught pulldown_scaled by dc_level at 89.91 against at most 1 at min, and
+min_cut by vt_load_line at 0.0934 of vdd against at most 0.01 at min, the
+column left out of the released file.
 
-On the plain netlist the same CI of commit 50f754e took 14 minutes 34 s,
+The same CI of commit ce7bffe, with the kit at typ alone, took 924 s. The
+first CI with the extracted netlist, of commit 23022d7, took 32 minutes
+15 s. On the plain netlist that of commit 50f754e took 14 minutes 34 s,
 before the restart that of commit 2f38eca 30 minutes 43 s, and before the
 V-t runs that of commit c080dce 10 minutes 50 s.
 
@@ -604,18 +608,18 @@ make.
 | restart's single run, typ falling into fixture B | restart test | 20,014 steps | 368 |
 | magic, output path twice and whole pad once | extraction tests | 3 runs | 430 |
 | operating point at -3.6 V and the whole pads | extraction and model tests | 3 points | 20 |
-| kit runs, extracted netlist | main job | 7,596 steps, 12 loads | 302 |
+| kit runs, extracted netlist, tt, ss and ff | main job | 22,878 steps, 36 loads | 700 |
 | kit runs, plain netlist | `kit` bench | 12 runs, 5,735 steps | 66 |
 | both faults, the builds of their copies included | signoff | continuations of max | 211 |
 | correlation, 30 transistor runs, not built | `correlation` bench | about 25,000 steps, 30 loads | 634 |
 | device length doubled, not built | `iv` bench | 2,257 DC points | 704 |
 | ff models for ss, not built | `iv` bench at min | 755 DC points | 236 |
 
-The rows built so far come to 4,242 CPU-seconds, 71 of the 120 minutes,
+The rows built so far come to 4,640 CPU-seconds, 77 of the 120 minutes,
 before cargo's build and the lighter tests, and with the parts not built
-yet to 5,816, 97 minutes. The CI run of section 5.5 took 32 minutes
-15 s on two cores, at most 64.5 CPU-minutes with cargo's build, so the count
-overstates the built rows, as its unit costs do. The correlation bench and the two faults still
+yet to 6,214, 104 minutes. The CI run of section 5.5 took 883 s on two
+cores, at most 29.4 CPU-minutes with cargo's build, so the count overstates
+the built rows, as its unit costs do. The correlation bench and the two faults still
 have to take from the cache what they can.
 
 ### 5.7 Extracted netlist and the kit's tables
