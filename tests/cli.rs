@@ -148,6 +148,35 @@ fn model_outside_signoff_is_a_failed_run() {
     );
 }
 
+/// The kit bench under made-up signoff variables, stopping before any run.
+fn kit_bench(corner: &str, vdd: &str, temp: &str) -> Output {
+    let folder = scratch("cli", &format!("kit_{corner}_{vdd}"));
+    let mut command = runway(&["kit"]);
+    let header = folder.join("header.spice");
+    let netlist = folder.join("cell.spice");
+    for (variable, value) in [("CORNER", corner), ("VDD", vdd), ("TEMP", temp)] {
+        command.env(format!("SIGNOFF_{variable}"), value);
+    }
+    command.env("SIGNOFF_HEADER", &header).env("SIGNOFF_NETLIST", &netlist).env("SIGNOFF_DIR", &folder);
+    output(&mut command)
+}
+
+#[test]
+fn kit_bench_at_a_model_corner_is_a_failed_run() {
+    let result = kit_bench("typ", "3.3", "25");
+    assert_eq!(result.status.code(), Some(FAILED_RUN), "{}", stderr(&result));
+    assert_eq!(stderr(&result), "runway-ibis: corner typ is not in the kit's corner file corners/sky130_kit.toml\n");
+}
+
+#[test]
+fn kit_bench_with_another_supply_than_its_corner_is_a_failed_run() {
+    let result = kit_bench("ss", "3.3", "100");
+    assert_eq!(result.status.code(), Some(FAILED_RUN), "{}", stderr(&result));
+    assert_eq!(stderr(&result), "runway-ibis: SIGNOFF_VDD = 3.3 differs from corner ss's 3\n");
+    let result = kit_bench("ff", "5.5", "25");
+    assert_eq!(stderr(&result), "runway-ibis: SIGNOFF_TEMP = 25 differs from corner ff's -40\n");
+}
+
 // ---- Kit lookup ------------------------------------------------------------
 
 #[test]

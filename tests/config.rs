@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 
 use runway_ibis::config::{self, parse_corners, read_corners, read_options, read_spec};
 use runway_ibis::netlist::Source;
-use runway_ibis::project::Project;
+use runway_ibis::project::{self, KitCorner, Project};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -212,6 +212,26 @@ fn left_out_twice_or_without_its_figure_is_refused() {
     // No entry at all writes every column
     let spec = read_spec(&with_model("[model]")).expect("an empty [model] table");
     assert!(spec.model.left_out.is_empty());
+}
+
+fn kit_corners_of(kit: &str) -> Result<Vec<KitCorner>, String> {
+    let spec = read_spec(&root().join(SPEC)).expect("spec file");
+    let model = read_corners(&root().join("corners/sky130.toml")).expect("corner file");
+    let kit = parse_corners(kit).expect("kit corners parse");
+    project::kit_corners(&kit, &model, &spec).map_err(|e| e.message)
+}
+
+const KIT_CORNER: &str = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\nparams = {vccd = 1.8}\n";
+
+#[test]
+fn kit_corner_needs_one_model_corner_of_its_process_and_a_library() {
+    let error = kit_corners_of(&KIT_CORNER.replace("process = \"tt\"", "process = \"sf\"")).expect_err("an sf kit corner passed");
+    assert!(error.contains("kit corner tt (sf) matches 0 corners"), "{error}");
+    let error = kit_corners_of(&KIT_CORNER.replace("\"tt\"\nprocess", "\"nokit\"\nprocess")).expect_err("a corner without a library passed");
+    assert!(error.contains("kit corner nokit has no Liberty file"), "{error}");
+    // The spec file's libraries for ss and ff name no corner of a file with tt alone
+    let error = kit_corners_of(KIT_CORNER).expect_err("libraries of absent corners passed");
+    assert!(error.contains("kit.libraries names ff, which is no corner of corners/sky130_kit.toml"), "{error}");
 }
 
 #[test]
