@@ -11,7 +11,7 @@ use serde::Deserialize;
 
 use crate::error::Result;
 use crate::fail;
-use crate::left_out::Gate;
+use crate::left_out::{self, Gate};
 use crate::netlist::Source;
 
 // ---- Value ranges ----------------------------------------------------------
@@ -422,16 +422,11 @@ fn spec_ranges(spec: &Spec) -> Vec<(&'static str, f64, Range)> {
 }
 
 /// Each [model] left_out entry names min or max, a gate of the model, a
-/// finite figure and its run, once for each corner and gate. The typ column
-/// is the one IBIS never lets stand NA.
+/// finite figure and its run, once for each corner and gate.
 fn check_left_out(entries: &[LeftOut]) -> Result<()> {
     for (index, entry) in entries.iter().enumerate() {
         let what = format!("model.left_out entry {}", index + 1);
-        match entry.corner.as_str() {
-            "min" | "max" => {}
-            "typ" => return Err(fail!("{what}: typ cannot be left out; its column must hold data")),
-            other => return Err(fail!("{what}: corner '{other}' is none of min and max")),
-        }
+        left_out::column_of(entry).map_err(|e| e.context(&what))?;
         if Gate::from_name(&entry.gate).is_none() {
             return Err(fail!("{what}: gate '{}' is no gate of the model; the gates are {}", entry.gate, Gate::names()));
         }

@@ -67,14 +67,21 @@ impl Outcome {
     }
 }
 
+/// The column an entry leaves out: min or max, never typ, the one IBIS
+/// never lets stand NA.
+pub fn column_of(entry: &LeftOut) -> Result<Column> {
+    match Column::from_name(&entry.corner) {
+        Some(Column::Typ) => Err(fail!("typ cannot be left out; its column must hold data")),
+        Some(column) => Ok(column),
+        None => Err(fail!("corner '{}' is none of min and max", entry.corner)),
+    }
+}
+
 /// The columns that the spec file leaves out, in typ, min, max order.
 pub fn columns(entries: &[LeftOut]) -> Result<Vec<Column>> {
     let mut columns = Vec::new();
     for entry in entries {
-        let column = Column::from_name(&entry.corner).ok_or_else(|| fail!("left_out names corner '{}', which is no column", entry.corner))?;
-        if column == Column::Typ {
-            return Err(fail!("typ cannot be left out; its column must hold data"));
-        }
+        let column = column_of(entry)?;
         if !columns.contains(&column) {
             columns.push(column);
         }
@@ -83,7 +90,8 @@ pub fn columns(entries: &[LeftOut]) -> Result<Vec<Column>> {
     Ok(columns)
 }
 
-fn left_out_for(entries: &[LeftOut], column: Column, gate: Gate) -> bool {
+/// Whether the spec file leaves a column out for this gate.
+pub fn left_out_for(entries: &[LeftOut], column: Column, gate: Gate) -> bool {
     entries.iter().any(|entry| entry.corner == column.name() && entry.gate == gate.name())
 }
 

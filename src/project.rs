@@ -517,21 +517,6 @@ pub struct KitResult {
     pub steps:     usize,
 }
 
-impl KitResult {
-    /// A result with no point yet, its summary not a number.
-    pub fn empty(source: Source, corner: &str) -> KitResult {
-        KitResult {
-            source,
-            corner:    corner.to_string(),
-            points:    Vec::new(),
-            summary:   Summary { median: f64::NAN, worst: (0, f64::NAN) },
-            seconds:   0.0,
-            simulated: 0,
-            steps:     0,
-        }
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::write_unchanged;

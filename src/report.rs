@@ -7,7 +7,7 @@ use crate::config::{LeftOut, OptionSet, Spec};
 use crate::correlate::liberty::Arc;
 use crate::error::Result;
 use crate::fail;
-use crate::left_out::{Gate, Outcome};
+use crate::left_out::{self, Gate, Outcome};
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
 use crate::project::{CornerData, CornerRun, KitResult, Part};
@@ -91,7 +91,7 @@ pub fn written_report(entries: &[LeftOut], outcomes: &[Outcome]) -> String {
     );
     for outcome in outcomes {
         let unit = outcome.gate.unit();
-        let left = entries.iter().any(|e| e.corner == outcome.column.name() && e.gate == outcome.gate.name());
+        let left = left_out::left_out_for(entries, outcome.column, outcome.gate);
         report.push_str(&format!(
             "| {} | {} | {} | {:.2}{unit} | {}{unit} | {} |\n",
             outcome.column.name(),

@@ -747,6 +747,15 @@ fn assert_same_values(expected: &IbisFile, actual: &IbisFile) {
 fn left_out_column_written_na_and_read_back() {
     let mut original = sample_vt(60);
     original.package[1].min = Some(1e-9);
+    // One number left in min is enough to fail the check
+    let mut one = original.clone();
+    one.leave_out(Column::Min);
+    one.model.iv[0].rows[0].current.min = Some(1e-3);
+    assert!(!one.column_is_na(Column::Min), "an I-V entry left in min passed");
+    let mut one = original.clone();
+    one.leave_out(Column::Min);
+    one.model.ramp.as_mut().expect("[Ramp]").rising[Column::Min.index()] = Some(Slope { dv: 1.0, dt: 1e-9 });
+    assert!(!one.column_is_na(Column::Min), "a [Ramp] entry left in min passed");
     let built = Built { file: original.clone(), selections: Vec::new() };
     let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("left_out");
     let _ = std::fs::remove_dir_all(&folder);
@@ -755,15 +764,15 @@ fn left_out_column_written_na_and_read_back() {
     // The released file holds no number in min and every other value
     let mut expected = original.clone();
     expected.leave_out(Column::Min);
-    assert!(original.values_in(Column::Min) > 200, "{}", original.values_in(Column::Min));
-    assert_eq!(expected.values_in(Column::Min), 0);
-    assert_eq!(written.released.1.values_in(Column::Min), 0);
+    assert!(!original.column_is_na(Column::Min) && expected.column_is_na(Column::Min));
+    assert!(written.released.1.column_is_na(Column::Min));
+    assert!(!written.released.1.column_is_na(Column::Max), "max was left out too");
     assert_same_values(&expected, &written.released.1);
     assert!(written.released.0.lines().any(|line| line.starts_with("dV/dt_r") && line.split_whitespace().nth(2) == Some("NA")));
     assert!(!written.released.0.contains("V_fixture_min"), "a left-out fixture voltage was written");
 
     // The complete file beside it keeps min, and min's figures read it
-    assert_eq!(written.complete.1.values_in(Column::Min), original.values_in(Column::Min));
+    assert!(!written.complete.1.column_is_na(Column::Min));
     assert_same_values(&original, &written.complete.1);
     assert!(folder.join("complete/sample.ibs").is_file());
     assert_eq!(written.of(Column::Min).0, written.complete.0);

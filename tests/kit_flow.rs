@@ -121,10 +121,16 @@ fn library_of_another_corner_is_refused_by_its_conditions() {
     let error = kit::check_conditions(&project, &ss, &shifted).expect_err("3.3 V passed against 3.00 V").message;
     assert!(error.contains("maps VDDIO to 3 V") && error.contains("3.3 V"), "{error}");
 
+    // A library that maps VDDIO twice, once to the corner's level
+    let mut twice = ss.clone();
+    twice.voltages.push(("VDDIO".to_string(), 5.5));
+    let error = kit::check_conditions(&project, &twice, &kit_corner(&project, "ss").corner).expect_err("VDDIO twice passed").message;
+    assert!(error.contains("2 voltage_map entries for VDDIO"), "{error}");
+
     // A library without the supply the spec file maps
     let bare = Arc { voltages: ss.voltages.iter().filter(|(name, _)| name != "VCCD").cloned().collect(), ..ss.clone() };
     let error = kit::check_conditions(&project, &bare, &kit_corner(&project, "ss").corner).expect_err("no VCCD passed").message;
-    assert!(error.contains("no voltage_map for VCCD"), "{error}");
+    assert!(error.contains("0 voltage_map entries for VCCD"), "{error}");
 }
 
 // ---- Measures --------------------------------------------------------------

@@ -139,11 +139,8 @@ pub fn write_ibis(built: &Built, path: &Path, left_out: &[Column]) -> Result<Wri
         released.leave_out(column);
     }
     let released = write_file(&released, path)?;
-    for &column in left_out {
-        let count = released.1.values_in(column);
-        if count > 0 {
-            return Err(fail!("{} holds {count} values in the left-out {} column", path.display(), column.name()));
-        }
+    if let Some(column) = left_out.iter().find(|column| !released.1.column_is_na(**column)) {
+        return Err(fail!("{} holds numbers in the left-out {} column", path.display(), column.name()));
     }
     let (complete_path, complete) = if left_out.is_empty() {
         (path.to_path_buf(), released.clone())

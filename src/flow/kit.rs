@@ -44,11 +44,10 @@ pub fn check_conditions(project: &Project, arc: &Arc, corner: &Corner) -> Result
         return Err(fail!("library {} is at nom_temperature {} C, corner {} at {temp} C", arc.library, arc.temperature, corner.name));
     }
     for (supply, level) in &project.spec.kit.voltage_map {
-        let (_, volts) = arc
-            .voltages
-            .iter()
-            .find(|(name, _)| name == supply)
-            .ok_or_else(|| fail!("library {} has no voltage_map for {supply}", arc.library))?;
+        let mapped: Vec<f64> = arc.voltages.iter().filter(|(name, _)| name == supply).map(|(_, volts)| *volts).collect();
+        let [volts] = mapped.as_slice() else {
+            return Err(fail!("library {} has {} voltage_map entries for {supply}; it needs one", arc.library, mapped.len()));
+        };
         let expected = config::level(level, corner.vdd()?, corner.param("vccd")?)?;
         if (volts - expected).abs() > 1e-6 {
             return Err(fail!("library {} maps {supply} to {volts} V, corner {} has {level} at {expected} V", arc.library, corner.name));
@@ -184,27 +183,28 @@ pub fn compare(cases: &[KitCase<'_>], executable: &Path) -> Result<Vec<KitResult
             owners.push((index, kit_run));
         }
     }
-    let mut results: Vec<KitResult> = cases
-        .iter()
-        .map(|case| KitResult::empty(case.project.spec.cell.source, &case.run.corner.name))
-        .collect();
+    let mut found: Vec<KitResult> = Vec::new();
+    let mut points: Vec<Vec<KitPoint>> = vec![Vec::new(); cases.len()];
+    let mut counts = vec![(0.0, 0, 0); cases.len()];
     for ((index, kit_run), outcome) in owners.into_iter().zip(worker::run_tasks(executable, &tasks, worker::cores())) {
         let case = &cases[index];
-        let result = &mut results[index];
         let name = kit_run.name();
-        let context = format!("{name} at {} ({} source, {:.4} pF)", result.corner, result.source.name(), kit_run.load * 1e12);
+        let context = format!("{name} at {} ({} source, {:.4} pF)", case.run.corner.name, case.project.spec.cell.source.name(), kit_run.load * 1e12);
         let outcome = outcome.map_err(|e| e.context(&context))?;
         let vectors = outcome.vectors(&name)?;
         let trace = Trace::new(iv::real(vectors, "time")?.to_vec(), iv::real(vectors, "v(pad)")?.to_vec()).map_err(|e| e.context(&context))?;
-        result.points.extend(measure_run(case.arc, kit_run, &trace, case.run.corner.vdd()?).map_err(|e| e.context(&context))?);
-        result.steps += trace.time.len();
+        points[index].extend(measure_run(case.arc, kit_run, &trace, case.run.corner.vdd()?).map_err(|e| e.context(&context))?);
+        let (seconds, simulated, steps) = &mut counts[index];
+        *steps += trace.time.len();
         for done in outcome.result.analyses.iter().filter(|d| !d.hit) {
-            result.seconds += done.seconds;
-            result.simulated += 1;
+            *seconds += done.seconds;
+            *simulated += 1;
         }
     }
-    for result in &mut results {
-        result.summary = kit::summary(&result.points).map_err(|e| e.context(format!("kit corner {}", result.corner)))?;
+    for ((case, points), (seconds, simulated, steps)) in cases.iter().zip(points).zip(counts) {
+        let corner = case.run.corner.name.clone();
+        let summary = kit::summary(&points).map_err(|e| e.context(format!("kit corner {corner}")))?;
+        found.push(KitResult { source: case.project.spec.cell.source, corner, points, summary, seconds, simulated, steps });
     }
-    Ok(results)
+    Ok(found)
 }

@@ -201,9 +201,15 @@ impl SignoffVariables {
     }
 }
 
-fn bench_runs(root: &Path, bench: &str) -> Result<BenchRuns> {
+/// The embedded default that every sign-off bench reads, its kit served.
+fn bench_project(root: &Path) -> Result<Project> {
     let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
     crate::kit::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
+    Ok(project)
+}
+
+fn bench_runs(root: &Path, bench: &str) -> Result<BenchRuns> {
+    let project = bench_project(root)?;
     let signoff = signoff_variables(bench)?;
     let corner_name = signoff.corner.clone();
     let own = project
@@ -257,8 +263,7 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
 /// kit corner of typ's process, the plain cut beside it, and prints each
 /// point, the worst and the median error.
 pub fn run_kit_bench(root: &Path, executable: &Path) -> Result<()> {
-    let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
-    crate::kit::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
+    let project = bench_project(root)?;
     let signoff = signoff_variables("kit")?;
     let kit = project
         .kit_corners

@@ -267,11 +267,11 @@ impl IbisFile {
         }
     }
 
-    /// Entries of one column that hold a number.
-    pub fn values_in(&self, column: Column) -> usize {
-        let mut copy = self.clone();
-        let ramp = self.model.ramp.as_ref().map_or(0, |r| usize::from(r.rising[column.index()].is_some()) + usize::from(r.falling[column.index()].is_some()));
-        ramp + copy.column_slots(column).iter().filter(|slot| slot.is_some()).count()
+    /// Whether one column holds no number anywhere that leave_out reaches.
+    pub fn column_is_na(&self, column: Column) -> bool {
+        let mut cleared = self.clone();
+        cleared.leave_out(column);
+        cleared == *self
     }
 }
 
