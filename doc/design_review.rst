@@ -31,16 +31,17 @@ its row on signoff/pending.
      - high
      - KCL with currents into the buffer positive; [POWER Clamp] read
        against VDDIO minus PAD.
-     - Covered at DC. Played back high into 100 ohm to ground, the model
-       sources current out of the pad and settles within the level bound
-       of the transistor run at every corner (tests/playback.rs,
-       high_into_100_ohm_to_ground_agrees_in_sign_and_level), and the
-       dc_level row of signoff bounds all twelve DC loads at each corner.
-       The pulldown of the typ column agrees in sign and size with a direct
-       operating point (tests/model.rs,
-       three_corner_file_reads_back_and_matches_the_transistors). The full
-       test, playback into fixtures A and B, comes with the V-t part of the
-       playback driver (pending row runway-ibis:playback).
+     - tests/playback_vt.rs,
+       typ_rising_edge_rises_into_fixture_a_and_ku_settles_at_one: the typ
+       rising edge played back into fixture A settles within
+       settle_tolerance of its table's last row and within the level bound
+       of the I-V load line, and Ku ends at 1 and Kd at 0 within the
+       solve's error, the condition number times the relative residual of
+       the settled state. The four fixture playback rows of signoff bound
+       every table played back into its own fixture at every corner. At DC,
+       played back high into 100 ohm to ground, the model sources current
+       out of the pad at every corner (tests/playback.rs,
+       high_into_100_ohm_to_ground_agrees_in_sign_and_level).
    * - R2
      - Settling judged by flatness accepts a min-corner run still 249 mV
        short.
@@ -78,13 +79,24 @@ its row on signoff/pending.
      - high
      - Each bench run writes in its own $SIGNOFF_DIR; only the main job
        writes build/ibis.
-     - The model bench keeps its run folders and its .ibs in $SIGNOFF_DIR.
-       The correlation bench is not built yet.
+     - tests/model.rs, two_bench_runs_at_once_give_identical_figures: two
+       model benches at min run at once in two $SIGNOFF_DIR folders, each
+       writes its own .ibs, and both print the same figures, the fixture
+       playback's among them. The correlation bench is not built yet
+       (pending rows runway-ibis:correlation_cap and the two line
+       classes).
    * - R6
      - A lossless TRA line aborts with "timestep too small".
      - high
      - LTRA with r = 0 and g = 0.
-     - Not built yet: the line classes (pending rows
+     - tests/playback_vt.rs, every_line_load_plays_back_to_its_full_stop:
+       the played-back model drives the line open and with 5 pF and 30 pF
+       at its far end, at every corner and edge, to the end of the edge's
+       longest waveform table, and each run reaches its stop without an
+       error line. That test first found the operating point singular at
+       the open far end, so decks/loads.cir holds the far end at 1e15 ohm
+       to ground like its open switches. The transistor session's line
+       runs come with the line classes (pending rows
        runway-ibis:correlation_line and runway-ibis:correlation_line_cap).
    * - R7
      - Path-keyed caches miss in signoff's copies and CI runs past 60

@@ -151,6 +151,7 @@ pub struct Spec {
     pub transient: TransientSpec,
     pub dc_playback: DcPlaybackSpec,
     pub correlation: CorrelationSpec,
+    pub playback: PlaybackSpec,
     pub kit: KitSpec,
     pub model: ModelSpec,
 }
@@ -239,6 +240,23 @@ pub struct DcPlaybackSpec {
 pub struct CorrelationSpec {
     /// Largest settled-level error of the model against the transistors, V.
     pub level_bound: f64,
+    /// Shares of the reference's swing whose crossings are timed.
+    pub crossing_shares: Vec<f64>,
+    /// A timing error is within bound at this share of the reference's time
+    /// from the stimulus or at the floor, whichever is larger.
+    pub timing_share: f64,
+    pub timing_floor: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PlaybackSpec {
+    /// Step of the solve axis over the edge, s.
+    pub solve_step: f64,
+    /// Largest condition number of a point's 2 by 2 system.
+    pub condition_limit: f64,
+    /// Most steps of the fine stretch of the solve axis.
+    pub axis_limit: usize,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -411,6 +429,11 @@ fn spec_ranges(spec: &Spec) -> Vec<(&'static str, f64, Range)> {
         ("transient.seam_share",       transient.seam_share,            Range::Share),
         ("transient.seam_overlap",     transient.seam_overlap,          Range::Positive),
         ("correlation.level_bound",    spec.correlation.level_bound,    Range::Positive),
+        ("correlation.timing_share",   spec.correlation.timing_share,   Range::Share),
+        ("correlation.timing_floor",   spec.correlation.timing_floor,   Range::Positive),
+        ("playback.solve_step",        spec.playback.solve_step,        Range::Positive),
+        ("playback.condition_limit",   spec.playback.condition_limit,   Range::AtLeast(1.0)),
+        ("playback.axis_limit",        spec.playback.axis_limit as f64, Range::AtLeast(1.0)),
         ("kit.load_limit",             kit.load_limit,                  Range::Positive),
         ("kit.stop",                   kit.stop,                        Range::Positive),
         ("kit.edge_margin",            kit.edge_margin,                 Range::Positive),
@@ -418,6 +441,7 @@ fn spec_ranges(spec: &Spec) -> Vec<(&'static str, f64, Range)> {
         ("kit.plain_bound",            kit.plain_bound,                 Range::Positive),
     ];
     ranges.extend(spec.dc_playback.resistances.iter().map(|&ohms| ("dc_playback.resistances", ohms, Range::Positive)));
+    ranges.extend(spec.correlation.crossing_shares.iter().map(|&share| ("correlation.crossing_shares", share, Range::Share)));
     ranges
 }
 
@@ -447,7 +471,9 @@ fn spec_relations(spec: &Spec) -> Vec<(bool, String)> {
     let transient = &spec.transient;
     let (edge, probe, margin, share) = (transient.edge_time, transient.probe_stop, transient.edge_margin, transient.row_error_share);
     let overlap = transient.seam_overlap;
+    let shares = &spec.correlation.crossing_shares;
     vec![
+        (!shares.is_empty() && shares.iter().all(|&s| s < 1.0), format!("correlation.crossing_shares {shares:?} must list shares below 1")),
         (base >= finest,   format!("sweep.base_step {base} is finer than sweep.finest_step {finest}")),
         (probe > edge,     format!("transient.probe_stop {probe} is not longer than transient.edge_time {edge}")),
         (margin < probe,   format!("transient.edge_margin {margin} is not shorter than transient.probe_stop {probe}")),

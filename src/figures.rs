@@ -6,11 +6,11 @@
 use crate::config::Spec;
 use crate::error::Result;
 use crate::extract::iv::{self, Microvolts, State, Sweep};
-use crate::extract::vt::{self, Trace};
+use crate::extract::vt;
 use crate::fail;
 use crate::ibis::{self, Column, IbisFile, IvKind, WaveformTable};
 use crate::pick::Greatest;
-use crate::playback::Buffer;
+use crate::playback::{Buffer, EdgePlayback};
 use crate::playback::dc::{self, DcPoint, DcSummary};
 use crate::project::{self, CornerData, CornerRun, Transient};
 
@@ -169,17 +169,6 @@ pub fn parsed_waveform<'a>(parsed: &'a IbisFile, spec: &Spec, transient: Transie
     Ok(table)
 }
 
-/// A column of a parsed waveform table as a trace.
-pub fn table_trace(table: &WaveformTable, column: Column) -> Result<Trace> {
-    let mut time = Vec::new();
-    let mut voltage = Vec::new();
-    for row in &table.rows {
-        time.push(row.time);
-        voltage.push(row.voltage.get(column).ok_or_else(|| fail!("[{}] has NA at {} s in the {} column", table.edge.keyword(), row.time, column.name()))?);
-    }
-    Trace::new(time, voltage)
-}
-
 /// Figures of one column's V-t tables and [Ramp], taken from the parsed
 /// file; the settled runs are read only to compare the file with them.
 pub fn transient_figures(spec: &Spec, parsed: &IbisFile, run: &CornerRun, data: &CornerData) -> Result<Vec<Figure>> {
@@ -225,7 +214,7 @@ pub fn transient_figures(spec: &Spec, parsed: &IbisFile, run: &CornerRun, data: 
             errors.push((read - v).abs() / bound);
         }
         row_errors.push(errors.greatest(&format!("row error of {name}"))?);
-        let trace = table_trace(table, column)?;
+        let trace = crate::playback::solve::table_trace(table, column)?;
         each.push(figure(&format!("{name}_t50_ns"), vt::share_crossing(&trace, 0.5)? * 1e9));
     }
     let worst = vt::worst(&load_line)?.1;
@@ -255,4 +244,38 @@ pub fn dc_figures(spec: &Spec, points: &[DcPoint]) -> Result<(Vec<Figure>, DcSum
         figures.push(figure(&format!("dc_error_mv_{}", point.load.name()), point.error() * 1e3));
     }
     Ok((figures, summary))
+}
+
+// ---- Fixture playback ------------------------------------------------------
+
+/// Figures of one corner's fixture playback: per edge the worst voltage
+/// error, in mV and over the level bound, the worst crossing error over its
+/// bound and the worst condition number with its time, then each table's.
+pub fn fixture_figures(spec: &Spec, edges: &[EdgePlayback]) -> Result<Vec<Figure>> {
+    let bound = spec.correlation.level_bound;
+    let mut figures = Vec::new();
+    let mut each = Vec::new();
+    for played in edges {
+        let edge = played.coefficients.edge.name();
+        let level = played.comparisons.iter().map(|c| c.worst_error).greatest(&format!("{edge} playback error"))?;
+        let mut ratios = Vec::new();
+        for comparison in &played.comparisons {
+            ratios.push(comparison.timing_ratio()?);
+            let name = &comparison.name;
+            each.push(figure(&format!("playback_{name}_level_error_mv"), comparison.worst_error * 1e3));
+            each.push(figure(&format!("playback_{name}_settled_error_mv"), comparison.settled_error * 1e3));
+            for crossing in &comparison.crossings {
+                let percent = (crossing.share * 100.0).round();
+                each.push(figure(&format!("playback_{name}_t{percent}_error_ps"), crossing.error * 1e12));
+            }
+        }
+        let (time, condition) = played.coefficients.worst_condition()?;
+        figures.push(figure(&format!("playback_{edge}_level_error_mv"), level * 1e3));
+        figures.push(figure(&format!("playback_{edge}_level_error_ratio"), level / bound));
+        figures.push(figure(&format!("playback_{edge}_timing_ratio"), ratios.greatest(&format!("{edge} timing ratio"))?));
+        figures.push(figure(&format!("playback_{edge}_condition"), condition));
+        figures.push(figure(&format!("playback_{edge}_condition_ns"), time * 1e9));
+    }
+    figures.extend(each);
+    Ok(figures)
 }

@@ -57,7 +57,7 @@ impl Project {
         let template = read("session.cir")?;
         let playback_template = read("playback.cir")?;
         let mut controls = BTreeMap::new();
-        for name in ["iv_sweep", "ac", "op", "playback_op", "vt", "ramp", "kit"] {
+        for name in ["iv_sweep", "ac", "op", "playback_op", "playback_tran", "vt", "ramp", "kit"] {
             controls.insert(name.to_string(), read(&format!("{name}.ctl"))?);
         }
         // The overlap holds a sample past the one that .ic holds

@@ -10,6 +10,7 @@ use crate::fail;
 use crate::left_out::{self, Gate, Outcome};
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
+use crate::playback::EdgePlayback;
 use crate::project::{CornerData, CornerRun, KitResult, Part};
 
 // ---- Kit tables ------------------------------------------------------------
@@ -221,6 +222,78 @@ pub fn dc_report(spec: &Spec, corners: &[(&str, &[DcPoint])]) -> Result<String> 
         text.push_str("\nEvery load is within the bound.\n");
     } else {
         text.push_str("\nLoads past the bound:\n\n");
+        for miss in misses {
+            text.push_str(&format!("- {miss}\n"));
+        }
+    }
+    Ok(text)
+}
+
+/// The fixture playback section: each table against its played-back run,
+/// each edge's solve, then the figures past their bounds.
+pub fn fixture_report(spec: &Spec, corners: &[Vec<EdgePlayback>]) -> Result<String> {
+    let correlation = &spec.correlation;
+    let shares: Vec<String> = correlation.crossing_shares.iter().map(|s| format!("{:.0}%", s * 100.0)).collect();
+    let mut text = format!(
+        "\n# Fixture playback\n\nKu and Kd of each edge are solved from its two parsed waveform tables on one axis, \
+         every table row and {} ps steps over the edge, and the model plays back into both fixtures. A voltage error \
+         is the playback less the table, bounded at {} mV. Crossings of {} of the table's swing are timed from the \
+         stimulus, each bounded at {}% of the table's time or {} ps, whichever is larger.\n\n\
+         | corner | table | worst error mV | at ns | settled error mV | crossing errors ps | worst timing ratio |\n\
+         |---|---|---|---|---|---|---|\n",
+        spec.playback.solve_step * 1e12,
+        correlation.level_bound * 1e3,
+        shares.join(", "),
+        correlation.timing_share * 100.0,
+        correlation.timing_floor * 1e12
+    );
+    let mut misses = Vec::new();
+    for played in corners.iter().flatten() {
+        for comparison in &played.comparisons {
+            let errors: Vec<String> = comparison
+                .crossings
+                .iter()
+                .map(|c| match c.model {
+                    Some(_) => format!("{:.2}", c.error * 1e12),
+                    None => format!("never, {:.0} or more", c.error * 1e12),
+                })
+                .collect();
+            let ratio = comparison.timing_ratio()?;
+            text.push_str(&format!(
+                "| {} | {} | {:.3} | {:.4} | {:.3} | {} | {:.3} |\n",
+                played.corner,
+                comparison.name,
+                comparison.worst_error * 1e3,
+                comparison.worst_time * 1e9,
+                comparison.settled_error * 1e3,
+                errors.join(", "),
+                ratio
+            ));
+            if comparison.worst_error > correlation.level_bound {
+                misses.push(format!("{} {}: worst error {:.2} mV", played.corner, comparison.name, comparison.worst_error * 1e3));
+            }
+            if ratio > 1.0 {
+                misses.push(format!("{} {}: timing ratio {ratio:.3}", played.corner, comparison.name));
+            }
+        }
+    }
+    text.push_str("\nEach solve's axis and its worst condition number follow.\n\n| corner | edge | axis points | fine to ns | worst condition | at ns |\n|---|---|---|---|---|---|\n");
+    for played in corners.iter().flatten() {
+        let solve = &played.coefficients;
+        let (time, condition) = solve.worst_condition()?;
+        text.push_str(&format!(
+            "| {} | {} | {} | {:.3} | {condition:.3} | {:.4} |\n",
+            played.corner,
+            solve.edge.name(),
+            solve.time.len(),
+            solve.fine_end * 1e9,
+            time * 1e9
+        ));
+    }
+    if misses.is_empty() {
+        text.push_str("\nEvery table plays back within its bounds.\n");
+    } else {
+        text.push_str("\nFigures past their bounds:\n\n");
         for miss in misses {
             text.push_str(&format!("- {miss}\n"));
         }

@@ -307,6 +307,7 @@ fn share_just_above_1_is_refused_and_1_accepted() {
         ("sweep",     "row_fit_share"),
         ("ccomp",     "bias_share"),
         ("transient", "seam_share"),
+        ("correlation", "timing_share"),
     ];
     for (table, key) in shares {
         spec_refuses(table, key, "1.0000001");
@@ -323,11 +324,30 @@ fn count_below_its_least_is_refused() {
     spec_refuses("sweep", "refine_factor", "1");
     spec_accepts("sweep", "refine_factor", "2");
     spec_accepts("transient", "doubling_limit", "1");
+    spec_refuses("playback", "axis_limit", "0");
+    spec_accepts("playback", "axis_limit", "1");
+}
+
+#[test]
+fn condition_limit_below_1_is_refused() {
+    // No 2 by 2 system has a condition number below 1
+    spec_refuses("playback", "condition_limit", "0.999");
+    spec_accepts("playback", "condition_limit", "1");
+}
+
+#[test]
+fn crossing_share_of_the_whole_swing_is_refused() {
+    spec_accepts("correlation", "crossing_shares", "[0.2, 0.5, 0.999]");
+    let message = read_spec(&with_value(SPEC, "correlation", "crossing_shares", "[0.2, 0.5, 1.0]")).expect_err("a share of 1").message;
+    assert!(message.contains("correlation.crossing_shares") && message.contains("below 1"), "{message}");
+    let message = read_spec(&with_value(SPEC, "correlation", "crossing_shares", "[]")).expect_err("no share").message;
+    assert!(message.contains("correlation.crossing_shares"), "{message}");
+    spec_refuses("correlation", "crossing_shares", "[0.2, 0]");
 }
 
 #[test]
 fn zero_time_is_refused_by_name() {
-    for (table, key) in [("transient", "edge_time"), ("transient", "stop_quantum"), ("kit", "stop"), ("kit", "edge_margin")] {
+    for (table, key) in [("transient", "edge_time"), ("transient", "stop_quantum"), ("kit", "stop"), ("kit", "edge_margin"), ("playback", "solve_step"), ("correlation", "timing_floor")] {
         spec_refuses(table, key, "0");
     }
 }

@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 /// Longest source file, the IBIS parser and writer aside.
 const LINE_LIMIT: usize = 600;
 const LONG_FILES: [&str; 2] = ["src/ibis/parser.rs", "src/ibis/writer.rs"];
-const STAGES:     [&str; 5] = ["iv", "vt", "build", "dc", "kit"];
+const STAGES:     [&str; 6] = ["iv", "vt", "build", "dc", "kit", "playback"];
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))

@@ -313,8 +313,9 @@ fn whole_pad_stops_on_the_esd_device_bin() {
 
 // ---- Bench inputs ----------------------------------------------------------
 
-fn bench(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Output {
-    std::process::Command::new(executable())
+fn bench_command(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Command {
+    let mut command = std::process::Command::new(executable());
+    command
         .arg("model")
         .current_dir(root())
         .env("SIGNOFF_CORNER", "min")
@@ -322,19 +323,53 @@ fn bench(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::proces
         .env("SIGNOFF_TEMP", "125")
         .env("SIGNOFF_HEADER", header)
         .env("SIGNOFF_NETLIST", netlist)
-        .env("SIGNOFF_DIR", folder)
-        .output()
-        .expect("bench starts")
+        .env("SIGNOFF_DIR", folder);
+    command
+}
+
+fn bench(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Output {
+    bench_command(folder, header, netlist, vdd).output().expect("bench starts")
+}
+
+fn min_header(project: &project::Project, folder: &Path) -> PathBuf {
+    let min = project.corners.iter().find(|c| c.name == "min").expect("min corner");
+    let header = folder.join("header.spice");
+    fs::write(&header, deck::kit_header(&project.spec.cell.kit, &min.name, &min.process, &min.temp, &min.header_params()).expect("header"))
+        .expect("header written");
+    header
+}
+
+// Design review R5: two bench runs at once, each in its own $SIGNOFF_DIR,
+// write their own files and give identical figures, the fixture playback's
+// among them.
+#[test]
+fn two_bench_runs_at_once_give_identical_figures() {
+    use std::process::Stdio;
+    let project = project();
+    let folder = scratch("two_benches");
+    let header = min_header(&project, &folder);
+    let netlist = common::source_netlist(&project, &folder);
+    let start = |name: &str| {
+        bench_command(&folder.join(name), &header, &netlist, "3.0").stdout(Stdio::piped()).stderr(Stdio::piped()).spawn().expect("bench starts")
+    };
+    let (first, second) = (start("first"), start("second"));
+    let outputs = [first.wait_with_output().expect("first bench"), second.wait_with_output().expect("second bench")];
+    for output in &outputs {
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    }
+    let figures: Vec<String> = outputs.iter().map(|o| String::from_utf8_lossy(&o.stdout).into_owned()).collect();
+    assert!(figures[0].contains("playback_rising_level_error_ratio = ") && figures[0].contains("playback_falling_timing_ratio = "), "{}", figures[0]);
+    assert_eq!(figures[0], figures[1]);
+    for name in ["first", "second"] {
+        assert!(folder.join(name).join("gpiov2.ibs").is_file(), "{name} wrote no model of its own");
+    }
 }
 
 #[test]
 fn bench_refuses_a_missing_netlist_and_a_foreign_corner() {
     let project = project();
     let folder = scratch("bench_inputs");
-    let min = project.corners.iter().find(|c| c.name == "min").expect("min corner");
-    let header = folder.join("header.spice");
-    fs::write(&header, deck::kit_header(&project.spec.cell.kit, &min.name, &min.process, &min.temp, &min.header_params()).expect("header"))
-        .expect("header written");
+    let header = min_header(&project, &folder);
 
     let missing = bench(&folder.join("missing"), &header, &folder.join("no_such_netlist.spice"), "3.0");
     assert!(!missing.status.success(), "a missing netlist passed");

@@ -14,7 +14,7 @@ use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, P
 use runway_ibis::ngspice::worker::{run_tasks, Outcome};
 use runway_ibis::ngspice::Analysis;
 use runway_ibis::playback::dc::{DcLoad, DcPoint};
-use runway_ibis::playback::{self, Buffer, Hold};
+use runway_ibis::playback::{self, Buffer, Hold, Pairs};
 
 mod common;
 
@@ -69,7 +69,7 @@ fn play(project: &Project, buffer: &Buffer, name: &str, analyses: Vec<Analysis>)
     let folder = scratch(name);
     let mut own = project.clone();
     own.cache = folder.join("cache");
-    let task = flow::dc::playback_task(&own, buffer, name, &folder.join("circuit"), analyses).expect("task");
+    let task = playback::task(&own, buffer, &Pairs::held(), name, &folder.join("circuit"), analyses).expect("task");
     run_tasks(&executable(), &[task], 1).pop().expect("one result").expect("playback runs")
 }
 

@@ -3,41 +3,15 @@
 // DC playback of the parsed model into resistive loads
 // ---------------------------------------------------------------------------
 
-use std::fs;
 use std::path::Path;
 
 use crate::error::Result;
 use crate::extract::iv;
 use crate::ibis::IbisFile;
-use crate::ngspice::worker::{self, Task};
-use crate::ngspice::{Analysis, Job};
+use crate::ngspice::worker;
 use crate::playback::dc::{self, DcPoint};
-use crate::playback::{self, Buffer};
+use crate::playback::{self, Buffer, Pairs};
 use crate::project::{CornerData, CornerRun, Project};
-
-/// The playback circuit of one column, written into the folder given.
-pub fn playback_task(project: &Project, buffer: &Buffer, label: &str, folder: &Path, analyses: Vec<Analysis>) -> Result<Task> {
-    let loads = project.loads_path().display().to_string();
-    let text = playback::playback_deck(&project.playback_template, buffer, &project.options.card(), &loads)?;
-    fs::create_dir_all(folder)?;
-    let deck_path = folder.join("playback.cir");
-    fs::write(&deck_path, text)?;
-    Ok(Task {
-        label: label.to_string(),
-        folder: folder.join("run"),
-        job: Job {
-            deck: fs::canonicalize(&deck_path)?,
-            cache: project.cache.clone(),
-            init: project.options.init.clone(),
-            options: project.options.canonical(),
-            analyses,
-            // Newton's first iteration starts with Ku and Kd at 0 V, and on a
-            // steep table it can cycle; ngspice then reaches the level by
-            // source stepping, and the load-line solve checks that level.
-            stepping: true,
-        },
-    })
-}
 
 /// Plays the parsed model back into every DC load at each corner given, one
 /// worker a corner, and sets each level beside the transistor session's and
@@ -54,7 +28,7 @@ pub fn play_dc(project: &Project, parsed: &IbisFile, corners: &[(&CornerRun, &Co
             .map(|(load, _)| playback::operating_point(template, &load.analysis(), load.state, load.hold(buffer.vdd)))
             .collect::<Result<Vec<_>>>()?;
         let label = format!("playback {}", run.corner.name);
-        tasks.push(playback_task(project, &buffer, &label, &run.folder.join("playback"), analyses)?);
+        tasks.push(playback::task(project, &buffer, &Pairs::held(), &label, &run.folder.join("playback"), analyses)?);
         buffers.push(buffer);
     }
     let outcomes = worker::run_tasks(executable, &tasks, worker::cores());

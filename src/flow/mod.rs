@@ -7,6 +7,7 @@ pub mod build;
 pub mod dc;
 pub mod iv;
 pub mod kit;
+pub mod playback;
 pub mod vt;
 
 use std::fs;
@@ -130,17 +131,21 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     let written = build::write_ibis(&built, &path, &left_out::columns(left_out)?)?;
     let corners: Vec<(&CornerRun, &CornerData)> = runs.iter().zip(&data).collect();
     let dc_points = dc::play_dc(&project, &written.complete.1, &corners, executable)?;
+    let own_runs: Vec<&CornerRun> = runs.iter().collect();
+    let fixtures = playback::every_edge(playback::play_fixtures(&project, &written.complete.1, &own_runs, executable)?)?;
     let mut columns = Vec::new();
-    for ((run, d), points) in runs.iter().zip(&data).zip(&dc_points) {
+    for (((run, d), points), played) in runs.iter().zip(&data).zip(&dc_points).zip(&fixtures) {
         let (text, parsed) = written.of(run.column);
         let mut column = figures::column_figures(&project.spec, text, parsed, run, d)?;
         column.extend(figures::transient_figures(&project.spec, parsed, run, d)?);
         column.extend(figures::dc_figures(&project.spec, points)?.0);
+        column.extend(figures::fixture_figures(&project.spec, played)?);
         columns.push(column);
     }
     let cache_bytes = Cache::new(project.cache.clone()).size_bytes()?;
     let seconds = start.elapsed().as_secs_f64();
     let mut report = report::model_report(&project.spec, &project.options, &runs, &data, columns, &dc_points, seconds, cache_bytes)?;
+    report.push_str(&report::fixture_report(&project.spec, &fixtures)?);
     report.push_str(&written_text);
     report.push_str(&kit_text);
     let report_path = out.join("reports/model.md");
@@ -254,6 +259,18 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     for (name, error) in &summary.misses {
         eprintln!("DC level past its bound at {corner_name}: {name}, {:.2} mV", error * 1e3);
     }
+    // A failed solve or run leaves its edge's rows without a value, which
+    // fails them, while the other rows keep theirs
+    let results = playback::play_fixtures(&project, &written.complete.1, &[&runs[index]], executable)?;
+    let mut played = Vec::new();
+    for result in results.into_iter().flatten() {
+        match result {
+            Ok(edge) => played.push(edge),
+            Err(error) => eprintln!("{error}; the edge's fixture playback rows get no value"),
+        }
+    }
+    column.extend(figures::fixture_figures(&project.spec, &played)?);
+    eprint!("{}", report::fixture_report(&project.spec, &[played])?);
     figures::print_figures(&column);
     Ok(())
 }

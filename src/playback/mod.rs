@@ -3,16 +3,22 @@
 // The parsed model as behavioural sources in ngspice
 // ---------------------------------------------------------------------------
 
+pub mod compare;
 pub mod dc;
+pub mod solve;
 
 use std::collections::BTreeMap;
+use std::fs;
+use std::path::Path;
 
 use crate::deck;
 use crate::error::Result;
 use crate::extract::iv::State;
 use crate::fail;
-use crate::ibis::{Column, IbisFile, IvKind, IvTable};
-use crate::ngspice::Analysis;
+use crate::ibis::{Column, Edge, IbisFile, IvKind, IvTable};
+use crate::ngspice::worker::Task;
+use crate::ngspice::{Analysis, Job};
+use crate::project::Project;
 
 // ---- Buffer of one column --------------------------------------------------
 
@@ -137,13 +143,63 @@ pub fn render_table(table: &IvTable, column: Column) -> Result<String> {
     Ok(text)
 }
 
+/// Source text of one switching coefficient: a DC value, or a pwl() over the
+/// solved points with every digit kept.
+pub fn render_pwl(time: &[f64], value: &[f64]) -> Result<String> {
+    if time.len() != value.len() || time.len() < 2 {
+        return Err(fail!("a pwl needs two points or more, one value a time; got {} times and {} values", time.len(), value.len()));
+    }
+    if let Some(k) = time.windows(2).position(|pair| !(pair[1] > pair[0])) {
+        return Err(fail!("pwl time {} ({:e} s) does not follow {:e} s", k + 1, time[k + 1], time[k]));
+    }
+    if let Some(k) = value.iter().position(|v| !v.is_finite()) {
+        return Err(fail!("pwl value {k} at {:e} s is {}", time[k], value[k]));
+    }
+    let mut text = format!("dc {:e} pwl(", value[0]);
+    for (index, (t, v)) in time.iter().zip(value).enumerate() {
+        if index % 4 == 0 {
+            text.push_str("\n+ ");
+        } else {
+            text.push(' ');
+        }
+        text.push_str(&format!("{t:e} {v:e}"));
+    }
+    text.push(')');
+    Ok(text)
+}
+
+/// Sources of the four switching coefficients of decks/playback.cir.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pairs {
+    pub ku_rising:  String,
+    pub kd_rising:  String,
+    pub ku_falling: String,
+    pub kd_falling: String,
+}
+
+impl Pairs {
+    /// Every coefficient at 0 V, for operating points that alter them.
+    pub fn held() -> Pairs {
+        let zero = "dc 0".to_string();
+        Pairs { ku_rising: zero.clone(), kd_rising: zero.clone(), ku_falling: zero.clone(), kd_falling: zero }
+    }
+}
+
 /// The playback circuit of one column, filled from decks/playback.cir.
-pub fn playback_deck(template: &str, buffer: &Buffer, options: &str, loads: &str) -> Result<String> {
+pub fn playback_deck(template: &str, buffer: &Buffer, pairs: &Pairs, options: &str, loads: &str) -> Result<String> {
     let mut values = BTreeMap::new();
     values.insert("options".to_string(), options.to_string());
     values.insert("loads".to_string(), loads.to_string());
     values.insert("vdd".to_string(), format!("{:e}", buffer.vdd));
     values.insert("c_comp".to_string(), format!("{:e}", buffer.c_comp));
+    for (name, source) in [
+        ("ku_rising", &pairs.ku_rising),
+        ("kd_rising", &pairs.kd_rising),
+        ("ku_falling", &pairs.ku_falling),
+        ("kd_falling", &pairs.kd_falling),
+    ] {
+        values.insert(name.to_string(), source.clone());
+    }
     for (name, kind) in [
         ("pulldown", IvKind::Pulldown),
         ("pullup", IvKind::Pullup),
@@ -153,6 +209,30 @@ pub fn playback_deck(template: &str, buffer: &Buffer, options: &str, loads: &str
         values.insert(name.to_string(), render_table(buffer.table(kind)?, buffer.column)?);
     }
     deck::fill(template, &values).map_err(|e| fail!("decks/playback.cir: {e}"))
+}
+
+/// The playback circuit of one column, written into the folder given.
+pub fn task(project: &Project, buffer: &Buffer, pairs: &Pairs, label: &str, folder: &Path, analyses: Vec<Analysis>) -> Result<Task> {
+    let loads = project.loads_path().display().to_string();
+    let text = playback_deck(&project.playback_template, buffer, pairs, &project.options.card(), &loads)?;
+    fs::create_dir_all(folder)?;
+    let deck_path = folder.join("playback.cir");
+    fs::write(&deck_path, text)?;
+    Ok(Task {
+        label: label.to_string(),
+        folder: folder.join("run"),
+        job: Job {
+            deck: fs::canonicalize(&deck_path)?,
+            cache: project.cache.clone(),
+            init: project.options.init.clone(),
+            options: project.options.canonical(),
+            analyses,
+            // Newton's first iteration starts with Ku and Kd at 0 V, and on a
+            // steep table it can cycle; ngspice then reaches the level by
+            // source stepping, and the load-line solve checks that level.
+            stepping: true,
+        },
+    })
 }
 
 // ---- Operating points ------------------------------------------------------
@@ -187,6 +267,69 @@ pub fn operating_point(template: &str, name: &str, state: State, hold: Hold) -> 
     pairs.extend(hold.values());
     let (alters, line) = deck::control(template, &deck::values(&pairs)).map_err(|e| fail!("decks/playback_op.ctl: {e}"))?;
     Ok(Analysis::new(name, alters, line, &["v(pad)", "i(vsweep)"], Some(1)))
+}
+
+// ---- Transients ------------------------------------------------------------
+
+/// Switch values of decks/loads.cir for one load of a played-back transient,
+/// and the node where it is measured.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Switches {
+    pub r_fixture: f64,
+    pub c_fixture: f64,
+    pub v_fixture: f64,
+    pub c_near:    f64,
+    pub r_line:    f64,
+    pub c_far:     f64,
+    pub probe:     &'static str,
+}
+
+impl Switches {
+    /// A V-t fixture: a resistor to its end voltage with its capacitor.
+    pub fn fixture(ohms: f64, farads: f64, volts: f64) -> Switches {
+        Switches { r_fixture: ohms, c_fixture: farads.max(OPEN_FARADS), v_fixture: volts, c_near: OPEN_FARADS, r_line: OPEN, c_far: OPEN_FARADS, probe: "v(pad)" }
+    }
+
+    /// The lossless line of decks/loads.cir with a capacitor at its far end,
+    /// measured there.
+    pub fn line(far_farads: f64) -> Switches {
+        Switches { r_fixture: OPEN, c_fixture: OPEN_FARADS, v_fixture: 0.0, c_near: OPEN_FARADS, r_line: CLOSED, c_far: far_farads.max(OPEN_FARADS), probe: "v(line_far)" }
+    }
+}
+
+const OPEN_FARADS: f64 = 1e-21;
+
+/// A played-back edge into one load from decks/playback_tran.ctl: the
+/// stimulus steps at time zero over `edge_time`, and the run lasts to `stop`
+/// at steps of at most `tmax`.
+pub fn transient(template: &str, name: &str, edge: Edge, load: &Switches, edge_time: f64, tmax: f64, stop: f64) -> Result<Analysis> {
+    let (start, end) = match edge {
+        Edge::Rising => (0.0, 1.0),
+        Edge::Falling => (1.0, 0.0),
+    };
+    let pairs = [
+        ("r_fixture", load.r_fixture),
+        ("c_fixture", load.c_fixture),
+        ("v_fixture", load.v_fixture),
+        ("c_near", load.c_near),
+        ("r_line", load.r_line),
+        ("c_far", load.c_far),
+        ("stimulus_start", start),
+        ("stimulus_end", end),
+        ("edge_time", edge_time),
+        ("tmax", tmax),
+        ("stop", stop),
+    ];
+    let (alters, line) = deck::control(template, &deck::values(&pairs)).map_err(|e| fail!("decks/playback_tran.ctl: {e}"))?;
+    Ok(Analysis::new(name, alters, line, &["time", load.probe], None))
+}
+
+/// An edge played back into its two fixtures, each against its table.
+#[derive(Clone, Debug)]
+pub struct EdgePlayback {
+    pub corner:       String,
+    pub coefficients: solve::Coefficients,
+    pub comparisons:  Vec<compare::Comparison>,
 }
 
 #[cfg(test)]

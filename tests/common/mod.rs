@@ -8,6 +8,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::deck;
+use runway_ibis::ibis::{Edge, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple, WaveformRow, WaveformTable};
 use runway_ibis::netlist;
 use runway_ibis::ngspice::worker::{Task, run_tasks};
 use runway_ibis::ngspice::{Analysis, Job};
@@ -92,4 +93,67 @@ pub fn whole_pad_error(folder: &Path, netlist: &Path, cell: &str) -> String {
     };
     let outcome = run_tasks(&executable(), &[Task { label: "whole pad".into(), folder: folder.join("run"), job }], 1).pop().expect("one result");
     outcome.err().expect("the whole pad must not simulate on this kit").message
+}
+
+// ---- Driver of fixed resistance --------------------------------------------
+
+// Pullup and pulldown are 50 ohm each, the clamps carry nothing and C_comp is
+// 1 pF. Into 50 ohm fixtures at 3.3 V, each edge moves the pad by 1.65 V in a
+// straight line from 1 ns to 2 ns.
+pub const VDD:    f64 = 3.3;
+pub const OHMS:   f64 = 50.0;
+pub const C_COMP: f64 = 1e-12;
+
+pub fn typ(value: f64) -> Triple {
+    Triple { typ: Some(value), min: None, max: None }
+}
+
+fn iv(kind: IvKind, rows: &[(f64, f64)]) -> IvTable {
+    IvTable { kind, rows: rows.iter().map(|&(voltage, current)| IvRow { voltage, current: typ(current) }).collect() }
+}
+
+fn wave(edge: Edge, v_fixture: f64, rows: &[(f64, f64)]) -> WaveformTable {
+    WaveformTable {
+        edge,
+        r_fixture: OHMS,
+        v_fixture: typ(v_fixture),
+        c_fixture: Some(0.0),
+        l_fixture: Some(0.0),
+        rows: rows.iter().map(|&(time, v)| WaveformRow { time, voltage: typ(v) }).collect(),
+    }
+}
+
+pub fn resistive_model() -> IbisFile {
+    let (low, mid, high) = (0.0, VDD / 2.0, VDD);
+    IbisFile {
+        file_name: "resistive.ibs".into(),
+        ibis_ver: String::new(),
+        file_rev: "1.0".into(),
+        source: String::new(),
+        notes: String::new(),
+        component: "resistive".into(),
+        manufacturer: "none".into(),
+        package: [typ(0.0), typ(0.0), typ(0.0)],
+        pins: vec![Pin { name: "1".into(), signal: "PAD".into(), model: "resistive".into() }],
+        model: Model {
+            name: "resistive".into(),
+            model_type: "3-state".into(),
+            c_comp: typ(C_COMP),
+            voltage_range: typ(VDD),
+            temperature_range: typ(25.0),
+            iv: vec![
+                iv(IvKind::Pulldown, &[(-VDD, -VDD / OHMS), (0.0, 0.0), (2.0 * VDD, 2.0 * VDD / OHMS)]),
+                iv(IvKind::Pullup, &[(-VDD, VDD / OHMS), (0.0, 0.0), (2.0 * VDD, -2.0 * VDD / OHMS)]),
+                iv(IvKind::GndClamp, &[(-VDD, 0.0), (2.0 * VDD, 0.0)]),
+                iv(IvKind::PowerClamp, &[(-VDD, 0.0), (2.0 * VDD, 0.0)]),
+            ],
+            ramp: None,
+            waveforms: vec![
+                wave(Edge::Rising, 0.0, &[(0.0, low), (1e-9, low), (2e-9, mid), (5e-9, mid)]),
+                wave(Edge::Rising, VDD, &[(0.0, mid), (1e-9, mid), (2e-9, high), (5e-9, high)]),
+                wave(Edge::Falling, 0.0, &[(0.0, mid), (1e-9, mid), (2e-9, low), (5e-9, low)]),
+                wave(Edge::Falling, VDD, &[(0.0, high), (1e-9, high), (2e-9, mid), (5e-9, mid)]),
+            ],
+        },
+    }
 }

@@ -104,7 +104,15 @@ resistances  = [25, 100, 1000]
 terminations = ["0", "vccd"]
 
 [correlation]
-level_bound = 20e-3
+level_bound     = 20e-3
+crossing_shares = [0.2, 0.5, 0.8]
+timing_share    = 0.05
+timing_floor    = 2e-12
+
+[playback]
+solve_step      = 2e-12
+condition_limit = 100
+axis_limit      = 20000
 
 # OUT to PAD against the kit's Liberty tables of the wrapped pad, arc of the
 # drive mode above, at each corner of the kit's corner file. signoff reads

@@ -252,6 +252,42 @@ bench intersects the parsed tables with the load line itself. The error of
 a load is the playback level less the transistor level, and the spec file's
 level_bound bounds it.
 
+The V-t part of the playback driver solves each edge's switching
+coefficients from the edge's two parsed waveform tables, V1 into fixture A
+and V2 into fixture B. At each point of one time axis, for each fixture,
+Ku Ipu(V) + Kd Ipd(V) = -Ifix - Iclamp(V) - C_comp dV/dt, with currents
+into the buffer positive. Ifix = (V - V_fixture) / R_fixture + C_fixture
+dV/dt is the current that leaves the pad into the fixture, and Iclamp sums
+both clamp tables. Every number comes from the parsed file. The axis holds
+every row of both tables and, over the edge, steps of the spec file's
+solve_step of 2 ps up to edge_margin past the later of the two 80%
+crossings. The waveforms are straight between their rows, and each slope is
+the central difference on the axis. A point whose 2 by 2 system is singular,
+or whose condition number passes condition_limit (100), fails the solve by
+edge, corner and time, and is never divided through. A table that is
+missing, holds NA in the column, does not start at the stimulus or ends
+inside the edge fails the solve by its run's name.
+
+The playback circuit holds Ku and Kd of both edges as sources. A stimulus
+source, the logic image of OUT, selects the rising pair above one half and
+the falling pair below it. The pair of the run's edge is a pwl() over the
+solved points from the stimulus edge on, written with every digit, and the
+other pair holds the state before that edge as the I-V tables define it,
+Ku = 0 and Kd = 1 before a rising edge. The run therefore starts from the
+I-V tables' own operating point, not from the waveform table's first row.
+Fixture playback drives each column's model into fixtures A and B from
+decks/playback_tran.ctl, with the stimulus edge of the V-t runs, at tmax, to
+the end of the table it is compared with.
+
+One routine compares a played-back waveform with its reference. It gives
+the worst voltage difference over the run, the settled difference, and the
+first crossings after the stimulus of 20%, 50% and 80% of the reference's
+swing, both waveforms at the reference's absolute levels. The spec file's
+[correlation] table bounds a level at 20 mV and a crossing at 5% of the
+reference's time from the stimulus or 2 ps, whichever is larger. A crossing
+that the model never makes counts to the end of its run, a lower bound of
+its error, and a run that ends before its reference fails.
+
 The kit bench compares OUT to PAD with the kit's Liberty tables of the
 wrapped pad at the kit's own corners, which corners/sky130_kit.toml holds.
 The table below gives each corner with its library, named in the spec
