@@ -11,7 +11,9 @@ libngspice session, measures the I-V tables, C_comp, the V-t tables and
 with its own parser. Every
 figure after the write is computed from the parsed file. The parsed I-V
 tables are then played back as behavioural sources into resistive loads and
-set beside the transistor netlist's levels in the same loads.
+set beside the transistor netlist's levels in the same loads. The
+switching coefficients of each edge are solved from its two parsed waveform
+tables, and the model is played back into the fixtures that made them.
 
 The stages below run in order, each in a file of its own. src/flow/mod.rs
 runs them for the main job and for the sign-off bench. Each ngspice session
@@ -26,6 +28,7 @@ runs in a worker process of its own, with one thread and its own run folder.
 | write | src/flow/build.rs, src/left_out.rs | tables of all corners, the spec file's [model] left_out | build/ibis/gpiov2.ibs, and build/ibis/complete/gpiov2.ibs when a column is left out |
 | read back | src/flow/build.rs, src/figures.rs | the .ibs file | the parsed model and its figures |
 | DC playback | src/flow/dc.rs | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load |
+| fixture playback | src/flow/playback.rs, src/playback/solve.rs, src/playback/compare.rs | the parsed model, decks/playback.cir, decks/playback_tran.ctl | Ku and Kd of each edge, each waveform table played back into its fixture |
 | kit tables | src/flow/kit.rs, src/correlate/, src/measure.rs | the session at each kit corner of corners/sky130_kit.toml, decks/kit.ctl, each corner's Liberty file | delays and transitions against each corner's table, the kit gate of each column |
 | report | src/report.rs | figures, levels, step times | build/reports/model.md |
 
@@ -33,9 +36,9 @@ The stage files call src/project.rs, which holds the project, its corner
 runs and session decks, and the modules that hold no stage (src/extract/,
 src/ibis/, src/ngspice/, src/playback/, src/correlate/, src/measure.rs,
 src/left_out.rs, src/figures.rs and src/report.rs). No stage calls another stage or the
-commands. The V-t part of playback, [Test Load] and [Test Data], the
-correlation into cap and line loads, the baseline and drift, and the bench
-runner are not built yet. signoff/pending lists each of them.
+commands. [Test Load] and [Test Data], the load runs, the correlation into
+cap and line loads, the baseline and drift, and the bench runner are not
+built yet. signoff/pending lists each of them.
 
 ## 2. Cell under test
 
@@ -804,6 +807,34 @@ past it by the 46 fF that the ss pin capacitance adds, though the capacitor
 at the pad was the same 89.19 pF. The limit now applies to that capacitor, so every corner
 runs the same six loads, and the median came to 15.72%.
 
+### 5.9 Fixture playback
+
+The main job of commit 74aa330 solved Ku and Kd of both edges at every
+corner from the parsed three-corner file and played each table back into
+its own fixture. The table gives, for each corner and edge, the worst
+voltage error of the two fixtures, the worst crossing error and its ratio
+to the bound, and the worst condition number of the solve with its time.
+
+| corner | edge | worst error mV | worst crossing error ps | worst timing ratio | worst condition | at ns |
+|---|---|---|---|---|---|---|
+| typ | rising | 3.05 | 0.013 | 0.0001 | 5.10 | 340.0 |
+| typ | falling | 8.25 | 0.018 | 0.0003 | 5.11 | 0.98 |
+| min | rising | 4.03 | 0.008 | 0.0001 | 4.24 | 340.0 |
+| min | falling | 4.28 | 0.005 | 0.0001 | 4.26 | 1.36 |
+| max | rising | 2.86 | 0.006 | 0.0001 | 5.37 | 340.0 |
+| max | falling | 9.34 | 0.034 | 0.0007 | 5.37 | 0.76 |
+
+Most worst errors lie at the stimulus, before 5 ps. There the run holds the
+I-V tables' operating point of the state before the edge, while the table's
+first row is the transistor session's, and the two differ by the I-V tables'
+error at that load. Falling into fixture A at typ the table starts at
+1.4337 V and the I-V load line lies at 1.4254 V, 8.25 mV lower. At the end
+of the same rising edge Ku settles at 1.0045 and Kd at -0.0011, which take
+up the same difference, so every settled error is below 0.1 uV. The
+condition numbers stay below 5.4, largest where the driver is static, as
+architecture section 7 found for 50 ohm fixtures. The solve axis held 3,888
+to 10,772 points, the fine stretch ending 7.7 to 21.4 ns after the stimulus.
+
 ## 6. Sign-off
 
 signoff/gpio.toml runs the `model` bench at every corner of the corner file.
@@ -862,6 +893,30 @@ rows' corner lists change together. tests/left_out.rs holds them to the
 spec file's [model] left_out. The plain figures are reported under no row,
 and the plain source stands on signoff/pending as runway-ibis:plain_source
 with its measured median.
+
+The `model` bench also solves Ku and Kd of its own column from the parsed
+file, plays each waveform table back into its own fixture, and prints the
+fixture playback section of the model report on stderr. Four rows judge it
+at every corner. playback_rising_level and playback_falling_level bound each
+edge's worst voltage error over the spec file's level bound, and
+playback_rising_timing and playback_falling_timing its worst crossing error
+over the timing bound. These loads are the fixtures the tables came from,
+so the rows judge the model and its solve, and are not accuracy gates of
+unseen loads. A solve or run that fails leaves its edge's rows without a
+value, which fails them, and the bench prints the other rows. The bench also
+prints each edge's worst condition number with its time, and each table's
+figures.
+
+The fault "rising and falling waveforms exchanged" is
+tests/faults/exchanged.patch. The copy's writer emits each rising table
+under [Falling Waveform] and each falling one under [Rising Waveform]. The
+playback then starts each edge from the I-V tables' state before it and
+drives toward the other edge's table, so playback_rising_level must fail by
+value. In signoff's faults check of commit 74aa330 it failed at all three
+corners, from 100.04 to 151.7 times the bound, and vt_load_line failed as
+well, at 0.67 to 0.84 of vdd. The timing rows stayed within their bounds,
+since the played-back pad first charges toward the table's start level and
+then crosses each level close to the table.
 
 The project's record of the design
 review, "runway-ibis design review findings", gives each finding with the
