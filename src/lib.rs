@@ -18,6 +18,7 @@ pub mod measure;
 pub mod netlist;
 pub mod ngspice;
 pub mod pick;
+pub mod plot;
 pub mod playback;
 pub mod project;
 pub mod report;

@@ -63,6 +63,23 @@ fn condition_just_past_its_limit_fails_by_time() {
     assert!(error.message.contains("ill-conditioned at 0.0000 ns") && error.message.contains("rising solve at typ"), "{error}");
 }
 
+// The rising edge ends 2 ns past its 80% crossing at 1.8 ns, 1,900 steps of
+// 2 ps; a step longer than the edge leaves the rows, time zero and the end
+#[test]
+fn axis_just_past_its_step_limit_fails_and_a_long_step_keeps_the_rows() {
+    let file = resistive_model();
+    let mut spec = spec();
+    spec.playback.axis_limit = 1900;
+    let solved = solve_edge(&file, Edge::Rising, &spec).expect("at the limit");
+    assert_eq!(*solved.time.last().expect("axis"), 5e-9);
+    spec.playback.axis_limit = 1899;
+    let error = solve_edge(&file, Edge::Rising, &spec).expect_err("past the limit");
+    assert!(error.message.contains("1900 steps") && error.message.contains("axis limit of 1899"), "{error}");
+    spec.playback.solve_step = 1e-3;
+    let solved = solve_edge(&file, Edge::Rising, &spec).expect("rows only");
+    assert_eq!(solved.time, vec![0.0, 1e-9, 2e-9, solved.fine_end, 5e-9]);
+}
+
 #[test]
 fn singular_point_fails_and_is_not_divided_through() {
     let error = solve::solve_point([[0.02, 0.01], [0.04, 0.02]], [1.0, 2.0], 3e-9, 100.0).expect_err("singular");
@@ -211,4 +228,28 @@ fn short_run_or_flat_reference_fails() {
     let flat = Trace::new(vec![0.0, 5e-9], vec![0.4, 0.4]).expect("trace");
     let error = compare::compare("flat", &flat, &ramp(0.0, 1.0, 0.0), &spec).expect_err("flat reference");
     assert!(error.message.contains("flat: the reference has no swing"), "{error}");
+}
+
+// ---- Plot ------------------------------------------------------------------
+
+#[test]
+fn edge_plot_draws_every_curve_and_fails_without_its_folder() {
+    let file = resistive_model();
+    let coefficients = solve_edge(&file, Edge::Rising, &spec()).expect("solve");
+    let table = ramp(0.0, 1.65, 0.0);
+    let played = runway_ibis::playback::EdgePlayback {
+        corner:       "typ".into(),
+        coefficients,
+        comparisons:  vec![compare::compare("vt_rising_gnd", &table, &ramp(0.0, 1.65, 1e-12), &spec().correlation).expect("compare")],
+        tables:       vec![table.clone()],
+        played:       vec![ramp(0.0, 1.65, 1e-12)],
+    };
+    let folder = common::scratch("playback_solve", "plot");
+    let path = folder.join("edge.svg");
+    runway_ibis::plot::edge_plot(&path, &played).expect("plot");
+    let text = std::fs::read_to_string(&path).expect("svg");
+    for label in ["vt_rising_gnd table", "vt_rising_gnd playback", "Ku", "Kd", "typ rising edge into its fixtures"] {
+        assert!(text.contains(label), "{label} missing");
+    }
+    assert!(runway_ibis::plot::edge_plot(&folder.join("no_such_folder").join("edge.svg"), &played).is_err(), "a plot into a missing folder passed");
 }

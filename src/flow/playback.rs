@@ -67,11 +67,14 @@ pub fn play_fixtures(project: &Project, parsed: &IbisFile, runs: &[&CornerRun], 
         let played = solved.and_then(|(waves, coefficients)| {
             let outcome = outcomes.next().ok_or_else(|| fail!("{what}: no worker result"))?.map_err(|e| e.context(&what))?;
             let mut comparisons = Vec::new();
+            let mut played = Vec::new();
             for wave in &waves {
                 let trace = read_trace(&outcome, &analysis_name(wave), "v(pad)").map_err(|e| e.context(&what))?;
                 comparisons.push(compare::compare(&wave.name, &wave.trace, &trace, &spec.correlation)?);
+                played.push(trace);
             }
-            Ok(EdgePlayback { corner: corner.clone(), coefficients, comparisons })
+            let tables = waves.into_iter().map(|w| w.trace).collect();
+            Ok(EdgePlayback { corner: corner.clone(), coefficients, comparisons, tables, played })
         });
         all[index / Edge::ALL.len()].push(played);
     }

@@ -324,12 +324,15 @@ pub fn transient(template: &str, name: &str, edge: Edge, load: &Switches, edge_t
     Ok(Analysis::new(name, alters, line, &["time", load.probe], None))
 }
 
-/// An edge played back into its two fixtures, each against its table.
+/// An edge played back into its two fixtures, each against its table, with
+/// the table and played-back traces in the comparisons' order.
 #[derive(Clone, Debug)]
 pub struct EdgePlayback {
     pub corner:       String,
     pub coefficients: solve::Coefficients,
     pub comparisons:  Vec<compare::Comparison>,
+    pub tables:       Vec<crate::extract::vt::Trace>,
+    pub played:       Vec<crate::extract::vt::Trace>,
 }
 
 #[cfg(test)]

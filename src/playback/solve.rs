@@ -128,9 +128,11 @@ pub fn solve_point(m: [[f64; 2]; 2], rhs: [f64; 2], time: f64, limit: f64) -> Re
     Ok((ku, kd, kappa))
 }
 
+/// Axis times closer than this merge, far below any step of ngspice's.
+const MERGE: f64 = 1e-15;
+
 /// The solve axis: every row of both tables, and the step over the edge, up
-/// to the margin past the later crossing of the edge share. Times closer than
-/// a thousandth of the step merge.
+/// to the margin past the later crossing of the edge share.
 pub fn solve_axis(waves: &[FixtureWave; 2], step: f64, margin: f64, limit: usize) -> Result<(Vec<f64>, f64)> {
     let mut fine_end = 0.0_f64;
     for wave in waves {
@@ -151,12 +153,13 @@ pub fn solve_axis(waves: &[FixtureWave; 2], step: f64, margin: f64, limit: usize
     if steps > limit {
         return Err(fail!("the edge to {:.4} ns takes {steps} steps of {step:e} s, past the axis limit of {limit}", fine_end * 1e9));
     }
-    let mut axis: Vec<f64> = (0..=steps).map(|k| k as f64 * step).collect();
+    let mut axis: Vec<f64> = (0..steps).map(|k| k as f64 * step).collect();
+    axis.push(fine_end);
     axis.extend(waves.iter().flat_map(|w| w.trace.time.iter().copied()));
     axis.sort_by(f64::total_cmp);
     let mut merged: Vec<f64> = Vec::with_capacity(axis.len());
     for t in axis {
-        if merged.last().is_none_or(|&last| t - last >= 1e-3 * step) {
+        if merged.last().is_none_or(|&last| t - last >= MERGE) {
             merged.push(t);
         }
     }

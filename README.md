@@ -28,7 +28,7 @@ runs in a worker process of its own, with one thread and its own run folder.
 | write | src/flow/build.rs, src/left_out.rs | tables of all corners, the spec file's [model] left_out | build/ibis/gpiov2.ibs, and build/ibis/complete/gpiov2.ibs when a column is left out |
 | read back | src/flow/build.rs, src/figures.rs | the .ibs file | the parsed model and its figures |
 | DC playback | src/flow/dc.rs | the parsed model, decks/playback.cir, the transistor levels | levels of each DC load |
-| fixture playback | src/flow/playback.rs, src/playback/solve.rs, src/playback/compare.rs | the parsed model, decks/playback.cir, decks/playback_tran.ctl | Ku and Kd of each edge, each waveform table played back into its fixture |
+| fixture playback | src/flow/playback.rs, src/playback/solve.rs, src/playback/compare.rs, src/plot.rs | the parsed model, decks/playback.cir, decks/playback_tran.ctl | Ku and Kd of each edge, each waveform table played back into its fixture, build/reports/fixture_CORNER_EDGE.svg |
 | kit tables | src/flow/kit.rs, src/correlate/, src/measure.rs | the session at each kit corner of corners/sky130_kit.toml, decks/kit.ctl, each corner's Liberty file | delays and transitions against each corner's table, the kit gate of each column |
 | report | src/report.rs | figures, levels, step times | build/reports/model.md |
 
@@ -289,7 +289,10 @@ swing, both waveforms at the reference's absolute levels. The spec file's
 [correlation] table bounds a level at 20 mV and a crossing at 5% of the
 reference's time from the stimulus or 2 ps, whichever is larger. A crossing
 that the model never makes counts to the end of its run, a lower bound of
-its error, and a run that ends before its reference fails.
+its error, and a run that ends before its reference fails. The main job
+plots each corner's and edge's two tables with their played-back runs, and
+Ku and Kd below them, over the fine stretch of the solve, in SVG files
+beside build/reports/model.md.
 
 The kit bench compares OUT to PAD with the kit's Liberty tables of the
 wrapped pad at the kit's own corners, which corners/sky130_kit.toml holds.
