@@ -814,7 +814,8 @@ runs the same six loads, and the median came to 15.72%.
 
 The main job of commit 74aa330 solved Ku and Kd of both edges at every
 corner from the parsed three-corner file and played each table back into
-its own fixture. The table gives, for each corner and edge, the worst
+its own fixture. The main job of commit 5a6c30c, whose solve axis ends at
+the edge's end, gave the same figures. The table gives, for each corner and edge, the worst
 voltage error of the two fixtures, the worst crossing error and its ratio
 to the bound, and the worst condition number of the solve with its time.
 
@@ -837,6 +838,27 @@ up the same difference, so every settled error is below 0.1 uV. The
 condition numbers stay below 5.4, largest where the driver is static, as
 architecture section 7 found for 50 ohm fixtures. The solve axis held 3,888
 to 10,772 points, the fine stretch ending 7.7 to 21.4 ns after the stimulus.
+
+`cargo run --release --example solve_step_study` on commit 5a6c30c played
+the same model back with other steps over the edge. The table gives, over
+all corners and edges, the axis points and the worst figures of each step.
+A step longer than the edge leaves the two tables' own rows, time zero and
+the edge's end as the axis.
+
+| step over the edge | axis points | worst error mV | worst crossing error ps | worst timing ratio |
+|---|---|---|---|---|
+| rows only | 75 to 82 | 19.26 | 36.56 | 0.070 |
+| 50 ps | 236 to 502 | 9.34 | 1.41 | 0.019 |
+| 10 ps | 854 to 2,214 | 9.34 | 0.059 | 0.0008 |
+| 2 ps | 3,888 to 10,772 | 9.34 | 0.034 | 0.0007 |
+| 1 ps | refused | | | |
+
+From 50 ps down the worst error is the start difference above, and only the
+crossings gain from a finer step. With the rows alone the worst error is
+19.26 mV (max, rising), within 0.74 mV of the bound. At 1 ps the falling
+solve at min needs 21,395 steps over its 21.4 ns edge, past the spec file's
+axis_limit of 20,000, and fails by name. The spec file keeps 2 ps, the step
+that architecture section 7 measured.
 
 ## 6. Sign-off
 
