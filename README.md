@@ -619,6 +619,12 @@ caught pulldown_scaled by dc_level at 89.91 against at most 1 at min, and
 min_cut by vt_load_line at 0.0934 of vdd against at most 0.01 at min, the
 column left out of the released file.
 
+The same CI of commit 704813d, the first with the fixture playback, took
+1,034 s after 310 tests and ended with SIGNOFF PASS on both configurations.
+Its model tests took 546.6 s, the extraction tests 184.5 s and the played-back
+edges of tests/playback_vt.rs 27.7 s, and signoff's faults check with its
+three copies 85 s.
+
 The same CI of commit ce7bffe, with the kit at typ alone, took 924 s. The
 first CI with the extracted netlist, of commit 23022d7, took 32 minutes
 15 s. On the plain netlist that of commit 50f754e took 14 minutes 34 s,
