@@ -41,6 +41,29 @@ fn span(values: impl Iterator<Item = f64>) -> (f64, f64) {
     (low - pad, high + pad)
 }
 
+type Chart<'a> = ChartContext<'a, SVGBackend<'a>, Cartesian2d<plotters::coord::types::RangedCoordf64, plotters::coord::types::RangedCoordf64>>;
+
+/// One curve with its legend entry.
+fn draw(chart: &mut Chart, what: &str, label: String, points: Vec<(f64, f64)>, colour: RGBColor, width: u32) -> Result<()> {
+    chart
+        .draw_series(LineSeries::new(points, colour.stroke_width(width)))
+        .map_err(|e| plot_error(what, e))?
+        .label(label)
+        .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 18, y)], colour.stroke_width(width)));
+    Ok(())
+}
+
+/// Every corner's and edge's plot in a folder, by file name.
+pub fn edge_plots(folder: &Path, corners: &[Vec<EdgePlayback>]) -> Result<Vec<String>> {
+    let mut names = Vec::new();
+    for played in corners.iter().flatten() {
+        let name = format!("fixture_{}_{}.svg", played.corner, played.coefficients.edge.name());
+        edge_plot(&folder.join(&name), played)?;
+        names.push(name);
+    }
+    Ok(names)
+}
+
 /// One edge over the fine stretch of its solve: each table and its
 /// played-back run above, Ku and Kd below.
 pub fn edge_plot(path: &Path, played: &EdgePlayback) -> Result<()> {
@@ -76,11 +99,7 @@ pub fn edge_plot(path: &Path, played: &EdgePlayback) -> Result<()> {
         .map_err(|e| plot_error(&what, e))?;
     chart.configure_mesh().x_desc("time from the stimulus, ns").y_desc("pad, V").draw().map_err(|e| plot_error(&what, e))?;
     for (label, points, colour, width) in curves {
-        chart
-            .draw_series(LineSeries::new(points, colour.stroke_width(width)))
-            .map_err(|e| plot_error(&what, e))?
-            .label(label)
-            .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 18, y)], colour.stroke_width(width)));
+        draw(&mut chart, &what, label, points, colour, width)?;
     }
     chart.configure_series_labels().background_style(WHITE.mix(0.8)).border_style(BLACK).draw().map_err(|e| plot_error(&what, e))?;
 
@@ -98,11 +117,7 @@ pub fn edge_plot(path: &Path, played: &EdgePlayback) -> Result<()> {
         .map_err(|e| plot_error(&what, e))?;
     chart.configure_mesh().x_desc("time from the stimulus, ns").y_desc("Ku, Kd").draw().map_err(|e| plot_error(&what, e))?;
     for (label, points, colour) in [("Ku", ku, TABLE_COLOURS[0]), ("Kd", kd, TABLE_COLOURS[1])] {
-        chart
-            .draw_series(LineSeries::new(points, colour.stroke_width(2)))
-            .map_err(|e| plot_error(&what, e))?
-            .label(label)
-            .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 18, y)], colour.stroke_width(2)));
+        draw(&mut chart, &what, label.to_string(), points, colour, 2)?;
     }
     chart.configure_series_labels().background_style(WHITE.mix(0.8)).border_style(BLACK).draw().map_err(|e| plot_error(&what, e))?;
     root.present().map_err(|e| plot_error(&what, e))?;

@@ -428,7 +428,7 @@ impl Transient {
         match self.fixture {
             Some(index) => {
                 let end = if spec.fixture.v_fixture[index].trim() == "vdd" { "vddio" } else { "gnd" };
-                format!("vt_{}_{end}", self.edge.name())
+                crate::extract::vt::table_name(self.edge, end)
             }
             None => format!("ramp_{}", self.edge.name()),
         }

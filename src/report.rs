@@ -218,15 +218,17 @@ pub fn dc_report(spec: &Spec, corners: &[(&str, &[DcPoint])]) -> Result<String> 
         let summary = dc::summarise(points, bound)?;
         misses.extend(summary.misses.into_iter().map(|(name, error)| format!("{corner} {name}: {:.2} mV", error * 1e3)));
     }
-    if misses.is_empty() {
-        text.push_str("\nEvery load is within the bound.\n");
-    } else {
-        text.push_str("\nLoads past the bound:\n\n");
-        for miss in misses {
-            text.push_str(&format!("- {miss}\n"));
-        }
-    }
+    text.push_str(&miss_list(&misses, "Every load is within the bound.", "Loads past the bound:"));
     Ok(text)
+}
+
+/// A section's closing sentence, or its heading and one line a miss.
+fn miss_list(misses: &[String], none: &str, heading: &str) -> String {
+    if misses.is_empty() {
+        return format!("\n{none}\n");
+    }
+    let lines: Vec<String> = misses.iter().map(|miss| format!("- {miss}\n")).collect();
+    format!("\n{heading}\n\n{}", lines.concat())
 }
 
 /// The fixture playback section: each table against its played-back run,
@@ -290,14 +292,7 @@ pub fn fixture_report(spec: &Spec, corners: &[Vec<EdgePlayback>]) -> Result<Stri
             time * 1e9
         ));
     }
-    if misses.is_empty() {
-        text.push_str("\nEvery table plays back within its bounds.\n");
-    } else {
-        text.push_str("\nFigures past their bounds:\n\n");
-        for miss in misses {
-            text.push_str(&format!("- {miss}\n"));
-        }
-    }
+    text.push_str(&miss_list(&misses, "Every table plays back within its bounds.", "Figures past their bounds:"));
     Ok(text)
 }
 

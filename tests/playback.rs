@@ -10,7 +10,7 @@ use runway_ibis::extract::iv::{single, State};
 use runway_ibis::figures;
 use runway_ibis::flow;
 use runway_ibis::project::{CornerData, CornerRun, Project};
-use runway_ibis::ibis::{self, Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
+use runway_ibis::ibis::{self, Column, IbisFile, IvKind};
 use runway_ibis::ngspice::worker::{run_tasks, Outcome};
 use runway_ibis::ngspice::Analysis;
 use runway_ibis::playback::dc::{DcLoad, DcPoint};
@@ -18,7 +18,7 @@ use runway_ibis::playback::{self, Buffer, Hold, Pairs};
 
 mod common;
 
-use common::{corner_runs, executable, project};
+use common::{corner_runs, executable, iv, project};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("playback", name)
@@ -26,42 +26,15 @@ fn scratch(name: &str) -> PathBuf {
 
 // ---- Synthetic model -------------------------------------------------------
 
-fn typ(value: f64) -> Triple {
-    Triple { typ: Some(value), min: None, max: None }
-}
-
-fn table(kind: IvKind, rows: &[(f64, f64)]) -> IvTable {
-    IvTable { kind, rows: rows.iter().map(|&(voltage, current)| IvRow { voltage, current: typ(current) }).collect() }
-}
-
 /// Four tables whose rows all differ, bent at every row.
 fn bent_model() -> IbisFile {
-    IbisFile {
-        file_name: "bent.ibs".into(),
-        ibis_ver: String::new(),
-        file_rev: "1.0".into(),
-        source: String::new(),
-        notes: String::new(),
-        component: "bent".into(),
-        manufacturer: "none".into(),
-        package: [typ(0.0), typ(0.0), typ(0.0)],
-        pins: vec![Pin { name: "1".into(), signal: "PAD".into(), model: "bent".into() }],
-        model: Model {
-            name: "bent".into(),
-            model_type: "3-state".into(),
-            c_comp: typ(0.37e-12),
-            voltage_range: typ(3.3),
-            temperature_range: typ(25.0),
-            iv: vec![
-                table(IvKind::Pulldown, &[(-3.3, -0.21), (0.0, 0.0), (0.7, 0.031), (1.9, 0.058), (6.6, 0.093)]),
-                table(IvKind::Pullup, &[(-3.3, 0.17), (0.0, 0.0), (0.8, -0.027), (2.1, -0.049), (6.6, -0.081)]),
-                table(IvKind::GndClamp, &[(-3.3, -2.9), (-0.9, -0.011), (-0.4, -1.3e-5), (0.0, 0.0), (3.3, 2.1e-8)]),
-                table(IvKind::PowerClamp, &[(-3.3, 2.4), (-0.8, 0.0093), (-0.3, 4e-6), (0.0, -1.1e-9)]),
-            ],
-            ramp: None,
-            waveforms: Vec::new(),
-        },
-    }
+    let iv = vec![
+        iv(IvKind::Pulldown, &[(-3.3, -0.21), (0.0, 0.0), (0.7, 0.031), (1.9, 0.058), (6.6, 0.093)]),
+        iv(IvKind::Pullup, &[(-3.3, 0.17), (0.0, 0.0), (0.8, -0.027), (2.1, -0.049), (6.6, -0.081)]),
+        iv(IvKind::GndClamp, &[(-3.3, -2.9), (-0.9, -0.011), (-0.4, -1.3e-5), (0.0, 0.0), (3.3, 2.1e-8)]),
+        iv(IvKind::PowerClamp, &[(-3.3, 2.4), (-0.8, 0.0093), (-0.3, 4e-6), (0.0, -1.1e-9)]),
+    ];
+    common::typ_model("bent", 0.37e-12, iv, Vec::new())
 }
 
 /// Runs the playback circuit of a buffer in a scratch folder and cache.

@@ -7,6 +7,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::extract::iv::{self, State};
+use runway_ibis::extract::vt;
 use runway_ibis::flow;
 use runway_ibis::ibis::{self, Column, Edge, IbisFile, IvKind};
 use runway_ibis::ngspice::worker::run_tasks;
@@ -206,7 +207,8 @@ fn every_line_load_plays_back_to_its_full_stop() {
     for ((label, stop, vdd), outcome) in stops.iter().zip(outcomes) {
         let outcome = outcome.unwrap_or_else(|e| panic!("{label}: {e}"));
         for far in ["line_0pf", "line_5pf", "line_30pf"] {
-            let trace = flow::playback::read_trace(&outcome, far, "v(line_far)").unwrap_or_else(|e| panic!("{label} {far}: {e}"));
+            let vectors = outcome.vectors(far).unwrap_or_else(|e| panic!("{label} {far}: {e}"));
+            let trace = vt::trace_of(vectors, "v(line_far)").unwrap_or_else(|e| panic!("{label} {far}: {e}"));
             println!("{label} {far}: {} points to {:.3} ns, far end {:.4} V to {:.4} V", trace.time.len(), trace.end() * 1e9, trace.first(), trace.last());
             assert!((trace.end() - stop).abs() <= 1e-9 * stop, "{label} {far} ends at {} s, not {stop} s", trace.end());
             assert!((trace.last() - trace.first()).abs() > 0.5 * vdd, "{label} {far}: the far end swings {} V", trace.last() - trace.first());

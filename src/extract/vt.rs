@@ -3,9 +3,12 @@
 // V-t traces, settling, crossings and shared rows
 // ---------------------------------------------------------------------------
 
+use crate::cache::Vectors;
 use crate::error::Result;
 use crate::fail;
-use crate::ibis::Slope;
+use crate::ibis::{Edge, Slope};
+
+use super::iv;
 use crate::pick::Greatest;
 
 /// Slack on the first sample time, which every run puts at zero.
@@ -67,24 +70,40 @@ impl Trace {
     /// Voltage at a time: straight lines between samples, the first sample
     /// held before it and the last beyond the end.
     pub fn at(&self, time: f64) -> f64 {
-        let (times, volts) = (&self.time, &self.voltage);
-        if time.is_nan() || times.is_empty() {
-            return f64::NAN;
-        }
-        if time <= times[0] {
-            return volts[0];
-        }
-        let last = times.len() - 1;
-        if time >= times[last] {
-            return volts[last];
-        }
-        let upper = times.partition_point(|&t| t <= time);
-        let lower = upper - 1;
-        if times[lower] == time {
-            return volts[lower];
-        }
-        volts[lower] + (time - times[lower]) / (times[upper] - times[lower]) * (volts[upper] - volts[lower])
+        interpolate(&self.time, &self.voltage, time)
     }
+}
+
+/// A sampled value at a time: straight lines between samples, the first
+/// held before them and the last beyond.
+pub fn interpolate(times: &[f64], values: &[f64], time: f64) -> f64 {
+    if time.is_nan() || times.is_empty() {
+        return f64::NAN;
+    }
+    if time <= times[0] {
+        return values[0];
+    }
+    let last = times.len() - 1;
+    if time >= times[last] {
+        return values[last];
+    }
+    let upper = times.partition_point(|&t| t <= time);
+    let lower = upper - 1;
+    if times[lower] == time {
+        return values[lower];
+    }
+    values[lower] + (time - times[lower]) / (times[upper] - times[lower]) * (values[upper] - values[lower])
+}
+
+/// One node's trace of a transient from its saved vectors.
+pub fn trace_of(vectors: &Vectors, vector: &str) -> Result<Trace> {
+    Trace::new(iv::real(vectors, "time")?.to_vec(), iv::real(vectors, vector)?.to_vec())
+}
+
+/// Name of a V-t run and its waveform table from its edge and where its
+/// fixture ends, such as vt_rising_gnd.
+pub fn table_name(edge: Edge, end: &str) -> String {
+    format!("vt_{}_{end}", edge.name())
 }
 
 // ---- Settling --------------------------------------------------------------

@@ -147,12 +147,7 @@ pub fn run_main(root: &Path, opts: &MainOptions, executable: &Path) -> Result<()
     let mut report = report::model_report(&project.spec, &project.options, &runs, &data, columns, &dc_points, seconds, cache_bytes)?;
     report.push_str(&report::fixture_report(&project.spec, &fixtures)?);
     fs::create_dir_all(out.join("reports"))?;
-    let mut plots = Vec::new();
-    for played in fixtures.iter().flatten() {
-        let name = format!("fixture_{}_{}.svg", played.corner, played.coefficients.edge.name());
-        crate::plot::edge_plot(&out.join("reports").join(&name), played)?;
-        plots.push(name);
-    }
+    let plots = crate::plot::edge_plots(&out.join("reports"), &fixtures)?;
     report.push_str(&format!(
         "\nEach table and its played-back run, with Ku and Kd, over the fine stretch of the solve, beside this report: {}.\n",
         plots.join(", ")

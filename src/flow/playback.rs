@@ -6,21 +6,14 @@
 use std::path::Path;
 
 use crate::error::Result;
-use crate::extract::iv;
-use crate::extract::vt::Trace;
+use crate::extract::vt;
 use crate::fail;
 use crate::ibis::{Edge, IbisFile};
-use crate::ngspice::worker::{self, Outcome};
+use crate::ngspice::worker;
 use crate::playback::compare;
 use crate::playback::solve::{self, FixtureWave};
 use crate::playback::{self, Buffer, EdgePlayback, Switches};
 use crate::project::{CornerRun, Project};
-
-/// A played-back trace from a worker's results.
-pub fn read_trace(outcome: &Outcome, name: &str, probe: &str) -> Result<Trace> {
-    let vectors = outcome.vectors(name)?;
-    Trace::new(iv::real(vectors, "time")?.to_vec(), iv::real(vectors, probe)?.to_vec()).map_err(|e| e.context(name))
-}
 
 fn analysis_name(wave: &FixtureWave) -> String {
     format!("playback_{}", wave.name)
@@ -69,7 +62,8 @@ pub fn play_fixtures(project: &Project, parsed: &IbisFile, runs: &[&CornerRun], 
             let mut comparisons = Vec::new();
             let mut played = Vec::new();
             for wave in &waves {
-                let trace = read_trace(&outcome, &analysis_name(wave), "v(pad)").map_err(|e| e.context(&what))?;
+                let name = analysis_name(wave);
+                let trace = vt::trace_of(outcome.vectors(&name)?, "v(pad)").map_err(|e| e.context(format!("{what}, {name}")))?;
                 comparisons.push(compare::compare(&wave.name, &wave.trace, &trace, &spec.correlation)?);
                 played.push(trace);
             }

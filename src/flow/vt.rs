@@ -122,8 +122,7 @@ pub fn read_trace(outcome: &Outcome, name: &str) -> Result<Trace> {
 
 /// One node's trace of a transient from a worker's results.
 pub fn read_trace_of(outcome: &Outcome, name: &str, vector: &str) -> Result<Trace> {
-    let vectors = outcome.vectors(name)?;
-    Trace::new(iv::real(vectors, "time")?.to_vec(), iv::real(vectors, vector)?.to_vec())
+    vt::trace_of(outcome.vectors(name)?, vector)
 }
 
 /// The held nets' voltages at a part's restart point.

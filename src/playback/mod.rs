@@ -143,8 +143,8 @@ pub fn render_table(table: &IvTable, column: Column) -> Result<String> {
     Ok(text)
 }
 
-/// Source text of one switching coefficient: a DC value, or a pwl() over the
-/// solved points with every digit kept.
+/// Source text of one switching coefficient: a pwl() over the solved points
+/// with every digit kept, its dc value the first point's.
 pub fn render_pwl(time: &[f64], value: &[f64]) -> Result<String> {
     if time.len() != value.len() || time.len() < 2 {
         return Err(fail!("a pwl needs two points or more, one value a time; got {} times and {} values", time.len(), value.len()));

@@ -47,7 +47,7 @@ pub fn wave_name(edge: Edge, v_fixture: f64, vdd: f64) -> String {
     } else {
         format!("{v_fixture}v")
     };
-    format!("vt_{}_{end}", edge.name())
+    vt::table_name(edge, &end)
 }
 
 /// The two waveform tables of an edge, in the order of the file. The solve
@@ -226,17 +226,7 @@ impl Coefficients {
 
     /// Ku and Kd at a time, straight between axis points and held beyond.
     pub fn at(&self, time: f64) -> (f64, f64) {
-        let upper = self.time.partition_point(|&t| t <= time);
-        let last = self.time.len() - 1;
-        let pick = |values: &[f64]| match upper {
-            0 => values[0],
-            u if u > last => values[last],
-            u => {
-                let (t0, t1) = (self.time[u - 1], self.time[u]);
-                values[u - 1] + (time - t0) / (t1 - t0) * (values[u] - values[u - 1])
-            }
-        };
-        (pick(&self.pullup), pick(&self.pulldown))
+        (vt::interpolate(&self.time, &self.pullup, time), vt::interpolate(&self.time, &self.pulldown, time))
     }
 
     /// Sources of decks/playback.cir: this edge's pair as pwl() from the

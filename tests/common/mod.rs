@@ -108,7 +108,7 @@ pub fn typ(value: f64) -> Triple {
     Triple { typ: Some(value), min: None, max: None }
 }
 
-fn iv(kind: IvKind, rows: &[(f64, f64)]) -> IvTable {
+pub fn iv(kind: IvKind, rows: &[(f64, f64)]) -> IvTable {
     IvTable { kind, rows: rows.iter().map(|&(voltage, current)| IvRow { voltage, current: typ(current) }).collect() }
 }
 
@@ -123,37 +123,44 @@ fn wave(edge: Edge, v_fixture: f64, rows: &[(f64, f64)]) -> WaveformTable {
     }
 }
 
-pub fn resistive_model() -> IbisFile {
-    let (low, mid, high) = (0.0, VDD / 2.0, VDD);
+/// A typ-only model of one pin at 3.3 V and 25 C.
+pub fn typ_model(name: &str, c_comp: f64, iv: Vec<IvTable>, waveforms: Vec<WaveformTable>) -> IbisFile {
     IbisFile {
-        file_name: "resistive.ibs".into(),
+        file_name: format!("{name}.ibs"),
         ibis_ver: String::new(),
         file_rev: "1.0".into(),
         source: String::new(),
         notes: String::new(),
-        component: "resistive".into(),
+        component: name.into(),
         manufacturer: "none".into(),
         package: [typ(0.0), typ(0.0), typ(0.0)],
-        pins: vec![Pin { name: "1".into(), signal: "PAD".into(), model: "resistive".into() }],
+        pins: vec![Pin { name: "1".into(), signal: "PAD".into(), model: name.into() }],
         model: Model {
-            name: "resistive".into(),
+            name: name.into(),
             model_type: "3-state".into(),
-            c_comp: typ(C_COMP),
+            c_comp: typ(c_comp),
             voltage_range: typ(VDD),
             temperature_range: typ(25.0),
-            iv: vec![
-                iv(IvKind::Pulldown, &[(-VDD, -VDD / OHMS), (0.0, 0.0), (2.0 * VDD, 2.0 * VDD / OHMS)]),
-                iv(IvKind::Pullup, &[(-VDD, VDD / OHMS), (0.0, 0.0), (2.0 * VDD, -2.0 * VDD / OHMS)]),
-                iv(IvKind::GndClamp, &[(-VDD, 0.0), (2.0 * VDD, 0.0)]),
-                iv(IvKind::PowerClamp, &[(-VDD, 0.0), (2.0 * VDD, 0.0)]),
-            ],
+            iv,
             ramp: None,
-            waveforms: vec![
-                wave(Edge::Rising, 0.0, &[(0.0, low), (1e-9, low), (2e-9, mid), (5e-9, mid)]),
-                wave(Edge::Rising, VDD, &[(0.0, mid), (1e-9, mid), (2e-9, high), (5e-9, high)]),
-                wave(Edge::Falling, 0.0, &[(0.0, mid), (1e-9, mid), (2e-9, low), (5e-9, low)]),
-                wave(Edge::Falling, VDD, &[(0.0, high), (1e-9, high), (2e-9, mid), (5e-9, mid)]),
-            ],
+            waveforms,
         },
     }
+}
+
+pub fn resistive_model() -> IbisFile {
+    let (low, mid, high) = (0.0, VDD / 2.0, VDD);
+    let iv = vec![
+        iv(IvKind::Pulldown, &[(-VDD, -VDD / OHMS), (0.0, 0.0), (2.0 * VDD, 2.0 * VDD / OHMS)]),
+        iv(IvKind::Pullup, &[(-VDD, VDD / OHMS), (0.0, 0.0), (2.0 * VDD, -2.0 * VDD / OHMS)]),
+        iv(IvKind::GndClamp, &[(-VDD, 0.0), (2.0 * VDD, 0.0)]),
+        iv(IvKind::PowerClamp, &[(-VDD, 0.0), (2.0 * VDD, 0.0)]),
+    ];
+    let waveforms = vec![
+        wave(Edge::Rising, 0.0, &[(0.0, low), (1e-9, low), (2e-9, mid), (5e-9, mid)]),
+        wave(Edge::Rising, VDD, &[(0.0, mid), (1e-9, mid), (2e-9, high), (5e-9, high)]),
+        wave(Edge::Falling, 0.0, &[(0.0, mid), (1e-9, mid), (2e-9, low), (5e-9, low)]),
+        wave(Edge::Falling, VDD, &[(0.0, high), (1e-9, high), (2e-9, mid), (5e-9, mid)]),
+    ];
+    typ_model("resistive", C_COMP, iv, waveforms)
 }
