@@ -17,6 +17,7 @@ use runway_ibis::ibis::{self, Column, IvKind};
 use runway_ibis::ngspice::binding::Values;
 use runway_ibis::ngspice::worker::{run_tasks, Task};
 use runway_ibis::playback::Hold;
+use runway_ibis::playback::solve;
 
 mod common;
 
@@ -392,4 +393,69 @@ fn corner_header_comes_from_the_spec_files_kit() {
     project.spec.cell.kit = "nokit".into();
     let error = project::own_run(&project, &project.corners[0], &folder, &folder.join("cell.spice")).err().expect("nokit header");
     assert!(error.message.contains("'nokit'"), "{}", error.message);
+}
+
+// ---- Bench that cannot compute a figure ------------------------------------
+
+/// A root beside the project's with its corner files, decks, options and
+/// cache, and a spec file of its own.
+fn root_with_spec(folder: &Path, spec: &str) -> PathBuf {
+    let copy = folder.join("root");
+    fs::create_dir_all(copy.join("specs")).expect("specs folder");
+    fs::create_dir_all(copy.join("build")).expect("build folder");
+    for name in ["corners", "decks", "options"] {
+        std::os::unix::fs::symlink(root().join(name), copy.join(name)).expect("link into the project");
+    }
+    std::os::unix::fs::symlink(root().join("build/cache"), copy.join("build/cache")).expect("link to the cache");
+    fs::write(copy.join("specs/sky130_gpiov2.toml"), spec).expect("spec written");
+    copy
+}
+
+// A refused solve leaves the rising edge without its figures. The bench must
+// then fail as a run, since signoff counts a row without a value as a failed
+// row and its faults check would count that as a catch. At max the rising
+// edge runs longer than the falling one, so an axis limit between the two
+// refuses the rising solve alone.
+#[test]
+fn bench_whose_rising_solve_is_refused_fails_without_its_figures() {
+    let project = project();
+    let folder = scratch("refused_solve");
+    let runs = corner_runs(&project, &folder);
+    let data = flow::extract(&project, &runs, &executable()).expect("extraction from the cache");
+    let built = flow::build_model(&project, &runs, &data).expect("model");
+    let parsed = ibis::parse(&ibis::write(&built.file).expect("writer")).expect("parser");
+    let max = runs.iter().find(|r| r.column == Column::Max).expect("max corner");
+    let vdd = max.corner.vdd().expect("vdd");
+    let step = project.spec.playback.solve_step;
+    let steps = |edge: ibis::Edge| {
+        let waves = solve::edge_tables(&parsed, edge, Column::Max, vdd).expect("edge tables");
+        let (_, fine_end) = solve::solve_axis(&waves, step, project.spec.transient.edge_margin, usize::MAX).expect("axis");
+        (fine_end / step).ceil() as usize
+    };
+    let (rising, falling) = (steps(ibis::Edge::Rising), steps(ibis::Edge::Falling));
+    assert!(rising > falling + 1, "at max the rising axis takes {rising} steps, the falling {falling}");
+    let limit = (rising + falling) / 2;
+
+    let shipped = fs::read_to_string(root().join("specs/sky130_gpiov2.toml")).expect("spec file");
+    let line = shipped.lines().find(|l| l.trim_start().starts_with("axis_limit")).expect("axis_limit line");
+    let copy = root_with_spec(&folder, &shipped.replacen(line, &format!("axis_limit = {limit}"), 1));
+    let header = folder.join("header.spice");
+    fs::write(&header, deck::kit_header(&project.spec.cell.kit, &max.corner.name, &max.corner.process, &max.corner.temp, &max.corner.header_params()).expect("header"))
+        .expect("header written");
+    let output = std::process::Command::new(executable())
+        .arg("model")
+        .current_dir(&copy)
+        .env("SIGNOFF_CORNER", "max")
+        .env("SIGNOFF_VDD", "3.6")
+        .env("SIGNOFF_TEMP", "-40")
+        .env("SIGNOFF_HEADER", &header)
+        .env("SIGNOFF_NETLIST", &max.netlist)
+        .env("SIGNOFF_DIR", folder.join("bench"))
+        .output()
+        .expect("bench starts");
+    let (stdout, stderr) = (String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    println!("rising {rising} steps, falling {falling}, limit {limit}\nstdout:\n{stdout}\nstderr:\n{stderr}");
+    assert!(!output.status.success(), "the bench exited 0 without its rising figures");
+    assert!(stderr.contains("past the axis limit"), "the refusal is not on stderr:\n{stderr}");
+    assert!(!stdout.lines().any(|l| l.starts_with("playback_rising")), "a rising figure was printed:\n{stdout}");
 }

@@ -264,18 +264,23 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
     for (name, error) in &summary.misses {
         eprintln!("DC level past its bound at {corner_name}: {name}, {:.2} mV", error * 1e3);
     }
-    // A failed solve or run leaves its edge's rows without a value, which
-    // fails them, while the other rows keep theirs
+    // A figure that cannot be computed fails the bench before any figure is
+    // printed. signoff reads a missing figure as a failed row, and its faults
+    // check would count that row as a fault caught with nothing measured.
     let results = playback::play_fixtures(&project, &written.complete.1, &[&runs[index]], executable)?;
     let mut played = Vec::new();
+    let mut failures = Vec::new();
     for result in results.into_iter().flatten() {
         match result {
             Ok(edge) => played.push(edge),
-            Err(error) => eprintln!("{error}; the edge's fixture playback rows get no value"),
+            Err(error) => failures.push(error.message),
         }
     }
     column.extend(figures::fixture_figures(&project.spec, &played)?);
     eprint!("{}", report::fixture_report(&project.spec, &[played])?);
+    if !failures.is_empty() {
+        return Err(fail!("{} of the fixture playback's edges gave no figures at {corner_name}: {}", failures.len(), failures.join("; ")));
+    }
     figures::print_figures(&column);
     Ok(())
 }
