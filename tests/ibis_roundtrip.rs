@@ -3,7 +3,7 @@
 // IBIS writer and parser against each other and the limits
 // ---------------------------------------------------------------------------
 
-use runway_ibis::flow::build::{Built, write_ibis};
+use runway_ibis::flow::build::{Built, number_in_text, write_ibis};
 use runway_ibis::ibis::writer::{
     IbisVersion, Keyword, WAVEFORM_TABLE_ROWS, version_for, version_for_waveform_rows,
 };
@@ -756,7 +756,7 @@ fn left_out_column_written_na_and_read_back() {
     one.leave_out(Column::Min);
     one.model.ramp.as_mut().expect("[Ramp]").rising[Column::Min.index()] = Some(Slope { dv: 1.0, dt: 1e-9 });
     assert!(!one.column_is_na(Column::Min), "a [Ramp] entry left in min passed");
-    let built = Built { file: original.clone(), selections: Vec::new() };
+    let built = Built { file: original.clone(), selections: Vec::new(), column_numbers: Vec::new() };
     let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("left_out");
     let _ = std::fs::remove_dir_all(&folder);
     let written = write_ibis(&built, &folder.join("sample.ibs"), &[Column::Min]).expect("min left out");
@@ -786,4 +786,41 @@ fn left_out_column_written_na_and_read_back() {
     // typ cannot stand NA
     let error = write_ibis(&built, &folder.join("typ.ibs"), &[Column::Typ]).expect_err("typ left out").message;
     assert!(error.contains("NA in the typ column"), "{error}");
+}
+
+// ---- Notes of a left-out column --------------------------------------------
+
+#[test]
+fn notes_naming_a_left_out_columns_number_fail_the_write() {
+    let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("left_out_notes");
+    let _ = std::fs::remove_dir_all(&folder);
+    let mut file = sample_vt(60);
+    file.notes = "Corner max (ff 3.6 V -40 C): C_comp 0.7581 pF at 0 V.".into();
+    let numbers = vec![(Column::Min, vec![3.0, 125.0, 0.96347, 0.83590, 0.95901]), (Column::Max, vec![3.6, -40.0, 0.75811, 0.7581, 0.7490])];
+    let built = Built { file: file.clone(), selections: Vec::new(), column_numbers: numbers.clone() };
+    write_ibis(&built, &folder.join("clean.ibs"), &[Column::Min]).expect("notes of max alone");
+
+    // Each of min's numbers as the old notes printed them
+    for line in ["Corner min (ss 3 V 125 C).", "C_comp 0.9635 pF at 0 V", "at vdd 0.9590 pF", "temperature 1.25e2"] {
+        let mut leaking = file.clone();
+        leaking.notes = format!("{}\n{line}", file.notes);
+        let built = Built { file: leaking, selections: Vec::new(), column_numbers: numbers.clone() };
+        let error = write_ibis(&built, &folder.join("leak.ibs"), &[Column::Min]).expect_err(line).message;
+        assert!(error.contains("of the left-out min column in [Notes]"), "{line}: {error}");
+    }
+}
+
+#[test]
+fn number_in_text_reads_the_printed_digits() {
+    // Half a last digit is the limit, either side
+    assert_eq!(number_in_text("C_comp 0.9635 pF", &[0.96345]), Some("0.9635".into()));
+    assert_eq!(number_in_text("C_comp 0.9635 pF", &[0.963449]), None);
+    assert_eq!(number_in_text("C_comp 0.9635 pF", &[0.96355]), Some("0.9635".into()));
+    assert_eq!(number_in_text("C_comp 0.9635 pF", &[0.963551]), None);
+    assert_eq!(number_in_text("ss 3 V", &[3.4999]), Some("3".into()));
+    assert_eq!(number_in_text("ss 3 V", &[3.5001]), None);
+    assert_eq!(number_in_text("at 125 C.", &[125.0]), Some("125".into()));
+    // Names and words hold no number
+    assert_eq!(number_in_text("sky130_fd_io__gpiov2 opathv2 3-state nan inf", &[3.0, 2.0, 130.0]), None);
+    assert_eq!(number_in_text("", &[0.0]), None);
 }

@@ -9,7 +9,6 @@ use std::path::{Path, PathBuf};
 use crate::error::Result;
 use crate::extract::iv::{self, Selection};
 use crate::fail;
-use crate::left_out::Gate;
 use crate::ibis::{self, Column, IbisFile, IvKind, Model, Pin, Ramp, Triple, WaveformTable};
 use crate::project::{self, CornerData, CornerRun, Project};
 use crate::report;
@@ -17,6 +16,9 @@ use crate::report;
 pub struct Built {
     pub file: IbisFile,
     pub selections: Vec<(IvKind, Selection)>,
+    /// Numbers that describe each column, in the units [Notes] prints them:
+    /// vdd in V, temperature in C, C_comp at 0 V, the bias and vdd in pF.
+    pub column_numbers: Vec<(Column, Vec<f64>)>,
 }
 
 // ---- Three-corner file -----------------------------------------------------
@@ -45,16 +47,21 @@ pub fn build(
         "Cell under test: {}.\n{}\nC_comp is taken at vdd/2 with the driver three-stated.\n",
         cell.name, cell.reason.trim()
     );
+    let left_out = &project.spec.model.left_out;
+    let mut column_numbers = Vec::new();
     for (run, d) in runs.iter().zip(data) {
-        notes.push_str(&format!(
-            "Corner {} ({} {} V {} C): C_comp {:.4} pF at 0 V, {:.4} pF at vdd.\n",
-            run.corner.name,
-            run.corner.process,
-            run.corner.vdd()?,
-            run.corner.temp()?,
-            d.ccomp[0] * 1e12,
-            d.ccomp[2] * 1e12
-        ));
+        let (vdd, temp) = (run.corner.vdd()?, run.corner.temp()?);
+        column_numbers.push((run.column, vec![vdd, temp, d.ccomp[0] * 1e12, d.ccomp[1] * 1e12, d.ccomp[2] * 1e12]));
+        let gates: Vec<&str> = left_out.iter().filter(|e| e.corner == run.column.name()).map(|e| e.gate.as_str()).collect();
+        if gates.is_empty() {
+            notes.push_str(&format!(
+                "Corner {} ({} {vdd} V {temp} C): C_comp {:.4} pF at 0 V, {:.4} pF at vdd.\n",
+                run.corner.name,
+                run.corner.process,
+                d.ccomp[0] * 1e12,
+                d.ccomp[2] * 1e12
+            ));
+        }
     }
     notes.push_str(&format!(
         "V-t tables start at the OUT edge ({} ps) and run until every corner has settled within {} mV of its operating \
@@ -69,11 +76,11 @@ pub fn build(
         project.spec.transient.edge_margin * 1e9,
         project.options.tail_tmax * 1e12
     ));
-    for entry in &project.spec.model.left_out {
-        let unit = Gate::from_name(&entry.gate).map_or("", Gate::unit);
+    // A left-out column is named with its gate, and none of its numbers
+    for entry in left_out {
         notes.push_str(&format!(
-            "\nThe {} column is left out and written NA. It misses the gate {} with {}{unit} ({}).",
-            entry.corner, entry.gate, entry.figure, entry.run
+            "\nThe {} column is left out and written NA, since its process misses the gate {} ({}).",
+            entry.corner, entry.gate, entry.run
         ));
     }
     let notes = report::wrap(&notes, 72);
@@ -104,7 +111,7 @@ pub fn build(
         pins: vec![Pin { name: "1".into(), signal: cell.pin.clone(), model: cell.model.clone() }],
         model,
     };
-    Ok(Built { file, selections })
+    Ok(Built { file, selections, column_numbers })
 }
 
 // ---- Write and read back ---------------------------------------------------
@@ -142,6 +149,11 @@ pub fn write_ibis(built: &Built, path: &Path, left_out: &[Column]) -> Result<Wri
     if let Some(column) = left_out.iter().find(|column| !released.1.column_is_na(**column)) {
         return Err(fail!("{} holds numbers in the left-out {} column", path.display(), column.name()));
     }
+    for (column, numbers) in built.column_numbers.iter().filter(|(column, _)| left_out.contains(column)) {
+        if let Some(token) = number_in_text(&released.1.notes, numbers) {
+            return Err(fail!("{} names {token} of the left-out {} column in [Notes]", path.display(), column.name()));
+        }
+    }
     let (complete_path, complete) = if left_out.is_empty() {
         (path.to_path_buf(), released.clone())
     } else {
@@ -152,6 +164,32 @@ pub fn write_ibis(built: &Built, path: &Path, left_out: &[Column]) -> Result<Wri
         (complete_path, complete)
     };
     Ok(Written { path: path.to_path_buf(), complete_path, released, complete, left_out: left_out.to_vec() })
+}
+
+/// The first number of the text that prints one of the values given, to
+/// the digits it is printed with: 0.9635 prints 0.96347, 3 prints 3.0.
+/// Numbers are whole words, so names such as sky130 or gpiov2 hold none.
+pub fn number_in_text(text: &str, values: &[f64]) -> Option<String> {
+    for word in text.split(|c: char| c.is_whitespace() || matches!(c, '(' | ')' | ',' | ';' | ':' | '=')) {
+        let word = word.trim_end_matches('.');
+        let Ok(printed) = word.parse::<f64>() else { continue };
+        if !printed.is_finite() {
+            continue;
+        }
+        let (mantissa, exponent) = match word.split_once(['e', 'E']) {
+            Some((mantissa, exponent)) => match exponent.parse::<i32>() {
+                Ok(exponent) => (mantissa, exponent),
+                Err(_) => continue,
+            },
+            None => (word, 0),
+        };
+        let decimals = mantissa.split_once('.').map_or(0, |(_, fraction)| fraction.len()) as i32 - exponent;
+        let half_digit = 0.5 * 10f64.powi(-decimals);
+        if values.iter().any(|value| (value - printed).abs() <= half_digit * (1.0 + 1e-9)) {
+            return Some(word.to_string());
+        }
+    }
+    None
 }
 
 fn write_file(file: &IbisFile, path: &Path) -> Result<(String, IbisFile)> {
