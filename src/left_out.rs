@@ -97,6 +97,29 @@ pub fn left_out_for(entries: &[LeftOut], column: Column, gate: Gate) -> bool {
 
 // ---- Verdict ---------------------------------------------------------------
 
+/// A listed figure may differ from the measured one by one unit of its last
+/// printed digit, the hundredth that every report prints.
+pub const LISTED_DIGIT: f64 = 0.01;
+
+/// Fails when the figure that the spec file lists for a left-out column has
+/// gone stale against the one the run measured.
+fn check_listed(entry: &LeftOut, outcome: &Outcome) -> Result<()> {
+    if (entry.figure - outcome.figure).abs() > LISTED_DIGIT * (1.0 + 1e-9) {
+        let unit = outcome.gate.unit();
+        return Err(fail!(
+            "[model] left_out lists {} of the {} column at {}{unit} ({}), but this run measured {:.2}{unit} at {}; bring the entry and the pending row runway-ibis:left_out_{} up to date from this run",
+            entry.gate,
+            entry.corner,
+            entry.figure,
+            entry.run,
+            outcome.figure,
+            outcome.at,
+            entry.corner
+        ));
+    }
+    Ok(())
+}
+
 /// Judges the gates' outcomes against the spec file's left_out list. A gate
 /// judged at all must be judged for every column. A written column fails on
 /// any gate it misses. A left-out column fails once it meets every gate it
@@ -132,16 +155,19 @@ pub fn judge(entries: &[LeftOut], outcomes: &[Outcome]) -> Result<()> {
             if found.is_empty() {
                 return Err(fail!("{} is left out for {}, but no run judged that gate for it", column.name(), gate.name()));
             }
-            judged.extend(found);
+            judged.extend(found.into_iter().map(|outcome| (entry, outcome)));
         }
-        if judged.iter().all(|o| o.met()) {
-            let met: Vec<String> = judged.iter().map(|o| o.describe()).collect();
+        if judged.iter().all(|(_, o)| o.met()) {
+            let met: Vec<String> = judged.iter().map(|(_, o)| o.describe()).collect();
             return Err(fail!(
                 "{} is left out of the written model, but it meets every gate it was left out for ({}); write it again by removing its [model] left_out entries and the pending row runway-ibis:left_out_{}",
                 column.name(),
                 met.join("; "),
                 column.name()
             ));
+        }
+        for (entry, outcome) in judged {
+            check_listed(entry, outcome)?;
         }
     }
     Ok(())
@@ -157,6 +183,10 @@ mod tests {
         LeftOut { corner: corner.into(), gate: "kit_median".into(), figure: 15.89, run: "a test".into() }
     }
 
+    fn listed(corner: &str, figure: f64) -> LeftOut {
+        LeftOut { figure, ..entry(corner) }
+    }
+
     fn outcome(column: Column, at: &str, figure: f64) -> Outcome {
         Outcome { gate: Gate::KitMedian, column, at: at.into(), figure, bound: 10.0 }
     }
@@ -168,6 +198,7 @@ mod tests {
     #[test]
     fn left_out_corner_that_still_misses_passes() {
         judge(&[entry("min")], &kit(8.18, 15.89, 6.18)).expect("min left out for its miss");
+        judge(&[listed("max", 10.01)], &kit(8.18, 9.0, 10.01)).expect("max left out for its miss");
     }
 
     #[test]
@@ -183,7 +214,18 @@ mod tests {
     fn left_out_corner_meeting_its_gate_fails() {
         let error = judge(&[entry("min")], &kit(8.18, 9.99, 6.18)).unwrap_err().message;
         assert!(error.contains("min is left out") && error.contains("runway-ibis:left_out_min"), "{error}");
-        judge(&[entry("min")], &kit(8.18, 10.01, 6.18)).expect("just past its bound it stays out");
+        judge(&[listed("min", 10.01)], &kit(8.18, 10.01, 6.18)).expect("just past its bound it stays out");
+    }
+
+    #[test]
+    fn stale_listed_figure_fails_naming_both() {
+        judge(&[listed("min", 15.72)], &kit(8.18, 15.721984, 6.18)).expect("the figure as printed");
+        judge(&[listed("min", 15.72)], &kit(8.18, 15.7299, 6.18)).expect("within one hundredth above");
+        judge(&[listed("min", 15.72)], &kit(8.18, 15.7101, 6.18)).expect("within one hundredth below");
+        for measured in [15.7301, 15.7099, 17.64] {
+            let error = judge(&[listed("min", 15.72)], &kit(8.18, measured, 6.18)).unwrap_err().message;
+            assert!(error.contains("lists kit_median of the min column at 15.72%") && error.contains(&format!("measured {measured:.2}%")), "{error}");
+        }
     }
 
     #[test]
