@@ -64,7 +64,7 @@ fn jump_just_over_step_keeps_both_neighbours() {
                 currents[column] = 0.010 + if k >= 2 { sign * jump } else { 0.0 };
                 currents
             });
-            let selection = select_rows(&table, &rule).expect("four points select");
+            let selection = select_rows(&table, &rule, &[]).expect("four points select");
             let what = format!("{} mA jump in column {column}", sign * jump * 1e3);
             assert_eq!(selection.indices, rows, "{what}");
             assert!((selection.worst_jump - jump).abs() < 1e-12, "{what}: worst jump {}", selection.worst_jump);
@@ -82,7 +82,7 @@ fn fit_share_keeps_a_row_the_full_tolerance_would_drop() {
                 [0.001 + bow, 0.002, 0.003]
             });
             let rule = RowRule { fit_share, ..RULE };
-            let selection = select_rows(&table, &rule).expect("three points select");
+            let selection = select_rows(&table, &rule, &[]).expect("three points select");
             assert_eq!(selection.indices, rows, "fit share {fit_share}, bow sign {sign}");
         }
     }
@@ -95,11 +95,11 @@ fn straight_segments_keep_only_their_ends() {
     let kinked = points(-1.0, 0.1, 21, |_, v| {
         columns.map(|(below, above, offset)| 1e-3 * (if v <= 0.0 { below * v } else { above * v } + offset))
     });
-    let selection = select_rows(&kinked, &RULE).expect("kinked table selects");
+    let selection = select_rows(&kinked, &RULE, &[]).expect("kinked table selects");
     assert_eq!(selection.indices, [0, 10, 20]);
 
     let straight = points(-1.0, 0.1, 21, |_, v| columns.map(|(below, _, offset)| 1e-3 * (below * v + offset)));
-    let selection = select_rows(&straight, &RULE).expect("straight table selects");
+    let selection = select_rows(&straight, &RULE, &[]).expect("straight table selects");
     assert_eq!(selection.indices, [0, 20]);
     assert_near(selection.worst_jump, 0.028, "worst jump of 14 mA/V over 2 V");
 }
@@ -116,7 +116,7 @@ fn curvature_adds_rows_where_the_line_error_passes_tolerance() {
         let table = points(0.0, 0.01, 81, |_, v| {
             [0, 1, 2].map(|column| 1e-3 * (curvature[column] * v * v + offsets[column]))
         });
-        let selection = select_rows(&table, &RULE).expect("parabola selects");
+        let selection = select_rows(&table, &RULE, &[]).expect("parabola selects");
         assert_eq!(selection.indices, rows, "curvatures {curvature:?} mA/V²");
         for pair in selection.indices.windows(2) {
             let share = line_share(&table, pair[0], pair[1], &RULE);
@@ -136,11 +136,11 @@ fn table_needing_101_rows_fails_and_one_needing_100_passes() {
     // the rule needs every point as a row
     let ramp = |count| points(0.0, 0.01, count, |k, _| [0.076 * k as f64, 0.040 * k as f64, 0.5 - 0.060 * k as f64]);
 
-    let fits = select_rows(&ramp(100), &RULE).expect("100 points select");
+    let fits = select_rows(&ramp(100), &RULE, &[]).expect("100 points select");
     assert_eq!(fits.indices.len(), 100);
     assert!((fits.worst_jump - 0.076).abs() < 1e-9, "worst jump {}", fits.worst_jump);
 
-    let error = select_rows(&ramp(101), &RULE).expect_err("101 rows refused");
+    let error = select_rows(&ramp(101), &RULE, &[]).expect_err("101 rows refused");
     assert!(error.message.contains("needs 101 rows") && error.message.contains("limit of 100"), "{error}");
 }
 
@@ -151,7 +151,7 @@ fn sine_table_beyond_the_row_limit_fails_by_name() {
     let sine = points(0.0, 0.01, 1001, |_, v| {
         [0.3 * (v * 4.0).sin(), 0.25 * (v * 4.4 + 0.4).sin(), 0.35 * (v * 3.6 - 0.3).sin()]
     });
-    let error = select_rows(&sine, &RULE).expect_err("a sine table beyond the limit is refused");
+    let error = select_rows(&sine, &RULE, &[]).expect_err("a sine table beyond the limit is refused");
     let needed: usize = error
         .message
         .split("needs ")
@@ -164,9 +164,9 @@ fn sine_table_beyond_the_row_limit_fails_by_name() {
 
 #[test]
 fn fewer_than_two_points_fail() {
-    assert!(select_rows(&[], &RULE).is_err());
+    assert!(select_rows(&[], &RULE, &[]).is_err());
     let one = points(0.0, 0.01, 1, |_, _| [0.001, 0.002, 0.003]);
-    let error = select_rows(&one, &RULE).expect_err("one point refused");
+    let error = select_rows(&one, &RULE, &[]).expect_err("one point refused");
     assert!(error.message.contains("two points"), "{error}");
 }
 
@@ -509,4 +509,16 @@ fn an_operating_point_value_is_one_real_point() {
     assert!(iv::single(&vectors, "v(two)").expect_err("two points").message.contains("2 points"));
     assert!(iv::single(&vectors, "v(ac)").expect_err("complex").message.contains("complex"));
     assert!(iv::single(&vectors, "v(none)").expect_err("missing").message.contains("missing"));
+}
+
+#[test]
+fn rest_point_stays_a_row() {
+    // The straight table of straight_segments_keep_only_their_ends keeps
+    // only its ends unless 0 V is kept
+    let straight = points(-1.0, 0.1, 21, |_, v| [1e-3 * (10.0 * v + 1.0), 1e-3 * (6.0 * v - 2.0), 1e-3 * (14.0 * v + 3.0)]);
+    assert_eq!(select_rows(&straight, &RULE, &[]).expect("straight table").indices, [0, 20]);
+    assert_eq!(select_rows(&straight, &RULE, &[0]).expect("rest kept").indices, [0, 10, 20]);
+    assert_eq!(select_rows(&straight, &RULE, &[-1_000_000, 0]).expect("an end kept too").indices, [0, 10, 20]);
+    let error = select_rows(&straight, &RULE, &[50_000]).expect_err("no point at 50 mV");
+    assert!(error.to_string().contains("no simulated point at 0.050000 V"), "{error}");
 }

@@ -133,14 +133,14 @@ fn ends_just_past_the_split_jump_split_in_either_direction() {
 
 #[test]
 fn a_step_is_swept_finer_at_most_the_refine_limit() {
-    // A 10 mV table with a 1 A step at 0.5 mV past its start: each finer
-    // sweep finds the step again until the limit
+    // A 20 mV table, its rest point the midpoint, with a 1 A step at 5.5 mV
+    // past its start: each finer sweep finds the step again until the limit
     let step_at = -4_500;
     let curve: Curve = Box::new(move |_, volts| if volts >= iv::to_volts(step_at) { 1.0 } else { 0.0 });
     for limit in [0, 1, 3] {
         let rule = GridRule { refine_limit: limit, ..RULE };
-        let mut bench = Bench::new(IvKind::GndClamp, 5_000, curve_clone(&curve));
-        let mut grid = Grid::new(IvKind::GndClamp, 5_000, 5_000, &rule).expect("grid");
+        let mut bench = Bench::new(IvKind::GndClamp, 10_000, curve_clone(&curve));
+        let mut grid = Grid::new(IvKind::GndClamp, 10_000, 10_000, &rule).expect("grid");
         let splits = bench.settle(&mut grid, &rule);
         assert_eq!(splits.len(), limit as usize + 1, "limit {limit}: splits {splits:?}");
         let finest = grid.points.iter().zip(grid.points.iter().skip(1)).map(|(a, b)| b - a).min().expect("two points");
@@ -149,7 +149,7 @@ fn a_step_is_swept_finer_at_most_the_refine_limit() {
 }
 
 fn curve_clone(curve: &Curve) -> Curve {
-    let probe: Vec<(f64, f64)> = (-5_000..=5_000).map(|uv| (iv::to_volts(uv), curve(Column::Typ, iv::to_volts(uv)))).collect();
+    let probe: Vec<(f64, f64)> = (-10_000..=10_000).map(|uv| (iv::to_volts(uv), curve(Column::Typ, iv::to_volts(uv)))).collect();
     Box::new(move |_, volts| {
         let at = probe.partition_point(|(v, _)| *v < volts - 1e-12);
         probe[at.min(probe.len() - 1)].1
@@ -173,11 +173,12 @@ fn knee_is_refined_and_straight_stretches_are_not() {
     let mut bench = Bench::new(IvKind::Pulldown, 400_000, curve);
     let mut grid = Grid::new(IvKind::Pulldown, 400_000, 400_000, &rule).expect("grid");
     assert_eq!(grid.range, (-400_000, 800_000));
+    let base = grid.points.clone();
     bench.settle(&mut grid, &rule);
     let near_knee = grid.points.iter().filter(|p| (**p - 550_000).abs() <= 40_000).count();
-    let straight = grid.points.iter().filter(|p| **p < 0).count();
+    let refined_straight = grid.points.iter().filter(|p| **p < 0 && !base.contains(p)).count();
     assert!(near_knee >= 3, "points near the knee: {:?}", grid.points);
-    assert!(straight <= 3, "points on the straight stretch: {:?}", grid.points);
+    assert_eq!(refined_straight, 0, "points added on the straight stretch: {:?}", grid.points);
 }
 
 #[test]
@@ -280,4 +281,23 @@ fn dense_check_refuses_missing_input() {
     let dense = off_sweep(&[(-100_000, 0.010), (0, 0.005), (100_000, 0.0)]);
     assert!(clamp_check(&file, &dense, &short).is_err(), "dense points beyond the adaptive grid");
     assert!(clamp_check(&[], &dense, &adaptive).is_err(), "file without [GND Clamp]");
+}
+
+// ---- Rest point ------------------------------------------------------------
+
+#[test]
+fn every_table_asks_for_its_rest_point() {
+    // The spec's 320 mV base puts no break at 0 V from -3.6 V; 600 mV from
+    // -3.3 V makes 0 V a midpoint, and from -3.6 V a break
+    for (base, low, high) in [(320_000, 3_000_000, 3_600_000), (600_000, 3_300_000, 3_300_000), (600_000, 3_000_000, 3_600_000)] {
+        let rule = GridRule { base, ..RULE };
+        for kind in IvKind::ALL {
+            let mut grid = Grid::new(kind, low, high, &rule).expect("grid");
+            let points = grid.take_requests();
+            assert!(points.contains(&0), "[{}] with base {base} from {low} to {high} uV asks for no point at 0 V: {points:?}", kind.keyword());
+        }
+    }
+    // A 10 mV table from -5 mV has no finest point at 0 V
+    let error = Grid::new(IvKind::GndClamp, 5_000, 5_000, &RULE).expect_err("rest point off the finest grid");
+    assert!(error.to_string().contains("off the finest grid through 0 V"), "{error}");
 }

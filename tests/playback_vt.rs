@@ -13,7 +13,7 @@ use runway_ibis::ibis::{self, Column, Edge, IbisFile, IvKind};
 use runway_ibis::ngspice::worker::run_tasks;
 use runway_ibis::playback::dc::solve_level;
 use runway_ibis::playback::solve::{self, Coefficients};
-use runway_ibis::playback::{self, Buffer, EdgePlayback, Switches};
+use runway_ibis::playback::{self, Buffer, EdgePlayback, Hold, Switches};
 use runway_ibis::project::{CornerRun, Project};
 
 mod common;
@@ -213,5 +213,48 @@ fn every_line_load_plays_back_to_its_full_stop() {
             assert!((trace.end() - stop).abs() <= 1e-9 * stop, "{label} {far} ends at {} s, not {stop} s", trace.end());
             assert!((trace.last() - trace.first()).abs() > 0.5 * vdd, "{label} {far}: the far end swings {} V", trace.last() - trace.first());
         }
+    }
+}
+
+// ---- Driver at rest --------------------------------------------------------
+
+// Played into an open pad, each settled state must sit on its rail. Every
+// I-V table holds a row at 0 V of its own axis, so no straight line between
+// rows on either side of the rest point leaves a current there.
+#[test]
+fn parsed_tables_at_rest_into_an_open_pad_sit_on_each_rail() {
+    let project = project();
+    let folder = scratch("rest_rails");
+    let (runs, parsed) = parsed_model(&project, &folder);
+    for kind in IvKind::ALL {
+        let table = parsed.model.table(kind).expect("table");
+        let has_zero = table.rows.iter().any(|row| row.voltage == 0.0);
+        println!("[{}]: {} rows, row at 0 V: {has_zero}", kind.keyword(), table.rows.len());
+    }
+    let template = project.control("playback_op").expect("decks/playback_op.ctl");
+    let open = Hold::Resistor { ohms: 1e15, termination: 0.0 };
+    let mut tasks = Vec::new();
+    for run in &runs {
+        let buffer = Buffer::new(&parsed, run.column).expect("buffer");
+        let analyses = [State::Low, State::High]
+            .iter()
+            .map(|state| playback::operating_point(template, &format!("rest_{}", state.name()), *state, open).expect("operating point"))
+            .collect();
+        let label = format!("rest {}", run.corner.name);
+        tasks.push(playback::task(&project, &buffer, &playback::Pairs::held(), &label, &folder.join(&run.corner.name), analyses).expect("task"));
+    }
+    let outcomes = run_tasks(&executable(), &tasks, tasks.len());
+    let mut offsets = Vec::new();
+    for (run, outcome) in runs.iter().zip(outcomes) {
+        let outcome = outcome.expect("playback at rest");
+        let vdd = run.corner.vdd().expect("vdd");
+        let low = iv::single(outcome.vectors("rest_low").expect("low"), "v(pad)").expect("v(pad)");
+        let high = iv::single(outcome.vectors("rest_high").expect("high"), "v(pad)").expect("v(pad)");
+        println!("{}: driven low {:.4} mV above ground, driven high {:.4} mV below vdd", run.corner.name, low * 1e3, (vdd - high) * 1e3);
+        offsets.push((run.corner.name.clone(), low, vdd - high));
+    }
+    for (corner, low, high) in offsets {
+        assert!(low.abs() <= 1e-4, "{corner}: driven low at rest {:.4} mV off ground", low * 1e3);
+        assert!(high.abs() <= 1e-4, "{corner}: driven high at rest {:.4} mV off vdd", high * 1e3);
     }
 }

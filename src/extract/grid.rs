@@ -100,6 +100,19 @@ impl Grid {
         }
         let mut breaks: BTreeSet<Microvolts> = (0..).map(|k| from + k * rule.base).take_while(|v| *v < to).collect();
         breaks.insert(to);
+        // The driver's rest point, which every table keeps as a row, breaks
+        // its base interval unless it is that interval's midpoint
+        let rest = iv::REST_ROW;
+        if from < rest && to > rest && !breaks.contains(&rest) {
+            if (rest - from) % rule.finest != 0 {
+                return Err(fail!("[{}] starts at {} V, off the finest grid through 0 V", kind.keyword(), iv::to_volts(from)));
+            }
+            let below = breaks.range(..rest).next_back().copied().unwrap_or(from);
+            let above = breaks.range(rest..).next().copied().unwrap_or(to);
+            if above - below < 2 * rule.finest || rule.midpoint(below, above) != rest {
+                breaks.insert(rest);
+            }
+        }
         let mut grid = Grid {
             kind,
             range: (from, to),

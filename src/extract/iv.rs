@@ -280,12 +280,12 @@ fn fits(points: &[(Microvolts, Vec<f64>)], from: usize, to: usize, rule: &RowRul
     true
 }
 
-fn greedy(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Vec<usize> {
+fn greedy(points: &[(Microvolts, Vec<f64>)], rule: &RowRule, kept: &[Microvolts]) -> Vec<usize> {
     let mut chosen = vec![0];
     let mut at = 0;
     while at + 1 < points.len() {
         let mut next = at + 1;
-        while next + 1 < points.len() && fits(points, at, next + 1, rule) {
+        while next + 1 < points.len() && !kept.contains(&points[next].0) && fits(points, at, next + 1, rule) {
             next += 1;
         }
         chosen.push(next);
@@ -294,15 +294,25 @@ fn greedy(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Vec<usize> {
     chosen
 }
 
+/// Axis point that every table keeps as a row: 0 V of its own axis, the pad
+/// at ground for [Pulldown] and [GND Clamp] and at vdd for [Pullup] and
+/// [POWER Clamp]. A driver at rest sits there, and a straight line between
+/// rows on either side of it leaves a current that moves the rest level by
+/// millivolts.
+pub const REST_ROW: Microvolts = 0;
+
 /// Picks rows from simulated points so that neighbours differ by at most the
-/// step and straight lines between rows stay within the tolerance. A table
-/// that needs more rows than the limit fails with the count it needs; the
-/// rule is never widened to fit.
-pub fn select_rows(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Result<Selection> {
+/// step and straight lines between rows stay within the tolerance, keeping
+/// every point of `kept` as a row. A table that needs more rows than the
+/// limit fails with the count it needs; the rule is never widened to fit.
+pub fn select_rows(points: &[(Microvolts, Vec<f64>)], rule: &RowRule, kept: &[Microvolts]) -> Result<Selection> {
     if points.len() < 2 {
         return Err(fail!("a table needs two points, got {}", points.len()));
     }
-    let chosen = greedy(points, rule);
+    if let Some(missing) = kept.iter().find(|axis| !points.iter().any(|(point, _)| point == *axis)) {
+        return Err(fail!("no simulated point at {:.6} V, which must be a row", to_volts(*missing)));
+    }
+    let chosen = greedy(points, rule, kept);
     if chosen.len() > rule.max_rows {
         return Err(fail!(
             "the row rule (clamp step {} mA, tolerance {} mA or {} of the current, {} of it at grid points) needs {} rows, \
@@ -328,7 +338,7 @@ pub fn select_rows(points: &[(Microvolts, Vec<f64>)], rule: &RowRule) -> Result<
 /// Builds one table with its columns in typ, min, max order.
 pub fn build_table(kind: IvKind, corners: &[CornerSweep], rule: &RowRule) -> Result<(IvTable, Selection)> {
     let points = candidates(kind, corners)?;
-    let selection = select_rows(&points, rule).map_err(|e| e.context(format!("[{}]", kind.keyword())))?;
+    let selection = select_rows(&points, rule, &[REST_ROW]).map_err(|e| e.context(format!("[{}]", kind.keyword())))?;
     let mut rows = Vec::new();
     for &index in &selection.indices {
         let (axis, currents) = &points[index];
