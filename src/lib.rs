@@ -11,6 +11,7 @@ pub mod error;
 pub mod extract;
 pub mod figures;
 pub mod flow;
+pub mod gate_guard;
 pub mod ibis;
 pub mod kit;
 pub mod left_out;

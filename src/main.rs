@@ -10,7 +10,7 @@ use clap::{Args, Parser, Subcommand};
 
 use runway_ibis::error::{Error, Result};
 use runway_ibis::flow::{self, MainOptions};
-use runway_ibis::{kit, netlist};
+use runway_ibis::{gate_guard, kit, netlist};
 
 // ---- Command line ----------------------------------------------------------
 
@@ -70,6 +70,16 @@ enum Command {
     },
     /// The libngspice that each ngspice session loads, and its version
     Simulator,
+    /// Refuse a pending row that covers an accuracy gate of a sign-off
+    /// configuration
+    GateGuard {
+        /// Sign-off configuration, read with every file it includes
+        #[arg(value_name = "CONFIG")]
+        config:  PathBuf,
+        /// List of open items
+        #[arg(value_name = "PENDING")]
+        pending: PathBuf,
+    },
     /// One ngspice session in FOLDER (internal)
     #[command(hide = true)]
     Worker {
@@ -133,6 +143,7 @@ fn dispatch(command: Command) -> Result<()> {
             println!("version    {version}");
             Ok(())
         }
+        Command::GateGuard { config, pending } => gate_guard::run(&root, &config, &pending),
         Command::Worker { folder } => runway_ibis::ngspice::session::worker_main(&folder),
     }
 }

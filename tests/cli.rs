@@ -71,7 +71,7 @@ fn simulator_names_the_loaded_library_and_its_version() {
 #[test]
 fn top_help_lists_the_commands_and_the_kit_variables() {
     let text = help(&["--help"]);
-    for command in ["run", "model", "netlist", "simulator", "help"] {
+    for command in ["run", "model", "netlist", "simulator", "gate-guard", "help"] {
         assert!(text.lines().any(|line| line.trim_start().starts_with(command)), "no {command} in\n{text}");
     }
     assert!(!text.contains("worker"), "the internal worker command is listed\n{text}");

@@ -1,0 +1,13 @@
+# ---------------------------------------------------------------------------
+# garbled_include.toml
+# Configuration that includes a file that is not TOML
+# ---------------------------------------------------------------------------
+include = "tests/cases/gate_guard/garbled.toml"
+kind    = "models"
+kit     = "sky130"
+
+[[spec]]
+name   = "dc_level"
+figure = "model.dc_level_error_ratio"
+max    = 1
+about  = "accuracy gate: worst DC level of the played-back tables over its bound"

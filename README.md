@@ -102,7 +102,8 @@ libngspice that the loader gives a worker and the version it reports, which
 scripts/check prints first and the model report names. The `model` and `kit` commands are
 the sign-off benches and run only under `signoff`, which sets their
 SIGNOFF_* variables. `runway-ibis netlist --source extracted CELL OUT`
-writes one cell's netlist by either source.
+writes one cell's netlist by either source. `runway-ibis gate-guard` is the
+accuracy-gate check of scripts/check (section 6).
 
 The kit's Liberty file is read with the crate liberty-parse 0.1.0.
 liberty-db 0.17.5 was tried first. It cannot read a when condition that
@@ -875,10 +876,14 @@ column back into the DC loads and prints the worst level error in mV, that
 error over the spec file's level_bound, and each load's error by name. Its
 [[spec]] rows are the limits of this part of the bench. The dc_level row is
 an accuracy gate, so scripts/check fails when it stands on signoff/pending.
-scripts/gate_guard makes that check. It reads each pending row's key as
-signoff does, NAME:CHECK or NAME:CHECK:ITEM with * in NAME and ITEM, and
-fails on any key that covers a gate, such as `gpio:spec`, `gpio:spec:*` or
-`gpio:spec:dc_*`, and on any row it cannot read.
+`runway-ibis gate-guard CONFIG PENDING` makes that check from the project's
+root. It reads the configuration and every file it includes as TOML, and
+takes as gates the [[spec]] rows whose about text starts with "accuracy
+gate". It reads each pending row's key as signoff does, NAME:CHECK or
+NAME:CHECK:ITEM with * in NAME and ITEM, and fails on any key that covers a
+gate, such as `gpio:spec`, `gpio:spec:*` or `gpio:spec:dc_*`. It also fails
+on a row or file it cannot read, and on a configuration whose [[spec]] rows
+hold no gate.
 
 The fault "pulldown current scaled by 1000" is tests/faults/pulldown_scaled.patch.
 It scales the current as the table's rows are written, after the grid and
