@@ -418,8 +418,8 @@ function it calls.
        `gpio:spec:NAME`, so `gpio:spec`, `gpio:spec:*`,
        `gpio*:spec:dc_level` and `gpio:spec:dc_*` left a gate pending.
      - high
-     - scripts/gate_guard reads every key form that signoff accepts and
-       fails on a row it cannot read.
+     - The guard reads every key form that signoff accepts and fails on a
+       row it cannot read. It is now `runway-ibis gate-guard` (case C2).
      - tests/gate_guard.rs, one case for each key form, keys of other
        checks and owners, and garbled rows.
    * - A5
@@ -504,3 +504,85 @@ it.
      - No model is built at a kit corner. A table that needs more rows
        than the limit fails with the count it needs (tests/extract_iv.rs,
        table_needing_101_rows_fails_and_one_needing_100_passes).
+
+7. Cases of the second read of the landed code
+==============================================
+
+"Design review of the architecture", section 8, read the code from commit
+82f65f8 to 6076e96 and played the two-waveform model back at nine unseen
+loads with a second implementation. It found the cases C1 to C4. The same
+issue raised C5 and C6 from the read. The table gives each case, its
+severity, the repair and the test that covers it. Each covering test was
+run against the code of 6076e96, where it failed, or an adapted copy of it
+failed where the old code lacked the function it calls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covering test
+   * - C1
+     - The `model` bench wrote a failed fixture playback to stderr, left
+       the edge's rows without a value and exited 0. signoff reads a
+       missing figure as a failed row, and its faults check counts that
+       row as a catch.
+     - high
+     - A bench that cannot compute a figure exits with status 1 and
+       prints no figure. The kit bench and the DC playback already failed
+       on their first failed run.
+     - tests/model.rs,
+       bench_whose_rising_solve_is_refused_fails_without_its_figures. On
+       6076e96 the bench at max with an axis limit of 4,985 steps refused
+       the rising solve (5,159 steps) and exited 0.
+   * - C2
+     - The gate guard found accuracy gates by three line patterns. A
+       single-quoted about, an about before its name, indented keys or an
+       included file hid a gate, and it passed on an empty gate list.
+     - medium
+     - `runway-ibis gate-guard` reads each configuration and every file it
+       includes as TOML, and fails on a configuration whose [[spec]] rows
+       hold no gate.
+     - tests/gate_guard.rs, one case per form, with
+       three_forms_on_one_list_fail_by_each_gate and
+       rows_without_an_accuracy_gate_fail. The old script exited 0 on
+       each.
+   * - C3
+     - The released file's [Notes] carried the left-out min column's
+       supply, temperature and C_comp.
+     - low
+     - The notes of a left-out column name it and its gate and hold none of
+       its numbers. The writer reads the released notes for the column's
+       numbers at the digits each is printed with.
+     - tests/ibis_roundtrip.rs,
+       notes_naming_a_left_out_columns_number_fail_the_write and
+       number_in_text_reads_the_printed_digits.
+   * - C4
+     - No I-V table had a row at 0 V, so the tables at rest gave about
+       -100 uA and +88 uA by interpolation at typ, and the playback into
+       an open pad started 0.43 to 3.84 mV off its rail.
+     - low
+     - The grid asks for 0 V of each table's own axis at every corner, and
+       the row selection keeps it.
+     - tests/playback_vt.rs,
+       parsed_tables_at_rest_into_an_open_pad_sit_on_each_rail, with
+       tests/grid.rs, every_table_asks_for_its_rest_point, and
+       tests/extract_iv.rs, rest_point_stays_a_row.
+   * - C5
+     - The figure of a left-out column in the spec file's [model] left_out
+       and in its pending row was never compared with the measured one,
+       so a stale figure stood while the column still missed.
+     - low
+     - The main job fails when the listed figure differs from the
+       measured one by more than a hundredth, naming both.
+     - src/left_out.rs, stale_listed_figure_fails_naming_both.
+   * - C6
+     - A kit library was accepted on an empty voltage map, so a library at
+       another VDDIO passed on temperature alone.
+     - medium
+     - The spec reader refuses a [kit.voltage_map] that does not map vdd
+       and vccd exactly once each.
+     - VOLTAGE_MAP_TESTS

@@ -169,7 +169,13 @@ equal spacing.
 Rows are simulated grid points. They are chosen so that neighbouring rows
 differ by at most clamp_step and straight lines between rows stay within
 row_fit_share of the row tolerance at every grid point, which leaves the
-rest of the tolerance for the curve between grid points. A table that needs
+rest of the tolerance for the curve between grid points. Every table keeps a
+row at 0 V of its own axis, the pad at ground for [Pulldown] and
+[GND Clamp] and at vdd for [Pullup] and [POWER Clamp]. The grid asks for
+that point at every corner, and a table that lacks it fails by name. A
+driver at rest sits there, and without the row the straight line between
+its neighbours gave about -100 uA and +88 uA at 0 V at typ, so the played
+model into an open pad sat 0.43 to 3.84 mV off its rail (section 5.10). A table that needs
 more rows than the specification's 100 for that rule fails by name with the
 count it needs; the rule is never widened to fit. C_comp is the imaginary part of
 the pad admittance over 2 pi f with the driver three-stated, at vdd/2, and
@@ -340,7 +346,13 @@ built and simulated, and the complete file with every column, in
 build/ibis/complete/, is read back for its figures, so its invariants stay
 gated. The main job fails when a written column misses a gate, and when a
 left-out column meets every gate it was left out for, so that it is written
-again. The released file's [Notes] name each left-out column and its gate.
+again. It also fails when the figure that an entry lists differs from the
+one the run measured by more than a hundredth, the last digit that the
+reports print, and names both, so the entry and its pending row are brought
+up to date from the run. The released file's [Notes] name each left-out
+column and its gate and hold none of its numbers. The writer reads the
+notes back for the column's supply, temperature and C_comp values, each at
+the digits it is printed with, and fails on any it finds.
 
 The cache key is a SHA-256 over the flattened session deck, the option
 set's start-up lines and .options card, the run folder's .spiceinit,
@@ -938,10 +950,15 @@ edge's worst voltage error over the spec file's level bound, and
 playback_rising_timing and playback_falling_timing its worst crossing error
 over the timing bound. These loads are the fixtures the tables came from,
 so the rows judge the model and its solve, and are not accuracy gates of
-unseen loads. A solve or run that fails leaves its edge's rows without a
-value, which fails them, and the bench prints the other rows. The bench also
-prints each edge's worst condition number with its time, and each table's
-figures.
+unseen loads. The bench also prints each edge's worst condition number with
+its time, and each table's figures.
+
+A bench that cannot compute one of its figures exits with status 1 and
+prints no figure at all, with the reason on stderr. A refused solve, a failed
+worker, a missing vector or a run cut short are such cases. signoff reads a
+figure that is missing as a failed row, and its faults check would count
+that row as the fault caught with nothing measured, so a fault must be
+caught by a value outside its bound.
 
 The fault "rising and falling waveforms exchanged" is
 tests/faults/exchanged.patch. The copy's writer emits each rising table
