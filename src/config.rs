@@ -266,7 +266,8 @@ pub struct KitSpec {
     pub corners: String,
     /// Liberty file of each kit corner, relative to the kit's folder.
     pub libraries: BTreeMap<String, String>,
-    /// Level each supply of the library's voltage_map takes: vdd or vccd.
+    /// Level each supply of the library's voltage_map takes, one supply to
+    /// each of vdd and vccd.
     pub voltage_map: BTreeMap<String, String>,
     pub cell: String,
     pub pin: String,
@@ -364,11 +365,7 @@ pub fn read_spec(path: &Path) -> Result<Spec> {
     check_ranges(&spec_ranges(&spec)).map_err(|e| e.context(&context))?;
     check_relations(&spec_relations(&spec)).map_err(|e| e.context(&context))?;
     check_left_out(&spec.model.left_out).map_err(|e| e.context(&context))?;
-    for (supply, level_name) in &spec.kit.voltage_map {
-        if !matches!(level_name.trim(), "vdd" | "vccd") {
-            return Err(fail!("{context}: kit.voltage_map {supply} = {level_name:?} is neither vdd nor vccd"));
-        }
-    }
+    check_voltage_map(&spec.kit.voltage_map).map_err(|e| e.context(&context))?;
     let loads = &spec.dc_playback;
     if loads.resistances.is_empty() {
         return Err(fail!("spec file {}: dc_playback needs resistances", path.display()));
@@ -463,6 +460,33 @@ fn check_left_out(entries: &[LeftOut]) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Levels of a kit corner that [kit.voltage_map] must map.
+const SUPPLY_LEVELS: &[&str] = &["vdd", "vccd"];
+
+/// Each supply of [kit.voltage_map] takes vdd or vccd, and each of those is
+/// taken by one supply. A level left out would let a library at another
+/// level of that supply pass the kit bench on its other conditions.
+pub fn check_voltage_map(map: &BTreeMap<String, String>) -> Result<()> {
+    for (supply, level_name) in map {
+        if !SUPPLY_LEVELS.contains(&level_name.trim()) {
+            return Err(fail!("kit.voltage_map {supply} = {level_name:?} is neither vdd nor vccd"));
+        }
+    }
+    let mut wrong = Vec::new();
+    for level_name in SUPPLY_LEVELS {
+        let supplies: Vec<&str> = map.iter().filter(|(_, name)| name.trim() == *level_name).map(|(supply, _)| supply.as_str()).collect();
+        match supplies.len() {
+            1 => {}
+            0 => wrong.push(format!("{level_name} 0 times")),
+            count => wrong.push(format!("{level_name} {count} times ({})", supplies.join(", "))),
+        }
+    }
+    if wrong.is_empty() {
+        return Ok(());
+    }
+    Err(fail!("kit.voltage_map maps {}; each level of a kit corner needs one supply", wrong.join(" and ")))
 }
 
 /// Relations between numbers of the spec file, each with its message.

@@ -240,6 +240,35 @@ fn voltage_map_level_is_vdd_or_vccd() {
     assert!(error.contains("kit.voltage_map VCCD") && error.contains("neither vdd nor vccd"), "{error}");
 }
 
+#[test]
+fn empty_voltage_map_is_refused_by_level() {
+    let error = read_spec(&case("spec_empty_voltage_map.toml")).expect_err("an empty voltage_map passed").message;
+    assert!(error.contains("spec_empty_voltage_map.toml"), "{error}");
+    assert!(error.contains("kit.voltage_map maps vdd 0 times and vccd 0 times"), "{error}");
+}
+
+#[test]
+fn voltage_map_without_vccd_is_refused_by_level() {
+    let error = read_spec(&case("spec_voltage_map_without_vccd.toml")).expect_err("a voltage_map without vccd passed").message;
+    assert!(error.contains("spec_voltage_map_without_vccd.toml"), "{error}");
+    assert!(error.contains("kit.voltage_map maps vccd 0 times"), "{error}");
+    assert!(!error.contains("maps vdd"), "{error}");
+}
+
+#[test]
+fn voltage_map_with_vdd_twice_is_refused_by_level() {
+    let error = read_spec(&case("spec_voltage_map_vdd_twice.toml")).expect_err("two supplies at vdd passed").message;
+    assert!(error.contains("spec_voltage_map_vdd_twice.toml"), "{error}");
+    assert!(error.contains("kit.voltage_map maps vdd 2 times (VCCD, VDDIO) and vccd 0 times"), "{error}");
+}
+
+#[test]
+fn shipped_voltage_map_maps_each_level_once() {
+    let spec = read_spec(&root().join(SPEC)).expect("spec file reads");
+    let map: Vec<(&str, &str)> = spec.kit.voltage_map.iter().map(|(supply, level)| (supply.as_str(), level.as_str())).collect();
+    assert_eq!(map, [("VCCD", "vccd"), ("VDDIO", "vdd")]);
+}
+
 // ---- Value ranges ----------------------------------------------------------
 
 const SPEC:    &str = "specs/sky130_gpiov2.toml";

@@ -7,10 +7,13 @@ use std::path::{Path, PathBuf};
 
 use runway_ibis::correlate::kit::{self, Figure, KitPoint};
 use runway_ibis::correlate::liberty::{self, Arc, ArcQuery, Table, Thresholds};
+use runway_ibis::config::Corner;
 use runway_ibis::extract::vt::Trace;
+use runway_ibis::flow::kit::check_conditions;
 use runway_ibis::ibis::Column;
 use runway_ibis::left_out::{self, Gate, Outcome};
 use runway_ibis::measure;
+use runway_ibis::project::Project;
 
 /// Drive mode 6, strong push-pull, of the gpiov2 output arcs
 const MODE_6: &str = "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )";
@@ -315,6 +318,45 @@ fn library_without_nom_temperature_or_with_a_garbled_voltage_map_fails() {
     let path = edited("arcs.lib", "voltage_map (VCCD, 1.8);", "voltage_map (VCCD);");
     let error = liberty::read_arc(&path, &driver(MODE_6_BITS)).expect_err("a voltage_map without volts passed").message;
     assert!(error.contains("voltage_map"), "{error}");
+}
+
+fn project() -> Project {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let (corners, spec, options) = (Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"));
+    Project::load(root, corners, spec, options).expect("project inputs")
+}
+
+/// Kit corner tt, at the 25 C, 3.3 V and 1.8 V that arcs.lib states
+fn kit_tt(project: &Project) -> Corner {
+    project.kit_corners.iter().find(|k| k.corner.name == "tt").expect("kit corner tt").corner.clone()
+}
+
+#[test]
+fn library_at_another_vddio_is_refused() {
+    let project = project();
+    let arc = liberty::read_arc(&case("arcs.lib"), &driver(MODE_6_BITS)).expect("mode 6 arc");
+    let mut corner = kit_tt(&project);
+    check_conditions(&project, &arc, &corner).expect("arcs.lib at kit corner tt");
+    corner.vdd = toml::Value::Float(3.3 + 0.9e-6);
+    check_conditions(&project, &arc, &corner).expect("VDDIO within 1 uV of the corner");
+    corner.vdd = toml::Value::Float(3.3 + 1.1e-6);
+    let error = check_conditions(&project, &arc, &corner).expect_err("VDDIO 1.1 uV off passed").message;
+    assert!(error.contains("maps VDDIO to 3.3 V"), "{error}");
+    corner.vdd = toml::Value::Float(3.0);
+    let error = check_conditions(&project, &arc, &corner).expect_err("a 3.3 V library passed at 3.0 V").message;
+    assert!(error.contains("maps VDDIO to 3.3 V, corner tt has vdd at 3 V"), "{error}");
+}
+
+#[test]
+fn conditions_refuse_a_voltage_map_without_vdd() {
+    // The project is built in code here, past the spec file's own check
+    let mut project = project();
+    project.spec.kit.voltage_map.remove("VDDIO");
+    let arc = liberty::read_arc(&case("arcs.lib"), &driver(MODE_6_BITS)).expect("mode 6 arc");
+    let mut corner = kit_tt(&project);
+    corner.vdd = toml::Value::Float(3.0);
+    let error = check_conditions(&project, &arc, &corner).expect_err("a 3.3 V library passed at 3.0 V on temperature and VCCD alone").message;
+    assert!(error.contains("kit.voltage_map maps vdd 0 times"), "{error}");
 }
 
 // ---- Edge measures ---------------------------------------------------------

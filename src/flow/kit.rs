@@ -37,8 +37,10 @@ pub fn kit_arc(project: &Project, kit: &KitCorner) -> Result<Arc> {
 }
 
 /// Refuses a library whose nom_temperature or voltage_map differs from the
-/// corner it is compared at.
+/// corner it is compared at. The spec file's map is checked again here,
+/// since a project built in code has not passed read_spec.
 pub fn check_conditions(project: &Project, arc: &Arc, corner: &Corner) -> Result<()> {
+    config::check_voltage_map(&project.spec.kit.voltage_map)?;
     let temp = corner.temp()?;
     if (arc.temperature - temp).abs() > 1e-6 {
         return Err(fail!("library {} is at nom_temperature {} C, corner {} at {temp} C", arc.library, arc.temperature, corner.name));

@@ -315,9 +315,12 @@ file's [kit] table, and the model column that the same process models build.
 The tt corner is typ's own, while ss and ff differ from min and max in
 temperature and supplies. The bench refuses a library whose nom_temperature
 or whose VDDIO and VCCD in its voltage_map differ from the corner it is
-compared at. No IBIS model is built at a kit corner. The bench takes the
-combinational arc of pin PAD from OUT whose when condition is the bench's
-drive mode (!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW). Each run, from
+compared at. The spec file's [kit.voltage_map] names the supply of each
+corner level, and a spec file that maps vdd or vccd to no supply or to two
+is refused, so that neither level goes unchecked. No IBIS model is built at
+a kit corner. The bench takes the combinational arc of pin PAD from OUT
+whose when condition is the bench's drive mode
+(!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW). Each run, from
 decks/kit.ctl, ramps OUT over the table's first input transition into a
 capacitor at the pad equal to an index_2 point less the PAD pin
 capacitance, for every point whose capacitor lies within the spec file's
