@@ -273,7 +273,8 @@ pub struct KitSpec {
     pub pin: String,
     pub related_pin: String,
     pub when: String,
-    /// Loads are the index_2 points up to this one, farads.
+    /// Largest capacitor at the pad, an index_2 point less the PAD pin
+    /// capacitance, farads.
     pub load_limit: f64,
     /// Latest end of a run, seconds.
     pub stop: f64,
