@@ -11,7 +11,7 @@ use serde::Deserialize;
 
 use crate::error::Result;
 use crate::fail;
-use crate::left_out::{self, Gate};
+use crate::ibis::Column;
 use crate::netlist::Source;
 
 // ---- Value ranges ----------------------------------------------------------
@@ -306,6 +306,50 @@ pub struct LeftOut {
     pub run:    String,
 }
 
+impl LeftOut {
+    /// The column the entry leaves out: min or max, never typ, the one IBIS
+    /// never lets stand NA.
+    pub fn column(&self) -> Result<Column> {
+        match Column::from_name(&self.corner) {
+            Some(Column::Typ) => Err(fail!("typ cannot be left out; its column must hold data")),
+            Some(column) => Ok(column),
+            None => Err(fail!("corner '{}' is none of min and max", self.corner)),
+        }
+    }
+}
+
+/// A gate of the model that a column can miss, by its [[spec]] row's name.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Gate {
+    /// Median error of the transistor netlist against the kit's table, at
+    /// the kit corner of the column's process.
+    KitMedian,
+}
+
+impl Gate {
+    pub const ALL: [Gate; 1] = [Gate::KitMedian];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Gate::KitMedian => "kit_median",
+        }
+    }
+
+    pub fn unit(self) -> &'static str {
+        match self {
+            Gate::KitMedian => "%",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Option<Gate> {
+        Gate::ALL.into_iter().find(|gate| gate.name() == name)
+    }
+
+    pub fn names() -> String {
+        Gate::ALL.map(Gate::name).join(", ")
+    }
+}
+
 #[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ModelSpec {
@@ -448,7 +492,7 @@ fn spec_ranges(spec: &Spec) -> Vec<(&'static str, f64, Range)> {
 fn check_left_out(entries: &[LeftOut]) -> Result<()> {
     for (index, entry) in entries.iter().enumerate() {
         let what = format!("model.left_out entry {}", index + 1);
-        left_out::column_of(entry).map_err(|e| e.context(&what))?;
+        entry.column().map_err(|e| e.context(&what))?;
         if Gate::from_name(&entry.gate).is_none() {
             return Err(fail!("{what}: gate '{}' is no gate of the model; the gates are {}", entry.gate, Gate::names()));
         }

@@ -3,44 +3,10 @@
 // Corners left out of the written model
 // ---------------------------------------------------------------------------
 
-use crate::config::LeftOut;
+use crate::config::{Gate, LeftOut};
 use crate::error::Result;
 use crate::fail;
 use crate::ibis::Column;
-
-// ---- Gates -----------------------------------------------------------------
-
-/// A gate of the model that a column can miss, by its [[spec]] row's name.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Gate {
-    /// Median error of the transistor netlist against the kit's table, at
-    /// the kit corner of the column's process.
-    KitMedian,
-}
-
-impl Gate {
-    pub const ALL: [Gate; 1] = [Gate::KitMedian];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Gate::KitMedian => "kit_median",
-        }
-    }
-
-    pub fn unit(self) -> &'static str {
-        match self {
-            Gate::KitMedian => "%",
-        }
-    }
-
-    pub fn from_name(name: &str) -> Option<Gate> {
-        Gate::ALL.into_iter().find(|gate| gate.name() == name)
-    }
-
-    pub fn names() -> String {
-        Gate::ALL.map(Gate::name).join(", ")
-    }
-}
 
 // ---- Outcomes --------------------------------------------------------------
 
@@ -67,21 +33,11 @@ impl Outcome {
     }
 }
 
-/// The column an entry leaves out: min or max, never typ, the one IBIS
-/// never lets stand NA.
-pub fn column_of(entry: &LeftOut) -> Result<Column> {
-    match Column::from_name(&entry.corner) {
-        Some(Column::Typ) => Err(fail!("typ cannot be left out; its column must hold data")),
-        Some(column) => Ok(column),
-        None => Err(fail!("corner '{}' is none of min and max", entry.corner)),
-    }
-}
-
 /// The columns that the spec file leaves out, in typ, min, max order.
 pub fn columns(entries: &[LeftOut]) -> Result<Vec<Column>> {
     let mut columns = Vec::new();
     for entry in entries {
-        let column = column_of(entry)?;
+        let column = entry.column()?;
         if !columns.contains(&column) {
             columns.push(column);
         }

@@ -3,11 +3,11 @@
 // Model report sections and text wrapping
 // ---------------------------------------------------------------------------
 
-use crate::config::{LeftOut, OptionSet, Spec};
+use crate::config::{Gate, LeftOut, OptionSet, Spec};
 use crate::correlate::liberty::Arc;
 use crate::error::Result;
 use crate::fail;
-use crate::left_out::{self, Gate, Outcome};
+use crate::left_out::{self, Outcome};
 use crate::figures::{self, Figure};
 use crate::playback::dc::{self, DcPoint};
 use crate::playback::EdgePlayback;

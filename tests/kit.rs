@@ -5,13 +5,13 @@
 
 use std::path::{Path, PathBuf};
 
+use runway_ibis::config::{Corner, Gate};
 use runway_ibis::correlate::kit::{self, Figure, KitPoint};
 use runway_ibis::correlate::liberty::{self, Arc, ArcQuery, Table, Thresholds};
-use runway_ibis::config::Corner;
 use runway_ibis::extract::vt::Trace;
 use runway_ibis::flow::kit::check_conditions;
 use runway_ibis::ibis::Column;
-use runway_ibis::left_out::{self, Gate, Outcome};
+use runway_ibis::left_out::{self, Outcome};
 use runway_ibis::measure;
 use runway_ibis::project::Project;
 

@@ -7,8 +7,9 @@ mod common;
 
 use std::fs;
 
+use runway_ibis::config::Gate;
 use runway_ibis::ibis::Column;
-use runway_ibis::left_out::{self, Gate};
+use runway_ibis::left_out;
 use runway_ibis::project::Project;
 
 fn read(path: &str) -> String {

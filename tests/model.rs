@@ -12,11 +12,10 @@ use runway_ibis::extract::iv::{self, State};
 use runway_ibis::extract::vt::{self, Trace, Verdict};
 use runway_ibis::figures;
 use runway_ibis::flow;
-use runway_ibis::project::{self, CornerRun};
+use runway_ibis::project::{self, CornerRun, Hold};
 use runway_ibis::ibis::{self, Column, IvKind};
 use runway_ibis::ngspice::binding::Values;
 use runway_ibis::ngspice::worker::{run_tasks, Task};
-use runway_ibis::playback::Hold;
 use runway_ibis::playback::solve;
 
 mod common;

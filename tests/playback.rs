@@ -9,12 +9,12 @@ use std::path::{Path, PathBuf};
 use runway_ibis::extract::iv::{single, State};
 use runway_ibis::figures;
 use runway_ibis::flow;
-use runway_ibis::project::{CornerData, CornerRun, Project};
+use runway_ibis::project::{CornerData, CornerRun, DcLoad, Hold, Project};
 use runway_ibis::ibis::{self, Column, IbisFile, IvKind};
 use runway_ibis::ngspice::worker::{run_tasks, Outcome};
 use runway_ibis::ngspice::Analysis;
-use runway_ibis::playback::dc::{DcLoad, DcPoint};
-use runway_ibis::playback::{self, Buffer, Hold, Pairs};
+use runway_ibis::playback::dc::DcPoint;
+use runway_ibis::playback::{self, Buffer, Pairs};
 
 mod common;
 

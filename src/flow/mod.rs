@@ -15,14 +15,14 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use crate::cache::Cache;
-use crate::config::Corner;
+use crate::config::{Corner, Gate};
 use crate::error::Result;
 use crate::fail;
 use crate::figures;
 use crate::netlist;
 use crate::correlate::liberty::Arc;
 use crate::ibis::Column;
-use crate::left_out::{self, Gate, Outcome};
+use crate::left_out::{self, Outcome};
 use crate::project::{self, CornerData, CornerRun, KitResult, Project};
 use crate::report;
 

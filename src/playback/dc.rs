@@ -8,38 +8,11 @@ use crate::error::Result;
 use crate::extract::iv::State;
 use crate::fail;
 use crate::pick::worst;
+use crate::project::DcLoad;
 
-use super::{Buffer, Hold};
+use super::Buffer;
 
 // ---- Loads -----------------------------------------------------------------
-
-/// A driver state into a resistor that ends at ground or at VDDIO.
-#[derive(Clone, Debug, PartialEq)]
-pub struct DcLoad {
-    pub state: State,
-    pub ohms: f64,
-    pub to_vdd: bool,
-}
-
-impl DcLoad {
-    pub fn name(&self) -> String {
-        format!("{}_{}ohm_to_{}", self.state.name(), self.ohms, if self.to_vdd { "vddio" } else { "gnd" })
-    }
-
-    /// Name of the operating point into this load, in the transistor
-    /// session and in the playback circuit alike.
-    pub fn analysis(&self) -> String {
-        format!("dc_{}", self.name())
-    }
-
-    pub fn termination(&self, vdd: f64) -> f64 {
-        if self.to_vdd { vdd } else { 0.0 }
-    }
-
-    pub fn hold(&self, vdd: f64) -> Hold {
-        Hold::Resistor { ohms: self.ohms, termination: self.termination(vdd) }
-    }
-}
 
 /// Every load of the spec file, driver low and high.
 pub fn loads(spec: &DcPlaybackSpec) -> Vec<DcLoad> {
@@ -143,6 +116,7 @@ pub fn summarise(points: &[DcPoint], bound: f64) -> Result<DcSummary> {
 mod tests {
     use super::*;
     use crate::ibis::{Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
+    use crate::project::Hold;
 
     fn typ(value: f64) -> Triple {
         Triple { typ: Some(value), min: None, max: None }

@@ -18,7 +18,7 @@ use crate::fail;
 use crate::ibis::{Column, Edge, IbisFile, IvKind, IvTable};
 use crate::ngspice::worker::Task;
 use crate::ngspice::{Analysis, Job};
-use crate::project::Project;
+use crate::project::{Hold, Project, CLOSED, OPEN};
 
 // ---- Buffer of one column --------------------------------------------------
 
@@ -237,29 +237,6 @@ pub fn task(project: &Project, buffer: &Buffer, pairs: &Pairs, label: &str, fold
 
 // ---- Operating points ------------------------------------------------------
 
-/// How an operating point holds the pad: through the sweep switch at a
-/// voltage, or into a resistor to a termination voltage.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Hold {
-    Pad { volts: f64 },
-    Resistor { ohms: f64, termination: f64 },
-}
-
-const CLOSED: f64 = 1e-6;
-const OPEN: f64 = 1e15;
-
-impl Hold {
-    /// Switch values of decks/op.ctl and decks/playback_op.ctl.
-    pub fn values(self) -> [(&'static str, f64); 4] {
-        match self {
-            Hold::Pad { volts } => [("sweep", CLOSED), ("bias", volts), ("fixture", OPEN), ("termination", 0.0)],
-            Hold::Resistor { ohms, termination } => {
-                [("sweep", OPEN), ("bias", 0.0), ("fixture", ohms), ("termination", termination)]
-            }
-        }
-    }
-}
-
 /// An operating point of the playback circuit from decks/playback_op.ctl.
 pub fn operating_point(template: &str, name: &str, state: State, hold: Hold) -> Result<Analysis> {
     let (pullup, pulldown) = coefficients(state);
@@ -364,17 +341,5 @@ mod tests {
         let error = render_table(&pulldown(), Column::Min).expect_err("NA at 0 V");
         assert!(error.message.contains("NA at 0 V in the min column"), "{error}");
         assert!(render_table(&pulldown(), Column::Max).is_err());
-    }
-
-    #[test]
-    fn hold_values_close_one_switch() {
-        assert_eq!(
-            Hold::Pad { volts: 1.2 }.values(),
-            [("sweep", 1e-6), ("bias", 1.2), ("fixture", 1e15), ("termination", 0.0)]
-        );
-        assert_eq!(
-            Hold::Resistor { ohms: 25.0, termination: 3.3 }.values(),
-            [("sweep", 1e15), ("bias", 0.0), ("fixture", 25.0), ("termination", 3.3)]
-        );
     }
 }
