@@ -9,7 +9,7 @@ use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
-use crate::kit::{self, KitError};
+use crate::kit_files::{self, KitError};
 
 const MODEL_LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
 
@@ -363,7 +363,7 @@ fn section_lines<'a>(
 // ---- Kit header ------------------------------------------------------------
 
 pub fn model_library_path(kit: &str) -> Result<PathBuf, DeckError> {
-    kit::environment_kit_file(kit, Path::new(MODEL_LIBRARY)).map_err(DeckError::Kit)
+    kit_files::environment_kit_file(kit, Path::new(MODEL_LIBRARY)).map_err(DeckError::Kit)
 }
 
 fn number(name: &str, value: &toml::Value) -> Result<String, DeckError> {

@@ -13,7 +13,7 @@ pub mod figures;
 pub mod flow;
 pub mod gate_guard;
 pub mod ibis;
-pub mod kit;
+pub mod kit_files;
 pub mod left_out;
 pub mod measure;
 pub mod netlist;

@@ -10,7 +10,7 @@ use clap::{Args, Parser, Subcommand};
 
 use runway_ibis::error::{Error, Result};
 use runway_ibis::flow::{self, MainOptions};
-use runway_ibis::{gate_guard, kit, netlist};
+use runway_ibis::{gate_guard, kit_files, netlist};
 
 // ---- Command line ----------------------------------------------------------
 
@@ -53,7 +53,7 @@ enum Command {
     /// from its layout
     Netlist {
         /// Kit to read the cell from
-        #[arg(long, value_name = "KIT", default_value = kit::SKY130)]
+        #[arg(long, value_name = "KIT", default_value = kit_files::SKY130)]
         kit: String,
         /// Netlist source: plain (the kit's netlist) or extracted (magic)
         #[arg(long, value_name = "SOURCE", default_value = "plain")]

@@ -9,7 +9,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use runway_ibis::deck::{self, DeckError};
-use runway_ibis::kit::KitError;
+use runway_ibis::kit_files::KitError;
 use runway_ibis::netlist::{self, NetlistError};
 
 const OPATH:          &str  = "sky130_fd_io__gpiov2_opath";

@@ -24,7 +24,7 @@ use crate::project::{self, CornerRun, KitCorner, KitResult, Project};
 /// The arc that the spec file names, from a kit corner's own Liberty file.
 pub fn kit_arc(project: &Project, kit: &KitCorner) -> Result<Arc> {
     let spec = &project.spec.kit;
-    let path = crate::kit::environment_kit_file(&project.spec.cell.kit, Path::new(&kit.library)).map_err(|e| fail!("kit bench: {e}"))?;
+    let path = crate::kit_files::environment_kit_file(&project.spec.cell.kit, Path::new(&kit.library)).map_err(|e| fail!("kit bench: {e}"))?;
     let query = ArcQuery {
         cell:        spec.cell.clone(),
         pin:         spec.pin.clone(),

@@ -214,7 +214,7 @@ impl SignoffVariables {
 /// The embedded default that every sign-off bench reads, its kit served.
 fn bench_project(root: &Path) -> Result<Project> {
     let project = Project::load(root, Path::new("corners/sky130.toml"), Path::new("specs/sky130_gpiov2.toml"), Path::new("options/default.toml"))?;
-    crate::kit::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
+    crate::kit_files::served(&project.spec.cell.kit).map_err(|e| fail!("{e}"))?;
     Ok(project)
 }
 

@@ -15,7 +15,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 use serde::Deserialize;
 
-use crate::kit::KitError;
+use crate::kit_files::KitError;
 
 pub use plain::{
     HEADER, extract_cell, kit_netlist_path, kit_netlist_path_in, subcircuit_names, subcircuit_ports,

@@ -1,6 +1,6 @@
 // ---------------------------------------------------------------------------
-// kit.rs
-// Where the process kit's files are found
+// kit_files.rs
+// Finding the process kit's files under $PDK_ROOT
 // ---------------------------------------------------------------------------
 
 use std::ffi::OsString;
