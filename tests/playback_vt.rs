@@ -13,8 +13,8 @@ use runway_ibis::ibis::{self, Column, Edge, IbisFile, IvKind};
 use runway_ibis::ngspice::worker::run_tasks;
 use runway_ibis::playback::dc::solve_level;
 use runway_ibis::playback::solve::{self, Coefficients};
-use runway_ibis::playback::{self, Buffer, EdgePlayback, Hold, Switches};
-use runway_ibis::project::{CornerRun, Project};
+use runway_ibis::playback::{self, Buffer, EdgePlayback, Switches};
+use runway_ibis::project::{CornerRun, Hold, Project};
 
 mod common;
 

@@ -6,7 +6,6 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::config::Gate;
 use crate::error::Result;
 use crate::extract::iv::{self, Selection};
 use crate::fail;
