@@ -495,8 +495,8 @@ it.
    * - F4
      - The fixture candidates came from runs into the correlation loads.
      - open
-     - The tuning loads and the study wait for the load runs (pending row
-       runway-ibis:fixture_choice).
+     - The tuning loads and the stage fit over them wait for the load runs
+       (pending row runway-ibis:stage_fit).
    * - F5
      - A full model at the kit's ff corner needs about 98 clamp rows at
        75 mA steps.

@@ -45,6 +45,9 @@ fn every_left_out_column_stands_on_the_pending_list_with_its_figure() {
         let row = pending.lines().find(|line| line.split_whitespace().next() == Some(key.as_str())).unwrap_or_else(|| panic!("no pending row {key}"));
         let unit = Gate::from_name(&entry.gate).expect("a gate").unit();
         assert!(row.contains(&format!("{:.2}{unit}", entry.figure)), "{key} lacks the figure {}{unit}: {row}", entry.figure);
+        // Both name the run that measured the figure by its commit
+        let commit = entry.run.split_once("commit ").and_then(|(_, rest)| rest.split([',', ' ', ')']).next()).expect("the entry's run names a commit");
+        assert!(row.contains(&format!("commit {commit}")), "{key} names another run than the entry's commit {commit}: {row}");
     }
     for line in pending.lines().filter(|line| line.starts_with("runway-ibis:left_out_")) {
         let key = line.split_whitespace().next().expect("a key");

@@ -36,9 +36,10 @@ The stage files call src/project.rs, which holds the project, its corner
 runs and session decks, and the modules that hold no stage (src/extract/,
 src/ibis/, src/ngspice/, src/playback/, src/correlate/, src/measure.rs,
 src/left_out.rs, src/figures.rs and src/report.rs). No stage calls another stage or the
-commands. [Test Load] and [Test Data], the load runs, the correlation into
-cap and line loads, the baseline and drift, and the bench runner are not
-built yet. signoff/pending lists each of them.
+commands. The stages of the output stage, the load runs and the stage fit,
+the [Driver Schedule], [Test Load] and [Test Data], the correlation into cap
+and line loads, the baseline and drift, and the bench runner are not built
+yet. signoff/pending lists each of them.
 
 ## 2. Cell under test
 
@@ -881,6 +882,30 @@ crossings gain from a finer step. With the rows alone the worst error is
 solve at min needs 21,395 steps over its 21.4 ns edge, past the spec file's
 axis_limit of 20,000, and fails by name. The spec file keeps 2 ps, the step
 that architecture section 7 measured.
+
+### 5.10 Driver at rest
+
+tests/playback_vt.rs, parsed_tables_at_rest_into_an_open_pad_sit_on_each_rail,
+plays each column of the parsed three-corner file into an open pad, driven
+low and driven high, and bounds each level at 0.1 mV from its rail. The
+table gives its levels on the code of commit 6076e96, whose tables had no
+row at 0 V, and on commit 340d07d, where every table keeps that row. Levels
+are in mV, above ground when driven low and below vdd when driven high.
+
+| corner | low, 6076e96 | high, 6076e96 | low, 340d07d | high, 340d07d |
+|---|---|---|---|---|
+| typ | 1.0417 | 2.9726 | 0.0000 | 0.0000 |
+| min | 2.0873 | 3.8355 | -0.0002 | 0.0016 |
+| max | 0.4286 | 2.0958 | 0.0000 | 0.0000 |
+
+The rows add one to each of [Pulldown] (33 rows), [Pullup] (32) and
+[GND Clamp] (90), while [POWER Clamp] already ended at 0 V (52). In the
+main job of the same tree the DC playback into loads that pull toward the
+driven rail, such as driven low into 1000 ohm to ground, moved from 0.33 to
+2.05 mV off the transistor level to below 1 uV. Loads that pull the other
+way moved by up to 2.03 mV, most driven high into 1000 ohm to ground at min
+(3.47 to 1.44 mV), and the worst error at min fell from 7.44 to 7.27 mV
+(driven low into 25 ohm to VDDIO).
 
 ## 6. Sign-off
 
