@@ -8,7 +8,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 
-use crate::config::{self, Corner, OptionSet, Spec};
+use crate::config::{self, Corner, Spec};
+use crate::options::{self, OptionSet};
 use crate::correlate::kit::{KitPoint, Summary};
 use crate::deck;
 use crate::error::Result;
@@ -19,6 +20,7 @@ use crate::fail;
 use crate::ibis::{self, Column, Edge, Triple};
 use crate::netlist::{self, Source};
 use crate::ngspice::worker::Task;
+use crate::loads::{DcLoad, Hold};
 use crate::ngspice::{Analysis, Job};
 
 // ---- Inputs ----------------------------------------------------------------
@@ -47,7 +49,7 @@ impl Project {
     pub fn load(root: &Path, corners: &Path, spec: &Path, options: &Path) -> Result<Project> {
         let corners = config::read_corners(&root.join(corners))?;
         let spec = config::read_spec(&root.join(spec))?;
-        let options = config::read_options(&root.join(options))?;
+        let options = options::read_options(&root.join(options))?;
         let read = |name: &str| {
             let path = root.join("decks").join(name);
             fs::read_to_string(&path).map_err(|e| fail!("{}: {e}", path.display()))
@@ -207,61 +209,6 @@ impl Project {
         put("oe_n", format!("{}", levels.oe_n_off));
         put("out", format!("{}", levels.out_low));
         deck::fill(&self.template, &values).map_err(|e| fail!("decks/session.cir: {e}"))
-    }
-}
-
-// ---- Pad holds and loads ---------------------------------------------------
-
-/// How an operating point holds the pad: through the sweep switch at a
-/// voltage, or into a resistor to a termination voltage. The transistor
-/// session and the playback circuit share the switches of decks/loads.cir.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Hold {
-    Pad { volts: f64 },
-    Resistor { ohms: f64, termination: f64 },
-}
-
-/// Switch resistances of decks/loads.cir, closed and open, ohms.
-pub const CLOSED: f64 = 1e-6;
-pub const OPEN: f64 = 1e15;
-
-impl Hold {
-    /// Switch values of decks/op.ctl and decks/playback_op.ctl.
-    pub fn values(self) -> [(&'static str, f64); 4] {
-        match self {
-            Hold::Pad { volts } => [("sweep", CLOSED), ("bias", volts), ("fixture", OPEN), ("termination", 0.0)],
-            Hold::Resistor { ohms, termination } => {
-                [("sweep", OPEN), ("bias", 0.0), ("fixture", ohms), ("termination", termination)]
-            }
-        }
-    }
-}
-
-/// A driver state into a resistor that ends at ground or at VDDIO.
-#[derive(Clone, Debug, PartialEq)]
-pub struct DcLoad {
-    pub state: State,
-    pub ohms: f64,
-    pub to_vdd: bool,
-}
-
-impl DcLoad {
-    pub fn name(&self) -> String {
-        format!("{}_{}ohm_to_{}", self.state.name(), self.ohms, if self.to_vdd { "vddio" } else { "gnd" })
-    }
-
-    /// Name of the operating point into this load, in the transistor
-    /// session and in the playback circuit alike.
-    pub fn analysis(&self) -> String {
-        format!("dc_{}", self.name())
-    }
-
-    pub fn termination(&self, vdd: f64) -> f64 {
-        if self.to_vdd { vdd } else { 0.0 }
-    }
-
-    pub fn hold(&self, vdd: f64) -> Hold {
-        Hold::Resistor { ohms: self.ohms, termination: self.termination(vdd) }
     }
 }
 
@@ -572,7 +519,7 @@ pub struct KitResult {
 
 #[cfg(test)]
 mod tests {
-    use super::{write_unchanged, Hold};
+    use super::write_unchanged;
 
     // Two threads building tasks of one corner rewrite its deck while
     // workers read it; a reader must never see a partial deck.
@@ -604,17 +551,5 @@ mod tests {
             }
         });
         let _ = std::fs::remove_dir_all(&folder);
-    }
-
-    #[test]
-    fn hold_values_close_one_switch() {
-        assert_eq!(
-            Hold::Pad { volts: 1.2 }.values(),
-            [("sweep", 1e-6), ("bias", 1.2), ("fixture", 1e15), ("termination", 0.0)]
-        );
-        assert_eq!(
-            Hold::Resistor { ohms: 25.0, termination: 3.3 }.values(),
-            [("sweep", 1e15), ("bias", 0.0), ("fixture", 25.0), ("termination", 3.3)]
-        );
     }
 }

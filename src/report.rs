@@ -3,7 +3,8 @@
 // Model report sections and text wrapping
 // ---------------------------------------------------------------------------
 
-use crate::config::{Gate, LeftOut, OptionSet, Spec};
+use crate::config::{Gate, LeftOut, Spec};
+use crate::options::OptionSet;
 use crate::correlate::liberty::Arc;
 use crate::error::Result;
 use crate::fail;

@@ -8,7 +8,8 @@ use std::fs;
 use std::hash::{Hash, Hasher};
 use std::path::{Path, PathBuf};
 
-use runway_ibis::config::{self, parse_corners, read_corners, read_options, read_spec};
+use runway_ibis::config::{self, parse_corners, read_corners, read_spec};
+use runway_ibis::options::{self, read_options};
 use runway_ibis::netlist::Source;
 use runway_ibis::project::{self, KitCorner, Project};
 
@@ -464,6 +465,6 @@ fn canonical_option_set_follows_reltol() {
     assert!(tighter.canonical().contains("reltol=0.0011"), "{}", tighter.canonical());
 
     // The name does not decide any result, so it stays out of the key.
-    let renamed = config::OptionSet { name: "renamed".to_string(), ..options.clone() };
+    let renamed = options::OptionSet { name: "renamed".to_string(), ..options.clone() };
     assert_eq!(renamed.canonical(), options.canonical());
 }

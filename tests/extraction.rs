@@ -13,7 +13,8 @@ use runway_ibis::netlist::extracted::{self, Extraction};
 use runway_ibis::netlist::{self, NetlistError, Source};
 use runway_ibis::ngspice::session::LOG;
 use runway_ibis::ngspice::worker::run_tasks;
-use runway_ibis::project::{self, Hold};
+use runway_ibis::loads::Hold;
+use runway_ibis::project;
 
 use common::{EXTRACTED_CELL, executable, project, root, source_netlist};
 

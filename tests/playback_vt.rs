@@ -14,7 +14,8 @@ use runway_ibis::ngspice::worker::run_tasks;
 use runway_ibis::playback::dc::solve_level;
 use runway_ibis::playback::solve::{self, Coefficients};
 use runway_ibis::playback::{self, Buffer, EdgePlayback, Switches};
-use runway_ibis::project::{CornerRun, Hold, Project};
+use runway_ibis::loads::Hold;
+use runway_ibis::project::{CornerRun, Project};
 
 mod common;
 

@@ -16,7 +16,8 @@ use crate::fail;
 use crate::ibis::{self, Edge, Ramp, WaveformRow, WaveformTable};
 use crate::ngspice::{Analysis, Until};
 use crate::ngspice::worker::{self, Outcome, Task};
-use crate::project::{self, CornerData, CornerRun, Hold, Part, Project, Settled, Transient};
+use crate::loads::Hold;
+use crate::project::{self, CornerData, CornerRun, Part, Project, Settled, Transient};
 
 // ---- Analyses --------------------------------------------------------------
 

@@ -8,7 +8,7 @@ use crate::error::Result;
 use crate::extract::iv::State;
 use crate::fail;
 use crate::pick::worst;
-use crate::project::DcLoad;
+use crate::loads::DcLoad;
 
 use super::Buffer;
 
@@ -116,7 +116,7 @@ pub fn summarise(points: &[DcPoint], bound: f64) -> Result<DcSummary> {
 mod tests {
     use super::*;
     use crate::ibis::{Column, IbisFile, IvKind, IvRow, IvTable, Model, Pin, Triple};
-    use crate::project::Hold;
+    use crate::loads::Hold;
 
     fn typ(value: f64) -> Triple {
         Triple { typ: Some(value), min: None, max: None }

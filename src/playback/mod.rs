@@ -18,7 +18,8 @@ use crate::fail;
 use crate::ibis::{Column, Edge, IbisFile, IvKind, IvTable};
 use crate::ngspice::worker::Task;
 use crate::ngspice::{Analysis, Job};
-use crate::project::{Hold, Project, CLOSED, OPEN};
+use crate::loads::{Hold, CLOSED, OPEN};
+use crate::project::Project;
 
 // ---- Buffer of one column --------------------------------------------------
 

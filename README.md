@@ -35,7 +35,8 @@ runs in a worker process of its own, with one thread and its own run folder.
 The stage files call src/project.rs, which holds the project, its corner
 runs and session decks, and the modules that hold no stage (src/extract/,
 src/ibis/, src/ngspice/, src/playback/, src/correlate/, src/measure.rs,
-src/left_out.rs, src/figures.rs and src/report.rs). No stage calls another stage or the
+src/config.rs, src/options.rs, src/loads.rs, src/kit_files.rs,
+src/left_out.rs, src/gate_guard.rs, src/figures.rs and src/report.rs). No stage calls another stage or the
 commands. The stages of the output stage, the load runs and the stage fit,
 the [Driver Schedule], [Test Load] and [Test Data], the correlation into cap
 and line loads, the baseline and drift, and the bench runner are not built
@@ -831,7 +832,10 @@ at ss over 20 points. Its load limit applied to index_2 at 90.3044 pF, the
 tt table's sixth point, and the ss table's sixth point of 90.3502 pF lay
 past it by the 46 fF that the ss pin capacitance adds, though the capacitor
 at the pad was the same 89.19 pF. The limit now applies to that capacitor, so every corner
-runs the same six loads, and the median came to 15.72%.
+runs the same six loads, and the median came to 15.72%. The main job of
+commit b054171 gave the same three medians, its kit runs served by the cache
+that the same decks had filled, and the spec file's entry and the pending
+row name that run.
 
 ### 5.9 Fixture playback
 
