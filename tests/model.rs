@@ -314,30 +314,39 @@ fn whole_pad_stops_on_the_esd_device_bin() {
 
 // ---- Bench inputs ----------------------------------------------------------
 
-fn bench_command(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Command {
+/// The `model` bench started from a root at a corner, as signoff starts it.
+fn bench_at(root: &Path, corner: &str, vdd: &str, temp: &str, folder: &Path, header: &Path, netlist: &Path) -> std::process::Command {
     let mut command = std::process::Command::new(executable());
     command
         .arg("model")
-        .current_dir(root())
-        .env("SIGNOFF_CORNER", "min")
+        .current_dir(root)
+        .env("SIGNOFF_CORNER", corner)
         .env("SIGNOFF_VDD", vdd)
-        .env("SIGNOFF_TEMP", "125")
+        .env("SIGNOFF_TEMP", temp)
         .env("SIGNOFF_HEADER", header)
         .env("SIGNOFF_NETLIST", netlist)
         .env("SIGNOFF_DIR", folder);
     command
 }
 
+fn bench_command(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Command {
+    bench_at(&root(), "min", vdd, "125", folder, header, netlist)
+}
+
 fn bench(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Output {
     bench_command(folder, header, netlist, vdd).output().expect("bench starts")
 }
 
-fn min_header(project: &project::Project, folder: &Path) -> PathBuf {
-    let min = project.corners.iter().find(|c| c.name == "min").expect("min corner");
+fn corner_header(project: &project::Project, folder: &Path, name: &str) -> PathBuf {
+    let corner = project.corners.iter().find(|c| c.name == name).expect("corner");
     let header = folder.join("header.spice");
-    fs::write(&header, deck::kit_header(&project.spec.cell.kit, &min.name, &min.process, &min.temp, &min.header_params()).expect("header"))
-        .expect("header written");
+    let text = deck::kit_header(&project.spec.cell.kit, &corner.name, &corner.process, &corner.temp, &corner.header_params()).expect("header");
+    fs::write(&header, text).expect("header written");
     header
+}
+
+fn min_header(project: &project::Project, folder: &Path) -> PathBuf {
+    corner_header(project, folder, "min")
 }
 
 // Design review R5: two bench runs at once, each in its own $SIGNOFF_DIR,
@@ -439,20 +448,8 @@ fn bench_whose_rising_solve_is_refused_fails_without_its_figures() {
     let shipped = fs::read_to_string(root().join("specs/sky130_gpiov2.toml")).expect("spec file");
     let line = shipped.lines().find(|l| l.trim_start().starts_with("axis_limit")).expect("axis_limit line");
     let copy = root_with_spec(&folder, &shipped.replacen(line, &format!("axis_limit = {limit}"), 1));
-    let header = folder.join("header.spice");
-    fs::write(&header, deck::kit_header(&project.spec.cell.kit, &max.corner.name, &max.corner.process, &max.corner.temp, &max.corner.header_params()).expect("header"))
-        .expect("header written");
-    let output = std::process::Command::new(executable())
-        .arg("model")
-        .current_dir(&copy)
-        .env("SIGNOFF_CORNER", "max")
-        .env("SIGNOFF_VDD", "3.6")
-        .env("SIGNOFF_TEMP", "-40")
-        .env("SIGNOFF_HEADER", &header)
-        .env("SIGNOFF_NETLIST", &max.netlist)
-        .env("SIGNOFF_DIR", folder.join("bench"))
-        .output()
-        .expect("bench starts");
+    let header = corner_header(&project, &folder, "max");
+    let output = bench_at(&copy, "max", "3.6", "-40", &folder.join("bench"), &header, &max.netlist).output().expect("bench starts");
     let (stdout, stderr) = (String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     println!("rising {rising} steps, falling {falling}, limit {limit}\nstdout:\n{stdout}\nstderr:\n{stderr}");
     assert!(!output.status.success(), "the bench exited 0 without its rising figures");
