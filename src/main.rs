@@ -45,6 +45,10 @@ enum Command {
     /// Sign-off bench at one corner, run by the `signoff` command
     #[command(after_help = SIGNOFF_VARIABLES)]
     Model,
+    /// Sign-off bench of the model played back into its own fixtures at one
+    /// corner, run by `signoff`
+    #[command(after_help = SIGNOFF_VARIABLES)]
+    Fixture,
     /// Sign-off bench against the kit's Liberty tables at a kit corner, run
     /// by `signoff`
     #[command(after_help = SIGNOFF_VARIABLES)]
@@ -131,6 +135,7 @@ fn dispatch(command: Command) -> Result<()> {
             flow::run_main(&root, &opts, &executable)
         }
         Command::Model => flow::run_bench(&root, &executable),
+        Command::Fixture => flow::run_fixture_bench(&root, &executable),
         Command::Kit => flow::run_kit_bench(&root, &executable),
         Command::Netlist { kit, source, cache, cell, out } => {
             let source = netlist::Source::from_name(&source)

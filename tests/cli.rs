@@ -71,7 +71,7 @@ fn simulator_names_the_loaded_library_and_its_version() {
 #[test]
 fn top_help_lists_the_commands_and_the_kit_variables() {
     let text = help(&["--help"]);
-    for command in ["run", "model", "netlist", "simulator", "gate-guard", "help"] {
+    for command in ["run", "model", "fixture", "kit", "netlist", "simulator", "gate-guard", "help"] {
         assert!(text.lines().any(|line| line.trim_start().starts_with(command)), "no {command} in\n{text}");
     }
     assert!(!text.contains("worker"), "the internal worker command is listed\n{text}");
@@ -91,13 +91,15 @@ fn run_help_names_each_flag_with_its_default() {
 }
 
 #[test]
-fn model_help_names_signoff_and_its_variables() {
-    let text = help(&["model", "--help"]);
-    assert!(text.contains("`signoff`"), "{text}");
-    for variable in ["CORNER", "VDD", "TEMP", "HEADER", "NETLIST", "DIR"] {
-        assert!(text.contains(&format!("SIGNOFF_{variable}")), "no SIGNOFF_{variable} in\n{text}");
+fn bench_help_names_signoff_and_its_variables() {
+    for bench in ["model", "fixture", "kit"] {
+        let text = help(&[bench, "--help"]);
+        assert!(text.contains("`signoff`"), "{bench}: {text}");
+        for variable in ["CORNER", "VDD", "TEMP", "HEADER", "NETLIST", "DIR"] {
+            assert!(text.contains(&format!("SIGNOFF_{variable}")), "{bench}: no SIGNOFF_{variable} in\n{text}");
+        }
+        assert!(text.contains("-h, --help"), "{bench}: {text}");
     }
-    assert!(text.contains("-h, --help"), "{text}");
 }
 
 #[test]
@@ -135,17 +137,16 @@ fn missing_argument_or_command_is_a_usage_error() {
 }
 
 #[test]
-fn model_outside_signoff_is_a_failed_run() {
-    let mut command = runway(&["model"]);
-    for variable in ["CORNER", "VDD", "TEMP", "HEADER", "NETLIST", "DIR"] {
-        command.env_remove(format!("SIGNOFF_{variable}"));
+fn bench_outside_signoff_is_a_failed_run() {
+    for bench in ["model", "fixture"] {
+        let mut command = runway(&[bench]);
+        for variable in ["CORNER", "VDD", "TEMP", "HEADER", "NETLIST", "DIR"] {
+            command.env_remove(format!("SIGNOFF_{variable}"));
+        }
+        let result = output(&mut command);
+        assert_eq!(result.status.code(), Some(FAILED_RUN), "{}", stderr(&result));
+        assert_eq!(stderr(&result), format!("runway-ibis: SIGNOFF_CORNER is not set; the {bench} bench runs under signoff\n"));
     }
-    let result = output(&mut command);
-    assert_eq!(result.status.code(), Some(FAILED_RUN), "{}", stderr(&result));
-    assert_eq!(
-        stderr(&result),
-        "runway-ibis: SIGNOFF_CORNER is not set; the model bench runs under signoff\n"
-    );
 }
 
 /// The kit bench under made-up signoff variables, stopping before any run.

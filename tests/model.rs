@@ -314,11 +314,11 @@ fn whole_pad_stops_on_the_esd_device_bin() {
 
 // ---- Bench inputs ----------------------------------------------------------
 
-/// The `model` bench started from a root at a corner, as signoff starts it.
-fn bench_at(root: &Path, corner: &str, vdd: &str, temp: &str, folder: &Path, header: &Path, netlist: &Path) -> std::process::Command {
+/// A sign-off bench started from a root at a corner, as signoff starts it.
+fn bench_at(bench: &str, root: &Path, corner: &str, vdd: &str, temp: &str, folder: &Path, header: &Path, netlist: &Path) -> std::process::Command {
     let mut command = std::process::Command::new(executable());
     command
-        .arg("model")
+        .arg(bench)
         .current_dir(root)
         .env("SIGNOFF_CORNER", corner)
         .env("SIGNOFF_VDD", vdd)
@@ -330,7 +330,7 @@ fn bench_at(root: &Path, corner: &str, vdd: &str, temp: &str, folder: &Path, hea
 }
 
 fn bench_command(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Command {
-    bench_at(&root(), "min", vdd, "125", folder, header, netlist)
+    bench_at("model", &root(), "min", vdd, "125", folder, header, netlist)
 }
 
 fn bench(folder: &Path, header: &Path, netlist: &Path, vdd: &str) -> std::process::Output {
@@ -350,8 +350,7 @@ fn min_header(project: &project::Project, folder: &Path) -> PathBuf {
 }
 
 // Design review R5: two bench runs at once, each in its own $SIGNOFF_DIR,
-// write their own files and give identical figures, the fixture playback's
-// among them.
+// write their own files and give identical figures.
 #[test]
 fn two_bench_runs_at_once_give_identical_figures() {
     use std::process::Stdio;
@@ -368,7 +367,7 @@ fn two_bench_runs_at_once_give_identical_figures() {
         assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     }
     let figures: Vec<String> = outputs.iter().map(|o| String::from_utf8_lossy(&o.stdout).into_owned()).collect();
-    assert!(figures[0].contains("playback_rising_level_error_ratio = ") && figures[0].contains("playback_falling_timing_ratio = "), "{}", figures[0]);
+    assert!(figures[0].contains("vt_load_line_error_share = ") && figures[0].contains("dc_level_error_ratio = "), "{}", figures[0]);
     assert_eq!(figures[0], figures[1]);
     for name in ["first", "second"] {
         assert!(folder.join(name).join("gpiov2.ibs").is_file(), "{name} wrote no model of its own");
@@ -420,11 +419,11 @@ fn root_with_spec(folder: &Path, spec: &str) -> PathBuf {
     copy
 }
 
-// A refused solve leaves the rising edge without its figures. The bench must
-// then fail as a run, since signoff counts a row without a value as a failed
-// row and its faults check would count that as a catch. At max the rising
-// edge runs longer than the falling one, so an axis limit between the two
-// refuses the rising solve alone.
+// A refused solve leaves the rising edge without its figures. The fixture
+// bench must then fail as a run, since signoff counts a row without a value
+// as a failed row and its faults check would count that as a catch. At max
+// the rising edge runs longer than the falling one, so an axis limit between
+// the two refuses the rising solve alone.
 #[test]
 fn bench_whose_rising_solve_is_refused_fails_without_its_figures() {
     let project = project();
@@ -449,7 +448,7 @@ fn bench_whose_rising_solve_is_refused_fails_without_its_figures() {
     let line = shipped.lines().find(|l| l.trim_start().starts_with("axis_limit")).expect("axis_limit line");
     let copy = root_with_spec(&folder, &shipped.replacen(line, &format!("axis_limit = {limit}"), 1));
     let header = corner_header(&project, &folder, "max");
-    let output = bench_at(&copy, "max", "3.6", "-40", &folder.join("bench"), &header, &max.netlist).output().expect("bench starts");
+    let output = bench_at("fixture", &copy, "max", "3.6", "-40", &folder.join("bench"), &header, &max.netlist).output().expect("bench starts");
     let (stdout, stderr) = (String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     println!("rising {rising} steps, falling {falling}, limit {limit}\nstdout:\n{stdout}\nstderr:\n{stderr}");
     assert!(!output.status.success(), "the bench exited 0 without its rising figures");

@@ -242,31 +242,57 @@ fn bench_runs(root: &Path, bench: &str) -> Result<BenchRuns> {
     Ok(BenchRuns { project, corner: corner_name, folder: signoff.folder, runs })
 }
 
-/// `runway-ibis model`: the sign-off bench at $SIGNOFF_CORNER. It assembles
-/// the three-corner file through the cache and prints its own column.
-pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
-    let BenchRuns { project, corner: corner_name, folder, runs } = bench_runs(root, "model")?;
+/// A sign-off bench's model: the three-corner file assembled through the
+/// cache in $SIGNOFF_DIR and read back, with the index of its own corner.
+struct BenchModel {
+    project: Project,
+    corner:  String,
+    runs:    Vec<CornerRun>,
+    data:    Vec<CornerData>,
+    written: build::Written,
+    index:   usize,
+}
+
+fn bench_model(root: &Path, executable: &Path, bench: &str) -> Result<BenchModel> {
+    let BenchRuns { project, corner, folder, runs } = bench_runs(root, bench)?;
     let data = extract(&project, &runs, executable)?;
     let built = build_model(&project, &runs, &data)?;
     let written = build::write_ibis(&built, &folder.join(&project.spec.cell.file), &left_out::columns(&project.spec.model.left_out)?)?;
-    let index = runs.iter().position(|r| r.corner.name == corner_name).ok_or_else(|| fail!("own corner lost"))?;
-    let (text, parsed) = written.of(runs[index].column);
+    let index = runs.iter().position(|r| r.corner.name == corner).ok_or_else(|| fail!("own corner lost"))?;
     if written.left_out.contains(&runs[index].column) {
-        println!("The {corner_name} column is left out of the released file; its figures come from the complete file.");
+        println!("The {corner} column is left out of the released file; its figures come from the complete file.");
     }
-    let mut column = figures::column_figures(&project.spec, text, parsed, &runs[index], &data[index])?;
-    column.extend(figures::transient_figures(&project.spec, parsed, &runs[index], &data[index])?);
-    let points = dc::play_dc(&project, &written.complete.1, &[(&runs[index], &data[index])], executable)?
+    Ok(BenchModel { project, corner, runs, data, written, index })
+}
+
+/// `runway-ibis model`: the sign-off bench at $SIGNOFF_CORNER. It assembles
+/// the three-corner file through the cache and prints its own column's
+/// I-V, V-t and DC playback figures.
+pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
+    let BenchModel { project, corner, runs, data, written, index } = bench_model(root, executable, "model")?;
+    let (run, own) = (&runs[index], &data[index]);
+    let (text, parsed) = written.of(run.column);
+    let mut column = figures::column_figures(&project.spec, text, parsed, run, own)?;
+    column.extend(figures::transient_figures(&project.spec, parsed, run, own)?);
+    let points = dc::play_dc(&project, &written.complete.1, &[(run, own)], executable)?
         .pop()
-        .ok_or_else(|| fail!("DC playback gave no result at {corner_name}"))?;
+        .ok_or_else(|| fail!("DC playback gave no result at {corner}"))?;
     let (dc, summary) = figures::dc_figures(&project.spec, &points)?;
     column.extend(dc);
     for (name, error) in &summary.misses {
-        eprintln!("DC level past its bound at {corner_name}: {name}, {:.2} mV", error * 1e3);
+        eprintln!("DC level past its bound at {corner}: {name}, {:.2} mV", error * 1e3);
     }
-    // A figure that cannot be computed fails the bench before any figure is
-    // printed. signoff reads a missing figure as a failed row, and its faults
-    // check would count that row as a fault caught with nothing measured.
+    figures::print_figures(&column);
+    Ok(())
+}
+
+/// `runway-ibis fixture`: the sign-off bench of the fixture playback at
+/// $SIGNOFF_CORNER. It solves Ku and Kd of its own column from the parsed
+/// file and plays each waveform table back into its own fixture. It is a
+/// bench of its own, since a fault that stops the solve fails this command
+/// and leaves the `model` bench's rows measured.
+pub fn run_fixture_bench(root: &Path, executable: &Path) -> Result<()> {
+    let BenchModel { project, corner, runs, written, index, .. } = bench_model(root, executable, "fixture")?;
     let results = playback::play_fixtures(&project, &written.complete.1, &[&runs[index]], executable)?;
     let mut played = Vec::new();
     let mut failures = Vec::new();
@@ -276,11 +302,15 @@ pub fn run_bench(root: &Path, executable: &Path) -> Result<()> {
             Err(error) => failures.push(error.message),
         }
     }
-    column.extend(figures::fixture_figures(&project.spec, &played)?);
-    eprint!("{}", report::fixture_report(&project.spec, &[played])?);
+    // A figure that cannot be computed fails the bench, and no figure is
+    // printed. signoff reads a missing figure as a failed row, and its
+    // faults check would count that row as a fault caught with nothing
+    // measured.
     if !failures.is_empty() {
-        return Err(fail!("{} of the fixture playback's edges gave no figures at {corner_name}: {}", failures.len(), failures.join("; ")));
+        return Err(fail!("{} of the fixture playback's edges gave no figures at {corner}: {}", failures.len(), failures.join("; ")));
     }
+    let column = figures::fixture_figures(&project.spec, &played)?;
+    eprint!("{}", report::fixture_report(&project.spec, &[played])?);
     figures::print_figures(&column);
     Ok(())
 }

@@ -101,7 +101,7 @@ instead. The report goes to stdout.
 `runway-ibis --help` lists the commands, and `runway-ibis run --help` lists
 the flags of a run with their defaults. `runway-ibis simulator` prints the
 libngspice that the loader gives a worker and the version it reports, which
-scripts/check prints first and the model report names. The `model` and `kit` commands are
+scripts/check prints first and the model report names. The `model`, `fixture` and `kit` commands are
 the sign-off benches and run only under `signoff`, which sets their
 SIGNOFF_* variables. `runway-ibis netlist --source extracted CELL OUT`
 writes one cell's netlist by either source. `runway-ibis gate-guard` is the
@@ -974,7 +974,8 @@ spec file's [model] left_out. The plain figures are reported under no row,
 and the plain source stands on signoff/pending as runway-ibis:plain_source
 with its measured median.
 
-The `model` bench also solves Ku and Kd of its own column from the parsed
+The `fixture` bench builds the same three-corner file through the cache in
+its own $SIGNOFF_DIR, solves Ku and Kd of its own column from the parsed
 file, plays each waveform table back into its own fixture, and prints the
 fixture playback section of the model report on stderr. Four rows judge it
 at every corner. playback_rising_level and playback_falling_level bound each
@@ -990,7 +991,12 @@ prints no figure at all, with the reason on stderr. A refused solve, a failed
 worker, a missing vector or a run cut short are such cases. signoff reads a
 figure that is missing as a failed row, and its faults check would count
 that row as the fault caught with nothing measured, so a fault must be
-caught by a value outside its bound.
+caught by a value outside its bound. The fixture playback is therefore a
+bench of its own. signoff reruns only the bench of a fault's row, so a fault
+aimed at a row of `model` never runs the solve. The pulldown_scaled fault
+makes every solve ill-conditioned (condition numbers of 1,520 and 4,950 at
+typ against the limit of 100), which fails the `fixture` bench, while
+dc_level catches it by value.
 
 The fault "rising and falling waveforms exchanged" is
 tests/faults/exchanged.patch. The copy's writer emits each rising table
