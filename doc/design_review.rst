@@ -532,12 +532,14 @@ failed where the old code lacked the function it calls.
        row as a catch.
      - high
      - A bench that cannot compute a figure exits with status 1 and
-       prints no figure. The kit bench and the DC playback already failed
-       on their first failed run.
+       prints no figure. The fixture playback is a bench of its own,
+       `fixture`, so the pulldown_scaled fault, which makes every solve
+       ill-conditioned, is still caught by dc_level on `model`. The kit
+       bench and the DC playback already failed on their first failed run.
      - tests/model.rs,
        bench_whose_rising_solve_is_refused_fails_without_its_figures. On
-       6076e96 the bench at max with an axis limit of 4,985 steps refused
-       the rising solve (5,159 steps) and exited 0.
+       6076e96 the `model` bench at max with an axis limit of 4,985 steps
+       refused the rising solve (5,159 steps) and exited 0.
    * - C2
      - The gate guard found accuracy gates by three line patterns. A
        single-quoted about, an about before its name, indented keys or an
