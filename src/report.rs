@@ -235,6 +235,10 @@ fn miss_list(misses: &[String], none: &str, heading: &str) -> String {
 /// The fixture playback section: each table against its played-back run,
 /// each edge's solve, then the figures past their bounds.
 pub fn fixture_report(spec: &Spec, corners: &[Vec<EdgePlayback>]) -> Result<String> {
+    // An empty section would read as every table within its bounds
+    if corners.iter().flatten().all(|played| played.comparisons.is_empty()) {
+        return Err(fail!("the fixture playback report has no played-back table"));
+    }
     let correlation = &spec.correlation;
     let shares: Vec<String> = correlation.crossing_shares.iter().map(|s| format!("{:.0}%", s * 100.0)).collect();
     let mut text = format!(

@@ -253,3 +253,25 @@ fn edge_plot_draws_every_curve_and_fails_without_its_folder() {
     }
     assert!(runway_ibis::plot::edge_plot(&folder.join("no_such_folder").join("edge.svg"), &played).is_err(), "a plot into a missing folder passed");
 }
+
+// ---- Report ----------------------------------------------------------------
+
+#[test]
+fn fixture_report_without_a_played_table_fails() {
+    let file = resistive_model();
+    let coefficients = solve_edge(&file, Edge::Rising, &spec()).expect("solve");
+    let table = ramp(0.0, 1.65, 0.0);
+    let mut played = runway_ibis::playback::EdgePlayback {
+        corner:       "typ".into(),
+        coefficients,
+        comparisons:  vec![compare::compare("vt_rising_gnd", &table, &ramp(0.0, 1.65, 1e-12), &spec().correlation).expect("compare")],
+        tables:       vec![table.clone()],
+        played:       vec![ramp(0.0, 1.65, 1e-12)],
+    };
+    let text = runway_ibis::report::fixture_report(&spec(), &[vec![played.clone()]]).expect("one table");
+    assert!(text.contains("| typ | vt_rising_gnd |") && text.contains("Every table plays back within its bounds."), "{text}");
+    assert!(runway_ibis::report::fixture_report(&spec(), &[]).is_err(), "a report of no corner passed");
+    assert!(runway_ibis::report::fixture_report(&spec(), &[Vec::new()]).is_err(), "a report of no edge passed");
+    played.comparisons.clear();
+    assert!(runway_ibis::report::fixture_report(&spec(), &[vec![played]]).is_err(), "a report of no table passed");
+}
