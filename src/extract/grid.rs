@@ -107,8 +107,9 @@ impl Grid {
             if (rest - from) % rule.finest != 0 {
                 return Err(fail!("[{}] starts at {} V, off the finest grid through 0 V", kind.keyword(), iv::to_volts(from)));
             }
-            let below = breaks.range(..rest).next_back().copied().unwrap_or(from);
-            let above = breaks.range(rest..).next().copied().unwrap_or(to);
+            let (Some(&below), Some(&above)) = (breaks.range(..rest).next_back(), breaks.range(rest..).next()) else {
+                return Err(fail!("[{}] has no base interval around 0 V", kind.keyword()));
+            };
             if above - below < 2 * rule.finest || rule.midpoint(below, above) != rest {
                 breaks.insert(rest);
             }
