@@ -906,7 +906,7 @@ The rows add one to each of [Pulldown] (33 rows), [Pullup] (32) and
 [GND Clamp] (90), while [POWER Clamp] already ended at 0 V (52). In the
 main job of the same tree the DC playback into loads that pull toward the
 driven rail, such as driven low into 1000 ohm to ground, moved from 0.33 to
-2.05 mV off the transistor level to below 1 uV. Loads that pull the other
+3.66 mV off the transistor level to below 1 uV. Loads that pull the other
 way moved by up to 2.03 mV, most driven high into 1000 ohm to ground at min
 (3.47 to 1.44 mV), and the worst error at min fell from 7.44 to 7.27 mV
 (driven low into 25 ohm to VDDIO).
