@@ -647,9 +647,9 @@ The same CI of commit a05485d, with the row at 0 V, the `fixture` bench and
 the gate guard as a command, took 762 s after 339 tests and ended with
 SIGNOFF PASS on both configurations. Its model tests took 351.7 s and the
 extraction tests 114.7 s, and signoff's faults check took 94 s with the
-three copies' builds. The machine ran little else, and the earlier runs
-above shared it with more of the session's own work. On all eight cores a
-fresh clone of commit 0e946b2 took 408 s.
+three copies' builds. Its other six cores ran one short build and one test
+file of the same session meanwhile. On all eight cores a fresh clone of
+commit 0e946b2 took 408 s.
 
 The same CI of commit ce7bffe, with the kit at typ alone, took 924 s. The
 first CI with the extracted netlist, of commit 23022d7, took 32 minutes
