@@ -587,7 +587,7 @@ failed where the old code lacked the function it calls.
      - medium
      - The spec reader refuses a [kit.voltage_map] that does not map vdd
        and vccd exactly once each.
-     - tests/config.rs, empty_voltage_map_is_refused_by_level,
-       voltage_map_without_vccd_is_refused_by_level and
-       voltage_map_with_vdd_twice_is_refused_by_level, and tests/kit.rs,
+     - tests/config.rs,
+       voltage_map_missing_or_repeating_a_level_is_refused_by_level (an
+       empty map, one without vccd, one with vdd twice), and tests/kit.rs,
        conditions_refuse_a_voltage_map_without_vdd.

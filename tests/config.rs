@@ -242,25 +242,16 @@ fn voltage_map_level_is_vdd_or_vccd() {
 }
 
 #[test]
-fn empty_voltage_map_is_refused_by_level() {
-    let error = read_spec(&case("spec_empty_voltage_map.toml")).expect_err("an empty voltage_map passed").message;
-    assert!(error.contains("spec_empty_voltage_map.toml"), "{error}");
-    assert!(error.contains("kit.voltage_map maps vdd 0 times and vccd 0 times"), "{error}");
-}
-
-#[test]
-fn voltage_map_without_vccd_is_refused_by_level() {
-    let error = read_spec(&case("spec_voltage_map_without_vccd.toml")).expect_err("a voltage_map without vccd passed").message;
-    assert!(error.contains("spec_voltage_map_without_vccd.toml"), "{error}");
-    assert!(error.contains("kit.voltage_map maps vccd 0 times"), "{error}");
-    assert!(!error.contains("maps vdd"), "{error}");
-}
-
-#[test]
-fn voltage_map_with_vdd_twice_is_refused_by_level() {
-    let error = read_spec(&case("spec_voltage_map_vdd_twice.toml")).expect_err("two supplies at vdd passed").message;
-    assert!(error.contains("spec_voltage_map_vdd_twice.toml"), "{error}");
-    assert!(error.contains("kit.voltage_map maps vdd 2 times (VCCD, VDDIO) and vccd 0 times"), "{error}");
+fn voltage_map_missing_or_repeating_a_level_is_refused_by_level() {
+    for (file, said, unsaid) in [
+        ("spec_empty_voltage_map.toml",       "kit.voltage_map maps vdd 0 times and vccd 0 times",           None),
+        ("spec_voltage_map_without_vccd.toml", "kit.voltage_map maps vccd 0 times",                           Some("maps vdd")),
+        ("spec_voltage_map_vdd_twice.toml",    "kit.voltage_map maps vdd 2 times (VCCD, VDDIO) and vccd 0 times", None),
+    ] {
+        let error = read_spec(&case(file)).expect_err(file).message;
+        assert!(error.contains(file) && error.contains(said), "{file}: {error}");
+        assert!(unsaid.is_none_or(|words| !error.contains(words)), "{file}: {error}");
+    }
 }
 
 #[test]
