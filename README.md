@@ -40,7 +40,9 @@ src/left_out.rs, src/gate_guard.rs, src/figures.rs and src/report.rs). No stage 
 commands. The stages of the output stage, the load runs and the stage fit,
 the [Driver Schedule], [Test Load] and [Test Data], the correlation into cap
 and line loads, the baseline and drift, and the bench runner are not built
-yet. signoff/pending lists each of them.
+yet. signoff/pending lists each of them. The released two-waveform model
+already misses the edge-rate bound of unseen loads in each of the three
+classes at typ and max.
 
 ## 2. Cell under test
 
@@ -141,6 +143,12 @@ and the contents of the magicrc, of the technology file and Tcl script that
 it loads, and of every layout file of the cell's hierarchy, so a kit
 extracts once per folder. A run fails when magic's log names a layout file
 outside the key.
+
+The cell's layout leaves the output drivers' pieces of PAD, VCC_IO and
+VGND_IO and one DM_H[1] input of the drive-mode decoder apart, and the
+pad's parent joins them by metal. Magic joins them here by their labels, so
+an extraction of the cell alone that keeps same-named labels apart gives an
+undriven pad and a floating decoder input.
 
 The session deck joins the cell by port name through the spec file's
 [ports] table, because the two sources order their ports differently and
